@@ -1,0 +1,33 @@
+# Lixel MCML labs. Targets are the user's interface; the Python behind them is in mcml/.
+VENV   ?= .venv
+PY     := $(VENV)/bin/python
+JOBS   ?= $(shell nproc)
+export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
+
+.PHONY: all setup check-tools cells grade views corners lab2-study block test clean
+
+all: setup cells grade
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+setup: $(VENV)/.installed check-tools
+
+check-tools: $(VENV)/.installed
+	$(PY) -m mcml.cli check-tools
+
+cells: setup
+	$(PY) -m mcml.cli cells
+
+grade: setup
+	$(PY) -m mcml.cli grade-all
+
+test: setup
+	$(PY) -m pytest -n $(JOBS) -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Lixel MCML cell labs for IHP SG13G2."""

@@ -1,0 +1,35 @@
+"""Command line behind the Makefile: `python -m mcml.cli <command>`."""
+from __future__ import annotations
+
+import argparse
+import sys
+
+from . import kit
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="mcml")
+    sub = parser.add_subparsers(dest="command", required=True)
+    sub.add_parser("check-tools", help="stop with one line if a tool or the kit is missing")
+    sub.add_parser("cells", help="build every cell to build/gds/<cell>.gds")
+    sub.add_parser("grade-all", help="grade every reference lab")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "check-tools":
+            kit.check_tools(("klayout", "magic", "ngspice", "netgen"))
+            print(f"tools ok, kit at {kit.pdk_root()}")
+        elif args.command == "cells":
+            from .cells import build_all
+            for path in build_all():
+                print(path)
+        elif args.command == "grade-all":
+            from .grader.engine import grade_all
+            return grade_all()
+    except kit.KitError as err:
+        print(f"mcml: {err}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

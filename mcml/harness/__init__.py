@@ -1,0 +1,1 @@
+"""Verification harness: one module per tool, each returning a result object."""

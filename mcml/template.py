@@ -1,0 +1,155 @@
+"""The differential slice template: every number of it, in one place.
+
+All values are micrometres, relative to the cell origin (lower-left of prBoundary).
+The row matches sg13g2_stdcell (CoreSite 0.48 x 3.78, rails and wells where the kit's
+cells have them) so that our cells share rows with the kit's and abut them.
+Everything else in the project reads these names; docs/template.md is generated here.
+"""
+from __future__ import annotations
+
+import klayout.db as db
+
+from . import kit
+
+DBU = 0.001                 # um per database unit (the kit's grid is 0.005)
+
+# Row and site
+TRACK_PITCH = 0.42          # Metal1 routing pitch the height is counted in
+TRACKS = 9
+ROW_HEIGHT = TRACKS * TRACK_PITCH   # 3.78, the kit's CoreSite height
+SITE_WIDTH = 0.48           # CoreSite width: every cell width is a multiple of it
+SLICE_PITCH = SITE_WIDTH    # one slice = one site column; a cell is N slices wide
+SITE_NAME = "CoreSite"
+
+# Supply rails: Metal1, full width, centred on the row edges (half in each abutting row)
+RAIL_WIDTH = 0.44
+VSS_RAIL_Y = 0.0
+VDD_RAIL_Y = ROW_HEIGHT
+
+# Taps in every slice, under the rails: Activ strips running the full width
+TAP_ACTIV_WIDTH = 0.30      # centred on each rail
+TAP_CONT_PITCH = SITE_WIDTH # one contact per slice, at slice centre
+# pSD over the substrate tap (centred on VSS) and over the PMOS region
+PSD_TAP_HALF = 0.18         # pSD from -0.18 to +0.18 around VSS
+PSD_PMOS_Y0 = 1.76
+PSD_PMOS_Y1 = 3.60          # NWell tap Activ starts at 3.63: no pSD there (n+ tap)
+PSD_X_OVERHANG = 0.07       # pSD beyond the boundary, so a lone cell encloses its tap
+
+# NWell: upper part of the row, overhanging the boundary as the kit's cells do
+NWELL_Y0 = 1.75
+NWELL_Y1 = ROW_HEIGHT + 0.39   # 4.17
+NWELL_X_OVERHANG = 0.24
+
+# Device regions (where the PCells put Activ)
+NMOS_Y0 = 0.40              # above the substrate tap and VSS rail
+NMOS_Y1 = 1.44              # NWELL_Y0 - NW_d (0.31)
+PMOS_Y0 = 2.06              # NWELL_Y0 + NW_c (0.31)
+PMOS_Y1 = 3.33              # below the VDD rail's lower edge with Metal1 spacing
+
+# Bias tracks: Metal2, full width, so that abutting slices join them.
+# y on the 0.42 Metal2 track grid of the ihp-sg13g2 platform (make_tracks.tcl),
+# which stays on grid in flipped rows because ROW_HEIGHT = 9 * 0.42.
+BIAS_WIDTH = 0.30
+VBN_Y = 2 * TRACK_PITCH     # 0.84: tail-source gate bias, over the NMOS region
+VBP_Y = 7 * TRACK_PITCH     # 2.94: triode-load gate bias, over the PMOS region
+BIAS_PITCH = VBP_Y - VBN_Y  # 2.10
+
+# Signal pins: Metal1, inside the band between the bias tracks, at least
+# PIN_MIN_WIDTH wide so every pin crosses a vertical Metal2 track (pitch 0.42,
+# offset 0) wherever the cell is placed on the 0.48 site grid.
+PIN_BAND_Y0 = VBN_Y + BIAS_WIDTH / 2 + 0.21   # Metal2 spacing Mn_b from VBN
+PIN_BAND_Y1 = VBP_Y - BIAS_WIDTH / 2 - 0.21
+PIN_MIN_WIDTH = 0.42
+
+SUPPLY_PINS = ("VDD", "VSS")
+BIAS_PINS = ("VBN", "VBP")
+
+
+def um(value: float) -> int:
+    return int(round(value / DBU))
+
+
+def box(x0: float, y0: float, x1: float, y1: float) -> db.Box:
+    return db.Box(um(x0), um(y0), um(x1), um(y1))
+
+
+def cell_width(slices: int) -> float:
+    if slices < 1:
+        raise ValueError("a cell is at least one slice wide")
+    return round(slices * SLICE_PITCH, 6)
+
+
+def label(cell: db.Cell, layout: db.Layout, metal: str, name: str, shape: db.Box) -> None:
+    """A pin as the kit draws it: .pin shape for Magic, .text label for KLayout LVS."""
+    cell.shapes(layout.layer(*kit.layer(f"{metal}.pin"))).insert(shape)
+    centre = shape.center()
+    cell.shapes(layout.layer(*kit.layer(f"{metal}.text"))).insert(
+        db.Text(name, db.Trans(centre.x, centre.y)))
+
+
+def draw_frame(layout: db.Layout, cell: db.Cell, slices: int, bias: bool = True) -> None:
+    """Boundary, rails, taps, wells, pSD and (optionally) the VBN/VBP tracks of a cell."""
+    w = cell_width(slices)
+    L = lambda name: layout.layer(*kit.layer(name))
+    cell.shapes(L("prBoundary.boundary")).insert(box(0, 0, w, ROW_HEIGHT))
+    for y, net in ((VSS_RAIL_Y, "VSS"), (VDD_RAIL_Y, "VDD")):
+        rail = box(0, y - RAIL_WIDTH / 2, w, y + RAIL_WIDTH / 2)
+        cell.shapes(L("Metal1")).insert(rail)
+        label(cell, layout, "Metal1", net, rail)
+        cell.shapes(L("Activ")).insert(box(0, y - TAP_ACTIV_WIDTH / 2, w, y + TAP_ACTIV_WIDTH / 2))
+        c = kit.rule("Cnt_a")
+        for i in range(slices):
+            xc = (i + 0.5) * SLICE_PITCH
+            cell.shapes(L("Cont")).insert(box(xc - c / 2, y - c / 2, xc + c / 2, y + c / 2))
+    cell.shapes(L("pSD")).insert(box(-PSD_X_OVERHANG, -PSD_TAP_HALF, w + PSD_X_OVERHANG, PSD_TAP_HALF))
+    cell.shapes(L("NWell")).insert(box(-NWELL_X_OVERHANG, NWELL_Y0, w + NWELL_X_OVERHANG, NWELL_Y1))
+    if bias:
+        for y, net in ((VBN_Y, "VBN"), (VBP_Y, "VBP")):
+            track = box(0, y - BIAS_WIDTH / 2, w, y + BIAS_WIDTH / 2)
+            cell.shapes(L("Metal2")).insert(track)
+            label(cell, layout, "Metal2", net, track)
+
+
+def numbers() -> dict[str, float | int | str]:
+    """Every template number by name (for docs/template.md and for checks)."""
+    return {k: v for k, v in globals().items()
+            if k.isupper() and isinstance(v, (int, float, str)) and not k.startswith("_")}
+
+
+def markdown() -> str:
+    rows = "\n".join(f"| `{k}` | {round(v, 4) if isinstance(v, float) else v} |"
+                     for k, v in numbers().items())
+    doc = (__doc__ or "").strip()
+    return f"""# The differential slice template
+
+Generated by `python -m mcml.template` from mcml/template.py; a test fails if the two differ.
+
+{doc}
+
+## Numbers (um unless stated)
+
+| name | value |
+|---|---|
+{rows}
+
+## How a cell uses it
+- A cell is `N` slices of `SLICE_PITCH` wide and `ROW_HEIGHT` tall; prBoundary is the outline.
+- VSS and VDD are Metal1 rails of `RAIL_WIDTH`, centred on y = 0 and y = `ROW_HEIGHT`, full width.
+- Every slice carries a substrate tap (Activ + pSD + Cont under VSS) and an NWell tap
+  (Activ + Cont inside NWell, no pSD, under VDD): no separate tap cell is needed.
+- NWell spans `NWELL_Y0` to `NWELL_Y1`; pSD covers the PMOS region `PSD_PMOS_Y0` to
+  `PSD_PMOS_Y1` and the substrate tap. These match sg13g2_stdcell, so wells and implants
+  merge with the kit's cells in the same row.
+- VBN (tail bias) and VBP (load bias) are Metal2 tracks of `BIAS_WIDTH` at `VBN_Y` and
+  `VBP_Y`, running the full width: abutting cells join them, never on a rail. A cell
+  that uses no bias still carries both tracks so the line continues through it.
+- Signal pins are Metal1, between `PIN_BAND_Y0` and `PIN_BAND_Y1`, at least
+  `PIN_MIN_WIDTH` wide: each one crosses a vertical Metal2 track (pitch 0.42, offset 0
+  in the platform's make_tracks.tcl). The bias tracks block vertical Metal2 through the
+  cell, so a router reaches a pin from Metal3 (horizontal, pitch 0.48) with a Via2,
+  a short Metal2 stub in the band and a Via1 onto the pin.
+"""
+
+
+if __name__ == "__main__":
+    print(markdown(), end="")
