@@ -1,0 +1,238 @@
+"""The grading engine. It reads a lab's datasheet and scores a layout level by level:
+
+  template   rails, taps, wells, bias tracks and pins where the template puts them
+  drc        the kit's deck (run_drc.py, extra rules on, no density)
+  lvs        the kit's deck against the lab's hand-written CDL
+  extraction Magic R+C extraction to a netlist ngspice runs
+  function   extracted netlist vs the lab's Verilog model on input vectors
+  swing      single-ended swing at every datasheet condition vs target and tolerance
+  delay      fan-out-of-one delay at every condition vs the reference's, with tolerance
+
+A level that cannot run because one it needs failed is 'not run' and never passes.
+"""
+from __future__ import annotations
+
+import json
+import sys
+import time
+import xml.etree.ElementTree as ET
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import labs
+from ..harness.common import BUILD
+from .inputs import InputError, read_submission
+
+PASS, FAIL, NOT_RUN = "pass", "fail", "not run"
+LEVELS = ("template", "drc", "lvs", "extraction", "function", "swing", "delay")
+NEEDS = {"extraction": ("lvs",), "function": ("extraction",),
+         "swing": ("extraction",), "delay": ("extraction",)}
+
+
+@dataclass
+class LevelResult:
+    name: str
+    status: str
+    detail: str = ""
+    evidence: dict = field(default_factory=dict)
+
+
+@dataclass
+class Verdict:
+    lab: str
+    cell: str
+    gds: str
+    levels: list[LevelResult] = field(default_factory=list)
+    seconds: float = 0.0
+
+    @property
+    def passed(self) -> bool:
+        return bool(self.levels) and all(l.status == PASS for l in self.levels)
+
+    def level(self, name: str) -> LevelResult:
+        return next(l for l in self.levels if l.name == name)
+
+    def statuses(self) -> dict[str, str]:
+        return {l.name: l.status for l in self.levels}
+
+    def table(self) -> str:
+        width = max(len(l.name) for l in self.levels)
+        lines = [f"{self.lab}: {self.cell} ({self.gds})",
+                 f"  {'level'.ljust(width)}  verdict  detail"]
+        for l in self.levels:
+            lines.append(f"  {l.name.ljust(width)}  {l.status.upper().ljust(7)}  {l.detail}")
+        overall = "PASS" if self.passed else "FAIL"
+        lines.append(f"  {'overall'.ljust(width)}  {overall}     {self.seconds:.0f} s")
+        return "\n".join(lines)
+
+    def write_json(self, path: Path) -> None:
+        data = asdict(self) | {"passed": self.passed}
+        path.write_text(json.dumps(data, indent=2, default=str) + "\n")
+
+    def write_junit(self, path: Path) -> None:
+        suite = ET.Element("testsuite", name=f"grade.{self.lab}", tests=str(len(self.levels)),
+                           failures=str(sum(l.status == FAIL for l in self.levels)),
+                           skipped=str(sum(l.status == NOT_RUN for l in self.levels)),
+                           time=f"{self.seconds:.1f}")
+        for l in self.levels:
+            case = ET.SubElement(suite, "testcase", classname=f"{self.lab}.{self.cell}", name=l.name)
+            if l.status == FAIL:
+                ET.SubElement(case, "failure", message=l.detail[:500]).text = json.dumps(
+                    l.evidence, default=str)[:20000]
+            elif l.status == NOT_RUN:
+                # Reported as a failure, not a skip: a level that could not run has not passed.
+                ET.SubElement(case, "failure", message=f"not run: {l.detail}")
+        ET.ElementTree(suite).write(path, encoding="unicode", xml_declaration=True)
+
+
+def _progress(msg: str) -> None:
+    print(f"[grade] {msg}", file=sys.stderr, flush=True)
+
+
+def build_reference_gds(lab: labs.Lab, out_dir: Path | None = None) -> Path:
+    """Rebuild the lab's reference instance from its PCell source into build/gds/<cell>.gds."""
+    out_dir = Path(out_dir or BUILD / "gds")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    lab.build_reference(layout)
+    # Keep only the reference cell's tree: PCell variants may leave extra top cells.
+    for top in list(layout.top_cells()):
+        if top.name != lab.cell:
+            top.prune_cell() if hasattr(top, "prune_cell") else layout.delete_cell(top.cell_index())
+    path = out_dir / f"{lab.cell}.gds"
+    layout.write(str(path))
+    return path
+
+
+class Grader:
+    def __init__(self, lab: labs.Lab, gds: Path, workdir: Path, jobs: int | None = None,
+                 progress=_progress):
+        self.lab, self.gds, self.workdir = lab, Path(gds), Path(workdir)
+        self.jobs, self.progress = jobs, progress
+        self.ds = lab.datasheet
+        self.cell = lab.cell
+        self.results: dict[str, LevelResult] = {}
+        self.netlist: Path | None = None
+
+    # -- levels ---------------------------------------------------------------
+    def level_template(self) -> LevelResult:
+        from ..template_check import check_cell
+        violations = check_cell(self.gds, self.cell, self.ds)
+        if violations:
+            return LevelResult("template", FAIL, "; ".join(violations[:4]),
+                               {"violations": violations})
+        return LevelResult("template", PASS, "rails, taps, wells, bias tracks, pins in place")
+
+    def level_drc(self) -> LevelResult:
+        from ..harness.drc import run_drc
+        res = run_drc(self.gds, self.cell, self.workdir / "drc")
+        status = PASS if res.clean else FAIL
+        detail = "clean" if res.clean else f"{res.total} markers: {res.summary()}"
+        return LevelResult("drc", status, detail, {"counts": res.counts, "report": str(res.report)})
+
+    def level_lvs(self) -> LevelResult:
+        from ..harness.lvs import run_lvs
+        res = run_lvs(self.gds, self.lab.cdl, self.cell, self.workdir / "lvs")
+        ev = {"unmatched_nets": res.unmatched_nets, "unmatched_devices": res.unmatched_devices,
+              "unmatched_pins": res.unmatched_pins, "report": str(res.report)}
+        if res.match:
+            return LevelResult("lvs", PASS, f"matches {self.lab.cdl.name}", ev)
+        return LevelResult("lvs", FAIL, res.summary(), ev)
+
+    def level_extraction(self) -> LevelResult:
+        from ..harness.pex import extract
+        res = extract(self.gds, self.cell, self.workdir / "pex")
+        self.netlist = res.netlist
+        missing = sorted(set(self._pins()) - set(res.ports))
+        if missing:
+            return LevelResult("extraction", FAIL, f"ports missing after extraction: {missing}",
+                               {"ports": res.ports})
+        return LevelResult("extraction", PASS, f"{res.devices} devices, R and C",
+                           {"netlist": str(res.netlist), "ports": res.ports})
+
+    def level_function(self) -> LevelResult:
+        from .function import check_function
+        ok, detail, evidence = check_function(self.lab, self.netlist, self.workdir / "function",
+                                              self.jobs, self.progress)
+        return LevelResult("function", PASS if ok else FAIL, detail, evidence)
+
+    def level_swing_delay(self) -> tuple[LevelResult, LevelResult]:
+        from .performance import check_performance
+        return check_performance(self.lab, self.netlist, self.workdir / "perf",
+                                 self.jobs, self.progress)
+
+    # -- driver ---------------------------------------------------------------
+    def _pins(self) -> list[str]:
+        pins = self.ds["pins"]
+        return [p for group in pins.values() for p in group]
+
+    def _blocked(self, name: str) -> str | None:
+        for need in NEEDS.get(name, ()):
+            if self.results[need].status != PASS:
+                return f"needs {need}, which did not pass"
+        return None
+
+    def run(self) -> Verdict:
+        start = time.time()
+        for name in LEVELS:
+            if name in self.results:
+                continue
+            blocked = self._blocked(name)
+            if blocked:
+                self.results[name] = LevelResult(name, NOT_RUN, blocked)
+                if name == "swing":
+                    self.results["delay"] = LevelResult("delay", NOT_RUN, blocked)
+                continue
+            self.progress(f"{self.cell}: {name} ...")
+            t0 = time.time()
+            try:
+                if name in ("swing", "delay"):
+                    self.results["swing"], self.results["delay"] = self.level_swing_delay()
+                else:
+                    self.results[name] = getattr(self, f"level_{name}")()
+            except Exception as err:  # a tool that broke is a failed level, with its reason
+                self.results[name] = LevelResult(name, FAIL, f"could not run: {err}".splitlines()[0],
+                                                 {"error": repr(err)})
+            self.progress(f"{self.cell}: {name} {self.results[name].status} "
+                          f"({time.time() - t0:.1f} s)")
+        verdict = Verdict(self.lab.name, self.cell, str(self.gds),
+                          [self.results[n] for n in LEVELS], time.time() - start)
+        return verdict
+
+
+def grade(lab_name: str, gds: Path | None = None, workdir: Path | None = None,
+          jobs: int | None = None, progress=_progress) -> Verdict:
+    """Grade a layout (the lab's reference, rebuilt from its PCell, when gds is None)."""
+    lab = labs.load_lab(lab_name)
+    if gds is None:
+        gds = build_reference_gds(lab)
+    read_submission(Path(gds), lab.cell)
+    workdir = Path(workdir or BUILD / "grade" / lab_name / Path(gds).stem)
+    workdir.mkdir(parents=True, exist_ok=True)
+    verdict = Grader(lab, Path(gds), workdir, jobs, progress).run()
+    verdict.write_json(workdir / "verdict.json")
+    verdict.write_junit(workdir / "verdict.junit.xml")
+    return verdict
+
+
+def grade_all() -> int:
+    """Grade every lab's reference and print one table of verdicts."""
+    verdicts = []
+    for name in labs.lab_names():
+        try:
+            verdicts.append(grade(name))
+        except (InputError, labs.LabError) as err:
+            print(f"{name}: {err}", file=sys.stderr)
+            return 2
+    for v in verdicts:
+        print(v.table())
+    print()
+    print("| lab | cell | " + " | ".join(LEVELS) + " | overall |")
+    print("|---|---|" + "---|" * (len(LEVELS) + 1))
+    for v in verdicts:
+        print(f"| {v.lab} | {v.cell} | " + " | ".join(v.statuses()[n] for n in LEVELS)
+              + f" | {'PASS' if v.passed else 'FAIL'} |")
+    return 0 if verdicts and all(v.passed for v in verdicts) else 1

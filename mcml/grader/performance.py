@@ -1,0 +1,84 @@
+"""Swing and delay levels: fan-out-of-one benches on the extracted netlist at every
+datasheet condition, the reference's delay as the yardstick."""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from ..harness import spice
+from ..harness.common import BUILD
+from .function import conditions
+
+
+def measure(lab, netlist: Path, workdir: Path, jobs, progress) -> list[dict]:
+    from .. import bench
+    ds = lab.datasheet
+    conds = list(conditions(ds))
+    jobs_list = [(bench.delay_deck(ds, netlist, corner, temp),
+                  workdir / f"{corner.name}_{temp}", f"delay_{corner.name}_{temp}")
+                 for corner, temp in conds]
+    results = spice.run_many(jobs_list, workers=jobs, progress=progress)
+    rows = []
+    for (corner, temp), res in zip(conds, results):
+        row = {"corner": corner.name, "temp": temp, "ok": res.ok,
+               "error": None if res.ok else res.error}
+        for key in ("tpd", "tpd_lh", "tpd_hl", "swing", "i_ss", "power"):
+            row[key] = res.measures.get(key)
+        rows.append(row)
+    return rows
+
+
+def reference_rows(lab, jobs, progress) -> list[dict]:
+    """The reference cell measured the same way; cached per lab fingerprint."""
+    from .engine import build_reference_gds
+    from ..harness.pex import extract
+    cache = BUILD / "grade" / lab.name / f"reference-{lab.fingerprint()}.json"
+    if cache.is_file():
+        return json.loads(cache.read_text())
+    refdir = BUILD / "grade" / lab.name / "reference-run"
+    gds = build_reference_gds(lab, refdir)
+    pex = extract(gds, lab.cell, refdir / "pex")
+    progress(f"{lab.cell}: measuring the reference for the delay yardstick")
+    rows = measure(lab, pex.netlist, refdir / "perf", jobs, progress)
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps(rows, indent=1))
+    return rows
+
+
+def check_performance(lab, netlist: Path, workdir: Path, jobs, progress):
+    from .engine import FAIL, PASS, LevelResult
+    ds = lab.datasheet
+    rows = measure(lab, netlist, workdir, jobs, progress)
+    target, tol = ds["targets"]["swing"], ds["tolerance"]["swing"]
+    lo, hi = target * (1 - tol), target * (1 + tol)
+    swing_bad = [r for r in rows if r["swing"] is None or not lo <= r["swing"] <= hi]
+    swings = [r["swing"] for r in rows if r["swing"] is not None]
+    swing_detail = (f"{min(swings):.3f} to {max(swings):.3f} V over {len(rows)} conditions, "
+                    f"target {target:.3f} V +/- {tol:.0%}") if swings else "no swing measured"
+    if swing_bad:
+        first = swing_bad[0]
+        swing_detail += f"; out at {first['corner']} {first['temp']} C ({first['swing']})"
+    swing = LevelResult("swing", FAIL if swing_bad else PASS, swing_detail, {"rows": rows})
+
+    ref = {(r["corner"], r["temp"]): r for r in reference_rows(lab, jobs, progress)}
+    dtol = ds["tolerance"]["delay"]
+    delay_bad, ratios = [], []
+    for r in rows:
+        ref_tpd = ref.get((r["corner"], r["temp"]), {}).get("tpd")
+        if r["tpd"] is None or ref_tpd is None:
+            delay_bad.append(f"{r['corner']} {r['temp']} C: no delay measured")
+            continue
+        ratio = r["tpd"] / ref_tpd
+        ratios.append(ratio)
+        r["tpd_ref"] = ref_tpd
+        if ratio > 1 + dtol:
+            delay_bad.append(f"{r['corner']} {r['temp']} C: {r['tpd']*1e12:.1f} ps is "
+                             f"{ratio:.2f}x the reference's {ref_tpd*1e12:.1f} ps")
+    tpds = [r["tpd"] for r in rows if r["tpd"] is not None]
+    detail = (f"{min(tpds)*1e12:.1f} to {max(tpds)*1e12:.1f} ps, at most "
+              f"{max(ratios):.2f}x the reference (limit {1 + dtol:.2f}x)") if ratios else ""
+    if delay_bad:
+        detail = f"{delay_bad[0]}" + (f" (+{len(delay_bad) - 1} more)" if len(delay_bad) > 1 else "")
+    delay = LevelResult("delay", FAIL if delay_bad else PASS, detail,
+                        {"rows": rows, "problems": delay_bad})
+    return swing, delay
