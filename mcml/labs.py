@@ -64,6 +64,8 @@ class Lab:
 
 
 def lab_names() -> list[str]:
+    if not LABS_DIR.is_dir():
+        return []
     return sorted(p.name for p in LABS_DIR.iterdir() if (p / "datasheet.yaml").is_file())
 
 
