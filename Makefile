@@ -23,8 +23,13 @@ check-tools: $(VENV)/.installed
 cells: setup
 	$(PY) -m mcml.cli cells
 
+# make grade: every reference lab; make grade LAB=lab1 [GDS=student.gds]: one layout
 grade: setup
+ifdef LAB
+	$(VENV)/bin/mcml-grade $(LAB) $(GDS)
+else
 	$(PY) -m mcml.cli grade-all
+endif
 
 test: setup
 	$(PY) -m pytest -n $(JOBS) -q tests
