@@ -34,7 +34,8 @@ def _label(cell, layout, name, rect_um):
     cell.shapes(txt).insert(db.Text(name, db.Trans(b.center())))
 
 
-def draw(layout: db.Layout, top_name: str = CELL) -> db.Cell:
+def draw(layout: db.Layout, top_name: str = CELL, rppd_l: float = RPPD_L) -> db.Cell:
+    """rppd_l other than RPPD_L makes a damaged copy (layout no longer fits CDL)."""
     cell = layout.create_cell(top_name)
     L = {n: layout.layer(*kit.layer(n)) for n in
          ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "SalBlock", "EXTBlock", "PolyRes",
@@ -57,7 +58,9 @@ def draw(layout: db.Layout, top_name: str = CELL) -> db.Cell:
     ax = gx1 + sd
     rect("Activ", 0, 0, ax, NMOS_W)
     rect("GatPoly", gx0, -endcap, gx1, NMOS_W + endcap)
-    ys = [0.10 + i * (cnt + cnt_sp) for i in range(3)]
+    n_cnt = int((NMOS_W - 2 * act_enc + cnt_sp) // (cnt + cnt_sp))
+    y_first = (NMOS_W - n_cnt * cnt - (n_cnt - 1) * cnt_sp) / 2
+    ys = [y_first + i * (cnt + cnt_sp) for i in range(n_cnt)]
     for x0 in (act_enc, ax - act_enc - cnt):
         for y0 in ys:
             rect("Cont", x0, y0, x0 + cnt, y0 + cnt)
@@ -66,26 +69,30 @@ def draw(layout: db.Layout, top_name: str = CELL) -> db.Cell:
     gc = (gx0 + gx1) / 2
     pad = cnt + 2 * poly_enc
     py0 = NMOS_W + 0.40
-    rect("GatPoly", gc - pad / 2, NMOS_W, gc + pad / 2, py0 + pad)
+    rect("GatPoly", gc - pad / 2, NMOS_W + endcap, gc + pad / 2, py0 + pad)
     rect("Cont", gc - cnt / 2, py0 + poly_enc, gc + cnt / 2, py0 + poly_enc + cnt)
-    g_m1 = (gc - pad / 2, py0 + poly_enc - m1_end, gc + pad / 2, py0 + poly_enc + cnt + m1_end)
+    # Metal1 wider than the pad so it meets the minimum Metal1 area (M1_g)
+    g_m1 = (gc - pad / 2 - 0.05, py0 + poly_enc - m1_end, gc + pad / 2 + 0.05,
+            py0 + poly_enc + cnt + m1_end)
     rect("Metal1", *g_m1)
     _label(cell, layout, "G", g_m1)
 
     # Substrate tap left of the NMOS, tied to the source by Metal1 (VSS)
     tx1 = -0.45
-    tx0 = tx1 - (cnt + 2 * act_enc)
-    rect("Activ", tx0, 0.30, tx1, 0.30 + cnt + 2 * act_enc)
-    rect("pSD", tx0 - 0.10, 0.20, tx1 + 0.10, 0.40 + cnt + 2 * act_enc)
-    rect("Cont", tx0 + act_enc, 0.30 + act_enc, tx1 - act_enc, 0.30 + act_enc + cnt)
-    vss_m1 = (tx0, 0.30, act_enc + cnt + m1_end, 0.30 + cnt + 2 * act_enc)
-    rect("Metal1", *vss_m1)
-    _label(cell, layout, "VSS", (tx0, 0.30, tx1, 0.30 + cnt + 2 * act_enc))
+    tap = 0.36                       # square tap, above the minimum Activ area (Act_d)
+    tx0 = tx1 - tap
+    ty0 = 0.30
+    rect("Activ", tx0, ty0, tx1, ty0 + tap)
+    rect("pSD", tx0 - 0.10, ty0 - 0.10, tx1 + 0.10, ty0 + tap + 0.10)
+    c0 = (tap - cnt) / 2
+    rect("Cont", tx0 + c0, ty0 + c0, tx0 + c0 + cnt, ty0 + c0 + cnt)
+    rect("Metal1", tx0, ty0, act_enc + cnt + m1_end, ty0 + tap)
+    _label(cell, layout, "VSS", (tx0, ty0, tx1, ty0 + tap))
 
     # rppd: body along y, heads of GatPoly at both ends with one contact each
     rx0 = ax + 1.0
     rx1 = rx0 + RPPD_W
-    y_lo, y_hi = 0.0, RPPD_L
+    y_lo, y_hi = 0.0, rppd_l
     head = kit.rule("Sal_e") + cnt + poly_enc       # SalBlock-to-contact gap + contact + enclosure
     sal_over, psd_over = kit.rule("Sal_c"), kit.rule("Rppd_b")
     rect("PolyRes", rx0, y_lo, rx1, y_hi)
@@ -115,14 +122,30 @@ def draw(layout: db.Layout, top_name: str = CELL) -> db.Cell:
     return cell
 
 
-def build(out_dir: Path) -> tuple[Path, Path]:
+def build(out_dir: Path, rppd_l: float = RPPD_L) -> tuple[Path, Path]:
     """Write <out_dir>/<CELL>.gds and .cdl; return their paths."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     layout = db.Layout()
     layout.dbu = 0.001
-    draw(layout)
+    draw(layout, rppd_l=rppd_l)
     gds, cdl = out_dir / f"{CELL}.gds", out_dir / f"{CELL}.cdl"
     layout.write(str(gds))
     cdl.write_text(CDL)
     return gds, cdl
+
+
+def build_hierarchical(out_dir: Path, top_name: str = "harness_wrap") -> Path:
+    """Two instances of the cell under a top cell with no pins of its own."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    child = draw(layout)
+    top = layout.create_cell(top_name)
+    pitch = child.bbox().width() + 2000
+    for i in range(2):
+        top.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Vector(i * pitch, 0))))
+    gds = out_dir / f"{top_name}.gds"
+    layout.write(str(gds))
+    return gds
