@@ -1,0 +1,112 @@
+"""The grader's "template" level: does a cell keep the slice template?
+
+check_template(gds, topcell) returns named violations (empty = keeps the template):
+outline, rails, taps' wells, bias tracks and where the Metal1 signal pins sit.
+Every expected position comes from mcml/template.py.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kit, template as T
+
+GRID = T.um(T.SITE_WIDTH)
+
+
+def _region(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:
+    return db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(name)))).merged()
+
+
+def _labels(layout: db.Layout, cell: db.Cell, metal: str) -> dict[str, list[db.Point]]:
+    found: dict[str, list[db.Point]] = {}
+    it = cell.begin_shapes_rec(layout.layer(*kit.layer(f"{metal}.text")))
+    while not it.at_end():
+        if it.shape().is_text():
+            text = it.shape().text.transformed(it.trans())
+            found.setdefault(text.string, []).append(db.Point(text.x, text.y))
+        it.next()
+    return found
+
+
+def _covered(region: db.Region, want: db.Box) -> bool:
+    return (db.Region(want) - region).is_empty()
+
+
+def _fmt(v: float) -> str:
+    return f"{v:.2f}"
+
+
+def check_cell(layout: db.Layout, cell: db.Cell) -> list[str]:
+    bad: list[str] = []
+    # Outline: one prBoundary box at the origin, ROW_HEIGHT tall, width on the site grid.
+    outline = _region(layout, cell, "prBoundary.boundary") + _region(layout, cell, "prBoundary")
+    outline.merge()
+    if outline.count() != 1 or not outline.is_box():
+        return bad + [f"prBoundary is not one box ({outline.count()} shapes)"]
+    ob = outline.bbox()
+    if ob.left != 0 or ob.bottom != 0:
+        bad.append(f"prBoundary origin at ({ob.left * T.DBU}, {ob.bottom * T.DBU}), not (0, 0)")
+    if ob.height() != T.um(T.ROW_HEIGHT):
+        bad.append(f"height {ob.height() * T.DBU:.3f} is not the row height {T.ROW_HEIGHT:.2f}")
+    if ob.width() % GRID:
+        bad.append(f"width {ob.width() * T.DBU:.3f} not on the {T.SITE_WIDTH} grid")
+    w = ob.width() * T.DBU
+
+    m1, m2 = _region(layout, cell, "Metal1"), _region(layout, cell, "Metal2")
+    m1_labels, m2_labels = _labels(layout, cell, "Metal1"), _labels(layout, cell, "Metal2")
+    rails = {}
+    for net, y in (("VSS", T.VSS_RAIL_Y), ("VDD", T.VDD_RAIL_Y)):
+        rail = T.box(0, y - T.RAIL_WIDTH / 2, w, y + T.RAIL_WIDTH / 2)
+        rails[net] = rail
+        if not _covered(m1, rail):
+            bad.append(f"{net} rail cut or missing at y={_fmt(y)}")
+        if not any(rail.contains(p) for p in m1_labels.get(net, [])):
+            bad.append(f"{net} label missing on its rail")
+
+    for net, y in (("VBN", T.VBN_Y), ("VBP", T.VBP_Y)):
+        track = T.box(0, y - T.BIAS_WIDTH / 2, w, y + T.BIAS_WIDTH / 2)
+        if not _covered(m2, track):
+            bad.append(f"{net} track missing at y={_fmt(y)}")
+        elif not any(track.contains(p) for p in m2_labels.get(net, [])):
+            bad.append(f"{net} label missing on its track")
+    # A bias line on a rail would short the supply across every abutting cell.
+    for net, rail in rails.items():
+        if not (m2 & db.Region(rail)).is_empty():
+            bad.append(f"Metal2 on {net} rail")
+
+    # NWell inside the outline is exactly the template's upper band.
+    nwell_in = _region(layout, cell, "NWell") & db.Region(ob)
+    nwell_want = db.Region(T.box(0, T.NWELL_Y0, w, T.ROW_HEIGHT))
+    if not (nwell_in ^ nwell_want).is_empty():
+        b = (nwell_in ^ nwell_want).bbox()
+        bad.append(f"NWell differs from the template band {T.NWELL_Y0}..{T.NWELL_Y1} "
+                   f"near y={_fmt(b.bottom * T.DBU)}")
+
+    # Metal1 signal pins: .pin shapes carrying a non-supply label, inside the pin band.
+    pins = _region(layout, cell, "Metal1.pin")
+    band = T.box(0, T.PIN_BAND_Y0, w, T.PIN_BAND_Y1)
+    for name, points in sorted(m1_labels.items()):
+        if name in T.SUPPLY_PINS:
+            continue
+        for p in points:
+            shape = pins.interacting(db.Region(db.Box(p, p).enlarged(1)))
+            if shape.is_empty():
+                bad.append(f"pin {name} label without a Metal1.pin shape")
+                continue
+            sb = shape.bbox()
+            if not sb.inside(band):
+                bad.append(f"pin {name} outside the pin band {T.PIN_BAND_Y0:.2f}..{T.PIN_BAND_Y1:.2f}")
+            if sb.width() < T.um(T.PIN_MIN_WIDTH):
+                bad.append(f"pin {name} narrower than {T.PIN_MIN_WIDTH}")
+    return bad
+
+
+def check_template(gds: Path, topcell: str) -> list[str]:
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(topcell)
+    if cell is None:
+        return [f"no cell {topcell} in {gds}"]
+    return check_cell(layout, cell)
