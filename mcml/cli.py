@@ -12,6 +12,7 @@ def main(argv: list[str] | None = None) -> int:
     sub = parser.add_subparsers(dest="command", required=True)
     sub.add_parser("check-tools", help="stop with one line if a tool or the kit is missing")
     sub.add_parser("cells", help="build every cell to build/gds/<cell>.gds")
+    sub.add_parser("lef", help="build every cell and write build/lef/<cell>.lef with Magic")
     sub.add_parser("grade-all", help="grade every reference lab")
     args = parser.parse_args(argv)
     try:
@@ -21,6 +22,11 @@ def main(argv: list[str] | None = None) -> int:
         elif args.command == "cells":
             from .cells import build_all
             for path in build_all():
+                print(path)
+        elif args.command == "lef":
+            from .cells import build_all
+            from .harness.lef import write_lefs
+            for path in write_lefs({p.stem: p for p in build_all()}).values():
                 print(path)
         elif args.command == "grade-all":
             from .grader.engine import grade_all
