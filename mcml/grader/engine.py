@@ -119,8 +119,8 @@ class Grader:
 
     # -- levels ---------------------------------------------------------------
     def level_template(self) -> LevelResult:
-        from ..template_check import check_cell
-        violations = check_cell(self.gds, self.cell, self.ds)
+        from ..template_check import check_template
+        violations = check_template(self.gds, self.cell)
         if violations:
             return LevelResult("template", FAIL, "; ".join(violations[:4]),
                                {"violations": violations})
