@@ -1,52 +1,41 @@
 """The registry of every cell: everything that iterates over cells reads CELLS.
 
-A lab adds its cell with one line: CellEntry(name, "module:function", lab). The builder
-is imported by name when needed, so a lab whose module is not written yet is skipped
-(build_all reports it) instead of breaking every other cell. A builder is called as
-builder(layout, name) and returns the new top cell named `name`.
+Template cells are listed here; every lab under labs/ adds its reference cell by its
+datasheet alone. A builder is called as builder(layout, name) and returns the new top
+cell named `name`.
 """
 from __future__ import annotations
 
 import importlib
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
 import klayout.db as db
 
-from . import template
+from . import labs, template
 from .harness.common import BUILD
 from .template_cells import FILLER_SLICES, filler_name
-
-REPO = Path(__file__).resolve().parents[1]   # labs/ lives beside mcml/
-
 
 @dataclass(frozen=True)
 class CellEntry:
     name: str       # mcml_<function>_<load>_<drive>
-    builder: str    # "module:function"
+    builder: str    # "module:function", or "" for a lab's reference cell
     lab: str        # "template" or the lab folder name
 
-    def load_builder(self) -> Callable[[db.Layout, str], db.Cell] | None:
-        """The builder function, or None while its module does not exist yet."""
+    def load_builder(self) -> Callable[[db.Layout, str], db.Cell]:
+        if not self.builder:
+            # A lab's reference: rebuilt from the lab's PCell source with its datasheet targets.
+            lab = labs.load_lab(self.lab)
+            return lambda layout, name: lab.build_reference(layout)
         module, _, func = self.builder.partition(":")
-        if str(REPO) not in sys.path:
-            sys.path.insert(0, str(REPO))
-        try:
-            mod = importlib.import_module(module)
-        except ModuleNotFoundError as err:
-            # Only a missing lab module is tolerated; a broken import inside it is a bug.
-            if err.name and (module == err.name or module.startswith(err.name + ".")):
-                return None
-            raise
-        return getattr(mod, func)
+        return getattr(importlib.import_module(module), func)
 
 
 CELLS: list[CellEntry] = [
     *(CellEntry(filler_name(n), "mcml.template_cells:build_filler", "template")
       for n in FILLER_SLICES),
-    CellEntry("mcml_buf_pmos_1", "labs.lab1.cell:build", "lab1"),
+    *(CellEntry(labs.load_lab(name).cell, "", name) for name in labs.lab_names()),
 ]
 
 
@@ -63,11 +52,9 @@ def new_layout() -> db.Layout:
     return layout
 
 
-def build_cell(e: CellEntry, out_dir: Path | None = None) -> Path | None:
-    """Write build/gds/<name>.gds with top cell <name>; None if the builder is absent."""
+def build_cell(e: CellEntry, out_dir: Path | None = None) -> Path:
+    """Write build/gds/<name>.gds with top cell <name>."""
     builder = e.load_builder()
-    if builder is None:
-        return None
     layout = new_layout()
     cell = builder(layout, e.name)
     if cell.name != e.name:
@@ -83,9 +70,5 @@ def build_all(out_dir: Path | None = None, lab: str | None = None) -> list[Path]
     for e in CELLS:
         if lab and e.lab != lab:
             continue
-        path = build_cell(e, out_dir)
-        if path is None:
-            print(f"skip {e.name}: builder {e.builder} not present yet", file=sys.stderr)
-        else:
-            paths.append(path)
+        paths.append(build_cell(e, out_dir))
     return paths

@@ -46,17 +46,18 @@ def test_doc_drift_is_caught():
 
 # --- registry ----------------------------------------------------------------------------
 
-def test_build_all_writes_fillers_and_skips_absent_labs(tmp_path):
-    cells.CELLS.append(cells.CellEntry("mcml_none_x_1", "labs.no_such_lab.cell:build", "none"))
-    try:
-        paths = cells.build_all(tmp_path)
-    finally:
-        cells.CELLS.pop()
+def test_build_all_writes_template_cells(tmp_path):
+    paths = cells.build_all(tmp_path, lab="template")
     names = {p.stem for p in paths}
-    assert {filler_name(n) for n in FILLER_SLICES} <= names
-    assert "mcml_none_x_1" not in names
+    assert names == {filler_name(n) for n in FILLER_SLICES}
     for p in paths:
         assert check_template(p, p.stem) == [], p.stem
+
+
+def test_unknown_builder_is_an_error(tmp_path):
+    with pytest.raises(ModuleNotFoundError):
+        cells.build_cell(cells.CellEntry("mcml_none_x_1", "mcml.no_such_module:build", "none"),
+                         tmp_path)
 
 
 # --- rows under the kit's DRC ------------------------------------------------------------

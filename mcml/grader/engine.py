@@ -19,8 +19,6 @@ import xml.etree.ElementTree as ET
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-import klayout.db as db
-
 from .. import labs
 from ..harness.common import BUILD
 from .inputs import InputError, read_submission
@@ -92,19 +90,9 @@ def _progress(msg: str) -> None:
 
 
 def build_reference_gds(lab: labs.Lab, out_dir: Path | None = None) -> Path:
-    """Rebuild the lab's reference instance from its PCell source into build/gds/<cell>.gds."""
-    out_dir = Path(out_dir or BUILD / "gds")
-    out_dir.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    lab.build_reference(layout)
-    # Keep only the reference cell's tree: PCell variants may leave extra top cells.
-    for top in list(layout.top_cells()):
-        if top.name != lab.cell:
-            top.prune_cell() if hasattr(top, "prune_cell") else layout.delete_cell(top.cell_index())
-    path = out_dir / f"{lab.cell}.gds"
-    layout.write(str(path))
-    return path
+    """Rebuild the lab's reference instance from its PCell source: build/gds/<cell>.gds."""
+    from ..cells import CellEntry, build_cell
+    return build_cell(CellEntry(lab.cell, "", lab.name), out_dir)
 
 
 class Grader:
