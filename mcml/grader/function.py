@@ -63,11 +63,11 @@ def check_function(lab, netlist: Path, workdir: Path, jobs, progress):
     jobs_list = [(bench.logic_deck(ds, netlist, corner, temp, vectors),
                   workdir / f"{corner.name}_{temp}", f"logic_{corner.name}_{temp}")
                  for corner, temp in conds]
-    results = spice.run_many(jobs_list, workers=jobs, progress=progress)
+    results = spice.run_many(jobs_list, workers=jobs, progress=progress is not None)
     mismatches, table = [], []
     for (corner, temp), res in zip(conds, results):
         if not res.ok:
-            mismatches.append(f"{corner.name} {temp} C: simulation failed ({res.error})")
+            mismatches.append(f"{corner.name} {temp} C: simulation failed ({res.reason})")
             continue
         for i, (vec, exp) in enumerate(zip(vectors, expected)):
             for out in outputs:

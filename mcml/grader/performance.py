@@ -17,11 +17,11 @@ def measure(lab, netlist: Path, workdir: Path, jobs, progress) -> list[dict]:
     jobs_list = [(bench.delay_deck(ds, netlist, corner, temp),
                   workdir / f"{corner.name}_{temp}", f"delay_{corner.name}_{temp}")
                  for corner, temp in conds]
-    results = spice.run_many(jobs_list, workers=jobs, progress=progress)
+    results = spice.run_many(jobs_list, workers=jobs, progress=progress is not None)
     rows = []
     for (corner, temp), res in zip(conds, results):
         row = {"corner": corner.name, "temp": temp, "ok": res.ok,
-               "error": None if res.ok else res.error}
+               "error": None if res.ok else res.reason}
         for key in ("tpd", "tpd_lh", "tpd_hl", "swing", "i_ss", "power"):
             row[key] = res.measures.get(key)
         rows.append(row)
