@@ -9,8 +9,9 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -31,10 +32,15 @@ FATAL_PATTERNS = (
     "error: circuit not parsed",
     "error on line",
     "simulation(s) aborted",
+    "is not a valid",          # a deck line ngspice ignored: the circuit is not the one written
 )
 
 _MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
-                      r"(?=\s|$)")
+                      r"\s*(?:$|targ=|from=|at=)", re.IGNORECASE)
+# ngspice's ways of saying a meas found nothing: "meas tran t1 when ... failed!" and
+# "Error: measure  t1  when(WHEN) : out of interval".
+_FAILED_MEASURE = re.compile(r"^\s*(?:meas(?:ure)?\s+\w+\s+(\S+)\s.*failed!|"
+                             r"Error: measure\s+(\S+)\s)", re.IGNORECASE | re.MULTILINE)
 # Lines that look like `name = value` but are not measures (ngspice's own chatter).
 _NOT_MEASURES = {"temp", "tnom", "doing", "reference", "binary", "note"}
 
@@ -53,6 +59,7 @@ class SpiceResult:
     measures: dict[str, float] = field(default_factory=dict)
     log: str = ""
     reason: str = ""          # why .ok is False
+    failed_measures: list[str] = field(default_factory=list)   # meas that found no value
     seconds: float = 0.0
     run_dir: Path | None = None
 
@@ -66,6 +73,15 @@ def parse_measures(log: str) -> dict[str, float]:
     return found
 
 
+def parse_failed_measures(log: str) -> list[str]:
+    names = []
+    for m in _FAILED_MEASURE.finditer(log):
+        name = (m.group(1) or m.group(2)).lower()
+        if name not in names:
+            names.append(name)
+    return names
+
+
 def _fatal_reason(log: str) -> str:
     low = log.lower()
     for pattern in FATAL_PATTERNS:
@@ -77,12 +93,22 @@ def _fatal_reason(log: str) -> str:
     return ""
 
 
+def _place_spiceinit(run_dir: Path) -> None:
+    """ngspice reads .spiceinit from its working folder; it loads the OSDI models.
+    Copied under a unique name, then renamed: parallel decks share a folder, and a
+    plain copy lets one ngspice read a half-written file and miss the models."""
+    target = run_dir / ".spiceinit"
+    source = kit.kit_path("libs.tech", "ngspice", ".spiceinit")
+    tmp = run_dir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    shutil.copy(source, tmp)
+    os.replace(tmp, target)
+
+
 def run_deck(deck: str, run_dir: Path, name: str, timeout: int = 600) -> SpiceResult:
     """Write deck to run_dir/name.cir and run `ngspice -b` there with the kit's .spiceinit."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    # ngspice reads .spiceinit from its working folder; it loads the OSDI models.
-    shutil.copy(kit.kit_path("libs.tech", "ngspice", ".spiceinit"), run_dir / ".spiceinit")
+    _place_spiceinit(run_dir)
     cir = run_dir / f"{name}.cir"
     cir.write_text(deck if deck.endswith("\n") else deck + "\n")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -102,7 +128,9 @@ def run_deck(deck: str, run_dir: Path, name: str, timeout: int = 600) -> SpiceRe
         reason = f"timed out after {timeout} s"
     elif status != 0 and not reason:
         reason = f"ngspice exited with status {status}"
-    return SpiceResult(name, not reason, parse_measures(log), log, reason, seconds, run_dir)
+    measures = parse_measures(log)
+    failed = [m for m in parse_failed_measures(log) if m not in measures]
+    return SpiceResult(name, not reason, measures, log, reason, failed, seconds, run_dir)
 
 
 def _run_job(job) -> SpiceResult:
@@ -111,16 +139,16 @@ def _run_job(job) -> SpiceResult:
 
 
 def run_many(jobs, workers: int | None = None, progress: bool = True) -> list[SpiceResult]:
-    """Run (deck, run_dir, name) jobs over all cores; results come back in job order."""
+    """Run (deck, run_dir, name) jobs over all cores; results come back in job order.
+    Threads suffice: each job is its own ngspice process (OMP_NUM_THREADS=1 each)."""
     jobs = list(jobs)
     if not jobs:
         return []
     workers = workers or os.cpu_count() or 1
     results: list[SpiceResult | None] = [None] * len(jobs)
     t0 = time.monotonic()
-    with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+    with ThreadPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
         futures = {pool.submit(_run_job, job): i for i, job in enumerate(jobs)}
-        from concurrent.futures import as_completed
         for done, fut in enumerate(as_completed(futures), 1):
             i = futures[fut]
             results[i] = fut.result()
