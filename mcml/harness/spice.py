@@ -144,7 +144,7 @@ def run_many(jobs, workers: int | None = None, progress: bool = True) -> list[Sp
     jobs = list(jobs)
     if not jobs:
         return []
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0)) or 1
     results: list[SpiceResult | None] = [None] * len(jobs)
     t0 = time.monotonic()
     with ThreadPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
