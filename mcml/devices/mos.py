@@ -1,7 +1,8 @@
 """sg13_lv_nmos / sg13_lv_pmos drawn from the kit's rule values.
 
-Own coordinates: the channel of finger 0 starts at x = Activ left (0) ... gates are
-vertical GatPoly stripes, Activ runs in x, channel width per finger from y = 0 to w/ng.
+Own coordinates: Activ runs in x from 0; gates are vertical GatPoly stripes; each
+finger's channel spans y = 0 to w/ng. Fingers narrower than a contact get a dogbone
+(Activ widened only around the contacts).
 S/D contact columns alternate S, D, S, ... left to right (column 0 is a source).
 The gate contact bar (GatPoly + one Cont per finger + Metal1) sits above the Activ
 (gate='top') or below it (gate='bottom', the whole device mirrored about the channel
