@@ -22,7 +22,8 @@ from mcml.devices.geometry import r
 from mcml.harness.drc import run_drc
 from mcml.harness.lvs import run_lvs
 
-OUT = BUILD_TESTS / "devices"
+# one folder per xdist worker: a worker that gets tests of this file runs the fixture itself
+OUT = BUILD_TESTS / "devices" / os.environ.get("PYTEST_XDIST_WORKER", "main")
 
 
 @pytest.fixture(scope="module")
