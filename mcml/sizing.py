@@ -36,10 +36,11 @@ GRID = 0.005          # the kit's layout grid: every drawn width snaps to it
 class Choices:
     l_n: float = 0.13       # differential pair: minimum length, for speed
     l_p: float = 0.20       # triode load: a little longer than minimum, for a flatter R(V)
-    l_tail: float = 0.50    # tail: long, for output resistance (tail current vs common mode)
+    l_tail: float = 1.00    # tail: long, so its current moves little with its V_DS, which
+                            # at the slow corner (1.08 V) sits ~0.25 V below the mirror's
     vsg: float = 0.95       # load V_SG at typical (VBP = VDD - vsg): leaves the replica loop
                             # room to lower VBP at the slow corner and raise it at -40 C
-    vbn: float = 0.55       # tail gate bias at typical
+    vbn: float = 0.60       # tail gate bias at typical
     w_min: float = 0.30     # narrowest device we draw (one contact + enclosure fits)
 
 

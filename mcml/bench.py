@@ -1,0 +1,216 @@
+"""SPICE benches for every lab, driven by its datasheet (the grader calls these).
+
+delay_deck: fan-out-of-one delay, swing, tail current and power of one stage.
+logic_deck: the sign of each differential output for a list of input vectors.
+
+Both instantiate the DUT from a netlist file (schematic or Magic-extracted) by port name,
+and bias it the way a real MCML core would be biased:
+  VBN  from a diode-connected NMOS mirror (datasheet bench.mirror) fed by an ideal I_SS;
+  VBP  from a replica loop: a half-circuit of the stage (load device bench.replica, a pair
+       device bench.replica_pair with its gate at VDD, a tail like bench.mirror on VBN)
+       carries the tail's real current, and an ideal amplifier (with a pole, so the
+       transient converges) moves VBP until the replica load drops exactly the target swing.
+       Every stage's load shares that VBP, so the swing holds over process and temperature. A resistor-load lab sets bench.vbp: none.
+       (Lab 4 replaces this ideal loop with a real replica-bias cell.)
+Differential signals use the MCML levels: high = VDD, low = VDD - swing.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from .harness.corners import Corner
+from .harness.netlist import read_subckt_ports
+from .harness.spice import model_lines
+
+# Timing of the delay bench (s). Edges of the ideal source are 30 ps; the DUT sees the
+# edge of an identical driving stage, not the ideal one.
+EDGE = 30e-12
+T_RISE = 0.5e-9        # input of the driver stage goes high here ...
+T_FALL = 1.5e-9        # ... and low here
+T_STOP = 2.5e-9
+T_STEP = 1e-12
+SETTLE = (0.25e-9, 0.05e-9)   # level windows: from this long before an edge to this long before
+AMP_GAIN = 100.0       # replica loop error amplifier (ideal) ...
+AMP_POLE_RC = (1e3, 1e-12)    # ... and its pole, R and C: 1 ns, slow against nothing in the DC op
+
+
+def _pairs(names: list[str]) -> list[str]:
+    """Differential base names in datasheet order: [A_P, A_N, B_P, B_N] -> [A, B]."""
+    out = []
+    for n in names:
+        base = n[:-2]
+        if n.endswith(("_P", "_N")) and base not in out:
+            out.append(base)
+    return out
+
+
+def _stage(name: str, cell: str, ports: list[str], nets: dict[str, str]) -> str:
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise ValueError(f"{cell}: no bench net for ports {missing}")
+    return f"X{name} " + " ".join(nets[p] for p in ports) + f" {cell}"
+
+
+def _bias(ds: dict, vdd: float) -> list[str]:
+    """VBN mirror and VBP replica loop, on nets vbn and vbp."""
+    t, b = ds["targets"], ds["bench"]
+    m = b["mirror"]
+    lines = ["* VBN: diode-connected mirror, ideal reference current I_SS",
+             f"Iref vdd vbn {t['i_ss']}",
+             f"XMref vbn vbn 0 0 sg13_lv_nmos w={m['w']}u l={m['l']}u ng={m.get('ng', 1)} m=1"]
+    if b.get("vbp") == "replica":
+        r, rp = b["replica"], b["replica_pair"]
+        R, C = AMP_POLE_RC
+        lines += ["* VBP: replica half-circuit (load, fully-on pair device, tail on VBN) carries",
+                  "* the tail's own current; an ideal amplifier (gain, one pole) sets VBP so the",
+                  "* replica load drops exactly the target swing (lab 4: a real cell)",
+                  f"XMrepl rep vbp vdd vdd sg13_lv_pmos w={r['w']}u l={r['l']}u "
+                  f"ng={r.get('ng', 1)} m=1",
+                  f"XMrepp rep vdd reps 0 sg13_lv_nmos w={rp['w']}u l={rp['l']}u "
+                  f"ng={rp.get('ng', 1)} m=1",
+                  f"XMrept reps vbn 0 0 sg13_lv_nmos w={m['w']}u l={m['l']}u ng={m.get('ng', 1)} m=1",
+                  f"Vref ref 0 {vdd - t['swing']}",
+                  # rep below ref: the load drops too much, so VBP must fall (more V_SG)
+                  f"Bamp amp 0 V = max(0, min({vdd}, {vdd / 2} + {AMP_GAIN} * (v(rep) - v(ref))))",
+                  f"Ramp amp vbp {R}", f"Camp vbp 0 {C}"]
+    elif b.get("vbp") in (None, "none"):
+        lines.append("Vbp vbp 0 0   ; no VBP device: the net is only tied off")
+    else:
+        raise ValueError(f"bench.vbp must be 'replica' or 'none', not {b.get('vbp')!r}")
+    return lines
+
+
+def _header(ds: dict, dut_netlist: Path, corner: Corner, temp: float, title: str) -> list[str]:
+    return [f"* {title}: {ds['cell']} ({ds['lab']}), {corner.name} "
+            f"({corner.mos_lib_section}, {corner.res_lib_section}), VDD {corner.vdd} V, {temp} C",
+            model_lines(corner).rstrip(), f".include {Path(dut_netlist).resolve()}",
+            f".temp {temp}", ".option rshunt=1e12   ; Magic leaves resistor bodies on C only",
+            f"Vdd vdd 0 {corner.vdd}"]
+
+
+def _levels(ds: dict, vdd: float) -> tuple[float, float]:
+    return vdd, vdd - ds["targets"]["swing"]
+
+
+def _hold_nets(ds: dict, inputs: list[str], skip: str, vdd: float, tag: str) -> tuple[list, dict]:
+    """Held inputs at their sensitising value (datasheet bench.hold, default 1)."""
+    hi, lo = _levels(ds, vdd)
+    lines, nets = [], {}
+    for name in inputs:
+        if name == skip:
+            continue
+        bit = ds["bench"].get("hold", {}).get(name, 1)
+        p, n = (hi, lo) if bit else (lo, hi)
+        lines += [f"V{tag}{name}p {tag}{name.lower()}_p 0 {p}",
+                  f"V{tag}{name}n {tag}{name.lower()}_n 0 {n}"]
+        nets[f"{name}_P"], nets[f"{name}_N"] = f"{tag}{name.lower()}_p", f"{tag}{name.lower()}_n"
+    return lines, nets
+
+
+def delay_deck(datasheet: dict, dut_netlist: Path, corner: Corner, temp: float) -> str:
+    """Fan-out-of-one bench. Chain: ideal 30 ps source -> driver stage -> DUT -> load stage
+    -> second load stage (so the load stage has its own realistic load). All four are the
+    same netlist. Only the DUT has its own VDD/VSS ammeters."""
+    ds, vdd = datasheet, corner.vdd
+    cell = ds["cell"]
+    ports = read_subckt_ports(Path(dut_netlist), cell)
+    inputs, outputs = _pairs(ds["pins"]["inputs"]), _pairs(ds["pins"]["outputs"])
+    toggled = ds["bench"].get("delay_input", inputs[0])
+    out = outputs[0]
+    hi, lo = _levels(ds, vdd)
+    lines = _header(ds, dut_netlist, corner, temp, "delay bench")
+    lines += _bias(ds, vdd)
+    lines += ["* ideal differential source, MCML levels, 30 ps edges",
+              f"Vinp srcp 0 PWL(0 {lo} {T_RISE} {lo} {T_RISE + EDGE} {hi} "
+              f"{T_FALL} {hi} {T_FALL + EDGE} {lo})",
+              f"Vinn srcn 0 PWL(0 {hi} {T_RISE} {hi} {T_RISE + EDGE} {lo} "
+              f"{T_FALL} {lo} {T_FALL + EDGE} {hi})",
+              "Vmdd vdd vdd_dut 0   ; DUT supply ammeter", "Vmss vss_dut 0 0    ; DUT tail ammeter"]
+    chain = [("drv", "src", "in", "vdd", "0"), ("dut", "in", "z", "vdd_dut", "vss_dut"),
+             ("ld1", "z", "z1", "vdd", "0"), ("ld2", "z1", "z2", "vdd", "0")]
+    for name, a, z, vp, vs in chain:
+        hold, nets = _hold_nets(ds, inputs, toggled, vdd, f"h{name}")
+        lines += hold
+        nets |= {f"{toggled}_P": f"{a}p", f"{toggled}_N": f"{a}n", "VBN": "vbn", "VBP": "vbp",
+                 "VDD": vp, "VSS": vs}
+        for o in outputs:   # outputs other than the chained one are left on their own nets
+            nets[f"{o}_P"], nets[f"{o}_N"] = (f"{z}p", f"{z}n") if o == out \
+                else (f"{name}_{o.lower()}_p", f"{name}_{o.lower()}_n")
+        lines.append(_stage(name, cell, ports, nets))
+    # Differential crossings: DUT input (in) and output (z); T_RISE/T_FALL bound each edge.
+    pre, post = SETTLE
+    lines += [f".tran {T_STEP} {T_STOP}", ".control", "run",
+              "let vin = v(inp) - v(inn)", "let vout = v(zp) - v(zn)",
+              f"meas tran d1 trig vin val=0 cross=1 td={T_RISE} targ vout val=0 cross=1 td={T_RISE}",
+              f"meas tran d2 trig vin val=0 cross=1 td={T_FALL} targ vout val=0 cross=1 td={T_FALL}",
+              f"meas tran after1 avg vout from={T_FALL - pre} to={T_FALL - post}",
+              f"meas tran z_a avg v(zp) from={T_FALL - pre} to={T_FALL - post}",
+              f"meas tran z_b avg v(zp) from={T_STOP - pre} to={T_STOP - post}",
+              "meas tran i_dd avg i(vmdd)", "meas tran i_tail avg i(vmss)",
+              # the output edge after the input's rise is a rising one for a non-inverting cell
+              "if after1 > 0", "let tpd_lh = d1", "let tpd_hl = d2", "else",
+              "let tpd_lh = d2", "let tpd_hl = d1", "end",
+              "let tpd = (tpd_lh + tpd_hl) / 2",
+              "let swing = abs(z_a - z_b)",
+              "let i_ss = abs(i_tail)",
+              f"let power = abs(i_dd) * {vdd}",
+              "print tpd_lh tpd_hl tpd swing i_ss power", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+VECTOR_TIME = 1e-9     # each logic vector is held this long; sampled in its last 0.2 ns
+
+
+def logic_deck(datasheet: dict, dut_netlist: Path, corner: Corner, temp: float,
+               vectors: list[dict[str, int]]) -> str:
+    """Apply each vector (P pin = bit, N pin = its complement, MCML levels) in turn to one
+    DUT loaded by an identical stage per output; print vd_<out>_<i> = V(out_P) - V(out_N)
+    averaged at the end of vector i (positive means logic 1)."""
+    ds, vdd = datasheet, corner.vdd
+    cell = ds["cell"]
+    ports = read_subckt_ports(Path(dut_netlist), cell)
+    inputs, outputs = _pairs(ds["pins"]["inputs"]), _pairs(ds["pins"]["outputs"])
+    hi, lo = _levels(ds, vdd)
+    lines = _header(ds, dut_netlist, corner, temp, "logic bench") + _bias(ds, vdd)
+
+    def pwl(bits: list[int]) -> str:
+        pts, level = [], None
+        for i, bit in enumerate(bits):
+            v = hi if bit else lo
+            t0 = i * VECTOR_TIME
+            if level is None:
+                pts.append(f"0 {v}")
+            elif v != level:
+                pts += [f"{t0} {level}", f"{t0 + EDGE} {v}"]
+            level = v
+        return "PWL(" + " ".join(pts) + ")"
+
+    for name in inputs:
+        bits = [int(vec[name]) for vec in vectors]
+        lines += [f"V{name}p {name.lower()}_p 0 {pwl(bits)}",
+                  f"V{name}n {name.lower()}_n 0 {pwl([1 - b for b in bits])}"]
+    nets = {"VBN": "vbn", "VBP": "vbp", "VDD": "vdd", "VSS": "0"}
+    for name in inputs:
+        nets[f"{name}_P"], nets[f"{name}_N"] = f"{name.lower()}_p", f"{name.lower()}_n"
+    for o in outputs:
+        nets[f"{o}_P"], nets[f"{o}_N"] = f"{o.lower()}_p", f"{o.lower()}_n"
+    lines.append(_stage("dut", cell, ports, nets))
+    for o in outputs:   # each output drives an identical stage on its first input
+        hold, lnets = _hold_nets(ds, inputs, inputs[0], vdd, f"h{o.lower()}")
+        lines += hold
+        lnets |= {f"{inputs[0]}_P": f"{o.lower()}_p", f"{inputs[0]}_N": f"{o.lower()}_n",
+                  "VBN": "vbn", "VBP": "vbp", "VDD": "vdd", "VSS": "0"}
+        for oo in outputs:
+            lnets[f"{oo}_P"], lnets[f"{oo}_N"] = f"ld{o}_{oo.lower()}_p", f"ld{o}_{oo.lower()}_n"
+        lines.append(_stage(f"ld{o.lower()}", cell, ports, lnets))
+    t_end = len(vectors) * VECTOR_TIME
+    lines += [f".tran {T_STEP * 5} {t_end}", ".control", "run"]
+    for o in outputs:
+        lines.append(f"let vd_{o.lower()} = v({o.lower()}_p) - v({o.lower()}_n)")
+    for i in range(len(vectors)):
+        t1 = (i + 1) * VECTOR_TIME
+        for o in outputs:
+            lines.append(f"meas tran vd_{o.lower()}_{i} avg vd_{o.lower()} "
+                         f"from={t1 - 0.2e-9} to={t1 - 0.02e-9}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
