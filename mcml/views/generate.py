@@ -1,0 +1,77 @@
+"""`make views`: LEF (Magic) and Liberty (ngspice on the extracted netlist) for every cell
+of the registry, written to views/<cell>/. Deterministic: the same sources give the same
+bytes (see liberty.ROUND); a test regenerates and compares with the committed files."""
+from __future__ import annotations
+
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from .. import labs
+from ..cells import CELLS, CellEntry, build_cell
+from ..harness import spice
+from ..harness.common import BUILD
+from ..harness.lef import write_lefs
+from ..harness.pex import extract
+from . import liberty
+
+VIEWS = Path(__file__).resolve().parents[2] / "views"
+CORNER_ORDER = ("typical", "slow", "fast")
+
+
+def signal_pins(e: CellEntry) -> dict[str, tuple[str, str]]:
+    if e.lab == "template":
+        return {}
+    pins = labs.load_lab(e.lab).datasheet["pins"]
+    return {**{p: ("input", "signal") for p in pins["inputs"]},
+            **{p: ("output", "signal") for p in pins["outputs"]}}
+
+
+def generate(entries: list[CellEntry] | None = None, out_dir: Path | None = None,
+             corners=CORNER_ORDER, work: Path | None = None, log=sys.stderr) -> dict[str, list[Path]]:
+    """Write <out_dir>/<cell>/<cell>.lef and <cell>__<corner>.lib for each entry."""
+    entries = list(entries or CELLS)
+    out_dir = Path(out_dir or VIEWS)
+    work = Path(work or BUILD / "views")
+    t0 = time.monotonic()
+    gds = {e.name: build_cell(e, work / "gds") for e in entries}
+    pex = {e.name: extract(gds[e.name], e.name, work / "pex" / e.name) for e in entries}
+    lefs = write_lefs(gds, work / "lef", {e.name: signal_pins(e) for e in entries})
+    print(f"views: {len(entries)} cells built, extracted, LEF in {time.monotonic() - t0:.1f}s",
+          file=log)
+
+    t1 = time.monotonic()
+    jobs, spans = [], {}
+    for e in entries:
+        if e.lab == "template":
+            continue
+        ds = labs.load_lab(e.lab).datasheet
+        for corner in corners:
+            j = liberty.lab_jobs(ds, pex[e.name], corner, work / "spice" / e.name)
+            spans[(e.name, corner)] = (len(jobs), len(jobs) + len(j))
+            jobs += j
+    results = spice.run_many(jobs, progress=False)
+    print(f"views: characterisation ({len(jobs)} ngspice decks) in "
+          f"{time.monotonic() - t1:.1f}s", file=log)
+
+    written: dict[str, list[Path]] = {}
+    for e in entries:
+        folder = out_dir / e.name
+        folder.mkdir(parents=True, exist_ok=True)
+        lef = folder / f"{e.name}.lef"
+        shutil.copyfile(lefs[e.name], lef)
+        written[e.name] = [lef]
+        for corner in corners:
+            if e.lab == "template":
+                char = liberty.filler_char(e.name, gds[e.name], pex[e.name])
+            else:
+                a, b = spans[(e.name, corner)]
+                char = liberty.lab_char(labs.load_lab(e.lab).datasheet, gds[e.name], corner,
+                                        results[a:b])
+            name = liberty.lib_name(e.name, corner)
+            path = folder / f"{name}.lib"
+            path.write_text(liberty.write_liberty([char], corner, name))
+            written[e.name].append(path)
+    print(f"views: done in {time.monotonic() - t0:.1f}s", file=log)
+    return written
