@@ -31,6 +31,10 @@ else
 	$(PY) -m mcml.cli grade-all
 endif
 
+# LEF + Liberty of every cell into views/ (committed; a test checks they regenerate byte for byte)
+views: setup
+	$(PY) -m mcml.cli views
+
 test: setup
 	$(PY) -m pytest -n $(JOBS) -q tests
 

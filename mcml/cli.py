@@ -13,6 +13,7 @@ def main(argv: list[str] | None = None) -> int:
     sub.add_parser("check-tools", help="stop with one line if a tool or the kit is missing")
     sub.add_parser("cells", help="build every cell to build/gds/<cell>.gds")
     sub.add_parser("lef", help="build every cell and write build/lef/<cell>.lef with Magic")
+    sub.add_parser("views", help="write views/<cell>/ LEF and Liberty (3 corners) for every cell")
     sub.add_parser("grade-all", help="grade every reference lab")
     args = parser.parse_args(argv)
     try:
@@ -28,6 +29,11 @@ def main(argv: list[str] | None = None) -> int:
             from .harness.lef import write_lefs
             for path in write_lefs({p.stem: p for p in build_all()}).values():
                 print(path)
+        elif args.command == "views":
+            from .views.generate import generate
+            for paths in generate().values():
+                for path in paths:
+                    print(path)
         elif args.command == "grade-all":
             from .grader.engine import grade_all
             return grade_all()

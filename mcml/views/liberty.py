@@ -290,26 +290,28 @@ def _r(value: float, kind: str) -> float:
     return round(value, ROUND[kind])
 
 
-def lab_jobs(ds: dict, pex: PexResult, corner: str, run_dir: Path) -> list[tuple]:
+def lab_jobs(ds: dict, pex: PexResult, corner: str, run_dir: Path,
+             slews=SLEWS, loads=LOADS) -> list[tuple]:
     """(deck, run_dir, name) for one lab cell at one corner: one transient per input pair
     (all slews and loads in it) and one AC/op deck."""
     c, temp = CORNERS[corner], LIB_CORNERS[corner][1]
-    points = [(s, l) for s in SLEWS for l in LOADS]
+    points = [(s, l) for s in slews for l in loads]
     jobs = [(transient_deck(ds, pex.netlist, pex.ports, c, temp, pair, points), run_dir,
              f"{ds['cell']}_{corner}_tran_{pair}") for pair in bench._pairs(ds["pins"]["inputs"])]
     jobs.append((ac_deck(ds, pex.netlist, pex.ports, c, temp), run_dir, f"{ds['cell']}_{corner}_ac"))
     return jobs
 
 
-def lab_char(ds: dict, gds: Path, corner: str, results: list[spice.SpiceResult]) -> CellChar:
-    """Tables from the results of lab_jobs (same order)."""
+def lab_char(ds: dict, gds: Path | None, corner: str, results: list[spice.SpiceResult],
+             slews=SLEWS, loads=LOADS) -> CellChar:
+    """Tables from the results of lab_jobs (same order and grid); no GDS: area 0."""
     cell = ds["cell"]
     pairs = bench._pairs(ds["pins"]["inputs"])
     outputs = bench._pairs(ds["pins"]["outputs"])
-    char = CellChar(cell, _area(gds, cell), list(ds["pins"]["inputs"]),
+    char = CellChar(cell, _area(gds, cell) if gds else 0.0, list(ds["pins"]["inputs"]),
                     list(ds["pins"]["outputs"]), list(ds["pins"].get("bias", [])),
                     _liberty_function(ds))
-    n = len(SLEWS) * len(LOADS)
+    n = len(slews) * len(loads)
     vdd = CORNERS[corner].vdd
     for pair, res in zip(pairs, results[:len(pairs)]):
         names = [f"{m}{k}_{o.lower()}" for k in range(n) for o in outputs
@@ -317,8 +319,8 @@ def lab_char(ds: dict, gds: Path, corner: str, results: list[spice.SpiceResult])
         m = _require(res, names)
 
         def table(fmt: str, o: str) -> list[list[float]]:
-            return [[_r(abs(m[fmt.format(k=i * len(LOADS) + j, o=o.lower())]) * 1e9, "time")
-                     for j in range(len(LOADS))] for i in range(len(SLEWS))]
+            return [[_r(abs(m[fmt.format(k=i * len(loads) + j, o=o.lower())]) * 1e9, "time")
+                     for j in range(len(loads))] for i in range(len(slews))]
 
         for o in outputs:
             # Z_P over the P input's rise (edge 1): non-inverting if it rose.
@@ -438,3 +440,32 @@ def write_liberty(chars: list[CellChar], corner: str, library: str) -> str:
         L.append("  }")
     L.append("}")
     return "\n".join(L) + "\n"
+
+
+# --- reading a table back, and the fresh re-simulation of one arc --------------------------
+
+def read_table(lib_text: str, cell: str, pin: str, related: str, name: str):
+    """(index_1, index_2, values) of table `name` of the arc related -> pin of `cell`."""
+    cell_text = lib_text.split(f"  cell ({cell}) {{", 1)[1].split("\n  cell (", 1)[0]
+    pin_text = cell_text.split(f"    pin ({pin}) {{", 1)[1].split("\n    pin (", 1)[0]
+    for timing in pin_text.split("      timing () {")[1:]:
+        if f'related_pin : "{related}";' not in timing:
+            continue
+        body = timing.split(f"        {name} (", 1)[1].split("        }", 1)[0]
+        nums = lambda t: [float(x) for x in re.findall(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", t)]
+        i1 = nums(re.search(r"index_1 \((.*?)\);", body).group(1))
+        i2 = nums(re.search(r"index_2 \((.*?)\);", body).group(1))
+        rows = re.findall(r'"([^"]*)"', body.split("values (", 1)[1])
+        return i1, i2, [nums(r) for r in rows]
+    raise KeyError(f"no arc {related} -> {pin} in {cell}")
+
+
+def resimulate(ds: dict, pex: PexResult, corner: str, pin: str, related: str, name: str,
+               slew: float, load: float, run_dir: Path) -> float:
+    """A fresh ngspice run of one arc at one slew and load; the value in ns."""
+    jobs = lab_jobs(ds, pex, corner, run_dir, (slew,), (load,))
+    pairs = bench._pairs(ds["pins"]["inputs"])
+    results = [spice.run_deck(*job) for job in jobs]
+    char = lab_char(ds, None, corner, results[:len(pairs)] + results[len(pairs):], (slew,), (load,))
+    arc = next(a for a in char.arcs if a.pin == pin and a.related == related)
+    return getattr(arc, name)[0][0]
