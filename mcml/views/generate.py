@@ -32,8 +32,8 @@ def generate(entries: list[CellEntry] | None = None, out_dir: Path | None = None
              corners=CORNER_ORDER, work: Path | None = None, log=sys.stderr) -> dict[str, list[Path]]:
     """Write <out_dir>/<cell>/<cell>.lef and <cell>__<corner>.lib for each entry."""
     entries = list(entries or CELLS)
-    out_dir = Path(out_dir or VIEWS)
-    work = Path(work or BUILD / "views")
+    out_dir = Path(out_dir or VIEWS).resolve()
+    work = Path(work or BUILD / "views").resolve()
     t0 = time.monotonic()
     gds = {e.name: build_cell(e, work / "gds") for e in entries}
     pex = {e.name: extract(gds[e.name], e.name, work / "pex" / e.name) for e in entries}

@@ -1,0 +1,137 @@
+"""Damaged copies of good views and layouts, each built by code from the good one."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import klayout.db as db
+
+from mcml import kit
+from mcml.cells import new_layout
+
+
+# --- views ------------------------------------------------------------------------------
+
+def lef_pin_moved(lef_text: str, pin: str, dy: float = 0.1) -> str:
+    """Every RECT of `pin` moved up by dy (um): the LEF pin no longer lies on its shape."""
+    block = re.search(rf"PIN {pin}\b.*?END {pin}\b", lef_text, re.S).group(0)
+    moved = re.sub(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)",
+                   lambda m: "RECT {} {:.3f} {} {:.3f}".format(
+                       m[1], float(m[2]) + dy, m[3], float(m[4]) + dy), block)
+    assert moved != block
+    return lef_text.replace(block, moved)
+
+
+def liberty_value_scaled(lib_text: str, cell: str, pin: str, related: str, table: str,
+                         i: int, j: int, factor: float = 0.5) -> str:
+    """values[i][j] of one table of one arc multiplied by factor (e.g. a delay halved)."""
+    head, rest = lib_text.split(f"  cell ({cell}) {{", 1)
+    pin_start = rest.index(f"    pin ({pin}) {{")
+    timing = rest.index(f'related_pin : "{related}";', pin_start)
+    start = rest.index(f"        {table} (", timing)
+    end = rest.index("        }", start)
+    body = rest[start:end]
+    values = body.split("values (", 1)[1]
+    rows = re.findall(r'"([^"]*)"', values)
+    cols = rows[i].split(", ")
+    decimals = len(cols[j].split(".")[1]) if "." in cols[j] else 0
+    cols[j] = f"{float(cols[j]) * factor:.{decimals}f}"
+    new_values = values.replace(f'"{rows[i]}"', f'"{", ".join(cols)}"', 1)
+    new_body = body.replace(values, new_values)
+    assert new_body != body
+    return head + f"  cell ({cell}) {{" + rest[:start] + new_body + rest[end:]
+
+
+# --- layouts ----------------------------------------------------------------------------
+
+def kit_copy(path: Path, kit_cell: str = "sg13g2_inv_1", name: str = "mcml_copy_1",
+             trans: db.Trans = db.Trans(db.Trans.M90)) -> Path:
+    """A cell of 'ours' whose Activ, GatPoly and Metal1 are a kit cell's, mirrored."""
+    src = db.Layout()
+    src.read(str(kit.stdcell("gds", "sg13g2_stdcell.gds")))
+    layout = new_layout()
+    cell = layout.create_cell(name)
+    for lname in ("Activ", "GatPoly", "Metal1"):
+        ld = kit.layer(lname)
+        region = db.Region(src.cell(kit_cell).begin_shapes_rec(src.layer(*ld)))
+        cell.shapes(layout.layer(*ld)).insert(region.transformed(trans))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return path
+
+
+def _flat(gds: Path, cell: str) -> tuple[db.Layout, db.Cell]:
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    top.flatten(True)
+    return layout, top
+
+
+def _region(layout, cell, name) -> db.Region:
+    return db.Region(cell.shapes(layout.layer(*kit.layer(name))))
+
+
+def _texts(layout, cell, metal):
+    return [s for s in cell.shapes(layout.layer(*kit.layer(f"{metal}.text"))).each() if s.is_text()]
+
+
+def only_contact_removed(gds: Path, cell: str, out: Path) -> tuple[Path, str]:
+    """Remove a contact that is the only one on its GatPoly polygon (a gate left
+    floating). Returns the GDS and where it was."""
+    layout, top = _flat(gds, cell)
+    cont_layer = layout.layer(*kit.layer("Cont"))
+    conts = db.Region(top.shapes(cont_layer))
+    for poly in sorted(_region(layout, top, "GatPoly").merged().each(), key=lambda p: p.bbox().p1):
+        hit = conts.interacting(db.Region(poly))
+        if hit.count() == 1:
+            c = list(hit.each())[0]
+            for s in list(top.shapes(cont_layer).each()):
+                if s.bbox() == c.bbox():
+                    top.shapes(cont_layer).erase(s)
+            layout.write(str(out))
+            return out, f"contact at {c.bbox().center()}"
+    raise ValueError(f"{cell}: no GatPoly with a single contact")
+
+
+def labels_swapped(gds: Path, cell: str, a: str, b: str, out: Path) -> Path:
+    """Swap the pin names a and b (text and the .pin shapes stay where they are)."""
+    layout, top = _flat(gds, cell)
+    for metal in ("Metal1", "Metal2"):
+        for s in _texts(layout, top, metal):
+            t = s.text
+            if t.string in (a, b):
+                t.string = b if t.string == a else a
+                s.text = t
+    layout.write(str(out))
+    return out
+
+
+def inner_node_cut(gds: Path, cell: str, out: Path, pad: float = 0.05) -> tuple[Path, str]:
+    """The unlabelled Metal1 net with the most contacts is cut apart: its Metal1 is
+    replaced by pads around each of its contacts and vias (a node in pieces)."""
+    layout, top = _flat(gds, cell)
+    m1_layer = layout.layer(*kit.layer("Metal1"))
+    m1 = db.Region(top.shapes(m1_layer)).merged()
+    labels = db.Region()
+    for metal in ("Metal1",):
+        for s in _texts(layout, top, metal):
+            p = s.text.trans.disp
+            labels.insert(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))
+    anchors = _region(layout, top, "Cont") + _region(layout, top, "Via1")
+    best, best_n = None, 1
+    for poly in sorted(m1.each(), key=lambda p: p.bbox().p1):
+        r = db.Region(poly)
+        if not r.interacting(labels).is_empty():
+            continue
+        n = anchors.interacting(r).count()
+        if n > best_n:
+            best, best_n = r, n
+    if best is None:
+        raise ValueError(f"{cell}: no unlabelled Metal1 node with two or more contacts")
+    pads = anchors.interacting(best).sized(int(round(pad / layout.dbu))) & best
+    new_m1 = (m1 - best) + pads
+    top.shapes(m1_layer).clear()
+    top.shapes(m1_layer).insert(new_m1)
+    layout.write(str(out))
+    return out, f"node at {best.bbox()} ({best_n} contacts/vias)"
