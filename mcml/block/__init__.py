@@ -1,0 +1,1 @@
+"""A block placed and routed by OpenROAD-flow-scripts from the library's cells (issue 6)."""
