@@ -41,7 +41,7 @@ NWELL_Y1 = ROW_HEIGHT + 0.39   # 4.17
 NWELL_X_OVERHANG = 0.24
 
 # Device regions (where the PCells put Activ)
-NMOS_Y0 = 0.40              # above the substrate tap and VSS rail
+NMOS_Y0 = 0.48              # tap pSD edge (0.18) + pSD.j (0.30): a gate keeps clear of the tap implant
 NMOS_Y1 = 1.44              # NWELL_Y0 - NW_d (0.31)
 PMOS_Y0 = 2.06              # NWELL_Y0 + NW_c (0.31)
 PMOS_Y1 = 3.33              # below the VDD rail's lower edge with Metal1 spacing

@@ -32,7 +32,7 @@ Everything else in the project reads these names; docs/template.md is generated 
 | `NWELL_Y0` | 1.75 |
 | `NWELL_Y1` | 4.17 |
 | `NWELL_X_OVERHANG` | 0.24 |
-| `NMOS_Y0` | 0.4 |
+| `NMOS_Y0` | 0.48 |
 | `NMOS_Y1` | 1.44 |
 | `PMOS_Y0` | 2.06 |
 | `PMOS_Y1` | 3.33 |
