@@ -108,30 +108,33 @@ def labels_swapped(gds: Path, cell: str, a: str, b: str, out: Path) -> Path:
 
 
 def inner_node_cut(gds: Path, cell: str, out: Path, pad: float = 0.05) -> tuple[Path, str]:
-    """The unlabelled Metal1 net with the most contacts is cut apart: its Metal1 is
-    replaced by pads around each of its contacts and vias (a node in pieces)."""
+    """The inner node (a Metal1 or Metal2 polygon with no label on it, and for Metal1 no
+    via up) with the most contacts/vias is cut apart: the polygon is replaced by pads
+    around each of its contacts/vias (a node in pieces)."""
     layout, top = _flat(gds, cell)
-    m1_layer = layout.layer(*kit.layer("Metal1"))
-    m1 = db.Region(top.shapes(m1_layer)).merged()
-    labels = db.Region()
-    for metal in ("Metal1",):
-        for s in _texts(layout, top, metal):
-            p = s.text.trans.disp
+    conts, vias = _region(layout, top, "Cont"), _region(layout, top, "Via1")
+    best = None
+    for metal, anchors in (("Metal1", conts), ("Metal2", vias)):
+        shapes = db.Region(top.shapes(layout.layer(*kit.layer(metal)))).merged()
+        labels = db.Region()
+        for t in _texts(layout, top, metal):
+            p = t.text.trans.disp
             labels.insert(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))
-    anchors = _region(layout, top, "Cont") + _region(layout, top, "Via1")
-    best, best_n = None, 1
-    for poly in sorted(m1.each(), key=lambda p: p.bbox().p1):
-        r = db.Region(poly)
-        if not r.interacting(labels).is_empty():
-            continue
-        n = anchors.interacting(r).count()
-        if n > best_n:
-            best, best_n = r, n
+        for poly in sorted(shapes.each(), key=lambda p: p.bbox().p1):
+            r = db.Region(poly)
+            if not r.interacting(labels).is_empty():
+                continue
+            if metal == "Metal1" and not r.interacting(vias).is_empty():
+                continue
+            n = anchors.interacting(r).count()
+            if n >= 2 and (best is None or n > best[3]):
+                best = (metal, shapes, r, n, anchors)
     if best is None:
-        raise ValueError(f"{cell}: no unlabelled Metal1 node with two or more contacts")
-    pads = anchors.interacting(best).sized(int(round(pad / layout.dbu))) & best
-    new_m1 = (m1 - best) + pads
-    top.shapes(m1_layer).clear()
-    top.shapes(m1_layer).insert(new_m1)
+        raise ValueError(f"{cell}: no inner Metal1/Metal2 node with two or more contacts")
+    metal, shapes, node, n, anchors = best
+    pads = anchors.interacting(node).sized(int(round(pad / layout.dbu))) & node
+    idx = layout.layer(*kit.layer(metal))
+    top.shapes(idx).clear()
+    top.shapes(idx).insert((shapes - node) + pads)
     layout.write(str(out))
-    return out, f"node at {best.bbox()} ({best_n} contacts/vias)"
+    return out, f"{metal} node at {node.bbox()} ({n} contacts/vias)"
