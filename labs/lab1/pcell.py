@@ -38,11 +38,6 @@ def _rail_space() -> float:
     return kit.rule("M1_e")
 
 
-def tail_y() -> float:
-    """Tail Activ bottom: its gates keep pSD.j from the substrate tap's pSD."""
-    return max(T.NMOS_Y0, T.PSD_TAP_HALF + kit.rule("pSD_j"))
-
-
 def _pair_fits(wf: float, l: float) -> bool:
     """Pair (gate below) with Activ top at NMOS_Y1: its gate metal and the Metal1 that leaves
     it sideways under the first column keep M1.b / M1.e from the VSS rail."""
@@ -124,7 +119,7 @@ def draw(layout: db.Layout, cell: db.Cell, i_ss: float, swing: float, nm: float)
     tp = mos_ports("nmos", tw, tl, tng, "top", strap=False, tap=False)
     t_cols = sorted([*tp["S"], *tp["D"]], key=lambda b: b.left)   # x order: D S D
     t_pitch = t_cols[-1].left - t_cols[0].left                  # halves share an outer column
-    x_t, y_t = 0.20, tail_y()
+    x_t, y_t = 0.20, T.NMOS_Y0   # NMOS_Y0 keeps pSD.j from the tap's pSD
     drains_x, sources_x, gates = [], [], []
     for h in range(TAIL_HALVES):
         x0 = x_t + h * t_pitch
