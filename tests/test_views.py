@@ -97,10 +97,10 @@ def library():
 
 
 def test_library_rows_drc_clean(library):
-    layout, top, _ = library
+    layout, top, where = library
     gds = rows.write(layout, OUT / "library.gds")
     result = run_drc(gds, top.name, OUT / "drc_library")
-    assert result.clean, result.summary()
+    assert result.clean, rows.marker_cells(result.report, where)
 
 
 def test_spacing_cut_is_caught():

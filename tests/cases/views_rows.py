@@ -50,6 +50,27 @@ def library_layout(entries: list[CellEntry] | None = None) -> tuple[db.Layout, d
     return layout, top, where
 
 
+def marker_cells(lyrdb: Path, where: dict) -> list[str]:
+    """'rule: cell at (x, y)' for each DRC marker, by the band of rows it lies in."""
+    import klayout.rdb as rdb
+    report = rdb.ReportDatabase("")
+    report.load(str(lyrdb))
+    bands = sorted((y * T.DBU, name) for name, (_, y) in where.items())
+    out = []
+    for item in report.each_item():
+        rule = report.category_by_id(item.category_id()).name()
+        for value in item.each_value():
+            shape = value.box() if value.is_box() else value.polygon() if value.is_polygon() \
+                else value.edge_pair() if value.is_edge_pair() else None
+            if shape is None:
+                continue
+            c = shape.bbox().center()
+            # a band starts half a rail below its origin
+            names = [n for y0, n in bands if y0 - T.RAIL_WIDTH <= c.y]
+            out.append(f"{rule}: {names[-1] if names else '?'} at ({c.x:.3f}, {c.y:.3f})")
+    return out
+
+
 def spacing_cut(layout: db.Layout, top: db.Cell, where: dict, cell: str) -> None:
     """Damage: a Metal1 bar M1_b minus one grid step beyond the VSS rail end of the lone
     instance of `cell` (a pure Metal1 spacing violation, nothing else touched)."""
