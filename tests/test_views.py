@@ -3,6 +3,7 @@ damaged copy built by code (tests/cases/views_damage.py, views_rows.py) and must
 from __future__ import annotations
 
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -63,6 +64,26 @@ def test_changed_byte_is_caught(regen, tmp_path):
     lib = sorted(copy.rglob("*.lib"))[0]
     lib.write_text(lib.read_text().replace("nom_voltage : ", "nom_voltage :  ", 1))
     assert differing(fresh, copy) == [f"differs: {lib.relative_to(copy)}"]
+
+
+# --- the kit's units and thresholds, exactly ------------------------------------------------
+
+def header_differences(text: str, corner: str) -> list[str]:
+    lines = set(text.splitlines())
+    return [f"{k} {v}" for k, v in liberty.kit_header(corner).items() if f"  {k} {v};" not in lines]
+
+
+@pytest.mark.parametrize("corner", CORNER_ORDER)
+def test_liberty_header_is_the_kits(corner):
+    for lib in _libs(corner):
+        assert header_differences(lib.read_text(), corner) == [], lib.name
+    assert liberty.kit_header(corner)["time_unit"] == ': "1ns"'
+
+
+def test_changed_unit_is_caught():
+    lib = _libs("typical")[0]
+    bad = lib.read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"')
+    assert header_differences(bad, "typical") == ['time_unit : "1ns"']
 
 
 # --- LEF ----------------------------------------------------------------------------------
@@ -151,7 +172,6 @@ def test_sta_damaged_liberty_is_caught(tmp_path):
     lib = VIEWS / e.name / f"{liberty.lib_name(e.name, 'typical')}.lib"
     text = lib.read_text()
     # one table row one value short
-    import re
     bad_text = re.sub(r'"([\d.]+), ([\d.]+), ([\d.]+)", \\', r'"\1, \2", \\', text, count=1)
     if bad_text == text:   # a cell without tables: drop a pin's closing brace instead
         bad_text = text.replace("    pg_pin (VSS) {", "    pg_pin (VSS) ", 1)

@@ -3,8 +3,10 @@ netlist, and a deterministic writer.
 
 How a current-mode cell is described (a timer only sees times and capacitances):
 - Each differential pair is two bus-less pins (A_P, A_N); each output pin has a timing arc
-  from every input pin, its sense taken from the simulation. `complementary_pin` names the
-  other half of a pair (a Liberty attribute that OpenSTA reads without complaint).
+  from every input pin, its sense taken from the simulation. `complementary_pin` (a
+  Liberty attribute for differential pins) names the other half of a pair; OpenSTA 3.1
+  reads it without a warning but, as with any attribute it does not model, ignores it:
+  to the timer the pair is two single-ended pins with their own arcs.
 - Thresholds: the kit's 50 % delay and 20/80 % slew thresholds, taken of the MCML swing
   (VDD - swing .. VDD), not of VDD: a CML pin never crosses VDD/2. With complementary
   pins the 50 % point of each pin is the differential zero crossing, which is where the
