@@ -35,6 +35,10 @@ endif
 views: setup
 	$(PY) -m mcml.cli views
 
+# Every cell placed and routed with OpenROAD-flow-scripts beside kit cells; DRC, LVS, STA
+block: setup
+	$(PY) -m mcml.cli block
+
 test: setup
 	$(PY) -m pytest -n $(JOBS) -q tests
 

@@ -14,6 +14,8 @@ def main(argv: list[str] | None = None) -> int:
     sub.add_parser("cells", help="build every cell to build/gds/<cell>.gds")
     sub.add_parser("lef", help="build every cell and write build/lef/<cell>.lef with Magic")
     sub.add_parser("views", help="write views/<cell>/ LEF and Liberty (3 corners) for every cell")
+    sub.add_parser("block", help="place and route every cell in a block with ORFS, check it, "
+                   "write reports/block.md")
     sub.add_parser("grade-all", help="grade every reference lab")
     args = parser.parse_args(argv)
     try:
@@ -34,6 +36,9 @@ def main(argv: list[str] | None = None) -> int:
             for paths in generate().values():
                 for path in paths:
                     print(path)
+        elif args.command == "block":
+            from .block.run import main as block_main
+            return block_main()
         elif args.command == "grade-all":
             from .grader.engine import grade_all
             return grade_all()

@@ -1,15 +1,17 @@
 """`make block`: generate, run ORFS, check everything, write reports/block.md."""
 from __future__ import annotations
 
+import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit
+from ..harness.common import ToolError
 from ..harness.drc import DrcResult, run_drc
 from ..harness.lvs import LvsResult, run_lvs
 from . import checks
-from .design import BLOCK_DIR, CORE_UM, DESIGN, Design, write_design
+from .design import BLOCK_DIR, CORE_UM, DESIGN, Design, ViewError, write_design
 from .flow import FlowRun, orfs_flow, run_flow
 
 REPORT = Path(__file__).resolve().parents[2] / "reports" / "block.md"
@@ -99,11 +101,13 @@ as a routed net (kit fillers, which carry no Metal2, are never inside the group)
 """
 
 
-def run_block(entries=None, write_report: bool = True) -> BlockResult:
+def run_block(entries=None, write_report: bool = True, root: Path | None = None) -> BlockResult:
+    """root: where everything goes (build/block by default; tests use their own)."""
     kit.pdk_root()
-    design = write_design(BLOCK_DIR / "design", entries)
-    flow = run_flow(design, BLOCK_DIR / "orfs")
-    result = check_block(design, flow, BLOCK_DIR / "checks")
+    root = Path(root or BLOCK_DIR)
+    design = write_design(root / "design", entries)
+    flow = run_flow(design, root / "orfs")
+    result = check_block(design, flow, root / "checks")
     if write_report:
         REPORT.parent.mkdir(exist_ok=True)
         REPORT.write_text(report(result))
@@ -111,7 +115,11 @@ def run_block(entries=None, write_report: bool = True) -> BlockResult:
 
 
 def main() -> int:
-    r = run_block()
+    try:
+        r = run_block()
+    except (ToolError, ViewError) as err:
+        print(f"block: {err}", file=sys.stderr)
+        return 1
     print(f"block: route violations {r.route_violations}, placement "
           f"{'ok' if not r.placement_problems else r.placement_problems}, sta "
           f"{'ok' if r.sta.clean else r.sta.problems}, drc {r.drc.summary()}, "
