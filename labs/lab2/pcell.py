@@ -1,0 +1,260 @@
+"""Lab 2 reference: MCML buffer with poly resistor loads (rppd or rhigh), in the slice template.
+
+Parameters are design targets (i_ss, swing, nm) and the resistor kind. mcml/sizing.py sizes
+the NMOS half (000_09eb028cc732efb4.txt, eqs. 10, 12); the load is R_D = swing / I_SS
+(eq. 1) drawn as a strip of the minimum width whose length comes from R = r*l + R_0
+(eq. 14), with r and R_0 measured by ngspice on the kit's models (labs/lab2/res_fit.yaml,
+written by `python -m mcml.study.sheet`).
+
+Floorplan (x grows right):
+  band above NWELL_Y0 | R1 (Z_N .. VDD) over the pair, R2 (VDD .. Z_P) to its right
+  NMOS row            | tail halves: D S D S D .. | A_P tab | MN1 S D S .. | MN2 .. S | A_N tab
+The NMOS half is lab 1's floorplan (a lab-local copy, so lab 2 stands on its own), with the
+pair split into `units` ng=2 groups per side and the tail into as many ng=2 halves as its
+width needs, so that sweep cells keep the sizing at any I_SS. The resistors lie along x
+in the NWell band (their substrate terminal is the NWell, VDD). Z_N rises from MN1's drain
+into R1's left head; Z_P runs right on Metal1 under the resistors into R2's right head.
+Both resistors' inner heads join one Metal1 strap up to the VDD rail.
+The VBP track runs through the cell unused (a resistor needs no bias); the bench ties it.
+"""
+from __future__ import annotations
+
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from mcml import kit, sizing, template as T               # noqa: E402
+from mcml.devices.geometry import snap_up                  # noqa: E402
+from mcml.devices.mos import draw_mos, mos_ports           # noqa: E402
+from mcml.devices.resistor import draw_res, res_ports      # noqa: E402
+from mcml.study import sheet                               # noqa: E402
+
+CELL = "mcml_buf_rppd_1"
+LOADS = ("rppd", "rhigh")
+PIN_H = 0.20           # signal pin height; pins sit M1.b above the pair's source columns
+TAIL_FINGER_MAX = 0.64 # tallest tail finger this floorplan was checked DRC-clean with
+RES_YC = 2.95          # resistor body centre: above the Z_P run, below the VDD rail
+RES_GAP = 0.75         # between the inner heads: their pSD and EXTBlock keep pSD.b, EXTB.b
+
+
+def tail_y() -> float:
+    """Tail Activ bottom: its gates keep pSD.j from the substrate tap's pSD."""
+    return max(T.NMOS_Y0, T.PSD_TAP_HALF + kit.rule("pSD_j"))
+
+
+def _pair_fits(wf: float, l: float) -> bool:
+    """Pair finger (gate below, Activ top at NMOS_Y1): its gate metal and the run under the
+    first column keep M1.b / M1.e from the VSS rail."""
+    p = mos_ports("nmos", wf * 2, l, 2, "bottom", strap=False, tap=False)
+    y0 = T.NMOS_Y1 - wf
+    g, col = p["G"][0], p["S"][0]
+    rail_top = T.VSS_RAIL_Y + T.RAIL_WIDTH / 2
+    ext_top = y0 + col.bottom - kit.rule("M1_b")
+    return (y0 + g.bottom >= rail_top + kit.rule("M1_b") - 1e-9
+            and ext_top - kit.rule("M1_a") >= rail_top + kit.rule("M1_e") - 1e-9)
+
+
+def layout_sizes(i_ss: float, swing: float, nm: float, load: str = "rppd") -> dict:
+    """Drawn sizes: pair (w total, l, ng) per side, tail (w, l, ng) per half and the number
+    of halves, resistor (kind, w, l). More fingers, never a trimmed finger: the sizing holds."""
+    if load not in LOADS:
+        raise ValueError(f"load must be one of {LOADS}")
+    s = sizing.size_stage(i_ss, swing, nm)
+    units = 1
+    while not _pair_fits(snap_up(s.w_n / (2 * units)), s.l_n):
+        units += 1
+        if units > 64:
+            raise ValueError("no pair finger fits the row")
+    pair_f = snap_up(s.w_n / (2 * units))
+    halves = max(2, math.ceil(s.w_tail / (2 * TAIL_FINGER_MAX) - 1e-9))
+    tail_f = snap_up(s.w_tail / (2 * halves))
+    r_l = sheet.length_for(load, sizing.r_d(i_ss, swing))
+    return {"pair": (round(pair_f * 2 * units, 3), s.l_n, 2 * units),
+            "tail": (round(tail_f * 2, 3), s.l_tail, 2), "halves": halves,
+            "res": (load, sheet.width(load), max(r_l, kit.rule("Rppd_e")))}
+
+
+class _Pen:
+    """Boxes (um) onto kit layers of one cell."""
+
+    def __init__(self, layout: db.Layout, cell: db.Cell):
+        self.layout, self.cell = layout, cell
+
+    def box(self, layer: str, x0, y0, x1, y1) -> db.Box:
+        b = T.box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        self.cell.shapes(self.layout.layer(*kit.layer(layer))).insert(b)
+        return b
+
+    def via1(self, xc: float, yc: float) -> None:
+        """Via1 with Metal1 (V1.c/V1.c1) and Metal2 (Mn.c) enclosure around it."""
+        a, e, e1, m2e = kit.rule("V1_a"), kit.rule("V1_c"), kit.rule("V1_c1"), kit.rule("Mn_c1")
+        h = a / 2
+        self.box("Via1", xc - h, yc - h, xc + h, yc + h)
+        self.box("Metal1", xc - h - e, yc - h - e1, xc + h + e, yc + h + e1)
+        self.box("Metal2", xc - h - m2e, yc - h - kit.rule("Mn_c"), xc + h + m2e,
+                 yc + h + kit.rule("Mn_c"))
+
+
+def _cols(ports) -> list[db.DBox]:
+    return sorted([*ports["S"], *ports["D"]], key=lambda b: b.left)
+
+
+def draw(layout: db.Layout, cell: db.Cell, i_ss: float, swing: float, nm: float,
+         load: str = "rppd") -> dict:
+    sz = layout_sizes(i_ss, swing, nm, load)
+    pen = _Pen(layout, cell)
+    m1a, m1b, v1 = kit.rule("M1_a"), kit.rule("M1_b"), kit.rule("V1_a")
+    pad_half = v1 / 2 + kit.rule("V1_c")
+    strap_y = T.VBN_Y + T.BIAS_WIDTH / 2 + kit.rule("Mn_b")   # Metal2 source strap bottom
+    strap = (strap_y, strap_y + kit.rule("Mn_a"))
+    strap_vc = (strap[0] + strap[1]) / 2
+
+    # --- tail: ng=2 halves side by side sharing outer (drain) columns, gate bar on top ----
+    tw, tl, tng = sz["tail"]
+    t_cols = _cols(mos_ports("nmos", tw, tl, tng, "top", strap=False, tap=False))
+    t_pitch = t_cols[-1].left - t_cols[0].left
+    x_t, y_t = 0.20, tail_y()
+    drains_x, sources_x, gates = [], [], []
+    for h in range(sz["halves"]):
+        p = draw_mos(layout, cell, "nmos", tw, tl, tng, "top", strap=False, tap=False,
+                     trans=db.DCplxTrans(x_t + h * t_pitch, y_t))
+        cols = _cols(p)
+        drains_x += [cols[0], cols[2]]
+        sources_x.append(cols[1])
+        gates.append(p["G"][0])
+    for col in sources_x:      # middle column: down onto the VSS rail
+        pen.box("Metal1", col.left, T.VSS_RAIL_Y, col.right, col.top)
+    tail_pads = []
+    for col in {round(c.left, 4): c for c in drains_x}.values():
+        pen.box("Metal1", col.left, col.bottom, col.right, strap_vc)
+        pen.via1(col.center().x, strap_vc)
+        tail_pads.append(col.center().x)
+    for g in gates:            # gate bar -> tab over the first gate -> Via1 onto VBN
+        xc = g.left + pad_half
+        pen.box("Metal1", xc - pad_half, T.VBN_Y, xc + pad_half, g.top)
+        pen.via1(xc, T.VBN_Y)
+    tail_pad_right = max(tail_pads) + pad_half
+
+    # --- differential pair: gate bar below; MN1 and MN2 share their meeting source column -
+    pw, pl, png = sz["pair"]
+    p_cols = _cols(mos_ports("nmos", pw, pl, png, "bottom", strap=False, tap=False))
+    p_shift = p_cols[-1].left - p_cols[0].left
+    tab_w = 0.295
+    ox = snap_up(tail_pad_right + m1b + T.PIN_MIN_WIDTH + m1b + pad_half - p_cols[0].center().x)
+    y_p = round(T.NMOS_Y1 - pw / png, 3)                        # Activ top at NMOS_Y1
+    mn = [draw_mos(layout, cell, "nmos", pw, pl, png, "bottom", strap=False, tap=False,
+                   trans=db.DCplxTrans(ox + k * p_shift, y_p)) for k in range(2)]
+    pair_sources = {round(b.left, 4): b for p in mn for b in p["S"]}.values()
+    # short fingers' columns grow up to the Metal1 minimum area: the pins keep M1.b above them
+    pin_y0 = snap_up(max(T.PIN_BAND_Y0, max(c.top for c in pair_sources) + m1b))
+    PIN_Y = (pin_y0, round(pin_y0 + PIN_H, 3))
+    for col in pair_sources:
+        pen.box("Metal1", col.left, col.bottom, col.right, strap_vc)
+        pen.via1(col.center().x, strap_vc)
+    pen.box("Metal2", min(tail_pads) - pad_half - 0.04, strap[0],
+            max(c.center().x for c in pair_sources) + pad_half + 0.04, strap[1])
+    pins = {}
+    for k, (name, side) in enumerate((("A_P", -1), ("A_N", +1))):
+        g = mn[k]["G"][0]
+        cols = _cols(mn[k])
+        edge = cols[0].center().x - pad_half if side < 0 else cols[-1].center().x + pad_half
+        t0 = edge - m1b if side < 0 else edge + m1b
+        t1 = t0 - tab_w if side < 0 else t0 + tab_w
+        ext = (cols[0].bottom - m1b - m1a, cols[0].bottom - m1b)
+        pen.box("Metal1", min(g.left, t1) if side < 0 else g.left, ext[0],
+                max(g.right, t1) if side > 0 else g.right, ext[1])
+        pen.box("Metal1", t0, ext[0], t1, PIN_Y[1])
+        far = t0 - T.PIN_MIN_WIDTH if side < 0 else t0 + T.PIN_MIN_WIDTH
+        pins[name] = pen.box("Metal1", t0, PIN_Y[0], far, PIN_Y[1])
+    # drains up into one pin bar per side (a single drain: a pin box centred on it)
+    risers = {}
+    for k, name in ((0, "Z_N"), (1, "Z_P")):
+        ds = sorted(mn[k]["D"], key=lambda b: b.left)
+        for d in ds:
+            pen.box("Metal1", d.left, d.bottom, d.right, PIN_Y[1])
+        xc = ds[0].center().x
+        x0 = min(xc - T.PIN_MIN_WIDTH / 2, ds[0].left)
+        x1 = max(xc + T.PIN_MIN_WIDTH / 2, ds[-1].right)
+        pins[name] = pen.box("Metal1", x0, PIN_Y[0], x1, PIN_Y[1])
+        risers[name] = ds[0]
+
+    # --- resistors along x in the NWell band: R1 Z_N..VDD, R2 VDD..Z_P ---------------------
+    kind, rw, rl = sz["res"]
+    rot = db.DCplxTrans(1, 270, False, 0, 0)           # body x 0..l, y -w..0; A left, B right
+    own = {k: [rot * b for b in v] for k, v in res_ports(kind, rw, rl, tap=False).items()}
+    dy = RES_YC + rw / 2
+    zn = risers["Z_N"]
+    x1 = zn.center().x - own["A"][0].center().x        # R1's left head over MN1's first drain
+    gap = own["B"][0].right - own["A"][0].left + RES_GAP
+    r1 = draw_res(layout, cell, kind, rw, rl, tap=False, trans=db.DCplxTrans(x1, dy) * rot)
+    r2 = draw_res(layout, cell, kind, rw, rl, tap=False, trans=db.DCplxTrans(x1 + gap, dy) * rot)
+    a1, b1, a2, b2 = r1["A"][0], r1["B"][0], r2["A"][0], r2["B"][0]
+    pen.box("Metal1", zn.left, PIN_Y[1], zn.right, a1.center().y)           # Z_N up
+    pen.box("Metal1", b1.left, b1.bottom, a2.right, b1.top)                  # inner heads
+    xm = (b1.left + a2.right) / 2
+    pen.box("Metal1", xm - m1a, b1.bottom, xm + m1a, T.VDD_RAIL_Y)          # up to VDD
+    zp = risers["Z_P"]
+    run = (PIN_Y[1] + m1b, PIN_Y[1] + m1b + m1a)        # Z_P run, clear of the A_N tab
+    if run[1] + m1b > min(a1.bottom, b2.bottom):
+        raise ValueError("the Z_P run does not clear the resistor heads")
+    pen.box("Metal1", zp.left, PIN_Y[1], zp.right, run[1])
+    xr = b2.center().x
+    pen.box("Metal1", zp.left, run[0], xr + m1a / 2, run[1])
+    pen.box("Metal1", xr - m1a / 2, run[0], xr + m1a / 2, b2.center().y)
+
+    right = max(max(b.right for b in pins.values()) * T.DBU, b2.right,
+                db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("EXTBlock")))).bbox().right
+                * T.DBU)
+    slices = math.ceil((right + 0.20) / T.SLICE_PITCH - 1e-9)
+    T.draw_frame(layout, cell, slices)
+    for name, b in pins.items():
+        T.label(cell, layout, "Metal1", name, b)
+    return sz
+
+
+def build(layout: db.Layout, name: str = CELL, i_ss: float = 50e-6, swing: float = 0.35,
+          nm: float = 0.10, load: str = "rppd", **_ignored) -> db.Cell:
+    """The reference cell as plain geometry (no PCell machinery needed)."""
+    cell = layout.create_cell(name)
+    draw(layout, cell, i_ss, swing, nm, load)
+    return cell
+
+
+def cdl(name: str, i_ss: float = 50e-6, swing: float = 0.35, nm: float = 0.10,
+        load: str = "rppd", **_ignored) -> str:
+    """The netlist of what draw() makes, for study cells (the reference's CDL is hand-written
+    and a test compares it with this)."""
+    sz = layout_sizes(i_ss, swing, nm, load)
+    pw, pl, png = sz["pair"]
+    tw, tl, tng = sz["tail"]
+    kind, rw, rl = sz["res"]
+    lines = [f".SUBCKT {name} A_P A_N Z_P Z_N VBN VBP VDD VSS",
+             f"MN1 Z_N A_P S VSS sg13_lv_nmos W={pw:g}u L={pl:g}u ng={png}",
+             f"MN2 Z_P A_N S VSS sg13_lv_nmos W={pw:g}u L={pl:g}u ng={png}"]
+    lines += [f"MN{3 + h} S VBN VSS VSS sg13_lv_nmos W={tw:g}u L={tl:g}u ng={tng}"
+              for h in range(sz["halves"])]
+    lines += [f"R1 Z_N VDD VDD {kind} w={rw:g}u l={rl:g}u", f"R2 VDD Z_P VDD {kind} w={rw:g}u l={rl:g}u",
+              ".ENDS"]
+    return "\n".join(lines) + "\n"
+
+
+class McmlBufRes(db.PCellDeclarationHelper):
+    """mcml_buf_rppd / mcml_buf_rhigh: an MCML buffer with poly resistor loads."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("i_ss", self.TypeDouble, "Tail current I_SS (A)", default=50e-6)
+        self.param("swing", self.TypeDouble, "Single-ended swing (V)", default=0.35)
+        self.param("nm", self.TypeDouble, "Noise margin (V)", default=0.10)
+        self.param("load", self.TypeString, "Resistor (rppd or rhigh)", default="rppd",
+                   choices=[(k, k) for k in LOADS])
+
+    def display_text_impl(self):
+        return f"mcml_buf_{self.load}(I_SS={self.i_ss * 1e6:g}u, swing={self.swing:g})"
+
+    def produce_impl(self):
+        draw(self.layout, self.cell, self.i_ss, self.swing, self.nm, self.load)
