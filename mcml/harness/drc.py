@@ -1,14 +1,12 @@
 """DRC with the kit's run_drc.py (full deck incl. extra rules, no density)."""
 from __future__ import annotations
 
-import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.rdb as rdb
 
-from .. import kit
-from .common import BUILD, ToolError, run
+from .common import BUILD, run_kit_script
 
 
 @dataclass
@@ -44,18 +42,10 @@ def count_markers(lyrdb: Path) -> dict[str, int]:
 
 def run_drc(gds: Path, topcell: str, run_dir: Path | None = None) -> DrcResult:
     run_dir = Path(run_dir or BUILD / "drc" / topcell)
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    script = kit.klayout_tech() / "drc" / "run_drc.py"
-    cmd = [kit.kit_python(), str(script), f"--path={Path(gds).resolve()}",
-           f"--topcell={topcell}", f"--run_dir={run_dir.resolve()}", "--no_density"]
     # run_drc.py exits 1 on violations too, so its status is not the verdict: the report is.
-    run(cmd, run_dir, run_dir / "run.log")
-    reports = sorted(run_dir.glob("*.lyrdb"))
-    if not reports:
-        tail = (run_dir / "run.log").read_text(errors="replace")[-2000:]
-        raise ToolError(f"DRC of {topcell} wrote no report:\n{tail}")
+    report = run_kit_script("drc", [f"--path={Path(gds).resolve()}", "--no_density"],
+                            run_dir, "*.lyrdb", topcell)
+    reports = sorted(report.parent.glob("*.lyrdb"))
     counts: dict[str, int] = {}
     for rep in reports:
         for k, v in count_markers(rep).items():

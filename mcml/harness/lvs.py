@@ -4,14 +4,14 @@ run_lvs.py exits 0 even on a mismatch, so the verdict is read from the .lvsdb
 cross-reference, never from the exit status."""
 from __future__ import annotations
 
-import shutil
+import re
+
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
-from .. import kit
-from .common import BUILD, ToolError, run
+from .common import BUILD, run_kit_script
 
 
 @dataclass
@@ -77,22 +77,15 @@ def read_lvsdb(path: Path, cell: str) -> LvsResult:
 def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path | None = None,
             run_mode: str = "flat") -> LvsResult:
     run_dir = Path(run_dir or BUILD / "lvs" / topcell)
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    script = kit.klayout_tech() / "lvs" / "run_lvs.py"
-    cmd = [kit.kit_python(), str(script), f"--layout={Path(gds).resolve()}",
-           f"--netlist={Path(cdl).resolve()}", f"--topcell={topcell}",
-           f"--run_dir={run_dir.resolve()}", f"--run_mode={run_mode}"]
-    run(cmd, run_dir, run_dir / "run.log")
-    reports = sorted(run_dir.glob("*.lvsdb"))
-    if not reports:
-        tail = (run_dir / "run.log").read_text(errors="replace")[-2000:]
-        raise ToolError(f"LVS of {topcell} wrote no .lvsdb:\n{tail}")
-    result = read_lvsdb(reports[0], topcell)
-    # The log's Outcome line must agree with our reading of the cross-reference.
-    log = (run_dir / "run.log").read_text(errors="replace")
-    if result.match and "FAIL" in log.split("Outcome")[-1][:200] and "Outcome" in log:
+    # run_lvs.py exits 0 on a mismatch: the .lvsdb cross-reference is the verdict.
+    report = run_kit_script("lvs", [f"--layout={Path(gds).resolve()}",
+                                    f"--netlist={Path(cdl).resolve()}", f"--run_mode={run_mode}"],
+                            run_dir, "*.lvsdb", topcell)
+    result = read_lvsdb(report, topcell)
+    # The deck also fails on port mismatches the cross-reference may not show (an unnamed
+    # net left where a pin label was): its Outcome line must agree with our reading.
+    outcome = re.search(r"Outcome\s*\|\s*([^|]*)", (run_dir / "run.log").read_text(errors="replace"))
+    if result.match and outcome and "FAIL" in outcome.group(1):
         result.match = False
-        result.circuits.append("log reports FAIL")
+        result.circuits.append(f"deck reports {outcome.group(1).strip()}")
     return result
