@@ -5,7 +5,6 @@ cross-reference, never from the exit status."""
 from __future__ import annotations
 
 import re
-
 from dataclasses import dataclass, field
 from pathlib import Path
 
