@@ -276,7 +276,7 @@ class Design:
 
 def write_design(d: Path | None = None, entries=None) -> Design:
     """entries: the cells to use, all of CELLS by default."""
-    d = Path(d or BLOCK_DIR / "design")
+    d = Path(d or BLOCK_DIR / "design").resolve()   # ORFS runs in its own folder
     d.mkdir(parents=True, exist_ok=True)
     views = collect_views(d.parent / "views", entries)
     net = netlist(views)
