@@ -24,10 +24,10 @@ def main(argv: list[str] | None = None) -> int:
         print(f"mcml-grade: {err}", file=sys.stderr)
         return 2
     print(verdict.table())
-    if args.json:
-        verdict.write_json(args.json)
-    if args.junit:
-        verdict.write_junit(args.junit)
+    for path, write in ((args.json, verdict.write_json), (args.junit, verdict.write_junit)):
+        if path:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            write(path)
     return 0 if verdict.passed else 1
 
 

@@ -6,7 +6,7 @@
   extraction Magic R+C extraction to a netlist ngspice runs
   function   extracted netlist vs the lab's Verilog model on input vectors
   swing      single-ended swing at every datasheet condition vs target and tolerance
-  delay      fan-out-of-one delay at every condition vs the reference's, with tolerance
+  delay      fan-out-of-one delay at every condition vs the datasheet max_tpd and the reference's
 
 A level that cannot run because one it needs failed is 'not run' and never passes.
 """

@@ -1,5 +1,6 @@
 """Swing and delay levels: fan-out-of-one benches on the extracted netlist at every
-datasheet condition, the reference's delay as the yardstick."""
+datasheet condition. Delay: the datasheet's per-corner design limit (targets.max_tpd) and
+the reference's delay as a second yardstick."""
 from __future__ import annotations
 
 import json
@@ -45,6 +46,43 @@ def reference_rows(lab, jobs, progress) -> list[dict]:
     return rows
 
 
+def judge_delay(ds: dict, rows: list[dict], ref_rows: list[dict]) -> tuple[bool, str, list[str]]:
+    """Delay verdict at every condition: at most the datasheet's design limit for the corner
+    (targets.max_tpd, a spec the reference must meet too) and at most (1 + tolerance.delay)
+    times the reference's delay at the same condition."""
+    limits = ds["targets"].get("max_tpd") or {}
+    dtol = ds["tolerance"]["delay"]
+    ref = {(r["corner"], r["temp"]): r.get("tpd") for r in ref_rows}
+    problems, ratios, margins = [], [], []
+    for r in rows:
+        where = f"{r['corner']} {r['temp']} C"
+        limit = limits.get(r["corner"])
+        ref_tpd = ref.get((r["corner"], r["temp"]))
+        if limit is None:
+            problems.append(f"{where}: the datasheet states no max_tpd for this corner")
+        if r["tpd"] is None or ref_tpd is None:
+            problems.append(f"{where}: no delay measured")
+            continue
+        r["tpd_ref"], r["tpd_max"] = ref_tpd, limit
+        if limit is not None:
+            margins.append(r["tpd"] / limit)
+            if r["tpd"] > limit:
+                problems.append(f"{where}: {r['tpd']*1e12:.1f} ps exceeds the spec "
+                                f"{limit*1e12:.1f} ps")
+        ratio = r["tpd"] / ref_tpd
+        ratios.append(ratio)
+        if ratio > 1 + dtol:
+            problems.append(f"{where}: {r['tpd']*1e12:.1f} ps is {ratio:.2f}x the "
+                            f"reference's {ref_tpd*1e12:.1f} ps")
+    if problems:
+        more = f" (+{len(problems) - 1} more)" if len(problems) > 1 else ""
+        return False, problems[0] + more, problems
+    tpds = [r["tpd"] for r in rows]
+    return True, (f"{min(tpds)*1e12:.1f} to {max(tpds)*1e12:.1f} ps, at most "
+                  f"{max(margins):.0%} of max_tpd, {max(ratios):.2f}x the reference "
+                  f"(limit {1 + dtol:.2f}x)"), []
+
+
 def check_performance(lab, netlist: Path, workdir: Path, jobs, progress):
     from .engine import FAIL, PASS, LevelResult
     ds = lab.datasheet
@@ -60,25 +98,9 @@ def check_performance(lab, netlist: Path, workdir: Path, jobs, progress):
         swing_detail += f"; out at {first['corner']} {first['temp']} C ({first['swing']})"
     swing = LevelResult("swing", FAIL if swing_bad else PASS, swing_detail, {"rows": rows})
 
-    ref = {(r["corner"], r["temp"]): r for r in reference_rows(lab, jobs, progress)}
-    dtol = ds["tolerance"]["delay"]
-    delay_bad, ratios = [], []
-    for r in rows:
-        ref_tpd = ref.get((r["corner"], r["temp"]), {}).get("tpd")
-        if r["tpd"] is None or ref_tpd is None:
-            delay_bad.append(f"{r['corner']} {r['temp']} C: no delay measured")
-            continue
-        ratio = r["tpd"] / ref_tpd
-        ratios.append(ratio)
-        r["tpd_ref"] = ref_tpd
-        if ratio > 1 + dtol:
-            delay_bad.append(f"{r['corner']} {r['temp']} C: {r['tpd']*1e12:.1f} ps is "
-                             f"{ratio:.2f}x the reference's {ref_tpd*1e12:.1f} ps")
-    tpds = [r["tpd"] for r in rows if r["tpd"] is not None]
-    detail = (f"{min(tpds)*1e12:.1f} to {max(tpds)*1e12:.1f} ps, at most "
-              f"{max(ratios):.2f}x the reference (limit {1 + dtol:.2f}x)") if ratios else ""
-    if delay_bad:
-        detail = f"{delay_bad[0]}" + (f" (+{len(delay_bad) - 1} more)" if len(delay_bad) > 1 else "")
-    delay = LevelResult("delay", FAIL if delay_bad else PASS, detail,
-                        {"rows": rows, "problems": delay_bad})
+    ref_rows = reference_rows(lab, jobs, progress)
+    ok, detail, problems = judge_delay(ds, rows, ref_rows)
+    delay = LevelResult("delay", PASS if ok else FAIL, detail,
+                        {"rows": rows, "problems": problems,
+                         "max_tpd": ds["targets"].get("max_tpd")})
     return swing, delay
