@@ -39,6 +39,10 @@ views: setup
 block: setup
 	$(PY) -m mcml.cli block
 
+# make corners LAB=lab1: the extracted reference at tt/ss/ff/sf/fs x -40/27/125 C -> reports/
+corners: setup
+	$(PY) -m mcml.reports.corners $(or $(LAB),lab1)
+
 test: setup
 	$(PY) -m pytest -n $(JOBS) -q tests
 

@@ -1,0 +1,1 @@
+"""Reports generated from runs (never typed): corners tables, lab comparisons."""
