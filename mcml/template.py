@@ -33,7 +33,9 @@ TAP_CONT_PITCH = SITE_WIDTH # one contact per slice, at slice centre
 PSD_TAP_HALF = 0.18         # pSD from -0.18 to +0.18 around VSS
 PSD_PMOS_Y0 = 1.76
 PSD_PMOS_Y1 = 3.60          # NWell tap Activ starts at 3.63: no pSD there (n+ tap)
-PSD_X_OVERHANG = 0.07       # pSD beyond the boundary, so a lone cell encloses its tap
+# pSD beyond the boundary: a lone cell encloses its tap and a lone one-slice cell's tap
+# strip still reaches the pSD.k minimum area (0.25 um2 over 2 * PSD_TAP_HALF of height).
+PSD_X_OVERHANG = 0.11
 
 # NWell: upper part of the row, overhanging the boundary as the kit's cells do
 NWELL_Y0 = 1.75

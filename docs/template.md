@@ -28,7 +28,7 @@ Everything else in the project reads these names; docs/template.md is generated 
 | `PSD_TAP_HALF` | 0.18 |
 | `PSD_PMOS_Y0` | 1.76 |
 | `PSD_PMOS_Y1` | 3.6 |
-| `PSD_X_OVERHANG` | 0.07 |
+| `PSD_X_OVERHANG` | 0.11 |
 | `NWELL_Y0` | 1.75 |
 | `NWELL_Y1` | 4.17 |
 | `NWELL_X_OVERHANG` | 0.24 |
