@@ -146,3 +146,24 @@ def test_slowed_cell_fails_the_delay_level(lab, reference_pex):
     assert delay.status == "fail", delay.detail
     assert any("exceeds the spec" in p for p in delay.evidence["problems"])
     assert any("x the reference" in p for p in delay.evidence["problems"])
+
+
+# --- the lab 1 report's reading of the kit's Liberty --------------------------------------
+
+def test_kit_liberty_lookup_agrees_with_the_views_reader():
+    from mcml import kit
+    from mcml.reports import lab1 as rep
+    from mcml.views.liberty import read_table
+    lib = rep.KIT_LIBERTY[("typical", 27)]
+    text = kit.stdcell("lib", lib).read_text()
+    i1, i2, values = read_table(text, rep.KIT_CELL, "X", "A", "cell_rise")
+    body = rep._group(rep._group(rep._group(text, f"cell ({rep.KIT_CELL})"), "pin (X)"), "timing ()")
+    table = rep._table(body, "cell_rise")
+    assert table([i1[2], i2[3]])[0] == pytest.approx(values[2][3])
+    mid = [(i1[2] + i1[3]) / 2, (i2[3] + i2[4]) / 2]     # bilinear: mean of the four corners
+    corners = [values[a][b] for a in (2, 3) for b in (3, 4)]
+    assert table(mid)[0] == pytest.approx(sum(corners) / 4)
+    k = rep.kit_buffer(lib, i2[1])
+    assert k["slew_ns"] >= i1[0] and k["tpd_ns"] > 0 and k["e_internal_pj"] > 0
+    f_star, e = rep.crossover_hz(k["leakage_pw"] * 1e-12 + 1e-6, k, i2[1] * 1e-12)
+    assert f_star * e == pytest.approx(1e-6)     # at f*, dynamic power = the MCML surplus

@@ -27,6 +27,23 @@ The replica loop on VBP absorbs the 2 % load trim. If the sizes change, edit
     .venv/bin/mcml-grade lab1                   # template, DRC, LVS, PEX, function, swing, delay
     .venv/bin/python -m pytest -q tests/test_lab1.py tests/test_bench.py tests/test_sizing.py
 
+One grade of the reference (`mcml-grade lab1`) takes about 60 to 70 s wall time on 8 cores
+(reports/lab1.md states the figure of its own run); the simulations of a level run in
+parallel over every core the process may use (mcml/harness/spice.py run_many), with one
+progress line per finished simulation on stderr. The first grade after a source change
+also measures the reference once for the delay yardstick (6 more simulations, cached under
+build/grade/). A layout that fails LVS stops there: about 20 to 30 s.
+
+The delay level checks two things at every condition: the datasheet's design limit
+`targets.max_tpd` for the corner (a spec the reference must meet too) and at most
+1 + `tolerance.delay` times the reference's own delay.
+
+Reports: `.venv/bin/python -m mcml.reports.lab1` writes reports/lab1.md (measured figures
+beside the kit's sg13g2_buf_1, and the power crossover frequency); `make corners LAB=lab1`
+writes reports/lab1_corners.csv and .md (tt, ss, ff, sf, fs at -40, 27, 125 C).
+Student skeleton and damaged references the grader must reject: tests/cases/lab1_skeleton.py,
+tests/cases/lab1_rejects.py, graded in tests/test_grade_lab1.py.
+
 ## Bench (mcml/bench.py)
 Ideal differential source (MCML levels, 30 ps edges) -> an identical driver stage -> DUT ->
 an identical load stage (fan-out of one) -> a second identical stage. VBN from a diode
