@@ -97,7 +97,8 @@ def build_reference_gds(lab: labs.Lab, out_dir: Path | None = None) -> Path:
 
 class Grader:
     def __init__(self, lab: labs.Lab, gds: Path, workdir: Path, jobs: int | None = None,
-                 progress=_progress):
+                 progress=_progress, is_reference: bool = False):
+        self.is_reference = is_reference
         self.lab, self.gds, self.workdir = lab, Path(gds), Path(workdir)
         self.jobs, self.progress = jobs, progress
         self.ds = lab.datasheet
@@ -150,7 +151,7 @@ class Grader:
     def level_swing_delay(self) -> tuple[LevelResult, LevelResult]:
         from .performance import check_performance
         return check_performance(self.lab, self.netlist, self.workdir / "perf",
-                                 self.jobs, self.progress)
+                                 self.jobs, self.progress, self.is_reference)
 
     # -- driver ---------------------------------------------------------------
     def _pins(self) -> list[str]:
@@ -195,12 +196,13 @@ def grade(lab_name: str, gds: Path | None = None, workdir: Path | None = None,
           jobs: int | None = None, progress=_progress) -> Verdict:
     """Grade a layout (the lab's reference, rebuilt from its PCell, when gds is None)."""
     lab = labs.load_lab(lab_name)
-    if gds is None:
+    is_reference = gds is None
+    if is_reference:
         gds = build_reference_gds(lab)
     read_submission(Path(gds), lab.cell)
     workdir = Path(workdir or BUILD / "grade" / lab_name / Path(gds).stem)
     workdir.mkdir(parents=True, exist_ok=True)
-    verdict = Grader(lab, Path(gds), workdir, jobs, progress).run()
+    verdict = Grader(lab, Path(gds), workdir, jobs, progress, is_reference).run()
     verdict.write_json(workdir / "verdict.json")
     verdict.write_junit(workdir / "verdict.junit.xml")
     return verdict

@@ -29,11 +29,15 @@ def measure(lab, netlist: Path, workdir: Path, jobs, progress) -> list[dict]:
     return rows
 
 
+def _reference_cache(lab) -> Path:
+    return BUILD / "grade" / lab.name / f"reference-{lab.fingerprint()}.json"
+
+
 def reference_rows(lab, jobs, progress) -> list[dict]:
     """The reference cell measured the same way; cached per lab fingerprint."""
     from .engine import build_reference_gds
     from ..harness.pex import extract
-    cache = BUILD / "grade" / lab.name / f"reference-{lab.fingerprint()}.json"
+    cache = _reference_cache(lab)
     if cache.is_file():
         return json.loads(cache.read_text())
     refdir = BUILD / "grade" / lab.name / "reference-run"
@@ -83,20 +87,38 @@ def judge_delay(ds: dict, rows: list[dict], ref_rows: list[dict]) -> tuple[bool,
                   f"(limit {1 + dtol:.2f}x)"), []
 
 
-def check_performance(lab, netlist: Path, workdir: Path, jobs, progress):
+def judge_swing(ds: dict, rows: list[dict]) -> tuple[bool, str]:
+    """Swing and tail current at every condition within the datasheet's tolerance."""
+    problems, parts = [], []
+    for key, unit, scale in (("swing", "V", 1.0), ("i_ss", "uA", 1e6)):
+        target, tol = ds["targets"][key], ds["tolerance"][key]
+        lo, hi = target * (1 - tol), target * (1 + tol)
+        values = [r[key] for r in rows if r[key] is not None]
+        for r in rows:
+            if r[key] is None or not lo <= r[key] <= hi:
+                got = "none" if r[key] is None else f"{r[key] * scale:.3f} {unit}"
+                problems.append(f"{key} {got} at {r['corner']} {r['temp']} C, "
+                                f"target {target * scale:.3f} {unit} +/- {tol:.0%}")
+        if values:
+            parts.append(f"{key} {min(values) * scale:.3f} to {max(values) * scale:.3f} {unit} "
+                         f"(target {target * scale:.3f} +/- {tol:.0%})")
+    if problems:
+        more = f" (+{len(problems) - 1} more)" if len(problems) > 1 else ""
+        return False, problems[0] + more
+    return True, f"{'; '.join(parts)} over {len(rows)} conditions"
+
+
+def check_performance(lab, netlist: Path, workdir: Path, jobs, progress, is_reference=False):
     from .engine import FAIL, PASS, LevelResult
     ds = lab.datasheet
     rows = measure(lab, netlist, workdir, jobs, progress)
-    target, tol = ds["targets"]["swing"], ds["tolerance"]["swing"]
-    lo, hi = target * (1 - tol), target * (1 + tol)
-    swing_bad = [r for r in rows if r["swing"] is None or not lo <= r["swing"] <= hi]
-    swings = [r["swing"] for r in rows if r["swing"] is not None]
-    swing_detail = (f"{min(swings):.3f} to {max(swings):.3f} V over {len(rows)} conditions, "
-                    f"target {target:.3f} V +/- {tol:.0%}") if swings else "no swing measured"
-    if swing_bad:
-        first = swing_bad[0]
-        swing_detail += f"; out at {first['corner']} {first['temp']} C ({first['swing']})"
-    swing = LevelResult("swing", FAIL if swing_bad else PASS, swing_detail, {"rows": rows})
+    ok, swing_detail = judge_swing(ds, rows)
+    swing = LevelResult("swing", PASS if ok else FAIL, swing_detail, {"rows": rows})
+    if is_reference:
+        # Grading the reference itself: its own rows are the yardstick, no second run.
+        cache = _reference_cache(lab)
+        cache.parent.mkdir(parents=True, exist_ok=True)
+        cache.write_text(json.dumps(rows, indent=1))
 
     ref_rows = reference_rows(lab, jobs, progress)
     ok, detail, problems = judge_delay(ds, rows, ref_rows)
