@@ -1,6 +1,7 @@
 # KLayout macro: registers the MCML_Devices PCell library (our own sg13_lv_nmos/pmos,
-# rppd, rhigh). GUI: `klayout -e -rm klayout/mcml_devices.py` (PDK_ROOT must be set).
-# Batch check: `klayout -b -rm klayout/mcml_devices.py -rd check=1`.
+# rppd, rhigh) for the kit technology. GUI: `klayout -e -nn $PDK_ROOT/ihp-sg13g2/libs.tech/
+# klayout/tech/sg13g2.lyt -rm klayout/mcml_devices.py` (PDK_ROOT must be set).
+# Batch check: the same with -b instead of -e, and `-rd check=1`.
 import os
 import sys
 
@@ -8,14 +9,15 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import klayout.db as db  # noqa: E402
 
-from mcml.devices.library import LIBRARY, PCELLS, register  # noqa: E402
+from mcml.devices.library import LIBRARY, PCELLS, TECHNOLOGY, register  # noqa: E402
 
 register()
 
 if globals().get("check"):
     # headless proof: the library is found by name and every PCell produces geometry
-    assert db.Library.library_by_name(LIBRARY) is not None, "library not registered"
+    assert db.Library.library_by_name(LIBRARY, TECHNOLOGY) is not None, "library not registered"
     layout = db.Layout()
+    layout.technology_name = TECHNOLOGY
     top = layout.create_cell("TOP")
     for name in PCELLS:
         cell = layout.create_cell(name, LIBRARY, {})

@@ -168,11 +168,12 @@ def test_illegal_sizes_refused(call):
 # ---- the KLayout library, headless ----
 
 def test_library_registers_and_matches_functions(tmp_path):
-    """klayout -b runs the macro: library found, each PCell draws; its geometry equals
+    """klayout -b with the kit's technology runs the macro: library found, each PCell draws; its geometry equals
     the plain function's (so GUI instances and generated cells are the same)."""
     out = tmp_path / "lib.gds"
     proc = subprocess.run(
-        [kit.require_tool("klayout"), "-b", "-rm", str(ROOT / "klayout" / "mcml_devices.py"),
+        [kit.require_tool("klayout"), "-b", "-nn", str(kit.klayout_tech() / "sg13g2.lyt"),
+         "-rm", str(ROOT / "klayout" / "mcml_devices.py"),
          "-rd", "check=1", "-rd", f"out={out}"],
         capture_output=True, text=True, timeout=120, env=dict(os.environ))
     assert proc.returncode == 0 and "MCML_Devices OK" in proc.stdout, proc.stdout + proc.stderr

@@ -1,7 +1,8 @@
 """KLayout library "MCML_Devices": PCells over the plain drawing functions.
 
-register() makes the library visible to KLayout (GUI or batch). In the GUI:
-    klayout -e -rm klayout/mcml_devices.py     (with PDK_ROOT set)
+register() makes the library visible to KLayout (GUI or batch). In the GUI, with the
+kit's technology loaded:
+    klayout -e -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt -rm klayout/mcml_devices.py
 then Library browser -> MCML_Devices. Each PCell calls draw_mos / draw_res, so a cell
 drawn by a PCell and one drawn by the function are the same geometry.
 """
@@ -12,6 +13,7 @@ import klayout.db as db
 from . import mos, resistor
 
 LIBRARY = "MCML_Devices"
+TECHNOLOGY = "sg13g2"   # the <name> of the kit's sg13g2.lyt
 
 
 class MosPCell(db.PCellDeclarationHelper):
@@ -61,6 +63,8 @@ class DevicesLibrary(db.Library):
     def __init__(self) -> None:
         super().__init__()
         self.description = "MCML devices for IHP SG13G2 (own PCells)"
+        # Shown in the GUI's library browser for layouts of the kit's technology.
+        self.technology = TECHNOLOGY
         for name, make in PCELLS.items():
             self.layout().register_pcell(name, make())
         self.register(LIBRARY)
