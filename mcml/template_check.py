@@ -100,7 +100,33 @@ def check_cell(layout: db.Layout, cell: db.Cell) -> list[str]:
                 bad.append(f"pin {name} outside the pin band {T.PIN_BAND_Y0:.2f}..{T.PIN_BAND_Y1:.2f}")
             if sb.width() < T.um(T.PIN_MIN_WIDTH):
                 bad.append(f"pin {name} narrower than {T.PIN_MIN_WIDTH}")
+            if sb.height() < T.um(T.PIN_MIN_HEIGHT):
+                bad.append(f"pin {name} lower than {T.PIN_MIN_HEIGHT}")
+            missed = unreachable_phases(shape, ob.width())
+            if missed:
+                bad.append(f"pin {name} holds no Via1 landing on a Metal2 track at site phase(s) "
+                           + ", ".join(_fmt(m * T.TRACK_PHASE_STEP) for m in missed))
     return bad
+
+
+def unreachable_phases(pin: db.Region, width: int) -> list[int]:
+    """Phases (in TRACK_PHASE_STEP) of the vertical Metal2 tracks against the cell origin,
+    unmirrored and mirrored, at which no track x holds a whole Via1 landing inside the pin."""
+    # Centres where a landing fits = the pin eroded by half the landing each way, less one
+    # database unit so a pin exactly one landing tall keeps a (thin) centre line; centres on
+    # the kit's 5 nm grid are still judged exactly.
+    centres = pin.merged().sized(1 - T.um(T.V1_LANDING_W / 2), 1 - T.um(T.V1_LANDING_H / 2), 2)
+    pitch, step = T.um(T.METAL2_TRACK_PITCH), T.um(T.TRACK_PHASE_STEP)
+    bb = pin.bbox()
+    def fits(xc: int) -> bool:
+        return not (centres & db.Region(db.Box(xc - 1, bb.bottom, xc + 1, bb.top))).is_empty()
+
+    missed = []
+    for k in range(T.TRACK_PHASES):
+        tracks = range(k * step, width + 1, pitch)
+        if not (any(fits(x) for x in tracks) and any(fits(width - x) for x in tracks)):
+            missed.append(k)
+    return missed
 
 
 def check_template(gds: Path, topcell: str) -> list[str]:

@@ -95,6 +95,17 @@ def test_template_check_good_signal_pin():
     assert check_cell(*damage.good(2, signal_pin_y=(T.PIN_BAND_Y0 + T.PIN_BAND_Y1) / 2)) == []
 
 
+@pytest.mark.parametrize("shrink_w, shrink_h, says", [
+    (T.TRACK_PHASE_STEP, 0.0, "holds no Via1 landing"),   # misses the tracks at some phase
+    (0.0, 0.01, "holds no Via1 landing"),                 # no landing fits its height
+    (0.0, 0.01, "lower than"),
+    (0.01, 0.0, "narrower than")])
+def test_template_check_pin_without_via_access(shrink_w, shrink_h, says):
+    y = (T.PIN_BAND_Y0 + T.PIN_BAND_Y1) / 2
+    bad = check_cell(*damage.good(2, signal_pin_y=y, shrink_w=shrink_w, shrink_h=shrink_h))
+    assert any(says in v for v in bad), bad
+
+
 def test_template_check_pin_outside_band():
     bad = check_cell(*damage.good(2, signal_pin_y=T.NMOS_Y0 + 0.1))
     assert any("pin A outside the pin band" in v for v in bad), bad

@@ -30,7 +30,9 @@ from mcml.devices.mos import draw_mos, mos_ports           # noqa: E402
 CELL = "mcml_buf_pmos_1"
 PAIR_NG = 2           # one shared source column between two gates: drains in the middle
 TAIL_HALVES = 2       # two ng=2 tail halves share their outer (drain) columns
-PIN_Y = (1.65, 1.85)  # signal pins: inside the band, clear of the source strap below
+# Signal pins: one Via1 landing tall (template PIN_MIN_HEIGHT), starting M1.b above the
+# source strap's Via1 pads (strap at the band's bottom: 1.30 centre + 0.145 pad + 0.18).
+PIN_Y = (1.65, round(1.65 + T.PIN_MIN_HEIGHT, 3))
 
 
 def _rail_space() -> float:

@@ -12,12 +12,15 @@ def _layer(layout: db.Layout, name: str) -> int:
     return layout.layer(*kit.layer(name))
 
 
-def good(slices: int = 2, signal_pin_y: float | None = None) -> tuple[db.Layout, db.Cell]:
-    """A filler, optionally with a Metal1 signal pin 'A' centred at signal_pin_y."""
+def good(slices: int = 2, signal_pin_y: float | None = None, shrink_w: float = 0.0,
+         shrink_h: float = 0.0) -> tuple[db.Layout, db.Cell]:
+    """A filler, optionally with a Metal1 signal pin 'A' centred at signal_pin_y, of the
+    template's minimum size less shrink_w / shrink_h (a damaged pin when either is > 0)."""
     layout = new_layout()
     cell = build_filler(layout, f"mcml_fill_{slices}")
     if signal_pin_y is not None:
-        pin = T.box(0.0, signal_pin_y - 0.1, T.PIN_MIN_WIDTH, signal_pin_y + 0.1)
+        h = T.PIN_MIN_HEIGHT - shrink_h
+        pin = T.box(0.0, signal_pin_y - h / 2, T.PIN_MIN_WIDTH - shrink_w, signal_pin_y + h / 2)
         cell.shapes(_layer(layout, "Metal1")).insert(pin)
         T.label(cell, layout, "Metal1", "A", pin)
     return layout, cell

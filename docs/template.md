@@ -40,9 +40,16 @@ Everything else in the project reads these names; docs/template.md is generated 
 | `VBN_Y` | 0.84 |
 | `VBP_Y` | 2.94 |
 | `BIAS_PITCH` | 2.1 |
+| `METAL2_TRACK_PITCH` | 0.42 |
+| `METAL3_TRACK_PITCH` | 0.48 |
+| `V1_LANDING_W` | 0.21 |
+| `V1_LANDING_H` | 0.29 |
+| `TRACK_PHASE_STEP` | 0.06 |
+| `TRACK_PHASES` | 7 |
 | `PIN_BAND_Y0` | 1.2 |
 | `PIN_BAND_Y1` | 2.58 |
-| `PIN_MIN_WIDTH` | 0.42 |
+| `PIN_MIN_WIDTH` | 0.63 |
+| `PIN_MIN_HEIGHT` | 0.29 |
 
 ## How a cell uses it
 - A cell is `N` slices of `SLICE_PITCH` wide and `ROW_HEIGHT` tall; prBoundary is the outline.
@@ -55,8 +62,20 @@ Everything else in the project reads these names; docs/template.md is generated 
 - VBN (tail bias) and VBP (load bias) are Metal2 tracks of `BIAS_WIDTH` at `VBN_Y` and
   `VBP_Y`, running the full width: abutting cells join them, never on a rail. A cell
   that uses no bias still carries both tracks so the line continues through it.
-- Signal pins are Metal1, between `PIN_BAND_Y0` and `PIN_BAND_Y1`, at least
-  `PIN_MIN_WIDTH` wide: each one crosses a vertical Metal2 track (pitch 0.42, offset 0
-  in the platform's make_tracks.tcl). The bias tracks block vertical Metal2 through the
-  cell, so a router reaches a pin from Metal3 (horizontal, pitch 0.48) with a Via2,
-  a short Metal2 stub in the band and a Via1 onto the pin.
+- In a placed block the bias lines are carried by abutment, not by the router: the flow
+  declares VBN and VBP special nets (like VDD/VSS), so the detailed router leaves them
+  alone, and the floorplan brings each top-level port onto its line's end. Routed as
+  ordinary nets, the router took the abutting cells' full-width pins for separate pieces
+  it had to join and left them "not visited" (DRT-0206). Two abutting cells on different
+  bias nets would short, which is why a block has one VBN/VBP pair per row group.
+- Signal pins are Metal1, between `PIN_BAND_Y0` and `PIN_BAND_Y1` (`Mn_b` from the bias
+  tracks, so the Via1's Metal2 pad clears them), at least `PIN_MIN_WIDTH` x
+  `PIN_MIN_HEIGHT`. That is one Via1 Metal1 landing (`V1_LANDING_W` across the track,
+  `V1_LANDING_H` along it, from V1.a, V1.c and V1.c1) plus one Metal2 track pitch
+  (`METAL2_TRACK_PITCH`, offset 0 in the platform's make_tracks.tcl), so a landing sits
+  on some track at each of the `TRACK_PHASES` phases (steps of `TRACK_PHASE_STEP`) that
+  the site grid gives the tracks against the cell, mirrored or not; mcml/template_check.py
+  checks the landing itself, not only the size. Metal1 tracks (0.48 in y) give no access:
+  the LEF hides the rest of the cell's Metal1 as obstruction right around each pin. So a
+  router reaches a pin with a Via1 onto it, a short vertical Metal2 stub in the band and a
+  Via2 up to Metal3 (horizontal, `METAL3_TRACK_PITCH`).
