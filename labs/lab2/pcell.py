@@ -71,7 +71,7 @@ def layout_sizes(i_ss: float, swing: float, nm: float, load: str = "rppd") -> di
             raise ValueError("no pair finger fits the row")
     pair_f = snap_up(s.w_n / (2 * units))
     halves = max(2, math.ceil(s.w_tail / (2 * TAIL_FINGER_MAX) - 1e-9))
-    tail_f = snap_up(s.w_tail / (2 * halves))
+    tail_f = max(snap_up(s.w_tail / (2 * halves)), kit.rule("Act_a"))   # low I_SS: Act.a floor
     r_l = sheet.length_for(load, sizing.r_d(i_ss, swing))
     return {"pair": (round(pair_f * 2 * units, 3), s.l_n, 2 * units),
             "tail": (round(tail_f * 2, 3), s.l_tail, 2), "halves": halves,
