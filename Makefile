@@ -43,6 +43,10 @@ block: setup
 corners: setup
 	$(PY) -m mcml.reports.corners $(or $(LAB),lab1)
 
+# Lab 2 study: I_SS sweep of extracted cells, the delay model fit, reports/lab2.md, build/lab2/*.png
+lab2-study: setup
+	$(PY) -m mcml.study.report
+
 test: setup
 	$(PY) -m pytest -n $(JOBS) -q tests
 

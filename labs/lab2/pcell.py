@@ -103,9 +103,9 @@ def _cols(ports) -> list[db.DBox]:
     return sorted([*ports["S"], *ports["D"]], key=lambda b: b.left)
 
 
-def draw(layout: db.Layout, cell: db.Cell, i_ss: float, swing: float, nm: float,
-         load: str = "rppd") -> dict:
-    sz = layout_sizes(i_ss, swing, nm, load)
+def draw_nmos_half(layout: db.Layout, cell: db.Cell, sz: dict) -> tuple[dict, dict, tuple]:
+    """Tail, pair, their straps and the input/output pins. Returns (pins, drain risers,
+    pin band y)."""
     pen = _Pen(layout, cell)
     m1a, m1b, v1 = kit.rule("M1_a"), kit.rule("M1_b"), kit.rule("V1_a")
     pad_half = v1 / 2 + kit.rule("V1_c")
@@ -182,7 +182,14 @@ def draw(layout: db.Layout, cell: db.Cell, i_ss: float, swing: float, nm: float,
         pins[name] = pen.box("Metal1", x0, PIN_Y[0], x1, PIN_Y[1])
         risers[name] = ds[0]
 
-    # --- resistors along x in the NWell band: R1 Z_N..VDD, R2 VDD..Z_P ---------------------
+    return pins, risers, PIN_Y
+
+
+def draw_loads(layout: db.Layout, cell: db.Cell, sz: dict, pins: dict, risers: dict,
+               PIN_Y: tuple) -> None:
+    """The two resistors along x in the NWell band and their wiring: R1 Z_N..VDD, R2 VDD..Z_P."""
+    pen = _Pen(layout, cell)
+    m1a, m1b = kit.rule("M1_a"), kit.rule("M1_b")
     kind, rw, rl = sz["res"]
     rot = db.DCplxTrans(1, 270, False, 0, 0)           # body x 0..l, y -w..0; A left, B right
     own = {k: [rot * b for b in v] for k, v in res_ports(kind, rw, rl, tap=False).items()}
@@ -206,13 +213,24 @@ def draw(layout: db.Layout, cell: db.Cell, i_ss: float, swing: float, nm: float,
     pen.box("Metal1", zp.left, run[0], xr + m1a / 2, run[1])
     pen.box("Metal1", xr - m1a / 2, run[0], xr + m1a / 2, b2.center().y)
 
-    right = max(max(b.right for b in pins.values()) * T.DBU, b2.right,
-                db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("EXTBlock")))).bbox().right
-                * T.DBU)
+
+def finish(layout: db.Layout, cell: db.Cell, pins: dict) -> None:
+    """The template frame, as wide as the drawing, and the pin labels."""
+    drawn = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("EXTBlock"))))
+    drawn += db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("Metal1"))))
+    right = max(max(b.right for b in pins.values()), drawn.bbox().right) * T.DBU
     slices = math.ceil((right + 0.20) / T.SLICE_PITCH - 1e-9)
     T.draw_frame(layout, cell, slices)
     for name, b in pins.items():
         T.label(cell, layout, "Metal1", name, b)
+
+
+def draw(layout: db.Layout, cell: db.Cell, i_ss: float, swing: float, nm: float,
+         load: str = "rppd") -> dict:
+    sz = layout_sizes(i_ss, swing, nm, load)
+    pins, risers, pin_y = draw_nmos_half(layout, cell, sz)
+    draw_loads(layout, cell, sz, pins, risers, pin_y)
+    finish(layout, cell, pins)
     return sz
 
 

@@ -27,6 +27,7 @@ import numpy as np
 
 from .. import bench, labs, sizing
 from ..cells import new_layout
+from ..devices.geometry import snap_up
 from ..harness import spice
 from ..harness.common import BUILD
 from ..harness.corners import CORNERS
@@ -83,8 +84,8 @@ def _pmos_units(pcell, i_ss: float) -> int:
     for k in range(1, 65):
         s = sizing.size_stage(i_ss / k, SWING, NM)
         lay = pcell.layout_sizes(i_ss / k, SWING, NM)
-        if abs(lay["pair"][0] - sizing.snap(s.w_n / 2) * 2) < 0.011 and \
-                abs(lay["load"][0] - s.w_p) < 0.006:
+        # lab 1 trims a finger its row cannot hold: a split whose fingers are not trimmed
+        if abs(lay["pair"][0] - snap_up(s.w_n / 2) * 2) < 1e-6 and abs(lay["load"][0] - s.w_p) < 1e-6:
             return k
     raise ValueError(f"no lab 1 split holds the sizing at {i_ss}")
 
@@ -149,7 +150,10 @@ def run(loads=LOADS, points: int = POINTS, out: Path = OUT, i_lo: float | None =
     """Every (load, I_SS, scenario) simulated; rows with tpd, swing, i_ss, power."""
     from concurrent.futures import ThreadPoolExecutor
     out.mkdir(parents=True, exist_ok=True)
-    todo = [(load, i) for load in loads for i in currents(points, i_lo, i_hi)]
+    # the PMOS load starts at its own I_SSmin: below it the narrowest load cannot drop the swing
+    todo = [(load, i) for load in loads for i in
+            currents(points, max(i_lo or i_ss_min(), i_ss_min_pmos()) if load == "pmos" else i_lo,
+                     i_hi)]
     with ThreadPoolExecutor(max_workers=workers or 2) as pool:   # Magic runs one core each
         pts = list(pool.map(lambda a: build_point(a[0], a[1], out), todo))
     jobs, keys = [], []
