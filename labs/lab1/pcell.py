@@ -153,7 +153,10 @@ def draw(layout: db.Layout, cell: db.Cell, i_ss: float, swing: float, nm: float)
     p_cols = sorted([*pp["S"], *pp["D"]], key=lambda b: b.left)
     p_shift = p_cols[-1].left - p_cols[0].left                  # MN2 shares MN1's last column
     pad_half = v1 / 2 + kit.rule("V1_c")
-    tab_w = 0.295
+    # The gate tab is as wide as its pin: a router's Via1 that lands off-centre on the pin
+    # (on a Metal1 track) and sticks out below it then sits on the tab, not in a notch
+    # beside it that the LEF cannot show (Magic hides same-net Metal1 near a pin).
+    tab_w = T.PIN_MIN_WIDTH
     # A_P tab left of MN1's first column, Metal1 spacing from that column's via pad
     # A_P pin (PIN_MIN_WIDTH, left of its tab) keeps M1 spacing from the tail's last pad
     ox = snap_up(tail_pad_right + m1b + T.PIN_MIN_WIDTH + m1b + pad_half - p_cols[0].center().x)
