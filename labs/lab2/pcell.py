@@ -35,9 +35,8 @@ from mcml.study import sheet                               # noqa: E402
 
 CELL = "mcml_buf_rppd_1"
 LOADS = ("rppd", "rhigh")
-PIN_H = 0.20           # signal pin height; pins sit M1.b above the pair's source columns
 TAIL_FINGER_MAX = 0.64 # tallest tail finger this floorplan was checked DRC-clean with
-RES_YC = 2.95          # resistor body centre: above the Z_P run, below the VDD rail
+RES_YC = 2.97          # resistor body centre: above the Z_P run, below the VDD rail
 RES_GAP = 0.75         # between the inner heads: their pSD and EXTBlock keep pSD.b, EXTB.b
 
 
@@ -151,7 +150,7 @@ def draw_nmos_half(layout: db.Layout, cell: db.Cell, sz: dict) -> tuple[dict, di
     pair_sources = {round(b.left, 4): b for p in mn for b in p["S"]}.values()
     # short fingers' columns grow up to the Metal1 minimum area: the pins keep M1.b above them
     pin_y0 = snap_up(max(T.PIN_BAND_Y0, max(c.top for c in pair_sources) + m1b))
-    PIN_Y = (pin_y0, round(pin_y0 + PIN_H, 3))
+    PIN_Y = (pin_y0, round(pin_y0 + T.PIN_MIN_HEIGHT, 3))
     for col in pair_sources:
         pen.box("Metal1", col.left, col.bottom, col.right, strap_vc)
         pen.via1(col.center().x, strap_vc)
@@ -193,7 +192,11 @@ def draw_loads(layout: db.Layout, cell: db.Cell, sz: dict, pins: dict, risers: d
     kind, rw, rl = sz["res"]
     rot = db.DCplxTrans(1, 270, False, 0, 0)           # body x 0..l, y -w..0; A left, B right
     own = {k: [rot * b for b in v] for k, v in res_ports(kind, rw, rl, tap=False).items()}
-    dy = RES_YC + rw / 2
+    run = (PIN_Y[1] + m1b, PIN_Y[1] + m1b + m1a)        # Z_P run, clear of the A_N tab
+    # tall pairs (many fingers at high I_SS) push the run up and the resistors with it; the
+    # reference keeps RES_YC (a study cell above it only needs to extract)
+    head_bottom = min(b.bottom for b in own["A"] + own["B"])
+    dy = max(RES_YC + rw / 2, run[1] + m1b - head_bottom)
     zn = risers["Z_N"]
     x1 = zn.center().x - own["A"][0].center().x        # R1's left head over MN1's first drain
     gap = own["B"][0].right - own["A"][0].left + RES_GAP
@@ -201,13 +204,11 @@ def draw_loads(layout: db.Layout, cell: db.Cell, sz: dict, pins: dict, risers: d
     r2 = draw_res(layout, cell, kind, rw, rl, tap=False, trans=db.DCplxTrans(x1 + gap, dy) * rot)
     a1, b1, a2, b2 = r1["A"][0], r1["B"][0], r2["A"][0], r2["B"][0]
     pen.box("Metal1", zn.left, PIN_Y[1], zn.right, a1.center().y)           # Z_N up
-    pen.box("Metal1", b1.left, b1.bottom, a2.right, b1.top)                  # inner heads
+    # inner heads joined by a thin bar along their tops: a wide one would need M1.e below
+    pen.box("Metal1", b1.left, b1.top - m1a, a2.right, b1.top)
     xm = (b1.left + a2.right) / 2
-    pen.box("Metal1", xm - m1a, b1.bottom, xm + m1a, T.VDD_RAIL_Y)          # up to VDD
+    pen.box("Metal1", xm - m1a / 2, b1.top - m1a, xm + m1a / 2, T.VDD_RAIL_Y)  # up to VDD
     zp = risers["Z_P"]
-    run = (PIN_Y[1] + m1b, PIN_Y[1] + m1b + m1a)        # Z_P run, clear of the A_N tab
-    if run[1] + m1b > min(a1.bottom, b2.bottom):
-        raise ValueError("the Z_P run does not clear the resistor heads")
     pen.box("Metal1", zp.left, PIN_Y[1], zp.right, run[1])
     xr = b2.center().x
     pen.box("Metal1", zp.left, run[0], xr + m1a / 2, run[1])

@@ -154,15 +154,23 @@ def run(loads=LOADS, points: int = POINTS, out: Path = OUT, i_lo: float | None =
     todo = [(load, i) for load in loads for i in
             currents(points, max(i_lo or i_ss_min(), i_ss_min_pmos()) if load == "pmos" else i_lo,
                      i_hi)]
+    def safe(a):    # a point whose cell does not build or extract is reported, not fatal
+        try:
+            return build_point(a[0], a[1], out)
+        except Exception as err:
+            return (a, str(err).splitlines()[0])
+
     with ThreadPoolExecutor(max_workers=workers or 2) as pool:   # Magic runs one core each
-        pts = list(pool.map(lambda a: build_point(a[0], a[1], out), todo))
+        pts = list(pool.map(safe, todo))
+    rows = [{"load": a[0], "scenario": "build", "i_ss_target": a[1], "copies": 0, "ok": False,
+             "error": err} for a, err in (p for p in pts if isinstance(p, tuple))]
+    pts = [p for p in pts if not isinstance(p, tuple)]
     jobs, keys = [], []
     for p in pts:
         for sc in (("cl", "fo1") if p.load != "pmos" else ("fo1",)):
             jobs.append((deck(p, sc), out / p.cell, f"{sc}"))
             keys.append((p, sc))
     results = spice.run_many(jobs, workers=workers, progress=True)
-    rows = []
     for (p, sc), r in zip(keys, results):
         m = r.measures
         rows.append({"load": p.load, "scenario": sc, "i_ss_target": p.i_ss, "copies": p.copies,
