@@ -20,7 +20,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         if args.command == "check-tools":
-            kit.check_tools(("klayout", "magic", "ngspice", "netgen"))
+            kit.check_tools()
             print(f"tools ok, kit at {kit.pdk_root()}")
         elif args.command == "cells":
             from .cells import build_all

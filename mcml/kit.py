@@ -90,7 +90,19 @@ def rule(name: str) -> float:
     return float(value)
 
 
-def check_tools(names=("klayout", "magic", "ngspice")) -> None:
+TOOLS = ("klayout", "magic", "ngspice", "netgen", "yosys", "sta", "openroad")
+
+
+def check_tools(names=TOOLS) -> None:
+    """Raise KitError naming the first thing the project needs and does not find."""
     pdk_root()
     for name in names:
         require_tool(name)
+    # The kit's run_drc.py / run_lvs.py import these under $PYTHON_EXE.
+    import subprocess
+    probe = subprocess.run([kit_python(), "-c", "import klayout.db, docopt, yaml"],
+                           capture_output=True, text=True)
+    if probe.returncode != 0:
+        missing = probe.stderr.strip().splitlines()[-1] if probe.stderr.strip() else "?"
+        raise KitError(f"{kit_python()} cannot run the kit's scripts ({missing}); "
+                       f"set PYTHON_EXE to a Python with klayout, docopt and pyyaml")
