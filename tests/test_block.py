@@ -105,7 +105,8 @@ def test_placement_abuts_in_one_row(block, placement):
     assert ours <= {i.master for i in group}
 
 
-@pytest.mark.parametrize("how", ["shift", "row", "flip", "bias", "missing"])
+@pytest.mark.parametrize("how", ["shift", "row", "flip", "bias", "missing", "special", "pin",
+                                 "order"])
 def test_placement_check_catches_damage(block, placement, how):
     group = block.design.netlist.group
     ours = block.design.netlist.ours
@@ -115,15 +116,31 @@ def test_placement_check_catches_damage(block, placement, how):
         "flip": lambda: damage.flipped(placement, ours[-1]),
         "bias": lambda: damage.bias_rewired(placement, ours[0]),
         "missing": lambda: damage.without_master(placement, block.design.views[-1].name),
+        "special": lambda: damage.bias_not_special(placement),
+        "pin": lambda: damage.bias_pin_lowered(placement),
+        "order": lambda: placement,
     }[how]()
-    assert _check(block, damaged), f"damage '{how}' was not caught"
+    if how == "order":   # a kit driver between two of our cells breaks the bias line
+        group = [*ours[:1], "u_drv_p", *ours[1:], "u_drv_n"]
+    found = checks.check_placement(damaged, group, {v.name for v in block.design.views})
+    assert found, f"damage '{how}' was not caught"
+    if how == "order":
+        assert any("breaks the run" in p for p in found), found
 
 
 # --- timing ------------------------------------------------------------------------------
 
-def _sta(block, libs, sdc, out):
+def _sta(block, libs, sdc, out, spef=None):
     r = block.flow.results
-    return checks.run_sta(libs, r / "6_final.v", sdc, r / "6_final.spef", D.DESIGN, out)
+    return checks.run_sta(libs, r / "6_final.v", sdc, spef or r / "6_final.spef", D.DESIGN, out,
+                          unrouted=D.template.BIAS_PINS)
+
+
+def test_sta_with_an_unannotated_signal_net_fails(block, tmp_path):
+    spef = damage.spef_without_first_net(block.flow.results / "6_final.spef", tmp_path / "bad.spef")
+    r = _sta(block, kit_libs() + [v.libs["typ"] for v in block.design.views],
+             block.flow.results / "6_final.sdc", tmp_path, spef)
+    assert any(p.startswith("parasitics") for p in r.problems), r.problems
 
 
 def test_sta_binds_annotates_and_constrains(block):

@@ -40,6 +40,8 @@ class Placement:
     rows: list[tuple[str, tuple[int, int, int, int], str]]
     insts: dict[str, Inst]
     ports: dict[str, str]                                   # port -> net
+    special: set[str] = field(default_factory=set)          # special nets (not routed)
+    port_boxes: dict[str, list[tuple[str, tuple[int, int, int, int]]]] = field(default_factory=dict)
 
 
 DUMP_TCL = """read_db {odb}
@@ -58,7 +60,14 @@ foreach inst [$block getInsts] {{
     if {{$n != "NULL"}} {{ puts $f "PIN [$inst getName] [[$it getMTerm] getName] [$n getName]" }}
   }}
 }}
-foreach bt [$block getBTerms] {{ puts $f "PORT [$bt getName] [[$bt getNet] getName]" }}
+foreach bt [$block getBTerms] {{
+  puts $f "PORT [$bt getName] [[$bt getNet] getName] [[$bt getNet] isSpecial]"
+  foreach pin [$bt getBPins] {{
+    foreach b [$pin getBoxes] {{
+      puts $f "PORTBOX [$bt getName] [[$b getTechLayer] getName] [$b xMin] [$b yMin] [$b xMax] [$b yMax]"
+    }}
+  }}
+}}
 close $f
 """
 
@@ -92,6 +101,10 @@ def parse_placement(text: str) -> Placement:
             pl.insts[w[1]].pins[w[2]] = w[3]
         elif w[0] == "PORT":
             pl.ports[w[1]] = w[2]
+            if len(w) > 3 and w[3] == "1":
+                pl.special.add(w[2])
+        elif w[0] == "PORTBOX":
+            pl.port_boxes.setdefault(w[1], []).append((w[2], tuple(map(int, w[3:7]))))
     return pl
 
 
@@ -102,7 +115,10 @@ def check_placement(pl: Placement, group: list[str], our_masters: set[str]) -> l
     - the group's instances sit in one row (same y, the row's orientation), each
       touching the next (x edges equal), with no other instance inside the span;
     - the group holds our cells next to at least one kit cell;
-    - every instance of our cells has VBN/VBP on the nets of the top-level ports."""
+    - every instance of our cells has VBN/VBP on the nets of the top-level ports;
+    - the bias lines are carried by abutment: VBN/VBP are special (unrouted) nets, our
+      cells are one unbroken run at the group's start, and each bias port has a Metal2
+      pin that meets the first cell's bias track edge to edge."""
     problems = []
     masters = {i.master for i in pl.insts.values()}
     problems += [f"cell {m} is not in the block" for m in sorted(our_masters - masters)]
@@ -139,6 +155,28 @@ def check_placement(pl: Placement, group: list[str], our_masters: set[str]) -> l
             net = i.pins.get(bias)
             if net is None or pl.ports.get(bias) != net:
                 problems.append(f"{i.name}/{bias} is on net {net}, not the {bias} port")
+    problems += _bias_line_problems(pl, insts, our_masters)
+    return problems
+
+
+def _bias_line_problems(pl: Placement, insts: list[Inst], our_masters: set[str]) -> list[str]:
+    problems = []
+    n_ours = sum(i.master in our_masters for i in insts)
+    if any(i.master not in our_masters for i in insts[:n_ours]):
+        problems.append("a kit cell breaks the run of our cells (the bias line would break)")
+    first = insts[0]
+    height = first.box[3] - first.box[1]
+    for bias, y in (("VBN", template.VBN_Y), ("VBP", template.VBP_Y)):
+        net = pl.ports.get(bias)
+        if net not in pl.special:
+            problems.append(f"{bias} is not a special net: the router would try to join the line")
+        y = template.um(y) * pl.dbu // 1000
+        yc = first.box[1] + (height - y if first.orient == "MX" else y)
+        half = template.um(template.BIAS_WIDTH / 2) * pl.dbu // 1000
+        want = (first.box[0], yc - half, yc + half)
+        if not any(layer == "Metal2" and (b[2], b[1], b[3]) == want
+                   for layer, b in pl.port_boxes.get(bias, [])):
+            problems.append(f"{bias} port has no Metal2 pin meeting {first.name}'s {bias} track")
     return problems
 
 
@@ -198,10 +236,13 @@ report_worst_slack -digits 3
 
 
 def run_sta(libs: list[Path], verilog: Path, sdc: Path, spef: Path, top: str,
-            out_dir: Path) -> StaResult:
+            out_dir: Path, unrouted: tuple[str, ...] = ()) -> StaResult:
     """OpenSTA on the routed netlist: every instance bound to a Liberty cell, every
     driver annotated from the SPEF, check_setup silent (no unconstrained endpoint,
-    unclocked register, missing delay or loop)."""
+    unclocked register, missing delay or loop).
+    unrouted: ports on special nets (the bias lines, carried by abutment, false-pathed
+    like the supplies): the router draws no wire on them, so the SPEF holds none; only
+    these may be reported unannotated."""
     kit.require_tool("sta")
     out_dir.mkdir(parents=True, exist_ok=True)
     script = out_dir / "sta.tcl"
@@ -211,18 +252,22 @@ def run_sta(libs: list[Path], verilog: Path, sdc: Path, spef: Path, top: str,
         spef=Path(spef).resolve()))
     log_path = out_dir / "sta.log"
     run(["sta", "-no_init", "-exit", str(script)], out_dir, log_path)
-    return parse_sta(log_path.read_text(errors="replace"))
+    return parse_sta(log_path.read_text(errors="replace"), unrouted)
 
 
-def parse_sta(log: str) -> StaResult:
+def parse_sta(log: str, unrouted: tuple[str, ...] = ()) -> StaResult:
     problems = []
     if "END_CHECK_SETUP" not in log:
         problems.append("sta did not run to the end")
     problems += [l for l in log.splitlines() if l.startswith("NOLIB")]
     problems += [l for l in log.splitlines() if "black box" in l]
-    m = re.search(r"Found (\d+) unannotated drivers", log)
-    if m is None or int(m.group(1)):
-        problems.append(f"parasitics: {m.group(0) if m else 'no annotation report'}")
+    m = re.search(r"Found (\d+) unannotated drivers\.?\n((?:[ \t]+\S+\n)*)", log)
+    if m is None:
+        problems.append("parasitics: no annotation report")
+    else:
+        missing = [d for d in m.group(2).split() if d not in unrouted]
+        if missing or int(m.group(1)) > len(m.group(2).split()):
+            problems.append(f"parasitics: unannotated drivers {missing or m.group(1)}")
     m = re.search(r"Found (\d+) partially unannotated drivers", log)
     if m and int(m.group(1)):
         problems.append(f"parasitics: {m.group(0)}")

@@ -6,7 +6,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import kit
+from .. import kit, template
 from ..harness.common import ToolError
 from ..harness.drc import DrcResult, run_drc
 from ..harness.lvs import LvsResult, run_lvs
@@ -53,7 +53,8 @@ def check_block(design: Design, flow: FlowRun, out: Path) -> BlockResult:
     problems = checks.check_placement(pl, design.netlist.group, our_masters(design))
     sta = checks.run_sta(kit_libs() + [v.libs["typ"] for v in design.views],
                          flow.results / "6_final.v", flow.results / "6_final.sdc",
-                         flow.results / "6_final.spef", DESIGN, out / "sta")
+                         flow.results / "6_final.spef", DESIGN, out / "sta",
+                         unrouted=tuple(sorted(pl.special & set(template.BIAS_PINS))))
     t["checks"] = time.monotonic() - start
     start = time.monotonic()
     drc = run_drc(flow.gds, DESIGN, out / "drc")
@@ -104,7 +105,7 @@ as a routed net (kit fillers, which carry no Metal2, are never inside the group)
 def run_block(entries=None, write_report: bool = True, root: Path | None = None) -> BlockResult:
     """root: where everything goes (build/block by default; tests use their own)."""
     kit.pdk_root()
-    root = Path(root or BLOCK_DIR)
+    root = Path(root or BLOCK_DIR).resolve()   # the tools run in their own folders
     design = write_design(root / "design", entries)
     flow = run_flow(design, root / "orfs")
     result = check_block(design, flow, root / "checks")

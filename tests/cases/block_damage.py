@@ -86,3 +86,25 @@ def sdc_without_output_delay(good: Path, out: Path) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return out
+
+
+def bias_not_special(pl: Placement, bias: str = "VBN") -> Placement:
+    """The bias net left to the router (as in the failed DRT-0206 runs)."""
+    return dataclasses.replace(pl, special=pl.special - {pl.ports[bias]})
+
+
+def bias_pin_lowered(pl: Placement, bias: str = "VBP", dy: int = 100) -> Placement:
+    """The bias port's Metal2 pin off its line by dy database units."""
+    boxes = {**pl.port_boxes,
+             bias: [(l, (b[0], b[1] - dy, b[2], b[3] - dy)) for l, b in pl.port_boxes[bias]]}
+    return dataclasses.replace(pl, port_boxes=boxes)
+
+
+def spef_without_first_net(good: Path, out: Path) -> Path:
+    """The block's SPEF with its first *D_NET section dropped: that net is unannotated."""
+    text = good.read_text()
+    start = text.index("*D_NET")
+    end = text.index("*END", start) + len("*END")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text[:start] + text[end:])
+    return out
