@@ -95,10 +95,14 @@ and the flow's fillers. Core {CORE_UM:g} x {CORE_UM:g} um, one clean
 | run time: ORFS / checks / DRC / LVS (s) | {t['flow']:.0f} / {t['checks']:.0f} / {t['drc']:.0f} / {t['lvs']:.0f} |
 
 The utilisation is low on purpose: the platform's power grid needs a core of 100 um
-or more, and the block holds one of each cell. Our cells and the two kit drivers are
-one hand-placed abutting group in one row, so their Metal2 VBN/VBP tracks form one
-unbroken line, and every one of our cells also gets VBN/VBP from the top-level ports
-as a routed net (kit fillers, which carry no Metal2, are never inside the group).
+or more, and the block holds one of each cell. Our cells, then the two kit drivers, are
+one hand-placed abutting group from the left end of a row, so their Metal2 VBN/VBP
+tracks form one unbroken line. VBN and VBP are special nets: the router leaves them
+alone (routed as ordinary nets, it stopped with DRT-0206 on the abutting pins), each
+port is a Metal2 pin from the die edge onto its line, and the placement check sees that
+the pins meet the first cell's tracks and that no kit cell breaks the run. For the same
+reason the two bias ports are the only drivers OpenSTA may find without parasitics.
+Signal pins are reached by a Via1 on a vertical Metal2 track (docs/template.md).
 """
 
 
