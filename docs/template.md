@@ -56,8 +56,8 @@ Everything else in the project reads these names; docs/template.md is generated 
 - VSS and VDD are Metal1 rails of `RAIL_WIDTH`, centred on y = 0 and y = `ROW_HEIGHT`, full width.
 - Every slice carries a substrate tap (Activ + pSD + Cont under VSS) and an NWell tap
   (Activ + Cont inside NWell, no pSD, under VDD): no separate tap cell is needed.
-- NWell spans `NWELL_Y0` to `NWELL_Y1`; pSD covers the PMOS region `PSD_PMOS_Y0` to
-  `PSD_PMOS_Y1` and the substrate tap. These match sg13g2_stdcell, so wells and implants
+- NWell spans `NWELL_Y0` to `NWELL_Y1`; pSD covers the PMOS band `PSD_PMOS_Y0` to
+  `PSD_PMOS_Y1` over the full width (the frame draws it) and the substrate tap. These match sg13g2_stdcell, so wells and implants
   merge with the kit's cells in the same row.
 - VBN (tail bias) and VBP (load bias) are Metal2 tracks of `BIAS_WIDTH` at `VBN_Y` and
   `VBP_Y`, running the full width: abutting cells join them, never on a rail. A cell
