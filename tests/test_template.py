@@ -131,10 +131,12 @@ def test_template_check_rail_cut(net):
 # --- LEF -----------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def filler_lefs():
-    gds = {filler_name(n): cells.build_cell(cells.entry(filler_name(n)), OUT / "gds")
+def filler_lefs(tmp_path_factory):
+    # A folder per xdist worker: two workers writing one LEF folder race each other.
+    out = tmp_path_factory.mktemp("lef")
+    gds = {filler_name(n): cells.build_cell(cells.entry(filler_name(n)), out)
            for n in FILLER_SLICES}
-    return gds, lefmod.write_lefs(gds, BUILD / "lef")
+    return gds, lefmod.write_lefs(gds, out)
 
 
 @pytest.mark.parametrize("slices", FILLER_SLICES)
