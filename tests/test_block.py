@@ -20,8 +20,9 @@ from mcml.harness.drc import run_drc
 from mcml.harness.lvs import run_lvs
 
 from cases import block_damage as damage
+from conftest import SHARED_TESTS
 
-OUT = Path(D.BUILD) / "tests" / "block"
+OUT = SHARED_TESTS / "block"
 
 
 @pytest.fixture(scope="session")
