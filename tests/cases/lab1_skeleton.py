@@ -5,7 +5,8 @@ the differential pair with its source strap, and the four signal pins with the p
 drains wired up to Z_N / Z_P. Left as exercises: the two triode sg13_lv_pmos loads, their
 pSD, the gate bar down to VBP, the source jogs up to VDD and the drains' run from the
 pins up to the loads. Everything above the signal pins' top edge that the frame does not
-draw is dropped, so the skeleton stays DRC clean while LVS must fail (no loads).
+draw is dropped (device layers whole, wiring clipped), so the skeleton stays DRC clean
+while LVS must fail (no loads).
 """
 from __future__ import annotations
 
@@ -36,6 +37,10 @@ def skeleton(out: Path, name: str = CELL) -> Path:
     frame_cell = ref.create_cell(f"{name}__frame")
     T.draw_frame(ref, frame_cell, slices)
     keep_below = db.Region(T.box(-10, -10, width * T.DBU + 10, pcell.PIN_Y[1]))
+    # Devices are kept whole or dropped whole (a gate cut in two is a new DRC error, not an
+    # exercise): the NMOS below the NWell stay, the loads inside it go.
+    nmos_area = db.Region(T.box(-10, -10, width * T.DBU + 10, T.NWELL_Y0))
+    device_layers = {kit.layer(n) for n in ("Activ", "GatPoly", "Cont")}
 
     out_layout = new_layout()
     cell = out_layout.create_cell(name)
@@ -45,7 +50,12 @@ def skeleton(out: Path, name: str = CELL) -> Path:
         drawn = db.Region(ref_cell.shapes(li))
         # pSD outside the frame covers only the loads: dropped with them
         is_psd = tuple(kit.layer("pSD")) == (info.layer, info.datatype)
-        own = db.Region() if is_psd else (drawn - frame) & keep_below
+        if is_psd:
+            own = db.Region()
+        elif (info.layer, info.datatype) in device_layers:
+            own = (drawn - frame).merged().inside(nmos_area)
+        else:
+            own = (drawn - frame) & keep_below
         target = cell.shapes(out_layout.layer(info))
         target.insert((frame + own).merged())
         for s in ref_cell.shapes(li).each():     # labels: every one of the reference's
