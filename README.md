@@ -20,14 +20,27 @@ tool stops `make` with one line that names it.
 | target | what it does |
 |---|---|
 | `make cells` | every cell to `build/gds/<cell>.gds` (top cell of the same name) |
-| `make grade LAB=lab1 [GDS=student.gds]` | grade one layout (default: the reference) |
-| `make views` | LEF and Liberty of every row cell (committed, must regenerate identically) |
-| `make corners LAB=lab1` | every corner of cornerMOSlv.lib into `reports/` |
-| `make lab2-study` | the I_SS sweep and fitted delay model of lab 2 |
+| `make grade LAB=lab1 [GDS=student.gds]` | grade one layout (default: the lab's reference) |
+| `make views` | LEF and Liberty of every row cell into `views/` (committed; a test checks they regenerate byte for byte) |
+| `make corners LAB=lab1` | the extracted reference at tt/ss/ff/sf/fs x -40/27/125 C into `reports/` |
+| `make lab2-study` | lab 2's I_SS sweep and the fitted delay model: `reports/lab2.md`, plots in `build/lab2/` |
+| `make block` | every row cell placed and routed with OpenROAD-flow-scripts beside kit cells; DRC, LVS, STA; `reports/block.md` |
+| `.venv/bin/python -m mcml.reports.lab1` | `reports/lab1.md`: lab 1 beside `sg13g2_buf_1`, power crossover plot in `build/reports/` |
 
-Or directly: `.venv/bin/mcml-grade lab1 student.gds --json v.json --junit v.xml`.
+Or directly: `.venv/bin/mcml-grade lab1 student.gds --json v.json --junit v.xml`. The grader
+prints a table with a verdict per level (template, drc, lvs, extraction, function, swing,
+delay); a level that needs one that failed says "not run" and does not pass; the exit
+status is 0 only when every level passes. Bad input (missing file, not a GDS, empty layout,
+wrong or several top cells, layers the kit does not have, unknown lab) is one line on
+stderr and exit status 2.
 
-Everything generated goes into `build/` (git-ignored): GDS, extraction, waveforms.
+Everything generated goes into `build/` (git-ignored): GDS, extraction, waveforms, plots.
+
+## The labs
+- `labs/lab1`: MCML buffer with triode sg13_lv_pmos loads (`mcml_buf_pmos_1`); `lab.md` is the lab text.
+- `labs/lab2`: the same buffer with an rppd (or rhigh) load (`mcml_buf_rppd_1`) and the study.
+- The KLayout library of our device PCells opens in the GUI with
+  `klayout -e -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt -rm klayout/mcml_devices.py`.
 
 ## Layout of the repository
 - `mcml/template.py`: the slice template, every number in one place (`docs/template.md`
@@ -38,4 +51,6 @@ Everything generated goes into `build/` (git-ignored): GDS, extraction, waveform
 - `mcml/harness/`: DRC, LVS, Magic extraction, ngspice runner, corners.
 - `mcml/grader/`: the grading engine and `mcml-grade`.
 - `labs/<lab>/`: PCell source, hand-written CDL, Verilog model, datasheet, lab text.
+- `mcml/views/`, `views/<cell>/`: LEF and Liberty generation and the committed views.
+- `mcml/block/`: the OpenROAD-flow-scripts block; `mcml/study/`: lab 2's study.
 - `tests/`: pytest; `tests/cases/` holds our own (damaged) inputs, built by code.
