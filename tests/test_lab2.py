@@ -114,6 +114,25 @@ def test_fit_rejects_data_the_model_cannot_describe():
     assert not model.trustworthy(r)
 
 
+def test_study_point_broken_by_lvs_is_not_fitted():
+    """A sweep cell that does not match its netlist is stopped before extraction."""
+    pcell = labs.load_lab("lab2").pcell_module
+    with pytest.raises(sweep.PointBroken, match="LVS"):
+        sweep.build_point("rhigh", 20e-6, OUT / "study_broken",
+                          cdl_of=dmg.study_cdl_with_a_missing_tail_half(pcell))
+
+
+def test_study_pmos_load_at_its_i_ss_min():
+    """The narrowest PMOS load (I_SSmin, eqs. 1, 3-4) is one real cell with every port,
+    and the replica loop holds its swing."""
+    i = sweep.i_ss_min_pmos()
+    p = sweep.build_point("pmos", i, OUT / "study_pmos")
+    assert p.datasheet["bench"]["replica"]["w"] == pytest.approx(sizing.CHOICES.w_min)
+    rows = sweep.run(["pmos"], points=1, out=OUT / "study_pmos", i_lo=i, i_hi=i)
+    assert len(rows) == 1 and rows[0]["ok"], rows
+    assert abs(rows[0]["swing"] / sweep.SWING - 1) < 0.15, rows
+
+
 def test_study_pipeline_end_to_end():
     """3 points, one load (rhigh: short cells), both scenarios: built, extracted, simulated,
     fitted. Swing held; the delay falls with current."""

@@ -29,7 +29,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from mcml import kit, sizing, template as T               # noqa: E402
 from mcml.devices.geometry import snap_up                  # noqa: E402
-from mcml.devices.mos import draw_mos, mos_ports           # noqa: E402
+from mcml.devices.mos import draw_mos, mos_drawing, mos_ports          # noqa: E402
 from mcml.devices.resistor import draw_res, res_ports      # noqa: E402
 from mcml.study import sheet                               # noqa: E402
 
@@ -37,19 +37,49 @@ CELL = "mcml_buf_rppd_1"
 LOADS = ("rppd", "rhigh")
 TAIL_FINGER_MAX = 0.64 # tallest tail finger this floorplan was checked DRC-clean with
 RES_YC = 2.97          # resistor body centre: above the Z_P run, below the VDD rail
+STUDY_PMOS = "pmos"    # study-only: triode PMOS loads on VBP (lab 1's load, drawn here)
+PMOS_FINGER_MAX = 1.0  # tallest load finger between the NWell edge and the VDD rail
+RES_W_MAX = 1.0        # widest strip the NWell band holds above the Z_P run
+RES_L_MIN_RULE = {"rppd": "Rppd_e", "rhigh": "Rhi_f"}   # shortest body (SalBlock length)
 RES_GAP = 0.75         # between the inner heads: their pSD and EXTBlock keep pSD.b, EXTB.b
 
 
-def tail_y() -> float:
-    """Tail Activ bottom: its gates keep pSD.j from the substrate tap's pSD."""
-    return max(T.NMOS_Y0, T.PSD_TAP_HALF + kit.rule("pSD_j"))
+def tail_y(tw: float, tl: float, tng: int) -> float:
+    """Tail Activ bottom: its gates keep pSD.j from the substrate tap's pSD, and its S/D
+    columns keep M1.b from the VSS rail. A short (dogbone) finger's lone column is stretched
+    down to the Metal1 minimum area (mcml/devices/mos.py): at the floor alone it would reach
+    the rail and short the common source S to VSS (the tail then carries no current)."""
+    cols = _cols(mos_ports("nmos", tw, tl, tng, "top", strap=False, tap=False))
+    rail_top = T.VSS_RAIL_Y + T.RAIL_WIDTH / 2
+    return snap_up(max(T.NMOS_Y0, T.PSD_TAP_HALF + kit.rule("pSD_j"),
+                       rail_top + kit.rule("M1_b") - min(c.bottom for c in cols)))
 
 
-def _pair_fits(wf: float, l: float) -> bool:
-    """Pair finger (gate below, Activ top at NMOS_Y1): its gate metal and the run under the
-    first column keep M1.b / M1.e from the VSS rail."""
-    p = mos_ports("nmos", wf * 2, l, 2, "bottom", strap=False, tap=False)
-    y0 = T.NMOS_Y1 - wf
+def _snap_down(x: float) -> float:
+    g = kit.rule("grid")
+    return round(math.floor(x / g + 1e-6) * g, 3)
+
+
+def _strap_pad_bottom() -> float:
+    """Bottom of the Metal1 pads under the Metal2 source strap (see draw_nmos_half)."""
+    strap_vc = T.VBN_Y + T.BIAS_WIDTH / 2 + kit.rule("Mn_b") + kit.rule("Mn_a") / 2
+    return strap_vc - kit.rule("V1_a") / 2 - kit.rule("V1_c1")
+
+
+def pair_y(wf: float, l: float, ng: int) -> float:
+    """Pair origin y: Activ top (dogbone included) at NMOS_Y1, or lower when a short finger's
+    gate metal would come within M1.b of the source strap pads above it."""
+    d, p = mos_drawing("nmos", wf * ng, l, ng, "bottom", strap=False, tap=False)
+    g = p["G"][0]
+    return _snap_down(min(T.NMOS_Y1 - d.bbox("Activ").top,
+                         _strap_pad_bottom() - kit.rule("M1_b") - g.top))
+
+
+def _pair_fits(wf: float, l: float, ng: int = 2) -> bool:
+    """Pair finger (gate below): its gate metal and the run under the first column keep
+    M1.b / M1.e from the VSS rail."""
+    p = mos_ports("nmos", wf * ng, l, ng, "bottom", strap=False, tap=False)
+    y0 = pair_y(wf, l, ng)
     g, col = p["G"][0], p["S"][0]
     rail_top = T.VSS_RAIL_Y + T.RAIL_WIDTH / 2
     ext_top = y0 + col.bottom - kit.rule("M1_b")
@@ -60,8 +90,8 @@ def _pair_fits(wf: float, l: float) -> bool:
 def layout_sizes(i_ss: float, swing: float, nm: float, load: str = "rppd") -> dict:
     """Drawn sizes: pair (w total, l, ng) per side, tail (w, l, ng) per half and the number
     of halves, resistor (kind, w, l). More fingers, never a trimmed finger: the sizing holds."""
-    if load not in LOADS:
-        raise ValueError(f"load must be one of {LOADS}")
+    if load not in LOADS + (STUDY_PMOS,):
+        raise ValueError(f"load must be one of {LOADS + (STUDY_PMOS,)}")
     s = sizing.size_stage(i_ss, swing, nm)
     units = 1
     while not _pair_fits(snap_up(s.w_n / (2 * units)), s.l_n):
@@ -71,10 +101,35 @@ def layout_sizes(i_ss: float, swing: float, nm: float, load: str = "rppd") -> di
     pair_f = snap_up(s.w_n / (2 * units))
     halves = max(2, math.ceil(s.w_tail / (2 * TAIL_FINGER_MAX) - 1e-9))
     tail_f = max(snap_up(s.w_tail / (2 * halves)), kit.rule("Act_a"))   # low I_SS: Act.a floor
-    r_l = sheet.length_for(load, sizing.r_d(i_ss, swing))
-    return {"pair": (round(pair_f * 2 * units, 3), s.l_n, 2 * units),
-            "tail": (round(tail_f * 2, 3), s.l_tail, 2), "halves": halves,
-            "res": (load, sheet.width(load), max(r_l, kit.rule("Rppd_e")))}
+    out = {"pair": (round(pair_f * 2 * units, 3), s.l_n, 2 * units),
+           "tail": (round(tail_f * 2, 3), s.l_tail, 2), "halves": halves}
+    if load == STUDY_PMOS:
+        return {**out, "load": _pmos_load(s)}
+    rw, r_l = _res_strip(load, sizing.r_d(i_ss, swing))
+    return {**out, "res": (load, rw, r_l)}
+
+
+def _pmos_load(s: sizing.Sizes) -> tuple[float, float, int]:
+    """(w, l, ng) of each triode load: W_p from eqs. 3-4 (mcml/sizing.py), an even number of
+    fingers (sources outside, both joined by the strap under the VDD rail)."""
+    ng = 2 * max(1, math.ceil(s.w_p / (2 * PMOS_FINGER_MAX) - 1e-9))
+    g = kit.rule("grid")
+    wf = max(round(round(s.w_p / ng / g) * g, 3), kit.rule("Act_a"))
+    return round(wf * ng, 3), s.l_p, ng
+
+
+def _res_strip(kind: str, r_d: float) -> tuple[float, float]:
+    """(w, l) of a load strip: the narrowest measured width (labs/lab2/res_fit.yaml) whose
+    length for R_D meets the kit's minimum length. A floored length would give a larger R
+    and so a larger swing (rhigh at a few hundred uA); a wider strip keeps R_D exact."""
+    l_min = kit.rule(RES_L_MIN_RULE[kind])
+    for w in sheet.widths(kind):
+        if w > RES_W_MAX + 1e-9:
+            break
+        l = sheet.length_for(kind, r_d, w=w)
+        if l >= l_min - 1e-9:
+            return w, l
+    raise ValueError(f"R_D = {r_d:.0f} ohm is too low for a {kind} strip at most {RES_W_MAX} um wide")
 
 
 class _Pen:
@@ -116,7 +171,7 @@ def draw_nmos_half(layout: db.Layout, cell: db.Cell, sz: dict) -> tuple[dict, di
     tw, tl, tng = sz["tail"]
     t_cols = _cols(mos_ports("nmos", tw, tl, tng, "top", strap=False, tap=False))
     t_pitch = t_cols[-1].left - t_cols[0].left
-    x_t, y_t = 0.20, tail_y()
+    x_t, y_t = 0.20, tail_y(tw, tl, tng)
     drains_x, sources_x, gates = [], [], []
     for h in range(sz["halves"]):
         p = draw_mos(layout, cell, "nmos", tw, tl, tng, "top", strap=False, tap=False,
@@ -144,12 +199,22 @@ def draw_nmos_half(layout: db.Layout, cell: db.Cell, sz: dict) -> tuple[dict, di
     p_shift = p_cols[-1].left - p_cols[0].left
     tab_w = 0.295
     ox = snap_up(tail_pad_right + m1b + T.PIN_MIN_WIDTH + m1b + pad_half - p_cols[0].center().x)
-    y_p = round(T.NMOS_Y1 - pw / png, 3)                        # Activ top at NMOS_Y1
+    y_p = pair_y(round(pw / png, 3), pl, png)
     mn = [draw_mos(layout, cell, "nmos", pw, pl, png, "bottom", strap=False, tap=False,
                    trans=db.DCplxTrans(ox + k * p_shift, y_p)) for k in range(2)]
     pair_sources = {round(b.left, 4): b for p in mn for b in p["S"]}.values()
     # short fingers' columns grow up to the Metal1 minimum area: the pins keep M1.b above them
-    pin_y0 = snap_up(max(T.PIN_BAND_Y0, max(c.top for c in pair_sources) + m1b))
+    pin_y0 = max(T.PIN_BAND_Y0, max(c.top for c in pair_sources) + m1b)
+    # a Z pin bar raised above the band floor may come over a source column's strap pad
+    pad_top = strap_vc + v1 / 2 + kit.rule("V1_c1")
+    for k in range(2):
+        ds = sorted(mn[k]["D"], key=lambda b: b.left)
+        x0 = min(ds[0].center().x - T.PIN_MIN_WIDTH / 2, ds[0].left)
+        x1 = max(ds[0].center().x + T.PIN_MIN_WIDTH / 2, ds[-1].right)
+        if any(c.center().x + pad_half + m1b > x0 and c.center().x - pad_half - m1b < x1
+               for c in pair_sources):
+            pin_y0 = max(pin_y0, pad_top + m1b)
+    pin_y0 = snap_up(pin_y0)
     PIN_Y = (pin_y0, round(pin_y0 + T.PIN_MIN_HEIGHT, 3))
     for col in pair_sources:
         pen.box("Metal1", col.left, col.bottom, col.right, strap_vc)
@@ -215,6 +280,67 @@ def draw_loads(layout: db.Layout, cell: db.Cell, sz: dict, pins: dict, risers: d
     pen.box("Metal1", xr - m1a / 2, run[0], xr + m1a / 2, b2.center().y)
 
 
+def draw_pmos_loads(layout: db.Layout, cell: db.Cell, sz: dict, pins: dict, risers: dict,
+                    PIN_Y: tuple) -> None:
+    """Study-only: MP1 (Z_N) and MP2 (Z_P) right of the NMOS half, gates on VBP. Each load has
+    its gate bar below (a Metal1 riser left of it up to a Via1 on VBP), its source strap on
+    top against the VDD rail, and its drain strap out to the right, then by Via1 onto a
+    Metal2 run from the pair drain (Metal2: the runs pass under MP1 without touching it)."""
+    pen = _Pen(layout, cell)
+    m1a, m1b = kit.rule("M1_a"), kit.rule("M1_b")
+    v_h = kit.rule("V1_a") / 2
+    pad_x, pad_y = v_h + kit.rule("V1_c"), v_h + kit.rule("V1_c1")   # Via1's Metal1 pad
+    m2_h = v_h + kit.rule("Mn_c")                                     # Via1's Metal2 pad
+    lw, ll, lng = sz["load"]
+    own_d, own_p = mos_drawing("pmos", lw, ll, lng, "bottom", strap=True, tap=False)
+    s_own, d_own, g_own = own_p["S"][0], own_p["D"][0], own_p["G"][0]
+    # as high as the band allows: source strap under the rail, pSD inside the template's
+    # PMOS pSD, gate end caps Gat.d from the NWell tap's Activ
+    tap_bottom = T.VDD_RAIL_Y - T.TAP_ACTIV_WIDTH / 2
+    y0 = _snap_down(min(T.VDD_RAIL_Y - T.RAIL_WIDTH / 2 - s_own.top,
+                        T.PSD_PMOS_Y1 - own_d.bbox("pSD").top,
+                        tap_bottom - kit.rule("Gat_d") - own_d.bbox("GatPoly").top))
+    if y0 + own_d.bbox("Activ").bottom < T.PMOS_Y0 - 1e-9:
+        raise ValueError("load finger taller than the NWell band holds")
+    # Metal2 runs from the pair drains: Z_P's at its pin (its Via1 pad is the pin's height),
+    # Z_N's one Metal2 pitch above (Z_N's pin lies left of Z_P's: the runs never cross)
+    pin_c = _snap_down((PIN_Y[0] + PIN_Y[1]) / 2)
+    run_y = {"Z_P": pin_c, "Z_N": pin_c + 2 * m2_h + kit.rule("Mn_b")}
+    strap_top = T.VBN_Y + T.BIAS_WIDTH / 2 + kit.rule("Mn_b") + kit.rule("Mn_a")
+    if (run_y["Z_N"] + m2_h > T.VBP_Y - T.BIAS_WIDTH / 2 - kit.rule("Mn_b") + 1e-9
+            or run_y["Z_P"] - m2_h < strap_top + kit.rule("Mn_b") - 1e-9):
+        raise ValueError("no room for the Z runs between the source strap and VBP")
+    m1 = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("Metal1"))))
+    m1.merge()
+    right = max(b.right for b in pins.values()) * T.DBU     # pins are DBU boxes
+    for p in m1.each():      # NMOS half's Metal1 (the rails span the frame, not drawn yet)
+        right = max(right, p.bbox().right * T.DBU)
+    riser_l = d_own.left - m1b - 2 * pad_x                    # own x of the VBP riser's left
+    x = snap_up(right + m1b - riser_l)
+    ends = {}
+    for name in ("Z_N", "Z_P"):
+        t = db.DCplxTrans(x, y0)
+        p = draw_mos(layout, cell, "pmos", lw, ll, lng, "bottom", strap=True, tap=False, trans=t)
+        sp, dp, gp = p["S"][0], p["D"][0], p["G"][0]
+        pen.box("Metal1", sp.left, sp.bottom, sp.right, T.VDD_RAIL_Y)        # onto VDD
+        xr = x + riser_l + pad_x                                             # VBP riser
+        pen.box("Metal1", xr - pad_x, gp.bottom, gp.left, gp.top)
+        pen.box("Metal1", xr - pad_x, gp.bottom, xr + pad_x, T.VBP_Y + pad_y)
+        pen.via1(xr, T.VBP_Y)
+        xd = dp.right + m1b + pad_x                                          # drain drop
+        pen.box("Metal1", dp.left, dp.bottom, xd + pad_x, dp.top)
+        yv = run_y[name]
+        pen.box("Metal1", xd - pad_x, min(dp.bottom, yv - pad_y), xd + pad_x, max(dp.top, yv + pad_y))
+        pen.via1(xd, yv)
+        ends[name] = xd
+        x = snap_up(xd + pad_x + m1b - riser_l)
+    for name in ("Z_N", "Z_P"):     # Via1 in the pin, Metal2 up to the run and along it
+        xc, yv = _snap_down(pins[name].center().x * T.DBU), run_y[name]
+        pen.via1(xc, pin_c)
+        pen.box("Metal2", xc - m2_h, pin_c - m2_h, xc + m2_h, yv + m2_h)
+        pen.box("Metal2", xc - m2_h, yv - m2_h, ends[name] + m2_h, yv + m2_h)
+
+
 def finish(layout: db.Layout, cell: db.Cell, pins: dict) -> None:
     """The template frame, as wide as the drawing, and the pin labels."""
     drawn = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("EXTBlock"))))
@@ -230,7 +356,7 @@ def draw(layout: db.Layout, cell: db.Cell, i_ss: float, swing: float, nm: float,
          load: str = "rppd") -> dict:
     sz = layout_sizes(i_ss, swing, nm, load)
     pins, risers, pin_y = draw_nmos_half(layout, cell, sz)
-    draw_loads(layout, cell, sz, pins, risers, pin_y)
+    (draw_pmos_loads if load == STUDY_PMOS else draw_loads)(layout, cell, sz, pins, risers, pin_y)
     finish(layout, cell, pins)
     return sz
 
@@ -250,14 +376,20 @@ def cdl(name: str, i_ss: float = 50e-6, swing: float = 0.35, nm: float = 0.10,
     sz = layout_sizes(i_ss, swing, nm, load)
     pw, pl, png = sz["pair"]
     tw, tl, tng = sz["tail"]
-    kind, rw, rl = sz["res"]
     lines = [f".SUBCKT {name} A_P A_N Z_P Z_N VBN VBP VDD VSS",
              f"MN1 Z_N A_P S VSS sg13_lv_nmos W={pw:g}u L={pl:g}u ng={png}",
              f"MN2 Z_P A_N S VSS sg13_lv_nmos W={pw:g}u L={pl:g}u ng={png}"]
     lines += [f"MN{3 + h} S VBN VSS VSS sg13_lv_nmos W={tw:g}u L={tl:g}u ng={tng}"
               for h in range(sz["halves"])]
-    lines += [f"R1 Z_N VDD VDD {kind} w={rw:g}u l={rl:g}u", f"R2 VDD Z_P VDD {kind} w={rw:g}u l={rl:g}u",
-              ".ENDS"]
+    if load == STUDY_PMOS:
+        lw, ll, lng = sz["load"]
+        lines += [f"MP{k} {z} VBP VDD VDD sg13_lv_pmos W={lw:g}u L={ll:g}u ng={lng}"
+                  for k, z in ((1, "Z_N"), (2, "Z_P"))]
+    else:
+        kind, rw, rl = sz["res"]
+        lines += [f"R1 Z_N VDD VDD {kind} w={rw:g}u l={rl:g}u",
+                  f"R2 VDD Z_P VDD {kind} w={rw:g}u l={rl:g}u"]
+    lines.append(".ENDS")
     return "\n".join(lines) + "\n"
 
 

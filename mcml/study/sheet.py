@@ -25,6 +25,7 @@ COMMAND = ".venv/bin/python -m mcml.study.sheet"
 KINDS = ("rppd", "rhigh")
 LENGTHS = (2.0, 5.0, 10.0, 20.0)     # um: spans the lengths the labs draw
 V_TEST = 0.35                        # V across the resistor: the swing the labs use
+WIDER = (1.0, 2.0)                   # um: wider strips for low R_D (high I_SS), at typical 27 C
 
 
 def width(kind: str) -> float:
@@ -32,17 +33,18 @@ def width(kind: str) -> float:
     return kit.rule({"rppd": "Rppd_a", "rhigh": "Rhi_a"}[kind])
 
 
-def measure(kind: str, corner: str, temp: float, out: Path) -> tuple[float, float]:
-    """(r ohm/um, R_0 ohm) at one corner and temperature."""
+def measure(kind: str, corner: str, temp: float, out: Path, w: float | None = None
+            ) -> tuple[float, float]:
+    """(r ohm/um, R_0 ohm) at one corner and temperature, at width w (default: minimum)."""
     c = CORNERS[corner]
-    w = width(kind)
+    w = w or width(kind)
     body = [f"* {kind} R(l)", model_lines(c).rstrip(), f".temp {temp}", "vs a 0 0"]
     for i, l in enumerate(LENGTHS):
         body += [f"vm{i} a n{i} 0", f"XR{i} n{i} 0 0 {kind} w={w}u l={l}u b=0 m=1"]
     body += [".control", "op", *(f"let ia{i} = i(vm{i})" for i in range(len(LENGTHS))),
              "print " + " ".join(f"ia{i}" for i in range(len(LENGTHS)))]
     deck = "\n".join(body).replace("vs a 0 0", f"vs a 0 {V_TEST}") + "\n.endc\n.end\n"
-    res = run_deck(deck, out, f"{kind}_{corner}_{temp}")
+    res = run_deck(deck, out, f"{kind}_{corner}_{temp}_w{w:g}")
     if not res.ok:
         raise RuntimeError(f"{kind} {corner} {temp}: {res.reason}")
     r = [V_TEST / abs(res.measures[f"ia{i}"]) for i in range(len(LENGTHS))]
@@ -61,6 +63,11 @@ def fit(out: Path | None = None) -> dict:
                 data[kind][f"{corner}_{temp}"] = {"r_per_um": float(f"{r:.5g}"),
                                                  "r_heads": float(f"{r0:.4g}"),
                                                  "r_sq": float(f"{r * width(kind):.4g}")}
+        # r is not r_sq / w (the kit's model has a width offset): measured per width
+        data[kind]["widths"] = {}
+        for w in (width(kind), *WIDER):
+            r, r0 = measure(kind, "typical", 27, out, w)
+            data[kind]["widths"][w] = {"r_per_um": float(f"{r:.5g}"), "r_heads": float(f"{r0:.4g}")}
     return data
 
 
@@ -70,9 +77,17 @@ def load(path: Path = FIT_FILE) -> dict:
     return yaml.safe_load(path.read_text())["resistors"]
 
 
-def length_for(kind: str, r_d: float, key: str = "typical_27", fit_data: dict | None = None) -> float:
-    """Drawn length (um, on the kit grid) for R_D: eq. 14 with the heads' R_0 taken off."""
-    f = (fit_data or load())[kind][key]
+def widths(kind: str, fit_data: dict | None = None) -> list[float]:
+    """Widths with a measured R(l) at typical 27 C, narrowest first."""
+    return sorted((fit_data or load())[kind].get("widths", {width(kind): None}))
+
+
+def length_for(kind: str, r_d: float, key: str = "typical_27", fit_data: dict | None = None,
+               w: float | None = None) -> float:
+    """Drawn length (um, on the kit grid) for R_D: eq. 14 with the heads' R_0 taken off.
+    w: a width other than the minimum (typical 27 C only)."""
+    data = (fit_data or load())[kind]
+    f = data[key] if w is None or abs(w - width(kind)) < 1e-9 else data["widths"][w]
     grid = kit.rule("grid")
     l = (r_d - f["r_heads"]) / f["r_per_um"]
     return round(round(l / grid) * grid, 3)

@@ -1,12 +1,12 @@
 """The I_SS sweep: each point a cell built by a lab's PCell, extracted by Magic, simulated.
 
-Loads: 'pmos' (lab 1's PCell, triode sg13_lv_pmos, VBP from the bench's replica loop),
-'rppd' and 'rhigh' (lab 2's PCell). Swing and noise margin are held at every point: the
-PCells size from the targets (mcml/sizing.py). Lab 1's floorplan has a fixed finger count,
-so above the current its row holds a PMOS-load point is k identical cells at I_SS/k in
-parallel (the same devices as one k-times wider stage, with their own wiring). A resistor
-load cannot be split that way (k resistors of k*R_D are not one of R_D), so lab 2's PCell
-adds fingers instead.
+Every point is one cell drawn by lab 2's code (labs/lab2/pcell.py): 'rppd' and 'rhigh'
+(its PCell) and 'pmos' (its study-only variant with triode sg13_lv_pmos loads sized by
+eqs. 3-4, VBP from the bench's replica loop). Lab 1's PCell is not used: its fixed finger
+count cannot draw the whole range, and lab 2 must not depend on lab 1's files. Swing and
+noise margin are held at every point (mcml/sizing.py sizes from the targets). Each cell
+passes LVS against the netlist of what was meant to be drawn and extracts with all eight
+ports before it is simulated: a broken point is reported, never fitted.
 
 Extraction is Magic's devices + C with coupling, without wire R: R extraction makes the
 decks about 20x slower (sub-milliohm tap resistors) and the wire R is small beside R_D.
@@ -27,10 +27,10 @@ import numpy as np
 
 from .. import bench, labs, sizing
 from ..cells import new_layout
-from ..devices.geometry import snap_up
 from ..harness import spice
 from ..harness.common import BUILD
 from ..harness.corners import CORNERS
+from ..harness.lvs import run_lvs
 from ..harness.netlist import read_subckt_ports
 from ..harness.pex import extract
 
@@ -72,64 +72,53 @@ class Point:
     netlist: Path = None
     ports: list = None
     datasheet: dict = None
-    copies: int = 1
+    device: str = ""
 
 
 def _name(load: str, i_ss: float) -> str:
     return f"study_{load}_{i_ss * 1e6:.4g}u".replace(".", "p")
 
 
-def _pmos_units(pcell, i_ss: float) -> int:
-    """Fewest parallel lab-1 cells whose fingers are drawn as sized (not trimmed)."""
-    for k in range(1, 65):
-        s = sizing.size_stage(i_ss / k, SWING, NM)
-        lay = pcell.layout_sizes(i_ss / k, SWING, NM)
-        # lab 1 trims a finger its row cannot hold: a split whose fingers are not trimmed
-        if abs(lay["pair"][0] - snap_up(s.w_n / 2) * 2) < 1e-6 and abs(lay["load"][0] - s.w_p) < 1e-6:
-            return k
-    raise ValueError(f"no lab 1 split holds the sizing at {i_ss}")
+class PointBroken(RuntimeError):
+    """A sweep cell that does not match its own netlist: it must not feed the fit."""
 
 
-def build_point(load: str, i_ss: float, out: Path) -> Point:
-    """Build, extract and describe one sweep point (its bench datasheet included)."""
+def build_point(load: str, i_ss: float, out: Path, cdl_of=None) -> Point:
+    """Build one sweep cell with lab 2's drawing code (the PMOS load is its study-only
+    variant, load='pmos', sized by eqs. 3-4), check it by LVS against the netlist of what
+    was meant to be drawn (cdl_of: another netlist function, for tests), extract it (devices and C, no wire R) and describe its bench."""
     name = _name(load, i_ss)
     d = out / name
     d.mkdir(parents=True, exist_ok=True)
+    pcell = labs.load_lab("lab2").pcell_module
     layout = new_layout()
+    pcell.build(layout, name, i_ss=i_ss, swing=SWING, nm=NM, load=load)
+    sz = pcell.layout_sizes(i_ss, SWING, NM, load)
+    gds, cdl = d / f"{name}.gds", d / f"{name}.cdl"
+    layout.write(str(gds))
+    cdl.write_text((cdl_of or pcell.cdl)(name, i_ss=i_ss, swing=SWING, nm=NM, load=load))
+    lvs = run_lvs(gds, cdl, name, d / "lvs")
+    if not lvs.match:
+        raise PointBroken(f"LVS mismatch: {lvs.summary()}")
+    netlist = extract(gds, name, d / "pex", resistance=False).netlist
+    ports = read_subckt_ports(netlist, name)
+    missing = {"A_P", "A_N", "Z_P", "Z_N", "VBN", "VBP", "VDD", "VSS"} - set(ports)
+    if missing:
+        raise PointBroken(f"extracted netlist lacks ports {sorted(missing)}")
+    bias = {"vbp": "none"}
     if load == "pmos":
-        lab = labs.load_lab("lab1")
-        k = _pmos_units(lab.pcell_module, i_ss)
-        unit = name + "_unit"
-        lab.pcell_module.build(layout, unit, i_ss=i_ss / k, swing=SWING, nm=NM)
-        sz = lab.pcell_module.layout_sizes(i_ss / k, SWING, NM)
-        tail_w, tail_ng = sz["tail"][0] * 2 * k, 4 * k
-        pw, pl, png = sz["pair"]
         lw, ll, lng = sz["load"]
-        bias = {"vbp": "replica", "replica": {"w": lw * k, "l": ll, "ng": lng * k},
-                "replica_pair": {"w": pw * k, "l": pl, "ng": png * k}}
-        gds = d / f"{unit}.gds"
-        layout.write(str(gds))
-        pex = extract(gds, unit, d / "pex", resistance=False)
-        netlist = d / f"{name}.spice"
-        lines = [f".include {pex.netlist.resolve()}", f".subckt {name} {' '.join(pex.ports)}"]
-        lines += [f"Xu{j} {' '.join(pex.ports)} {unit}" for j in range(k)]
-        netlist.write_text("\n".join(lines + [".ends", ""]))
-    else:
-        lab = labs.load_lab("lab2")
-        k = 1
-        lab.pcell_module.build(layout, name, i_ss=i_ss, swing=SWING, nm=NM, load=load)
-        sz = lab.pcell_module.layout_sizes(i_ss, SWING, NM, load)
-        tail_w, tail_ng = sz["tail"][0] * sz["halves"], 2 * sz["halves"]
-        bias = {"vbp": "none"}
-        gds = d / f"{name}.gds"
-        layout.write(str(gds))
-        netlist = extract(gds, name, d / "pex", resistance=False).netlist
+        pw, pl, png = sz["pair"]
+        bias = {"vbp": "replica", "replica": {"w": lw, "l": ll, "ng": lng},
+                "replica_pair": {"w": pw, "l": pl, "ng": png}}
     ds = {"lab": "lab2-study", "cell": name,
           "pins": {"inputs": ["A_P", "A_N"], "outputs": ["Z_P", "Z_N"]},
           "targets": {"i_ss": i_ss, "swing": SWING, "nm": NM},
-          "bench": {"mirror": {"w": round(tail_w, 3), "l": sizing.CHOICES.l_tail,
-                               "ng": tail_ng}, **bias}}
-    return Point(load, i_ss, name, netlist, read_subckt_ports(netlist, name), ds, k)
+          "bench": {"mirror": {"w": round(sz["tail"][0] * sz["halves"], 3),
+                               "l": sizing.CHOICES.l_tail, "ng": 2 * sz["halves"]}, **bias}}
+    dev = (f"W={sz['load'][0]:g}u ng={sz['load'][2]}" if load == "pmos"
+           else f"w={sz['res'][1]:g}u l={sz['res'][2]:g}u")
+    return Point(load, i_ss, name, netlist, ports, ds, dev)
 
 
 def deck(p: Point, scenario: str, corner: str = "typical", temp: float = 27) -> str:
@@ -162,7 +151,7 @@ def run(loads=LOADS, points: int = POINTS, out: Path = OUT, i_lo: float | None =
 
     with ThreadPoolExecutor(max_workers=workers or 2) as pool:   # Magic runs one core each
         pts = list(pool.map(safe, todo))
-    rows = [{"load": a[0], "scenario": "build", "i_ss_target": a[1], "copies": 0, "ok": False,
+    rows = [{"load": a[0], "scenario": "build", "i_ss_target": a[1], "device": "", "ok": False,
              "error": err} for a, err in (p for p in pts if isinstance(p, tuple))]
     pts = [p for p in pts if not isinstance(p, tuple)]
     jobs, keys = [], []
@@ -173,7 +162,7 @@ def run(loads=LOADS, points: int = POINTS, out: Path = OUT, i_lo: float | None =
     results = spice.run_many(jobs, workers=workers, progress=True)
     for (p, sc), r in zip(keys, results):
         m = r.measures
-        rows.append({"load": p.load, "scenario": sc, "i_ss_target": p.i_ss, "copies": p.copies,
+        rows.append({"load": p.load, "scenario": sc, "i_ss_target": p.i_ss, "device": p.device,
                      "ok": r.ok and "tpd" in m, "error": r.reason,
                      **{k: m.get(k) for k in ("tpd", "tpd_lh", "tpd_hl", "swing", "i_ss", "power")}})
     return rows

@@ -45,3 +45,13 @@ def cdl_with_wrong_resistor(out: Path, factor: float = 1.2) -> Path:
                   text)
     out.write_text(text)
     return out
+
+
+def study_cdl_with_a_missing_tail_half(pcell):
+    """A study cell's netlist function that drops the last tail half: the drawn cell no
+    longer matches it, as a cell with a broken tail would not match the true netlist."""
+    def cdl(name, **kw):
+        lines = pcell.cdl(name, **kw).splitlines()
+        tails = [l for l in lines if " S VBN VSS VSS " in l]
+        return "\n".join(l for l in lines if l != tails[-1]) + "\n"
+    return cdl
