@@ -20,6 +20,7 @@ Scenarios (000_09eb028cc732efb4.txt, section on the three scenarios):
 from __future__ import annotations
 
 import math
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -34,7 +35,12 @@ from ..harness.lvs import run_lvs
 from ..harness.netlist import read_subckt_ports
 from ..harness.pex import extract
 
+# ngspice's OpenMP threads spin while waiting: two ngspice on two cores ran 40x slower
+# (42 s instead of 1 s a deck) until they were told to sleep instead
+os.environ.setdefault("OMP_WAIT_POLICY", "passive")
+
 SWING, NM = 0.35, 0.10          # held at every point (lab 1 and lab 2 targets)
+SWING_TOL = 0.15                # a point whose swing is further off is not fitted
 C_L = 5e-15                     # F, scenario (a): fixed load per output
 I_MAX = 300e-6
 POINTS = 12
@@ -162,7 +168,12 @@ def run(loads=LOADS, points: int = POINTS, out: Path = OUT, i_lo: float | None =
     results = spice.run_many(jobs, workers=workers, progress=True)
     for (p, sc), r in zip(keys, results):
         m = r.measures
+        ok, err = r.ok and "tpd" in m, r.reason
+        if ok and (m.get("swing") is None or abs(m["swing"] / SWING - 1) > SWING_TOL):
+            # e.g. a long rppd strip whose body C does not settle within the bench's half
+            # period: its t_PD is not the delay at the swing the model assumes
+            ok, err = False, f"swing {m.get('swing')} V not within {SWING_TOL:.0%} of {SWING} V"
         rows.append({"load": p.load, "scenario": sc, "i_ss_target": p.i_ss, "device": p.device,
-                     "ok": r.ok and "tpd" in m, "error": r.reason,
+                     "ok": ok, "error": err,
                      **{k: m.get(k) for k in ("tpd", "tpd_lh", "tpd_hl", "swing", "i_ss", "power")}})
     return rows
