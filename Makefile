@@ -4,6 +4,8 @@ PY     := $(VENV)/bin/python
 JOBS   ?= $(shell nproc)
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
+# ngspice's OpenMP threads sleep, not spin: two parallel runs on two cores were 40x slower
+export OMP_WAIT_POLICY := passive
 
 .PHONY: all setup check-tools cells grade views corners lab2-study block test clean
 
