@@ -55,9 +55,21 @@ def _bias(ds: dict, vdd: float) -> list[str]:
     """VBN mirror and VBP replica loop, on nets vbn and vbp."""
     t, b = ds["targets"], ds["bench"]
     m = b["mirror"]
-    lines = ["* VBN: diode-connected mirror, ideal reference current I_SS",
-             f"Iref vdd vbn {t['i_ss']}",
-             f"XMref vbn vbn 0 0 sg13_lv_nmos w={m['w']}u l={m['l']}u ng={m.get('ng', 1)} m=1"]
+    ref = f"sg13_lv_nmos w={m['w']}u l={m['l']}u ng={m.get('ng', 1)} m=1"
+    if b.get("vbn") == "mirror":
+        lines = ["* VBN: diode-connected mirror, ideal reference current I_SS",
+                 f"Iref vdd vbn {t['i_ss']}", f"XMref vbn vbn 0 0 {ref}"]
+    elif b.get("vbn") == "matched_mirror":
+        p = b["mirror_match"]
+        lines = ["* VBN: mirror with an ideal reference current I_SS whose reference device",
+                 "* works at the tail's V_DS: a copy of one pair device, fully on (gate at VDD),",
+                 "* stacks on it, so its drain sits where the cell's common source sits",
+                 f"Iref vdd vbn {t['i_ss']}",
+                 f"XMmatch vbn vdd vmatch 0 sg13_lv_nmos w={p['w']}u l={p['l']}u "
+                 f"ng={p.get('ng', 1)} m=1",
+                 f"XMref vmatch vbn 0 0 {ref}"]
+    else:
+        raise ValueError(f"bench.vbn must be 'mirror' or 'matched_mirror', not {b.get('vbn')!r}")
     if b.get("vbp") == "replica":
         r, rp = b["replica"], b["replica_pair"]
         R, C = AMP_POLE_RC

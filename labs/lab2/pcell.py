@@ -24,6 +24,7 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
+import yaml
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
@@ -34,6 +35,8 @@ from mcml.devices.resistor import draw_res, res_ports      # noqa: E402
 from mcml.study import sheet                               # noqa: E402
 
 CELL = "mcml_buf_rppd_1"
+_CONDITIONS = yaml.safe_load(Path(__file__).with_name("datasheet.yaml").read_text())["conditions"]
+GRADED = [f"{c}_{t}" for c in _CONDITIONS["corners"] for t in _CONDITIONS["temperatures"]]
 LOADS = ("rppd", "rhigh")
 TAIL_FINGER_MAX = 0.64 # tallest tail finger this floorplan was checked DRC-clean with
 RES_YC = 2.97          # resistor body centre: above the Z_P run, below the VDD rail
@@ -126,7 +129,11 @@ def _res_strip(kind: str, r_d: float) -> tuple[float, float]:
     for w in sheet.widths(kind):
         if w > RES_W_MAX + 1e-9:
             break
-        l = sheet.length_for(kind, r_d, w=w)
+        # At the minimum width R_D is drawn for the middle of its spread over the datasheet's
+        # graded conditions (the kit's resistor corners alone move it +/-10 %); wider strips
+        # are measured at typical 27 C only.
+        l = (sheet.length_centred(kind, r_d, GRADED) if w == sheet.widths(kind)[0]
+             else sheet.length_for(kind, r_d, w=w))
         if l >= l_min - 1e-9:
             return w, l
     raise ValueError(f"R_D = {r_d:.0f} ohm is too low for a {kind} strip at most {RES_W_MAX} um wide")

@@ -93,6 +93,19 @@ def length_for(kind: str, r_d: float, key: str = "typical_27", fit_data: dict | 
     return round(round(l / grid) * grid, 3)
 
 
+def length_centred(kind: str, r_d: float, keys: list[str], fit_data: dict | None = None) -> float:
+    """Minimum-width length whose R is R_D in the middle of its spread over the condition keys
+    ('slow_125', ...): the swing I_SS * R then sits centred in its tolerance band over them."""
+    data = (fit_data or load())[kind]
+    r_at = [lambda l, f=data[k]: f["r_per_um"] * l + f["r_heads"] for k in keys]
+    # R is linear in l at every condition, so the mid-range is too: solve at two lengths.
+    mid = lambda l: (max(r(l) for r in r_at) + min(r(l) for r in r_at)) / 2
+    slope = mid(2.0) - mid(1.0)
+    l = 1.0 + (r_d - mid(1.0)) / slope
+    grid = kit.rule("grid")
+    return round(round(l / grid) * grid, 3)
+
+
 def main() -> int:
     data = fit()
     FIT_FILE.write_text(f"# Written by `{COMMAND}`: do not edit by hand.\n"
