@@ -56,7 +56,7 @@ def _bias(ds: dict, vdd: float) -> list[str]:
     t, b = ds["targets"], ds["bench"]
     m = b["mirror"]
     ref = f"sg13_lv_nmos w={m['w']}u l={m['l']}u ng={m.get('ng', 1)} m=1"
-    if b.get("vbn") == "mirror":
+    if b.get("vbn", "mirror") == "mirror":
         lines = ["* VBN: diode-connected mirror, ideal reference current I_SS",
                  f"Iref vdd vbn {t['i_ss']}", f"XMref vbn vbn 0 0 {ref}"]
     elif b.get("vbn") == "matched_mirror":
