@@ -90,7 +90,8 @@ def _pair_fits(wf: float, l: float, ng: int = 2) -> bool:
             and ext_top - kit.rule("M1_a") >= rail_top + kit.rule("M1_e") - 1e-9)
 
 
-def layout_sizes(i_ss: float, swing: float, nm: float, load: str = "rppd") -> dict:
+def layout_sizes(i_ss: float, swing: float, nm: float, load: str = "rppd",
+                 centred: bool = True) -> dict:
     """Drawn sizes: pair (w total, l, ng) per side, tail (w, l, ng) per half and the number
     of halves, resistor (kind, w, l). More fingers, never a trimmed finger: the sizing holds."""
     if load not in LOADS + (STUDY_PMOS,):
@@ -108,7 +109,7 @@ def layout_sizes(i_ss: float, swing: float, nm: float, load: str = "rppd") -> di
            "tail": (round(tail_f * 2, 3), s.l_tail, 2), "halves": halves}
     if load == STUDY_PMOS:
         return {**out, "load": _pmos_load(s)}
-    rw, r_l = _res_strip(load, sizing.r_d(i_ss, swing))
+    rw, r_l = _res_strip(load, sizing.r_d(i_ss, swing), centred)
     return {**out, "res": (load, rw, r_l)}
 
 
@@ -121,7 +122,7 @@ def _pmos_load(s: sizing.Sizes) -> tuple[float, float, int]:
     return round(wf * ng, 3), s.l_p, ng
 
 
-def _res_strip(kind: str, r_d: float) -> tuple[float, float]:
+def _res_strip(kind: str, r_d: float, centred: bool = True) -> tuple[float, float]:
     """(w, l) of a load strip: the narrowest measured width (labs/lab2/res_fit.yaml) whose
     length for R_D meets the kit's minimum length. A floored length would give a larger R
     and so a larger swing (rhigh at a few hundred uA); a wider strip keeps R_D exact."""
@@ -129,10 +130,10 @@ def _res_strip(kind: str, r_d: float) -> tuple[float, float]:
     for w in sheet.widths(kind):
         if w > RES_W_MAX + 1e-9:
             break
-        # At the minimum width R_D is drawn for the middle of its spread over the datasheet's
-        # graded conditions (the kit's resistor corners alone move it +/-10 %); wider strips
-        # are measured at typical 27 C only.
-        l = (sheet.length_centred(kind, r_d, GRADED) if w == sheet.widths(kind)[0]
+        # centred (the graded reference): R_D drawn for the middle of its spread over the
+        # datasheet's graded conditions (the kit's resistor corners alone move it +/-10 %);
+        # otherwise (study points, simulated at typical 27 C) R_D at typical 27 C.
+        l = (sheet.length_centred(kind, r_d, GRADED) if centred and w == sheet.widths(kind)[0]
              else sheet.length_for(kind, r_d, w=w))
         if l >= l_min - 1e-9:
             return w, l
@@ -360,8 +361,8 @@ def finish(layout: db.Layout, cell: db.Cell, pins: dict) -> None:
 
 
 def draw(layout: db.Layout, cell: db.Cell, i_ss: float, swing: float, nm: float,
-         load: str = "rppd") -> dict:
-    sz = layout_sizes(i_ss, swing, nm, load)
+         load: str = "rppd", centred: bool = True) -> dict:
+    sz = layout_sizes(i_ss, swing, nm, load, centred)
     pins, risers, pin_y = draw_nmos_half(layout, cell, sz)
     (draw_pmos_loads if load == STUDY_PMOS else draw_loads)(layout, cell, sz, pins, risers, pin_y)
     finish(layout, cell, pins)
@@ -369,18 +370,19 @@ def draw(layout: db.Layout, cell: db.Cell, i_ss: float, swing: float, nm: float,
 
 
 def build(layout: db.Layout, name: str = CELL, i_ss: float = 50e-6, swing: float = 0.35,
-          nm: float = 0.10, load: str = "rppd", **_ignored) -> db.Cell:
-    """The reference cell as plain geometry (no PCell machinery needed)."""
+          nm: float = 0.10, load: str = "rppd", centred: bool = True, **_ignored) -> db.Cell:
+    """The reference cell as plain geometry (no PCell machinery needed); study points pass
+    centred=False (R_D at typical 27 C, where they are simulated)."""
     cell = layout.create_cell(name)
-    draw(layout, cell, i_ss, swing, nm, load)
+    draw(layout, cell, i_ss, swing, nm, load, centred)
     return cell
 
 
 def cdl(name: str, i_ss: float = 50e-6, swing: float = 0.35, nm: float = 0.10,
-        load: str = "rppd", **_ignored) -> str:
+        load: str = "rppd", centred: bool = True, **_ignored) -> str:
     """The netlist of what draw() makes, for study cells (the reference's CDL is hand-written
     and a test compares it with this)."""
-    sz = layout_sizes(i_ss, swing, nm, load)
+    sz = layout_sizes(i_ss, swing, nm, load, centred)
     pw, pl, png = sz["pair"]
     tw, tl, tng = sz["tail"]
     lines = [f".SUBCKT {name} A_P A_N Z_P Z_N VBN VBP VDD VSS",

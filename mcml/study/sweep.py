@@ -98,11 +98,12 @@ def build_point(load: str, i_ss: float, out: Path, cdl_of=None) -> Point:
     d.mkdir(parents=True, exist_ok=True)
     pcell = labs.load_lab("lab2").pcell_module
     layout = new_layout()
-    pcell.build(layout, name, i_ss=i_ss, swing=SWING, nm=NM, load=load)
-    sz = pcell.layout_sizes(i_ss, SWING, NM, load)
+    pcell.build(layout, name, i_ss=i_ss, swing=SWING, nm=NM, load=load, centred=False)
+    sz = pcell.layout_sizes(i_ss, SWING, NM, load, centred=False)
     gds, cdl = d / f"{name}.gds", d / f"{name}.cdl"
     layout.write(str(gds))
-    cdl.write_text((cdl_of or pcell.cdl)(name, i_ss=i_ss, swing=SWING, nm=NM, load=load))
+    cdl.write_text((cdl_of or pcell.cdl)(name, i_ss=i_ss, swing=SWING, nm=NM, load=load,
+                                             centred=False))
     lvs = run_lvs(gds, cdl, name, d / "lvs")
     if not lvs.match:
         raise PointBroken(f"LVS mismatch: {lvs.summary()}")
