@@ -9,17 +9,17 @@ and the flow's fillers. Core 100 x 100 um, one clean
 |---|---|
 | die area (um^2) | 18225 |
 | core area (um^2) | 9765 |
-| standard-cell area (um^2) | 261.3 |
+| standard-cell area (um^2) | 255.8 |
 | instances (without fillers) | 8 |
-| utilisation | 2.68 % |
-| worst slack, typ (ns, OpenSTA with SPEF) | 4.68 |
+| utilisation | 2.62 % |
+| worst slack, typ (ns, OpenSTA with SPEF) | 4.694 |
 | WNS / TNS (ns) | 0.0 / 0.0 |
 | detailed-routing violations | 0 |
 | placement check (row, abutment, bias ports) | pass |
 | OpenSTA (Liberty bound, SPEF annotated, check_setup) | pass |
-| run_drc.py --no_density | pSD.b: 2 |
+| run_drc.py --no_density | clean |
 | run_lvs.py deep vs write_cdl + kit CDL + ours | match |
-| run time: ORFS / checks / DRC / LVS (s) | 41 / 0 / 36 / 7 |
+| run time: ORFS / checks / DRC / LVS (s) | 39 / 0 / 29 / 6 |
 
 The utilisation is low on purpose: the platform's power grid needs a core of 100 um
 or more, and the block holds one of each cell. Our cells, then the two kit drivers, are
