@@ -24,7 +24,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from mcml import kit, sizing, template as T               # noqa: E402
-from mcml.devices.geometry import snap_up                  # noqa: E402
+from mcml.devices.geometry import Pen, snap_up                  # noqa: E402
 from mcml.devices.mos import draw_mos, mos_ports           # noqa: E402
 
 CELL = "mcml_buf_pmos_1"
@@ -81,35 +81,13 @@ def layout_sizes(i_ss: float, swing: float, nm: float) -> dict:
             "load": (load_f, s.l_p, 1)}
 
 
-class _Pen:
-    """Boxes (um) onto kit layers of one cell."""
-
-    def __init__(self, layout: db.Layout, cell: db.Cell):
-        self.layout, self.cell = layout, cell
-
-    def box(self, layer: str, x0, y0, x1, y1) -> db.Box:
-        b = T.box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        self.cell.shapes(self.layout.layer(*kit.layer(layer))).insert(b)
-        return b
-
-    def via1(self, xc: float, yc: float, m1_along_y: bool = True) -> None:
-        """Via1 with Metal1 (V1.c/V1.c1) and Metal2 (Mn.c) enclosure around it."""
-        a, e, e1, m2e = kit.rule("V1_a"), kit.rule("V1_c"), kit.rule("V1_c1"), kit.rule("Mn_c1")
-        h = a / 2
-        self.box("Via1", xc - h, yc - h, xc + h, yc + h)
-        ex, ey = (e, e1) if m1_along_y else (e1, e)
-        self.box("Metal1", xc - h - ex, yc - h - ey, xc + h + ex, yc + h + ey)
-        self.box("Metal2", xc - h - m2e, yc - h - kit.rule("Mn_c"), xc + h + m2e,
-                 yc + h + kit.rule("Mn_c"))
-
-
 def _one(ports, key, i=0) -> db.DBox:
     return ports[key][i]
 
 
 def draw(layout: db.Layout, cell: db.Cell, i_ss: float, swing: float, nm: float) -> dict:
     sz = layout_sizes(i_ss, swing, nm)
-    pen = _Pen(layout, cell)
+    pen = Pen(layout, cell)
     m1b = kit.rule("M1_b")
     v1 = kit.rule("V1_a")
     strap_y = T.VBN_Y + T.BIAS_WIDTH / 2 + kit.rule("Mn_b")   # Metal2 source strap bottom

@@ -29,7 +29,7 @@ import yaml
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from mcml import kit, sizing, template as T               # noqa: E402
-from mcml.devices.geometry import snap_up                  # noqa: E402
+from mcml.devices.geometry import Pen, snap_up                  # noqa: E402
 from mcml.devices.mos import draw_mos, mos_drawing, mos_ports          # noqa: E402
 from mcml.devices.resistor import draw_res, res_ports      # noqa: E402
 from mcml.study import sheet                               # noqa: E402
@@ -140,27 +140,6 @@ def _res_strip(kind: str, r_d: float, centred: bool = True) -> tuple[float, floa
     raise ValueError(f"R_D = {r_d:.0f} ohm is too low for a {kind} strip at most {RES_W_MAX} um wide")
 
 
-class _Pen:
-    """Boxes (um) onto kit layers of one cell."""
-
-    def __init__(self, layout: db.Layout, cell: db.Cell):
-        self.layout, self.cell = layout, cell
-
-    def box(self, layer: str, x0, y0, x1, y1) -> db.Box:
-        b = T.box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        self.cell.shapes(self.layout.layer(*kit.layer(layer))).insert(b)
-        return b
-
-    def via1(self, xc: float, yc: float) -> None:
-        """Via1 with Metal1 (V1.c/V1.c1) and Metal2 (Mn.c) enclosure around it."""
-        a, e, e1, m2e = kit.rule("V1_a"), kit.rule("V1_c"), kit.rule("V1_c1"), kit.rule("Mn_c1")
-        h = a / 2
-        self.box("Via1", xc - h, yc - h, xc + h, yc + h)
-        self.box("Metal1", xc - h - e, yc - h - e1, xc + h + e, yc + h + e1)
-        self.box("Metal2", xc - h - m2e, yc - h - kit.rule("Mn_c"), xc + h + m2e,
-                 yc + h + kit.rule("Mn_c"))
-
-
 def _cols(ports) -> list[db.DBox]:
     return sorted([*ports["S"], *ports["D"]], key=lambda b: b.left)
 
@@ -168,7 +147,7 @@ def _cols(ports) -> list[db.DBox]:
 def draw_nmos_half(layout: db.Layout, cell: db.Cell, sz: dict) -> tuple[dict, dict, tuple]:
     """Tail, pair, their straps and the input/output pins. Returns (pins, drain risers,
     pin band y)."""
-    pen = _Pen(layout, cell)
+    pen = Pen(layout, cell)
     m1a, m1b, v1 = kit.rule("M1_a"), kit.rule("M1_b"), kit.rule("V1_a")
     pad_half = v1 / 2 + kit.rule("V1_c")
     strap_y = T.VBN_Y + T.BIAS_WIDTH / 2 + kit.rule("Mn_b")   # Metal2 source strap bottom
@@ -260,7 +239,7 @@ def draw_nmos_half(layout: db.Layout, cell: db.Cell, sz: dict) -> tuple[dict, di
 def draw_loads(layout: db.Layout, cell: db.Cell, sz: dict, pins: dict, risers: dict,
                PIN_Y: tuple) -> None:
     """The two resistors along x in the NWell band and their wiring: R1 Z_N..VDD, R2 VDD..Z_P."""
-    pen = _Pen(layout, cell)
+    pen = Pen(layout, cell)
     m1a, m1b = kit.rule("M1_a"), kit.rule("M1_b")
     kind, rw, rl = sz["res"]
     rot = db.DCplxTrans(1, 270, False, 0, 0)           # body x 0..l, y -w..0; A left, B right
@@ -294,7 +273,7 @@ def draw_pmos_loads(layout: db.Layout, cell: db.Cell, sz: dict, pins: dict, rise
     its gate bar below (a Metal1 riser left of it up to a Via1 on VBP), its source strap on
     top against the VDD rail, and its drain strap out to the right, then by Via1 onto a
     Metal2 run from the pair drain (Metal2: the runs pass under MP1 without touching it)."""
-    pen = _Pen(layout, cell)
+    pen = Pen(layout, cell)
     m1a, m1b = kit.rule("M1_a"), kit.rule("M1_b")
     v_h = kit.rule("V1_a") / 2
     pad_x, pad_y = v_h + kit.rule("V1_c"), v_h + kit.rule("V1_c1")   # Via1's Metal1 pad

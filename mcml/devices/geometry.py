@@ -12,6 +12,7 @@ from collections import defaultdict
 import klayout.db as db
 
 from .. import kit
+from .. import template as T
 
 
 def r(name: str) -> float:
@@ -120,3 +121,25 @@ def label_port(layout: db.Layout, cell: db.Cell, name: str, b: db.DBox) -> None:
     """Pin shape (Metal1.pin, for Magic) and text (Metal1.text, for KLayout LVS) on a port."""
     from ..template import label
     label(cell, layout, "Metal1", name, b.to_itype(layout.dbu))
+
+
+class Pen:
+    """Boxes (um) onto kit layers of one cell, and Via1 stacks with their enclosures."""
+
+    def __init__(self, layout: db.Layout, cell: db.Cell):
+        self.layout, self.cell = layout, cell
+
+    def box(self, layer: str, x0, y0, x1, y1) -> db.Box:
+        b = T.box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        self.cell.shapes(self.layout.layer(*kit.layer(layer))).insert(b)
+        return b
+
+    def via1(self, xc: float, yc: float, m1_along_y: bool = True) -> None:
+        """Via1 with Metal1 (V1.c/V1.c1) and Metal2 (Mn.c) enclosure around it."""
+        a, e, e1, m2e = kit.rule("V1_a"), kit.rule("V1_c"), kit.rule("V1_c1"), kit.rule("Mn_c1")
+        h = a / 2
+        self.box("Via1", xc - h, yc - h, xc + h, yc + h)
+        ex, ey = (e, e1) if m1_along_y else (e1, e)
+        self.box("Metal1", xc - h - ex, yc - h - ey, xc + h + ex, yc + h + ey)
+        self.box("Metal2", xc - h - m2e, yc - h - kit.rule("Mn_c"), xc + h + m2e,
+                 yc + h + kit.rule("Mn_c"))
