@@ -113,10 +113,7 @@ def draw(layout: db.Layout, cell: db.Cell, i_ss: float, swing: float, nm: float)
         pen.box("Metal1", col.left, T.VSS_RAIL_Y, col.right, col.top)
     tail_pads = []
     for col in {round(c.left, 4): c for c in drains_x}.values():   # shared columns once
-        xc = col.center().x
-        pen.box("Metal1", col.left, col.bottom, col.right, strap_vc)
-        pen.via1(xc, strap_vc)
-        tail_pads.append(xc)
+        tail_pads.append(pen.rise_to_via(col, strap_vc))
     for g in gates:            # gate bar -> tab over the first gate -> Via1 onto VBN
         xc = g.left + v1 / 2 + kit.rule("V1_c")     # over the first gate, clear of the columns
         pen.box("Metal1", xc - v1 / 2 - kit.rule("V1_c"), T.VBN_Y, xc + v1 / 2 + kit.rule("V1_c"),
@@ -146,8 +143,7 @@ def draw(layout: db.Layout, cell: db.Cell, i_ss: float, swing: float, nm: float)
         mn.append(p)
     pair_sources = {round(b.left, 4): b for p in mn for b in p["S"]}.values()
     for col in pair_sources:
-        pen.box("Metal1", col.left, col.bottom, col.right, strap_vc)
-        pen.via1(col.center().x, strap_vc)
+        pen.rise_to_via(col, strap_vc)
     pen.box("Metal2", min(tail_pads) - pad_half - 0.04, strap[0],
             max(c.center().x for c in pair_sources) + pad_half + 0.04, strap[1])
     # gates out sideways below the columns, then up to their pins

@@ -171,9 +171,7 @@ def draw_nmos_half(layout: db.Layout, cell: db.Cell, sz: dict) -> tuple[dict, di
         pen.box("Metal1", col.left, T.VSS_RAIL_Y, col.right, col.top)
     tail_pads = []
     for col in {round(c.left, 4): c for c in drains_x}.values():
-        pen.box("Metal1", col.left, col.bottom, col.right, strap_vc)
-        pen.via1(col.center().x, strap_vc)
-        tail_pads.append(col.center().x)
+        tail_pads.append(pen.rise_to_via(col, strap_vc))
     for g in gates:            # gate bar -> tab over the first gate -> Via1 onto VBN
         xc = g.left + pad_half
         pen.box("Metal1", xc - pad_half, T.VBN_Y, xc + pad_half, g.top)
@@ -204,8 +202,7 @@ def draw_nmos_half(layout: db.Layout, cell: db.Cell, sz: dict) -> tuple[dict, di
     pin_y0 = snap_up(pin_y0)
     PIN_Y = (pin_y0, round(pin_y0 + T.PIN_MIN_HEIGHT, 3))
     for col in pair_sources:
-        pen.box("Metal1", col.left, col.bottom, col.right, strap_vc)
-        pen.via1(col.center().x, strap_vc)
+        pen.rise_to_via(col, strap_vc)
     pen.box("Metal2", min(tail_pads) - pad_half - 0.04, strap[0],
             max(c.center().x for c in pair_sources) + pad_half + 0.04, strap[1])
     pins = {}

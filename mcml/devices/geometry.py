@@ -143,3 +143,10 @@ class Pen:
         self.box("Metal1", xc - h - ex, yc - h - ey, xc + h + ex, yc + h + ey)
         self.box("Metal2", xc - h - m2e, yc - h - kit.rule("Mn_c"), xc + h + m2e,
                  yc + h + kit.rule("Mn_c"))
+
+    def rise_to_via(self, col, y: float) -> float:
+        """A contact column's Metal1 carried up to y and a Via1 there; returns the via's x."""
+        self.box("Metal1", col.left, col.bottom, col.right, y)
+        xc = col.center().x
+        self.via1(xc, y)
+        return xc
