@@ -93,7 +93,7 @@ def _bias(ds: dict, vdd: float) -> list[str]:
 
 
 def _header(ds: dict, dut_netlist: Path, corner: Corner, temp: float, title: str) -> list[str]:
-    return [f"* {title}: {ds['cell']} ({ds['lab']}), {corner.name} "
+    return [f"* {title}: {ds['cell']} ({ds.get('kind', '')}), {corner.name} "
             f"({corner.mos_lib_section}, {corner.res_lib_section}), VDD {corner.vdd} V, {temp} C",
             model_lines(corner).rstrip(), f".include {Path(dut_netlist).resolve()}",
             f".temp {temp}", ".option rshunt=1e12   ; Magic leaves resistor bodies on C only",

@@ -1,77 +1,79 @@
-"""A lab is a folder under labs/: PCell source, hand-written CDL, Verilog model,
-datasheet.yaml and lab text. This module finds and loads them; nothing lab-specific."""
+"""A lab is teaching material under labs/<lab>/: lab.md (the text), lab.yaml (which cells
+it grades, what its skeleton leaves out). The cells themselves live in cells/<name>/
+(mcml/cells.py). The grader grades a lab's first cell, or any registry cell by name."""
 from __future__ import annotations
 
-import hashlib
-import importlib.util
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from functools import cached_property
 from pathlib import Path
 
 import yaml
 
+from .cells import Cell, CellError, cell_names, load_cell
+
 LABS_DIR = Path(__file__).resolve().parents[1] / "labs"
 
 
 class LabError(ValueError):
-    """Unknown lab, or a lab folder that lacks what its datasheet names."""
+    """Unknown lab or cell, or a lab folder that lacks what its lab.yaml names."""
 
 
 @dataclass
 class Lab:
+    """What the grader grades: a lab's reference cell (or a registry cell by its name)."""
     name: str
-    folder: Path
+    folder: Path | None
+    cells: list[str] = field(default_factory=list)
 
     @cached_property
+    def graded(self) -> Cell:
+        try:
+            return load_cell(self.cells[0])
+        except (IndexError, CellError) as err:
+            raise LabError(f"{self.name}: {err or 'names no cell'}") from err
+
+    @property
     def datasheet(self) -> dict:
-        return yaml.safe_load((self.folder / "datasheet.yaml").read_text())
+        return self.graded.datasheet
 
     @property
     def cell(self) -> str:
-        return self.datasheet["cell"]
+        return self.graded.name
+
+    @property
+    def kind(self) -> str:
+        return self.graded.kind
 
     def file(self, key: str) -> Path:
-        path = self.folder / self.datasheet[key]
-        if not path.is_file():
-            raise LabError(f"{self.name}: {key} file {path} is missing")
-        return path
+        try:
+            return self.graded.file(key)
+        except CellError as err:
+            raise LabError(str(err)) from err
 
     @property
     def cdl(self) -> Path:
         return self.file("cdl")
 
-    @cached_property
-    def pcell_module(self):
-        path = self.file("pcell")
-        spec = importlib.util.spec_from_file_location(f"mcml_lab_{self.name}", path)
-        module = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(module)
-        return module
-
     def build_reference(self, layout):
-        """The reference instance, rebuilt from the PCell source with the datasheet targets."""
-        return self.pcell_module.build(layout, name=self.cell, **self.datasheet.get("targets", {}))
+        return self.graded.build(layout)
 
     def fingerprint(self) -> str:
-        """Changes whenever a lab file or the shared generator code changes (cache key)."""
-        h = hashlib.sha256()
-        roots = [self.folder, Path(__file__).resolve().parent]
-        for root in roots:
-            for path in sorted(root.rglob("*")):
-                if path.is_file() and path.suffix in (".py", ".yaml", ".cdl", ".v", ".json"):
-                    h.update(path.read_bytes())
-        return h.hexdigest()[:16]
+        return self.graded.fingerprint()
 
 
 def lab_names() -> list[str]:
     if not LABS_DIR.is_dir():
         return []
-    return sorted(p.name for p in LABS_DIR.iterdir() if (p / "datasheet.yaml").is_file())
+    return sorted(p.name for p in LABS_DIR.iterdir() if (p / "lab.yaml").is_file())
 
 
 def load_lab(name: str) -> Lab:
+    """A lab by its folder name, or any registry cell by its own name."""
     folder = LABS_DIR / name
-    if not (folder / "datasheet.yaml").is_file():
-        known = ", ".join(lab_names()) or "none"
-        raise LabError(f"unknown lab {name!r} (known: {known})")
-    return Lab(name, folder)
+    if (folder / "lab.yaml").is_file():
+        spec = yaml.safe_load((folder / "lab.yaml").read_text())
+        return Lab(name, folder, list(spec.get("cells") or []))
+    if name in cell_names():
+        return Lab(name, None, [name])
+    raise LabError(f"unknown lab or cell {name!r} (labs: {', '.join(lab_names()) or 'none'}; "
+                   f"cells: {', '.join(cell_names()) or 'none'})")

@@ -19,7 +19,6 @@ from pathlib import Path
 
 import numpy as np
 import yaml
-from scipy.optimize import curve_fit
 
 from .harness.common import BUILD
 from .harness.corners import CORNERS
@@ -202,6 +201,7 @@ def fit(corner_name: str = "typical", out: Path | None = None) -> dict:
         vsg = vdd - row[0]
         for j, w in enumerate(FIT_W_P):
             ws.append(w); vsgs.append(vsg); rs.append(FIT_VSD_P / abs(row[2 * j + 1]))
+    from scipy.optimize import curve_fit   # the fit only: KLayout's own Python has no scipy
     ws, vsgs, rs = map(np.array, (ws, vsgs, rs))
 
     def model(x, ucox_p, vtp, rdsw):

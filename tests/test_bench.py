@@ -4,17 +4,17 @@ import re
 from pathlib import Path
 
 import pytest
-import yaml
 
 from mcml import bench
+from mcml.cells import load_cell
 from mcml.harness import spice
 from mcml.harness.common import BUILD
 from mcml.harness.corners import CORNERS
 from mcml.harness.netlist import cdl_to_xdevices
 
-LAB = Path(__file__).resolve().parents[1] / "labs" / "lab1"
-DS = yaml.safe_load((LAB / "datasheet.yaml").read_text())
-CDL = (LAB / DS["cdl"]).read_text()
+CELL = load_cell("mcml_buf_pmos_1")
+DS = CELL.datasheet
+CDL = CELL.cdl.read_text()
 OUT = BUILD / "tests" / "bench"
 
 

@@ -48,4 +48,4 @@ def test_cli_unknown_lab(cases):
     out = subprocess.run([sys.executable, "-m", "mcml.grader.cli", "lab99", str(cases["good"])],
                          capture_output=True, text=True)
     assert out.returncode == 2
-    assert "unknown lab 'lab99'" in out.stderr and "Traceback" not in out.stderr
+    assert "unknown lab or cell 'lab99'" in out.stderr and "Traceback" not in out.stderr

@@ -1,5 +1,5 @@
-"""Lab 1 reference cell: rebuilt from its PCell source, DRC clean, LVS-match with the
-hand-written CDL, inside the slice template; damaged copies are caught."""
+"""Lab 1 reference cell: damaged copies are caught (its template, DRC and LVS as built are
+checked with every registry cell in test_cells.py)."""
 from pathlib import Path
 
 import pytest
@@ -7,7 +7,6 @@ import pytest
 from mcml.harness.common import BUILD
 from mcml.harness.drc import run_drc
 from mcml.harness.lvs import run_lvs
-from mcml.template_check import check_template
 from tests.cases import lab1_damaged as dmg
 
 CELL = "mcml_buf_pmos_1"
@@ -18,20 +17,6 @@ CDL = dmg.LAB / f"{CELL}.cdl"
 @pytest.fixture(scope="module")
 def gds() -> Path:
     return dmg.good(OUT / f"{CELL}.gds")
-
-
-def test_width_is_whole_sites_and_template_kept(gds):
-    assert check_template(gds, CELL) == []
-
-
-def test_drc_clean(gds):
-    res = run_drc(gds, CELL, OUT / "drc_good")
-    assert res.clean, res.summary()
-
-
-def test_lvs_matches_the_hand_written_cdl(gds):
-    res = run_lvs(gds, CDL, CELL, OUT / "lvs_good")
-    assert res.match, res.summary()
 
 
 def test_lvs_catches_a_missing_via(gds):

@@ -1,4 +1,4 @@
-"""Lab 2: the rppd-load reference (template, DRC, LVS, CDL vs PCell, R_D from the measured
+"""Lab 2: the rppd-load reference (its DRC/LVS are in test_cells.py; here CDL vs generator, R_D from the measured
 sheet resistance), damaged copies caught, the skeleton failing what it leaves undone, and
 the study's fit and pipeline."""
 from pathlib import Path
@@ -8,10 +8,8 @@ import pytest
 
 from mcml import labs, sizing
 from mcml.harness.common import BUILD
-from mcml.harness.drc import run_drc
 from mcml.harness.lvs import run_lvs
 from mcml.study import model, sheet, sweep
-from mcml.template_check import check_template
 from tests.cases import lab2_damaged as dmg
 from tests.cases import lab2_skeleton as skel
 
@@ -23,20 +21,6 @@ CDL = dmg.LAB / f"{CELL}.cdl"
 @pytest.fixture(scope="module")
 def gds() -> Path:
     return dmg.good(OUT / f"{CELL}.gds")
-
-
-def test_template_kept(gds):
-    assert check_template(gds, CELL) == []
-
-
-def test_drc_clean(gds):
-    res = run_drc(gds, CELL, OUT / "drc_good")
-    assert res.clean, res.summary()
-
-
-def test_lvs_matches_the_hand_written_cdl(gds):
-    res = run_lvs(gds, CDL, CELL, OUT / "lvs_good")
-    assert res.match, res.summary()
 
 
 def test_lvs_catches_a_cut_vdd_strap(gds):
@@ -53,12 +37,16 @@ def _devices(text: str) -> list[str]:
     return sorted(" ".join(l.split()) for l in text.splitlines() if l[:1] in "MR")
 
 
-def test_hand_written_cdl_is_what_the_pcell_draws():
-    lab = labs.load_lab("lab2")
-    made = lab.pcell_module.cdl(CELL, **lab.datasheet["targets"])
+def test_hand_written_cdl_is_what_the_generator_draws():
+    from mcml.stage import size_stage_drawn
+    from mcml.stage.buffer import buffer_cdl
+    cell = labs.load_lab("lab2").graded
+    made = buffer_cdl(CELL, cell.sizes())
     assert _devices(CDL.read_text()) == _devices(made)
     # and the comparison can fail: another current draws other devices
-    other = lab.pcell_module.cdl(CELL, **{**lab.datasheet["targets"], "i_ss": 80e-6})
+    t = cell.raw_datasheet["targets"]
+    other = buffer_cdl(CELL, size_stage_drawn(80e-6, t["swing"], t["nm"], "rppd",
+                                              cell.graded_conditions()))
     assert _devices(CDL.read_text()) != _devices(other)
 
 
@@ -116,10 +104,9 @@ def test_fit_rejects_data_the_model_cannot_describe():
 
 def test_study_point_broken_by_lvs_is_not_fitted():
     """A sweep cell that does not match its netlist is stopped before extraction."""
-    pcell = labs.load_lab("lab2").pcell_module
     with pytest.raises(sweep.PointBroken, match="LVS"):
         sweep.build_point("rhigh", 20e-6, OUT / "study_broken",
-                          cdl_of=dmg.study_cdl_with_a_missing_tail_half(pcell))
+                          cdl_of=dmg.study_cdl_with_a_missing_tail_half())
 
 
 def test_study_pmos_load_at_its_i_ss_min():

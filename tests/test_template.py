@@ -47,7 +47,7 @@ def test_doc_drift_is_caught():
 # --- registry ----------------------------------------------------------------------------
 
 def test_build_all_writes_template_cells(tmp_path):
-    paths = cells.build_all(tmp_path, lab="template")
+    paths = cells.build_all(tmp_path, kind="filler")
     names = {p.stem for p in paths}
     assert names == {filler_name(n) for n in FILLER_SLICES}
     for p in paths:
@@ -56,7 +56,7 @@ def test_build_all_writes_template_cells(tmp_path):
 
 def test_unknown_builder_is_an_error(tmp_path):
     with pytest.raises(ModuleNotFoundError):
-        cells.build_cell(cells.CellEntry("mcml_none_x_1", "mcml.no_such_module:build", "none"),
+        cells.build_cell(cells.CellEntry("mcml_none_x_1", "mcml.no_such_module:build"),
                          tmp_path)
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from mcml import labs, template as T
+from mcml import cells, template as T
 from mcml.cells import CELLS
 from mcml.harness import lef as lefmod
 from mcml.harness.drc import run_drc
@@ -23,7 +23,7 @@ from cases import views_rows as rows
 from conftest import BUILD_TESTS
 
 OUT = BUILD_TESTS / "views" / os.environ.get("PYTEST_XDIST_WORKER", "main")
-LAB_CELLS = [e for e in CELLS if e.lab != "template"]
+LAB_CELLS = [e for e in CELLS if not e.is_filler]
 # The arc re-simulated: the first input's P pin to the first output's P pin, cell_rise,
 # at the middle of the grid.
 RESIM_POINT = (1, 1)
@@ -103,7 +103,7 @@ def test_lef_matches_gds(regen, name):
 def test_lef_pin_moved_is_caught(regen, tmp_path):
     _, gds = regen
     e = (LAB_CELLS or CELLS)[0]
-    pin = labs.load_lab(e.lab).datasheet["pins"]["inputs"][0] if LAB_CELLS else "VBN"
+    pin = e.cell.datasheet["pins"]["inputs"][0] if LAB_CELLS else "VBN"
     bad = tmp_path / f"{e.name}.lef"
     bad.write_text(damage.lef_pin_moved((VIEWS / e.name / f"{e.name}.lef").read_text(), pin))
     problems = lefmod.compare_lef_gds(bad, gds / f"{e.name}.gds", e.name)
@@ -137,10 +137,10 @@ def test_spacing_cut_is_caught():
 @pytest.mark.parametrize("name", [e.name for e in LAB_CELLS])
 def test_lvs_clean_and_damage_caught(regen, name):
     _, gds = regen
-    cdl = labs.load_lab(next(e.lab for e in LAB_CELLS if e.name == name)).cdl
+    cdl = cells.load_cell(name).cdl
     good = run_lvs(gds / f"{name}.gds", cdl, name, OUT / "lvs" / name)
     assert good.match, good.summary()
-    ds = labs.load_lab(next(e.lab for e in LAB_CELLS if e.name == name)).datasheet
+    ds = cells.load_cell(name).datasheet
     # The buffer is symmetric (A_P/A_N swap is a mirror image), so an input is swapped
     # with an output: the labels move, the devices do not.
     a, z = ds["pins"]["inputs"][0], ds["pins"]["outputs"][0]
@@ -189,7 +189,7 @@ def fresh_arcs(regen):
     _, gds = regen
     out = {}
     for e in LAB_CELLS:
-        ds = labs.load_lab(e.lab).datasheet
+        ds = e.cell.datasheet
         pin, related = ds["pins"]["outputs"][0], ds["pins"]["inputs"][0]
         pex = extract(gds / f"{e.name}.gds", e.name, OUT / "resim" / e.name / "pex")
         i, j = RESIM_POINT

@@ -24,7 +24,6 @@ from .. import kit, template
 from ..cells import CELLS, build_cell
 from ..harness.common import BUILD
 from ..harness.lef import read_lef, write_lefs
-from ..labs import load_lab
 from ..views.generate import VIEWS
 from ..views.liberty import lib_name
 
@@ -104,7 +103,7 @@ def collect_views(out_dir: Path | None = None, entries=None) -> list[CellViews]:
     lefs = {n: _committed(n, ".lef") for n in gds}
     for e in entries:
         # A lab cell's pin directions come from its views: never guess them here.
-        if e.lab != "template" and (lefs[e.name] is None or not _committed_libs(e.name)):
+        if not e.is_filler and (lefs[e.name] is None or not _committed_libs(e.name)):
             raise ViewError(f"lab cell {e.name} has no committed LEF/Liberty in views/{e.name}/ "
                             "(run `make views`)")
     missing = {n: g for n, g in gds.items() if lefs[n] is None}
@@ -119,9 +118,9 @@ def collect_views(out_dir: Path | None = None, entries=None) -> list[CellViews]:
         outputs = sorted(p.name for p in signal if p.direction == "OUTPUT")
         libs = _committed_libs(name)
         cdl = _committed(name, ".cdl")
-        lab = next(e.lab for e in entries if e.name == name)
-        if cdl is None and lab != "template":
-            cdl = load_lab(lab).cdl
+        e = next(e for e in entries if e.name == name)
+        if cdl is None and not e.is_filler:
+            cdl = e.cell.cdl
         if not libs or cdl is None:
             if inputs or outputs:
                 raise ViewError(f"signal cell {name} has no committed Liberty/CDL in views/{name}/")

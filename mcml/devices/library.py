@@ -56,7 +56,13 @@ PCELLS = {
     "sg13_lv_pmos": lambda: MosPCell("pmos"),
     "rppd": lambda: ResPCell("rppd"),
     "rhigh": lambda: ResPCell("rhigh"),
+    "mcml_buf": lambda: _buffer_pcell(),
 }
+
+
+def _buffer_pcell() -> db.PCellDeclarationHelper:
+    from ..stage.pcell import BufferPCell   # the stage draws with this package's devices
+    return BufferPCell()
 
 
 class DevicesLibrary(db.Library):

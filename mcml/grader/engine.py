@@ -91,8 +91,8 @@ def _progress(msg: str) -> None:
 
 def build_reference_gds(lab: labs.Lab, out_dir: Path | None = None) -> Path:
     """Rebuild the lab's reference instance from its PCell source: build/gds/<cell>.gds."""
-    from ..cells import CellEntry, build_cell
-    return build_cell(CellEntry(lab.cell, "", lab.name), out_dir)
+    from ..cells import build_cell, entry
+    return build_cell(entry(lab.cell), out_dir)
 
 
 class Grader:

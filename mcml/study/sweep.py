@@ -1,9 +1,8 @@
-"""The I_SS sweep: each point a cell built by a lab's PCell, extracted by Magic, simulated.
+"""The I_SS sweep: each point a cell built by the stage generator, extracted by Magic, simulated.
 
-Every point is one cell drawn by lab 2's code (labs/lab2/pcell.py): 'rppd' and 'rhigh'
-(its PCell) and 'pmos' (its study-only variant with triode sg13_lv_pmos loads sized by
-eqs. 3-4, VBP from the bench's replica loop). Lab 1's PCell is not used: its fixed finger
-count cannot draw the whole range, and lab 2 must not depend on lab 1's files. Swing and
+Every point is one buffer drawn by mcml/stage (the generator every row cell uses): 'rppd'
+and 'rhigh' loads, and 'pmos' (triode sg13_lv_pmos loads sized by eqs. 3-4, always beside
+the NMOS half so no point's load is trimmed, VBP from the bench's replica loop). Swing and
 noise margin are held at every point (mcml/sizing.py sizes from the targets). Each cell
 passes LVS against the netlist of what was meant to be drawn and extracts with all eight
 ports before it is simulated: a broken point is reported, never fitted.
@@ -26,7 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import bench, labs, sizing
+from .. import bench, sizing, stage
 from ..cells import new_layout
 from ..harness import spice
 from ..harness.common import BUILD
@@ -90,20 +89,20 @@ class PointBroken(RuntimeError):
 
 
 def build_point(load: str, i_ss: float, out: Path, cdl_of=None) -> Point:
-    """Build one sweep cell with lab 2's drawing code (the PMOS load is its study-only
-    variant, load='pmos', sized by eqs. 3-4), check it by LVS against the netlist of what
+    """Build one sweep cell with the stage generator (mcml/stage: rppd, rhigh or triode
+    PMOS loads, sized by eqs. 1, 3-4, 14), check it by LVS against the netlist of what
     was meant to be drawn (cdl_of: another netlist function, for tests), extract it (devices and C, no wire R) and describe its bench."""
     name = _name(load, i_ss)
     d = out / name
     d.mkdir(parents=True, exist_ok=True)
-    pcell = labs.load_lab("lab2").pcell_module
+    # R_D at typical 27 C (where the points are simulated); PMOS loads beside the NMOS half
+    # at every I_SS, so the load is scaled by eqs. 3-4 alone, never trimmed to fit
+    sz = stage.size_stage_drawn(i_ss, SWING, NM, load, graded=None, pmos_over=False)
     layout = new_layout()
-    pcell.build(layout, name, i_ss=i_ss, swing=SWING, nm=NM, load=load, centred=False)
-    sz = pcell.layout_sizes(i_ss, SWING, NM, load, centred=False)
+    stage.draw_buffer(layout, layout.create_cell(name), sz)
     gds, cdl = d / f"{name}.gds", d / f"{name}.cdl"
     layout.write(str(gds))
-    cdl.write_text((cdl_of or pcell.cdl)(name, i_ss=i_ss, swing=SWING, nm=NM, load=load,
-                                             centred=False))
+    cdl.write_text((cdl_of or stage.buffer_cdl)(name, sz))
     lvs = run_lvs(gds, cdl, name, d / "lvs")
     if not lvs.match:
         raise PointBroken(f"LVS mismatch: {lvs.summary()}")
@@ -118,7 +117,7 @@ def build_point(load: str, i_ss: float, out: Path, cdl_of=None) -> Point:
         pw, pl, png = sz["pair"]
         bias = {"vbp": "replica", "replica": {"w": lw, "l": ll, "ng": lng},
                 "replica_pair": {"w": pw, "l": pl, "ng": png}}
-    ds = {"lab": "lab2-study", "cell": name,
+    ds = {"kind": "combinational", "cell": name,
           "pins": {"inputs": ["A_P", "A_N"], "outputs": ["Z_P", "Z_N"]},
           "targets": {"i_ss": i_ss, "swing": SWING, "nm": NM},
           "bench": {"mirror": {"w": round(sz["tail"][0] * sz["halves"], 3),

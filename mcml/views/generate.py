@@ -8,7 +8,6 @@ import sys
 import time
 from pathlib import Path
 
-from .. import labs
 from ..cells import CELLS, CellEntry, build_cell
 from ..harness import spice
 from ..harness.common import BUILD
@@ -21,9 +20,9 @@ CORNER_ORDER = ("typical", "slow", "fast")
 
 
 def signal_pins(e: CellEntry) -> dict[str, tuple[str, str]]:
-    if e.lab == "template":
+    if e.is_filler:
         return {}
-    pins = labs.load_lab(e.lab).datasheet["pins"]
+    pins = e.cell.datasheet["pins"]
     return {**{p: ("input", "signal") for p in pins["inputs"]},
             **{p: ("output", "signal") for p in pins["outputs"]}}
 
@@ -44,9 +43,9 @@ def generate(entries: list[CellEntry] | None = None, out_dir: Path | None = None
     t1 = time.monotonic()
     jobs, spans = [], {}
     for e in entries:
-        if e.lab == "template":
+        if e.is_filler:
             continue
-        ds = labs.load_lab(e.lab).datasheet
+        ds = e.cell.datasheet
         for corner in corners:
             j = liberty.lab_jobs(ds, pex[e.name], corner, work / "spice" / e.name)
             spans[(e.name, corner)] = (len(jobs), len(jobs) + len(j))
@@ -63,11 +62,11 @@ def generate(entries: list[CellEntry] | None = None, out_dir: Path | None = None
         shutil.copyfile(lefs[e.name], lef)
         written[e.name] = [lef]
         for corner in corners:
-            if e.lab == "template":
+            if e.is_filler:
                 char = liberty.filler_char(e.name, gds[e.name], pex[e.name])
             else:
                 a, b = spans[(e.name, corner)]
-                char = liberty.lab_char(labs.load_lab(e.lab).datasheet, gds[e.name], corner,
+                char = liberty.lab_char(e.cell.datasheet, gds[e.name], corner,
                                         results[a:b])
             name = liberty.lib_name(e.name, corner)
             path = folder / f"{name}.lib"

@@ -9,13 +9,13 @@ import klayout.db as db
 from mcml import kit, template as T
 from mcml.cells import new_layout
 
-LAB = Path(__file__).resolve().parents[2] / "labs" / "lab1"
+LAB = Path(__file__).resolve().parents[2] / "cells" / "mcml_buf_pmos_1"
 
 
 def good(out: Path, name: str = "mcml_buf_pmos_1") -> Path:
-    import labs.lab1.pcell as pcell
+    from mcml.cells import load_cell
     layout = new_layout()
-    pcell.build(layout, name)
+    load_cell("mcml_buf_pmos_1").build(layout, name)
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
     return out

@@ -20,23 +20,20 @@ from mcml.cells import new_layout
 CELL = "mcml_buf_pmos_1"
 
 
-def _pcell():
-    import labs.lab1.pcell as pcell
-    return pcell
-
-
 def skeleton(out: Path, name: str = CELL) -> Path:
-    pcell = _pcell()
+    from mcml.cells import load_cell
     ref = new_layout()
-    ref_cell = pcell.build(ref, name)
+    ref_cell = load_cell(CELL).build(ref, name)
     ref_cell.flatten(True)
+    pins = db.Region(ref_cell.shapes(ref.layer(*kit.layer("Metal1.pin"))))
+    pin_top = max(p.bbox().top for p in pins.each() if p.bbox().height() < 1000) * T.DBU
     width = ref_cell.bbox_per_layer(ref.layer(*kit.layer("prBoundary.boundary"))).width()
     slices = round(width * T.DBU / T.SLICE_PITCH)
 
     # the frame alone, drawn by the template code into a scratch cell
     frame_cell = ref.create_cell(f"{name}__frame")
     T.draw_frame(ref, frame_cell, slices)
-    keep_below = db.Region(T.box(-10, -10, width * T.DBU + 10, pcell.PIN_Y[1]))
+    keep_below = db.Region(T.box(-10, -10, width * T.DBU + 10, pin_top))
     # Devices are kept whole or dropped whole (a gate cut in two is a new DRC error, not an
     # exercise): the NMOS below the NWell stay, the loads inside it go.
     nmos_area = db.Region(T.box(-10, -10, width * T.DBU + 10, T.NWELL_Y0))

@@ -9,14 +9,14 @@ import klayout.db as db
 from mcml import kit, template as T
 from mcml.cells import new_layout
 
-LAB = Path(__file__).resolve().parents[2] / "labs" / "lab2"
 CELL = "mcml_buf_rppd_1"
+LAB = Path(__file__).resolve().parents[2] / "cells" / CELL
 
 
-def good(out: Path, name: str = CELL, **targets) -> Path:
-    import labs.lab2.pcell as pcell
+def good(out: Path, name: str = CELL) -> Path:
+    from mcml.cells import load_cell
     layout = new_layout()
-    pcell.build(layout, name, **targets)
+    load_cell(CELL).build(layout, name)
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
     return out
@@ -47,11 +47,13 @@ def cdl_with_wrong_resistor(out: Path, factor: float = 1.2) -> Path:
     return out
 
 
-def study_cdl_with_a_missing_tail_half(pcell):
+def study_cdl_with_a_missing_tail_half():
     """A study cell's netlist function that drops the last tail half: the drawn cell no
     longer matches it, as a cell with a broken tail would not match the true netlist."""
-    def cdl(name, **kw):
-        lines = pcell.cdl(name, **kw).splitlines()
+    from mcml.stage.buffer import buffer_cdl
+
+    def cdl(name, sz):
+        lines = buffer_cdl(name, sz).splitlines()
         tails = [l for l in lines if " S VBN VSS VSS " in l]
         return "\n".join(l for l in lines if l != tails[-1]) + "\n"
     return cdl

@@ -1,6 +1,6 @@
 * mcml_buf_pmos_1: MCML buffer, triode sg13_lv_pmos loads. Written by hand from the
 * intended sizes (mcml/sizing.py on the targets in datasheet.yaml, fingers as drawn by
-* labs/lab1/pcell.py); if the sizes change, edit this file by hand.
+* mcml/stage/sizes.py); if the sizes change, edit this file by hand.
 .SUBCKT mcml_buf_pmos_1 A_P A_N Z_P Z_N VBN VBP VDD VSS
 * differential pair: A_P pulls Z_N down, so Z_P follows A_P
 MN1 Z_N A_P S VSS sg13_lv_nmos W=1.44u L=0.13u ng=2

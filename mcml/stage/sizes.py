@@ -1,0 +1,163 @@
+"""Drawn sizes of one MCML stage, from its design targets.
+
+mcml/sizing.py gives the sized W and L (000_09eb028cc732efb4.txt eqs. 1, 3-4, 10, 12);
+here they become what the row can hold: pair fingers trimmed by at most PAIR_TRIM, else
+split into more ng=2 units until a finger fits the NMOS band, the tail in ng=2 halves, the
+triode load as one finger over the pair's drain when it fits within LOAD_TRIM of its
+sized width (the replica loop on VBP absorbs that), else as an even number of fingers
+beside the NMOS half; a resistor load as a strip whose length gives R_D (eq. 14).
+The same object feeds the drawing, the benches (mirror and replica devices) and the study.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+from .. import kit, sizing, template as T
+from ..devices.geometry import snap_up
+from ..devices.mos import mos_drawing, mos_ports
+
+LOADS = ("pmos", "rppd", "rhigh")
+TAIL_FINGER_MAX = 0.64 # tallest tail finger the floorplan was checked DRC-clean with
+PMOS_FINGER_MAX = 1.0  # tallest load finger between the NWell edge and the VDD rail (beside)
+PAIR_TRIM = 0.05       # a pair finger may be this much narrower than sized before it splits
+LOAD_TRIM = 0.05       # a load finger over the drain may be this much narrower than sized
+RES_W_MAX = 1.0        # widest strip the NWell band holds above the Z_P run
+RES_L_MIN_RULE = {"rppd": "Rppd_e", "rhigh": "Rhi_f"}   # shortest body (SalBlock length)
+
+
+@dataclass(frozen=True)
+class StageSizes:
+    pair: tuple[float, float, int]       # each input device: total W, L, ng
+    tail: tuple[float, float, int]       # each tail half: W, L, ng
+    halves: int
+    load: str                            # pmos, rppd or rhigh
+    load_size: tuple                     # pmos (W, L, ng) per load; resistor (w, l)
+    load_over: bool = False              # pmos: one finger straight over the pair's drain
+
+    def __getitem__(self, key: str):
+        """Dict access as the drawing code reads it: sz['pair'], sz['res'], ..."""
+        if key == "res":
+            return (self.load, *self.load_size)
+        if key == "load" and self.load == "pmos":
+            return self.load_size
+        return getattr(self, key)
+
+    def bench_devices(self) -> dict:
+        """Devices the benches copy from the cell: the whole tail (VBN mirror), one pair
+        device (fully on, stacked on the mirror; replica pair) and one load (replica)."""
+        tw, tl, tng = self.tail
+        pw, pl, png = self.pair
+        out = {"mirror": {"w": round(tw * self.halves, 3), "l": tl, "ng": tng * self.halves},
+               "mirror_match": {"w": pw, "l": pl, "ng": png}}
+        if self.load == "pmos":
+            lw, ll, lng = self.load_size
+            out |= {"replica": {"w": lw, "l": ll, "ng": lng},
+                    "replica_pair": {"w": pw, "l": pl, "ng": png}}
+        return out
+
+
+def _snap_down(x: float) -> float:
+    g = kit.rule("grid")
+    return round(math.floor(x / g + 1e-6) * g, 3)
+
+
+def strap_pad_bottom() -> float:
+    """Bottom of the Metal1 pads under the Metal2 source strap (see nmos.draw_nmos_half)."""
+    strap_vc = T.VBN_Y + T.BIAS_WIDTH / 2 + kit.rule("Mn_b") + kit.rule("Mn_a") / 2
+    return strap_vc - kit.rule("V1_a") / 2 - kit.rule("V1_c1")
+
+
+def pair_y(wf: float, l: float, ng: int) -> float:
+    """Pair origin y: Activ top (dogbone included) at NMOS_Y1, or lower when a short finger's
+    gate metal would come within M1.b of the source strap pads above it."""
+    d, p = mos_drawing("nmos", wf * ng, l, ng, "bottom", strap=False, tap=False)
+    g = p["G"][0]
+    return _snap_down(min(T.NMOS_Y1 - d.bbox("Activ").top,
+                         strap_pad_bottom() - kit.rule("M1_b") - g.top))
+
+
+def _pair_fits(wf: float, l: float, ng: int = 2) -> bool:
+    """Pair finger (gate below): its gate metal and the run under the first column keep
+    M1.b / M1.e from the VSS rail (the rail is wider than M1_e_w)."""
+    p = mos_ports("nmos", wf * ng, l, ng, "bottom", strap=False, tap=False)
+    y0 = pair_y(wf, l, ng)
+    g, col = p["G"][0], p["S"][0]
+    rail_top = T.VSS_RAIL_Y + T.RAIL_WIDTH / 2
+    ext_top = y0 + col.bottom - kit.rule("M1_b")
+    # a gate bar longer than M1.e's run length faces the wide rail at M1.e, not M1.b
+    g_space = kit.rule("M1_e") if g.width() > kit.rule("M1_e_cr") else kit.rule("M1_b")
+    return (y0 + g.bottom >= rail_top + g_space - 1e-9
+            and ext_top - kit.rule("M1_a") >= rail_top + kit.rule("M1_e") - 1e-9)
+
+
+def _pair_finger(wf: float, l: float, ng: int) -> float | None:
+    """The widest on-grid finger, at most PAIR_TRIM below the sized one, that fits."""
+    f = snap_up(wf)
+    while f >= wf * (1 - PAIR_TRIM) - 1e-9:
+        if _pair_fits(f, l, ng):
+            return f
+        f = round(f - sizing.GRID, 3)
+    return None
+
+
+def load_over_fits(wf: float, l: float) -> bool:
+    """One load finger (gate above) with Activ bottom at PMOS_Y0: the gate bar keeps M1.e
+    from the VDD rail."""
+    g = mos_ports("pmos", wf, l, 1, "top", strap=False, tap=False)["G"][0]
+    return T.PMOS_Y0 + g.top <= T.VDD_RAIL_Y - T.RAIL_WIDTH / 2 - kit.rule("M1_e") + 1e-9
+
+
+def _pmos_load(s: sizing.Sizes, allow_over: bool) -> tuple[tuple[float, float, int], bool]:
+    """((W, L, ng) of each triode load (eqs. 3-4), drawn over the drain?)."""
+    wf = snap_up(s.w_p)
+    while not load_over_fits(wf, s.l_p) and wf > sizing.CHOICES.w_min:
+        wf = round(wf - sizing.GRID, 3)
+    if allow_over and load_over_fits(wf, s.l_p) and wf >= s.w_p * (1 - LOAD_TRIM):
+        return (wf, s.l_p, 1), True
+    ng = 2 * max(1, math.ceil(s.w_p / (2 * PMOS_FINGER_MAX) - 1e-9))
+    g = kit.rule("grid")
+    wf = max(round(round(s.w_p / ng / g) * g, 3), kit.rule("Act_a"))
+    return (round(wf * ng, 3), s.l_p, ng), False
+
+
+def _res_strip(kind: str, r_d: float, graded: list[str] | None) -> tuple[float, float]:
+    """(w, l) of a load strip: the narrowest measured width (labs/lab2/res_fit.yaml) whose
+    length for R_D meets the kit's minimum length. A floored length would give a larger R
+    and so a larger swing (rhigh at a few hundred uA); a wider strip keeps R_D exact.
+    graded: conditions ('typical_27', ...) whose middle R_D is drawn for (a graded
+    reference: the kit's resistor corners alone move R +/-10 %); None: R_D at typical 27 C
+    (study points, simulated there)."""
+    from ..study import sheet
+    l_min = kit.rule(RES_L_MIN_RULE[kind])
+    for w in sheet.widths(kind):
+        if w > RES_W_MAX + 1e-9:
+            break
+        l = (sheet.length_centred(kind, r_d, graded) if graded and w == sheet.widths(kind)[0]
+             else sheet.length_for(kind, r_d, w=w))
+        if l >= l_min - 1e-9:
+            return w, l
+    raise ValueError(f"R_D = {r_d:.0f} ohm is too low for a {kind} strip at most {RES_W_MAX} um wide")
+
+
+def size_stage_drawn(i_ss: float, swing: float, nm: float, load: str = "pmos",
+                     graded: list[str] | None = None, pmos_over: bool = True) -> StageSizes:
+    """Drawn sizes of one stage. pmos_over=False forces the loads beside the NMOS half."""
+    if load not in LOADS:
+        raise ValueError(f"load must be one of {LOADS}, not {load!r}")
+    s = sizing.size_stage(i_ss, swing, nm)
+    units, pair_f = 1, None
+    while pair_f is None:
+        pair_f = _pair_finger(s.w_n / (2 * units), s.l_n, 2 * units)
+        if pair_f is None:
+            units += 1
+        if units > 64:
+            raise ValueError("no pair finger fits the row")
+    halves = max(2, math.ceil(s.w_tail / (2 * TAIL_FINGER_MAX) - 1e-9))
+    tail_f = max(snap_up(s.w_tail / (2 * halves)), kit.rule("Act_a"))   # low I_SS: Act.a floor
+    pair = (round(pair_f * 2 * units, 3), s.l_n, 2 * units)
+    tail = (round(tail_f * 2, 3), s.l_tail, 2)
+    if load == "pmos":
+        size, over = _pmos_load(s, pmos_over)
+        return StageSizes(pair, tail, halves, load, size, over)
+    return StageSizes(pair, tail, halves, load, _res_strip(load, sizing.r_d(i_ss, swing), graded))
