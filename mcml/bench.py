@@ -18,6 +18,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from . import logic
 from .harness.corners import Corner
 from .harness.netlist import read_subckt_ports
 from .harness.spice import model_lines
@@ -105,13 +106,15 @@ def _levels(ds: dict, vdd: float) -> tuple[float, float]:
 
 
 def _hold_nets(ds: dict, inputs: list[str], skip: str, vdd: float, tag: str) -> tuple[list, dict]:
-    """Held inputs at their sensitising value (datasheet bench.hold, default 1)."""
+    """Every input but `skip` held at a value under which the output follows `skip`
+    (mcml/logic.py, from the datasheet's function)."""
     hi, lo = _levels(ds, vdd)
     lines, nets = [], {}
+    held = logic.sensitising_hold(ds, skip)
     for name in inputs:
         if name == skip:
             continue
-        bit = ds["bench"].get("hold", {}).get(name, 1)
+        bit = held[name]
         p, n = (hi, lo) if bit else (lo, hi)
         lines += [f"V{tag}{name}p {tag}{name.lower()}_p 0 {p}",
                   f"V{tag}{name}n {tag}{name.lower()}_n 0 {n}"]
@@ -119,15 +122,17 @@ def _hold_nets(ds: dict, inputs: list[str], skip: str, vdd: float, tag: str) -> 
     return lines, nets
 
 
-def delay_deck(datasheet: dict, dut_netlist: Path, corner: Corner, temp: float) -> str:
-    """Fan-out-of-one bench. Chain: ideal 30 ps source -> driver stage -> DUT -> load stage
+def delay_deck(datasheet: dict, dut_netlist: Path, corner: Corner, temp: float,
+               toggled: str | None = None) -> str:
+    """Fan-out-of-one bench for the arc from input pair `toggled` (default the first) to
+    the first output; the other inputs sensitise it. Chain: ideal 30 ps source -> driver stage -> DUT -> load stage
     -> second load stage (so the load stage has its own realistic load). All four are the
     same netlist. Only the DUT has its own VDD/VSS ammeters."""
     ds, vdd = datasheet, corner.vdd
     cell = ds["cell"]
     ports = read_subckt_ports(Path(dut_netlist), cell)
     inputs, outputs = _pairs(ds["pins"]["inputs"]), _pairs(ds["pins"]["outputs"])
-    toggled = ds["bench"].get("delay_input", inputs[0])
+    toggled = toggled or inputs[0]
     out = outputs[0]
     hi, lo = _levels(ds, vdd)
     lines = _header(ds, dut_netlist, corner, temp, "delay bench")

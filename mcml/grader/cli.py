@@ -12,7 +12,7 @@ from .inputs import InputError
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="mcml-grade", description=__doc__)
-    parser.add_argument("lab", help=f"lab name ({', '.join(labs.lab_names())})")
+    parser.add_argument("lab", help=f"lab name ({', '.join(labs.lab_names())}) or a cell of the registry")
     parser.add_argument("gds", nargs="?", help="layout to grade (default: the lab's reference)")
     parser.add_argument("--json", type=Path, help="also write the verdict as JSON here")
     parser.add_argument("--junit", type=Path, help="also write a JUnit XML here")

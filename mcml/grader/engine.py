@@ -1,12 +1,14 @@
-"""The grading engine. It reads a lab's datasheet and scores a layout level by level:
+"""The grading engine. It reads a cell's datasheet and scores a layout level by level; the
+datasheet's kind picks the levels (LEVELS_BY_KIND). A combinational cell gets:
 
   template   rails, taps, wells, bias tracks and pins where the template puts them
   drc        the kit's deck (run_drc.py, extra rules on, no density)
   lvs        the kit's deck against the lab's hand-written CDL
   extraction Magic R+C extraction to a netlist ngspice runs
-  function   extracted netlist vs the lab's Verilog model on input vectors
+  function   extracted netlist vs the cell's Verilog model on every input vector
   swing      single-ended swing at every datasheet condition vs target and tolerance
-  delay      fan-out-of-one delay at every condition vs the datasheet max_tpd and the reference's
+  delay      fan-out-of-one delay of every input-to-output arc at every condition vs the
+             datasheet max_tpd and the reference's
 
 A level that cannot run because one it needs failed is 'not run' and never passes.
 """
@@ -25,6 +27,8 @@ from .inputs import InputError, read_submission
 
 PASS, FAIL, NOT_RUN = "pass", "fail", "not run"
 LEVELS = ("template", "drc", "lvs", "extraction", "function", "swing", "delay")
+# Kinds still to come (sequential, oscillator, bias, converter) add their own tuples here.
+LEVELS_BY_KIND = {"combinational": LEVELS}
 NEEDS = {"extraction": ("lvs",), "function": ("extraction",),
          "swing": ("extraction",), "delay": ("extraction",)}
 
@@ -105,6 +109,10 @@ class Grader:
         self.cell = lab.cell
         self.results: dict[str, LevelResult] = {}
         self.netlist: Path | None = None
+        if lab.kind not in LEVELS_BY_KIND:
+            raise labs.LabError(f"{self.cell}: the grader has no levels for kind {lab.kind!r} yet "
+                                f"(it grades {', '.join(LEVELS_BY_KIND)})")
+        self.levels = LEVELS_BY_KIND[lab.kind]
 
     # -- levels ---------------------------------------------------------------
     def level_template(self) -> LevelResult:
@@ -166,7 +174,7 @@ class Grader:
 
     def run(self) -> Verdict:
         start = time.time()
-        for name in LEVELS:
+        for name in self.levels:
             if name in self.results:
                 continue
             blocked = self._blocked(name)
@@ -188,7 +196,7 @@ class Grader:
             self.progress(f"{self.cell}: {name} {self.results[name].status} "
                           f"({time.time() - t0:.1f} s)")
         verdict = Verdict(self.lab.name, self.cell, str(self.gds),
-                          [self.results[n] for n in LEVELS], time.time() - start)
+                          [self.results[n] for n in self.levels], time.time() - start)
         return verdict
 
 
@@ -223,6 +231,6 @@ def grade_all() -> int:
     print("| lab | cell | " + " | ".join(LEVELS) + " | overall |")
     print("|---|---|" + "---|" * (len(LEVELS) + 1))
     for v in verdicts:
-        print(f"| {v.lab} | {v.cell} | " + " | ".join(v.statuses()[n] for n in LEVELS)
+        print(f"| {v.lab} | {v.cell} | " + " | ".join(v.statuses().get(n, "-") for n in LEVELS)
               + f" | {'PASS' if v.passed else 'FAIL'} |")
     return 0 if verdicts and all(v.passed for v in verdicts) else 1

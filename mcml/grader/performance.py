@@ -12,16 +12,18 @@ from .function import conditions
 
 
 def measure(lab, netlist: Path, workdir: Path, jobs, progress) -> list[dict]:
+    """One fan-out-of-one run per input-to-output arc and condition."""
     from .. import bench
     ds = lab.datasheet
-    conds = list(conditions(ds))
-    jobs_list = [(bench.delay_deck(ds, netlist, corner, temp),
-                  workdir / f"{corner.name}_{temp}", f"delay_{corner.name}_{temp}")
-                 for corner, temp in conds]
+    runs = [(arc, corner, temp) for arc in bench._pairs(ds["pins"]["inputs"])
+            for corner, temp in conditions(ds)]
+    jobs_list = [(bench.delay_deck(ds, netlist, corner, temp, arc),
+                  workdir / f"{arc}_{corner.name}_{temp}", f"delay_{arc}_{corner.name}_{temp}")
+                 for arc, corner, temp in runs]
     results = spice.run_many(jobs_list, workers=jobs, progress=progress is not None)
     rows = []
-    for (corner, temp), res in zip(conds, results):
-        row = {"corner": corner.name, "temp": temp, "ok": res.ok,
+    for (arc, corner, temp), res in zip(runs, results):
+        row = {"arc": arc, "corner": corner.name, "temp": temp, "ok": res.ok,
                "error": None if res.ok else res.reason}
         for key in ("tpd", "tpd_lh", "tpd_hl", "swing", "i_ss", "power"):
             row[key] = res.measures.get(key)
@@ -56,12 +58,12 @@ def judge_delay(ds: dict, rows: list[dict], ref_rows: list[dict]) -> tuple[bool,
     times the reference's delay at the same condition."""
     limits = ds["targets"].get("max_tpd") or {}
     dtol = ds["tolerance"]["delay"]
-    ref = {(r["corner"], r["temp"]): r.get("tpd") for r in ref_rows}
+    ref = {(r.get("arc"), r["corner"], r["temp"]): r.get("tpd") for r in ref_rows}
     problems, ratios, margins = [], [], []
     for r in rows:
-        where = f"{r['corner']} {r['temp']} C"
+        where = f"{r.get('arc')} {r['corner']} {r['temp']} C"
         limit = limits.get(r["corner"])
-        ref_tpd = ref.get((r["corner"], r["temp"]))
+        ref_tpd = ref.get((r.get("arc"), r["corner"], r["temp"]))
         if limit is None:
             problems.append(f"{where}: the datasheet states no max_tpd for this corner")
         if r["tpd"] is None or ref_tpd is None:

@@ -25,7 +25,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import bench, kit, template
+from .. import bench, kit, logic, template
 from ..harness import spice
 from ..harness.corners import CORNERS, Corner
 from ..harness.pex import PexResult
@@ -205,8 +205,9 @@ def ac_deck(ds: dict, netlist: Path, ports: list[str], corner: Corner, temp: flo
         for pin in probe_pins:
             nets = {"VDD": f"vdd{k}", "VSS": "0"}
             lines.append(f"Vdd{k} vdd vdd{k} 0")
+            held = logic.sensitising_hold(ds, inputs[0])
             for name in inputs:
-                bit = state if name == inputs[0] else ds["bench"].get("hold", {}).get(name, 1)
+                bit = state if name == inputs[0] else held[name]
                 for s, v in (("P", hi if bit else lo), ("N", lo if bit else hi)):
                     net = f"i{k}{name.lower()}{s.lower()}"
                     ac = " AC 1" if pin == f"{name}_{s}" else ""
