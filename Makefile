@@ -7,7 +7,7 @@ export OMP_NUM_THREADS := 1
 # ngspice's OpenMP threads sleep, not spin: two parallel runs on two cores were 40x slower
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all setup check-tools cells grade views corners lab2-study block test clean
+.PHONY: all setup check-tools cells grade grade-cells views corners lab2-study block test clean
 
 all: setup cells grade
 
@@ -32,6 +32,10 @@ ifdef LAB
 else
 	$(PY) -m mcml.cli grade-all
 endif
+
+# every logic cell of the registry graded as its own reference (the labs grade one each)
+grade-cells: setup
+	$(PY) -m mcml.cli grade-cells
 
 # LEF + Liberty of every cell into views/ (committed; a test checks they regenerate byte for byte)
 views: setup

@@ -17,6 +17,7 @@ def main(argv: list[str] | None = None) -> int:
     sub.add_parser("block", help="place and route every cell in a block with ORFS, check it, "
                    "write reports/block.md")
     sub.add_parser("grade-all", help="grade every reference lab")
+    sub.add_parser("grade-cells", help="grade every logic cell of the registry as its own reference")
     args = parser.parse_args(argv)
     try:
         if args.command == "check-tools":
@@ -42,6 +43,10 @@ def main(argv: list[str] | None = None) -> int:
         elif args.command == "grade-all":
             from .grader.engine import grade_all
             return grade_all()
+        elif args.command == "grade-cells":
+            from .cells import LOGIC_CELLS
+            from .grader.engine import grade_all
+            return grade_all([e.name for e in LOGIC_CELLS])
     except kit.KitError as err:
         print(f"mcml: {err}", file=sys.stderr)
         return 2

@@ -102,6 +102,21 @@ def truth(ds: dict, vector: dict[str, int]) -> dict[str, int]:
     return {o: evaluate(e, values) for o, e in functions(ds).items()}
 
 
+def unate(ds: dict, toggled: str, output: str | None = None) -> str:
+    """'positive', 'negative' or 'non' (an XOR's inputs): how `output` follows `toggled`'s
+    P pin over every value of the other inputs."""
+    funcs = functions(ds)
+    out = output or next(iter(funcs))
+    others = [n for n in inputs_of(ds) if n != toggled]
+    senses = set()
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        hold = dict(zip(others, bits))
+        lo, hi = (truth(ds, {**hold, toggled: b})[out] for b in (0, 1))
+        if lo != hi:
+            senses.add("positive" if hi > lo else "negative")
+    return senses.pop() if len(senses) == 1 else "non"
+
+
 def sensitising_hold(ds: dict, toggled: str, output: str | None = None) -> dict[str, int]:
     """Values of the other inputs under which `output` (the first by default) changes when
     `toggled` does; all-ones first, so a buffer-like input keeps the old default of 1."""

@@ -66,3 +66,10 @@ def test_an_output_that_ignores_an_input_is_refused():
     ds = {"cell": "x", "pins": {"inputs": ["A_P", "A_N", "B_P", "B_N"]}, "function": "Z_P = A_P"}
     with pytest.raises(logic.FunctionError, match="never follows"):
         logic.sensitising_hold(ds, "B")
+
+
+@pytest.mark.parametrize("function, want", [
+    ("Z_P = A_P & B_P", "positive"), ("Z_P = !(A_P & B_P)", "negative"), ("Z_P = A_P ^ B_P", "non")])
+def test_unateness_for_liberty(function, want):
+    ds = {"cell": "x", "pins": {"inputs": ["A_P", "A_N", "B_P", "B_N"]}, "function": function}
+    assert logic.unate(ds, "A") == want

@@ -216,10 +216,10 @@ def grade(lab_name: str, gds: Path | None = None, workdir: Path | None = None,
     return verdict
 
 
-def grade_all() -> int:
-    """Grade every lab's reference and print one table of verdicts."""
+def grade_all(names: list[str] | None = None) -> int:
+    """Grade every lab's reference (or the named labs / cells) and print one table."""
     verdicts = []
-    for name in labs.lab_names():
+    for name in names or labs.lab_names():
         try:
             verdicts.append(grade(name))
         except (InputError, labs.LabError) as err:

@@ -334,6 +334,8 @@ def lab_char(ds: dict, gds: Path | None, corner: str, results: list[spice.SpiceR
                 for in_pin in (f"{pair}_P", f"{pair}_N"):
                     same = (in_pin.endswith("_P")) == (out_s == "p")
                     sense = "positive_unate" if positive == same else "negative_unate"
+                    if logic.unate(ds, pair, o) == "non":   # an XOR's inputs: both senses
+                        sense = "non_unate"
                     e_rise, e_fall = ("1", "2") if rises_on_edge1 else ("2", "1")
                     char.arcs.append(Arc(
                         in_pin, out_pin, sense,

@@ -20,7 +20,8 @@ tool stops `make` with one line that names it.
 | target | what it does |
 |---|---|
 | `make cells` | every cell to `build/gds/<cell>.gds` (top cell of the same name) |
-| `make grade LAB=lab1 [GDS=student.gds]` | grade one layout (default: the lab's reference) |
+| `make grade LAB=lab1 [GDS=student.gds]` | grade one layout (default: the lab's reference); `LAB` may also name any registry cell, e.g. `LAB=mcml_buf_pmos_2` |
+| `make grade-cells` | every logic cell of the registry graded as its own reference |
 | `make views` | LEF and Liberty of every row cell into `views/` (committed; a test checks they regenerate byte for byte) |
 | `make corners LAB=lab1` | the extracted reference at tt/ss/ff/sf/fs x -40/27/125 C into `reports/` |
 | `make lab2-study` | lab 2's I_SS sweep and the fitted delay model: `reports/lab2.md`, plots in `build/lab2/` |
@@ -36,10 +37,17 @@ stderr and exit status 2.
 
 Everything generated goes into `build/` (git-ignored): GDS, extraction, waveforms, plots.
 
-## The labs
-- `labs/lab1`: MCML buffer with triode sg13_lv_pmos loads (`mcml_buf_pmos_1`); `lab.md` is the lab text.
+## The cells and the labs
+- `cells/<name>/`: one folder per cell: `cell.py` (a few lines over the stage generator
+  `mcml/stage/`), the hand-written CDL, the Verilog model and `datasheet.yaml` (kind, pins,
+  function, targets, tolerance, conditions). The registry (`mcml/cells.py`) finds every
+  folder; cells, views, block, grader and tests iterate over it, so a new cell of a known
+  kind is one new folder.
+- `labs/<lab>/`: teaching material: `lab.md` (the text) and `lab.yaml` (the cells it
+  grades, what its skeleton in `tests/cases/` leaves out).
+- `labs/lab1`: MCML buffer with triode sg13_lv_pmos loads (`mcml_buf_pmos_1`; drives 2 and 4 beside it).
 - `labs/lab2`: the same buffer with an rppd (or rhigh) load (`mcml_buf_rppd_1`) and the study.
-- The KLayout library of our device PCells opens in the GUI with
+- The KLayout library of our device PCells (and the stage generator as PCell `mcml_buf`) opens in the GUI with
   `klayout -e -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt -rm klayout/mcml_devices.py`.
 
 ## Layout of the repository
@@ -48,9 +56,11 @@ Everything generated goes into `build/` (git-ignored): GDS, extraction, waveform
 - `mcml/kit.py`: kit paths from `$PDK_ROOT`, layers from the kit's `.lyp`, rule values
   from the kit's `sg13g2_tech.json`.
 - `mcml/devices/`: our PCells for sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh.
+- `mcml/stage/`: the MCML stage generator (sizes from `mcml/sizing.py`, NMOS half, loads,
+  series-gated stacks) that every cell is composed from; `mcml/logic.py`: the datasheet's
+  function, which picks each bench's sensitising input values.
 - `mcml/harness/`: DRC, LVS, Magic extraction, ngspice runner, corners.
 - `mcml/grader/`: the grading engine and `mcml-grade`.
-- `labs/<lab>/`: PCell source, hand-written CDL, Verilog model, datasheet, lab text.
 - `mcml/views/`, `views/<cell>/`: LEF and Liberty generation and the committed views.
 - `mcml/block/`: the OpenROAD-flow-scripts block; `mcml/study/`: lab 2's study.
 - `tests/`: pytest; `tests/cases/` holds our own (damaged) inputs, built by code.

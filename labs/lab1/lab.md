@@ -5,7 +5,7 @@ differential pair, an NMOS tail on VBN and two triode PMOS loads on VBP, in the 
 template (21 sites, 10.08 x 3.78 um).
 
 ## From targets to sizes
-Targets in `datasheet.yaml`: I_SS = 50 uA, single-ended swing 0.35 V, NM = 0.10 V.
+Targets in `cells/mcml_buf_pmos_1/datasheet.yaml`: I_SS = 50 uA, single-ended swing 0.35 V, NM = 0.10 V.
 `mcml/sizing.py` applies 000_09eb028cc732efb4.txt: eq. 1 (R_D = swing / I_SS), eq. 10
 (A_V from swing and NM, with the paper's V_swing = 2 x our single-ended swing, eq. 2),
 eq. 12 (pair W_n), eqs. 3-4 inverted for the load W_p at V_SG = 0.95 V, and a square law

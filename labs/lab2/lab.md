@@ -2,7 +2,8 @@
 
 You draw `mcml_buf_rppd_1`, the buffer of lab 1 with poly resistor loads instead of triode
 PMOS loads, and you see what the load costs in delay, area and temperature drift.
-Reference: labs/lab2/pcell.py (PCell `McmlBufRes`, parameter `load`: rppd or rhigh).
+Reference: cells/mcml_buf_rppd_1/ (a composition over the stage generator mcml/stage/;
+in the GUI the PCell `mcml_buf` of library MCML_Devices, parameter `load`: rppd or rhigh).
 Grade: `mcml-grade lab2 your.gds` (template, DRC, LVS against mcml_buf_rppd_1.cdl, Magic
 extraction, function, swing and delay at typical and slow, -40/27/125 C).
 
@@ -17,9 +18,11 @@ extraction, function, swing and delay at typical and slow, -40/27/125 C).
    DRC and fails LVS: the loads are missing.
 
 ## The reference as drawn
-- I_SS = 50 uA, swing 0.35 V, NM 0.10 V: R_D = 7 kohm, rppd w = 0.5 um, l = 13.51 um.
-  The pair's sized finger is taller than the row allows, so the pair is drawn as two
-  ng=2 groups per side (W = 1.48 um, ng = 4) rather than trimmed as in lab 1.
+- I_SS = 50 uA, swing 0.35 V, NM 0.10 V: R_D = 7 kohm, rppd w = 0.5 um, l = 12.775 um
+  (drawn for the middle of R's spread over the graded conditions).
+  The pair's sized finger (0.7325 um) is 2 % taller than the row allows; the generator
+  trims a finger by up to 5 % before it splits the pair (mcml/stage/sizes.py), so the pair
+  is W = 1.44 um, ng = 2 as in lab 1.
 - The resistors lie along x in the NWell band; their third (substrate) pin is the NWell,
   VDD. Two 13.5 um strips make the cell about 78 slices wide: rhigh (about 5x the sheet
   resistance) would be about 2 um long.
