@@ -1,0 +1,15 @@
+"""mcml_nor2_pmos_1: Z = !(A | B). The AND2 drawing with every input's P/N swapped
+(!A & !B)."""
+from mcml.stage.series import Direct, Pair, build as _build, drawn_sizes
+
+LOWER = ("B_N", "B_P")                          # B low steers the tail current to X1
+SLOTS = (Pair(gates=("A_P", "A_N"), drains=("Z_P", "Z_N")),   # X1: A_N pulls Z_N low, Z = 1
+         Direct("Z_P"))                         # X2 (B high): Z_P low, Z = 0
+
+
+def sizes() -> dict:
+    return drawn_sizes()
+
+
+def build(layout, name: str = "mcml_nor2_pmos_1"):
+    return _build(layout, name, LOWER, SLOTS)
