@@ -211,3 +211,28 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def landing_clearance(gds: Path, topcell: str) -> list[str]:
+    """Signal pins whose Via1 landing could touch internal Metal2: the router's landing
+    Metal2 lies inside the pin's box, so any Metal2 closer than Mn_b to a pin is named.
+    (mcml/template_check.py checks that a landing fits the pin; this, that it is free.)"""
+    import klayout.db as db
+    from .. import kit, template as T
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(topcell)
+    m2 = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("Metal2")))).merged()
+    pins = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("Metal1.pin")))).merged()
+    space = T.um(kit.rule("Mn_b")) - 1
+    bad = []
+    it = cell.begin_shapes_rec(layout.layer(*kit.layer("Metal1.text")))
+    while not it.at_end():
+        text = it.shape().text.transformed(it.trans())
+        it.next()
+        if text.string in T.SUPPLY_PINS:
+            continue
+        pin = pins.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)))
+        if not (m2 & pin.sized(space)).is_empty():
+            bad.append(f"pin {text.string}: internal Metal2 within Mn_b of its Via1 landing")
+    return bad

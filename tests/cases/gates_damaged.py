@@ -1,0 +1,111 @@
+"""Damaged copies of the series-gated cells (cells/<name>/), built by code from the good
+cell: two inputs swapped (the lower pair's input with an upper one: for AND2 A with B, for
+MUX2 the select with a data input), an inner node of the stack cut, and Metal2 drawn
+against a pin's Via1 landing."""
+from __future__ import annotations
+
+import importlib.util
+from pathlib import Path
+
+import klayout.db as db
+import yaml
+
+from mcml import kit, template as T
+from mcml.bench import _pairs
+from mcml.stage.series_checks import CELLS, build_gds
+
+
+def series_cells() -> list[str]:
+    """Every cell folder drawn by the series generator (its cell.py names LOWER)."""
+    out = []
+    for folder in sorted(CELLS.iterdir()):
+        f = folder / "cell.py"
+        if f.is_file() and "mcml.stage.series" in f.read_text():
+            out.append(folder.name)
+    return out
+
+
+def good(name: str, out: Path) -> Path:
+    return build_gds(name, out)
+
+
+def swap_pair(name: str) -> tuple[str, str]:
+    """(lower-pair input, first other input): the two inputs the damage swaps."""
+    spec = importlib.util.spec_from_file_location(f"cell_{name}", CELLS / name / "cell.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    lower = mod.LOWER[0][:-2]
+    ds = yaml.safe_load((CELLS / name / "datasheet.yaml").read_text())
+    other = next(p for p in _pairs(ds["pins"]["inputs"]) if p != lower)
+    return lower, other
+
+
+def _texts(layout: db.Layout, cell: db.Cell):
+    shapes = cell.shapes(layout.layer(*kit.layer("Metal1.text")))
+    return shapes, [s for s in shapes.each() if s.is_text()]
+
+
+def inputs_swapped(src: Path, out: Path, a: str, b: str) -> Path:
+    """Labels of inputs a and b exchanged (both polarities): the gate sees a where b was."""
+    layout = db.Layout()
+    layout.read(str(src))
+    _, texts = _texts(layout, layout.top_cell())
+    swap = {}
+    for pol in ("_P", "_N"):
+        swap[a + pol], swap[b + pol] = b + pol, a + pol
+    for s in texts:
+        if s.text.string in swap:
+            t = s.text
+            t.string = swap[t.string]
+            s.text = t
+    layout.write(str(out))
+    return out
+
+
+def outputs_swapped(src: Path, out: Path) -> Path:
+    """Z_P and Z_N labels exchanged: the cell computes the complement of its datasheet."""
+    layout = db.Layout()
+    layout.read(str(src))
+    _, texts = _texts(layout, layout.top_cell())
+    swap = {"Z_P": "Z_N", "Z_N": "Z_P"}
+    for s in texts:
+        if s.text.string in swap:
+            t = s.text
+            t.string = swap[t.string]
+            s.text = t
+    layout.write(str(out))
+    return out
+
+
+def inner_node_cut(src: Path, out: Path) -> Path:
+    """X1 (lower pair's drain to the upper pair's sources) cut: a gap in its Metal2 run."""
+    layout = db.Layout()
+    layout.read(str(src))
+    cell = layout.top_cell()
+    layer = layout.layer(*kit.layer("Metal2"))
+    m2 = db.Region(cell.shapes(layer)).merged()
+    mid_y = T.um(T.PIN_BAND_Y0 + kit.rule("Mn_a") + kit.rule("Mn_b") + kit.rule("Mn_a") / 2)
+    run = max((p for p in m2.each() if p.bbox().bottom < mid_y < p.bbox().top
+               and p.bbox().height() < T.um(0.5)), key=lambda p: p.bbox().width())
+    bb = run.bbox()
+    x = bb.left + T.um(0.7)              # past the first via's pad
+    gap = db.Region(db.Box(x, bb.bottom - 10, x + T.um(0.4), bb.top + 10))
+    cell.shapes(layer).clear()
+    cell.shapes(layer).insert(m2 - gap)
+    layout.write(str(out))
+    return out
+
+
+def metal2_at_pin(src: Path, out: Path, pin: str) -> Path:
+    """A Metal2 stub 0.1 um beside pin's box (closer than Mn_b to its Via1 landing)."""
+    layout = db.Layout()
+    layout.read(str(src))
+    cell = layout.top_cell()
+    _, texts = _texts(layout, cell)
+    pos = next(s.text.trans.disp for s in texts if s.text.string == pin)
+    pins = db.Region(cell.shapes(layout.layer(*kit.layer("Metal1.pin"))))
+    box = pins.interacting(db.Region(db.Box(pos.x - 1, pos.y - 1, pos.x + 1, pos.y + 1))).bbox()
+    stub = db.Box(box.right + 100, box.bottom, box.right + 100 + T.um(0.2), box.top)
+    cell.shapes(layout.layer(*kit.layer("Metal2"))).insert(stub)
+    layout.write(str(out))
+    return out

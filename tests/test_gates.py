@@ -1,0 +1,84 @@
+"""Series-gated cells (cells/<name>/ drawn by mcml/stage/series.py): template, DRC, LVS
+against the hand-written CDL, free pin landings; damaged copies are caught."""
+from pathlib import Path
+
+import pytest
+
+from mcml.harness.common import BUILD
+from mcml.harness.drc import run_drc
+from mcml.harness.lvs import run_lvs
+from mcml.stage.series_checks import CELLS, function, landing_clearance
+from mcml.template_check import check_template
+from tests.cases import gates_damaged as dmg
+
+OUT = BUILD / "tests" / "gates"
+NAMES = dmg.series_cells()
+
+
+def test_the_family_is_found():
+    assert {"mcml_and2_pmos_1", "mcml_nand2_pmos_1", "mcml_or2_pmos_1",
+            "mcml_nor2_pmos_1"} <= set(NAMES)
+
+
+@pytest.fixture(scope="module", params=NAMES)
+def cell(request):
+    name = request.param
+    return name, dmg.good(name, OUT / name / f"{name}.gds")
+
+
+def _cdl(name: str) -> Path:
+    return CELLS / name / f"{name}.cdl"
+
+
+def test_template_kept(cell):
+    name, gds = cell
+    assert check_template(gds, name) == []
+
+
+def test_pin_landings_free_of_internal_metal2(cell):
+    name, gds = cell
+    assert landing_clearance(gds, name) == []
+
+
+def test_landing_check_catches_metal2_at_a_pin(cell):
+    name, gds = cell
+    bad = dmg.metal2_at_pin(gds, OUT / name / "m2_at_pin.gds", dmg.swap_pair(name)[0] + "_P")
+    assert landing_clearance(bad, name)
+
+
+def test_drc_clean(cell):
+    name, gds = cell
+    res = run_drc(gds, name, OUT / name / "drc")
+    assert res.clean, res.summary()
+
+
+def test_lvs_matches_the_hand_written_cdl(cell):
+    name, gds = cell
+    res = run_lvs(gds, _cdl(name), name, OUT / name / "lvs")
+    assert res.match, res.summary()
+
+
+def test_lvs_catches_swapped_inputs(cell):
+    name, gds = cell
+    a, b = dmg.swap_pair(name)
+    bad = dmg.inputs_swapped(gds, OUT / name / "swapped.gds", a, b)
+    assert not run_lvs(bad, _cdl(name), name, OUT / name / "lvs_swapped").match
+
+
+def test_lvs_catches_a_cut_inner_node(cell):
+    name, gds = cell
+    bad = dmg.inner_node_cut(gds, OUT / name / "cut.gds")
+    assert not run_lvs(bad, _cdl(name), name, OUT / name / "lvs_cut").match
+
+
+def test_function_after_extraction(cell):
+    name, gds = cell
+    ok, rows = function(name, gds, out=OUT / name / "function")
+    assert ok, rows
+
+
+def test_function_check_catches_swapped_outputs(cell):
+    name, gds = cell
+    bad = dmg.outputs_swapped(gds, OUT / name / "z_swapped.gds")
+    ok, rows = function(name, bad, out=OUT / name / "function_z_swapped")
+    assert not ok, rows
