@@ -1,4 +1,4 @@
-"""Two-level series-gated MCML stage in the slice template (AND2 family today).
+"""Two-level series-gated MCML stage in the slice template (AND2 family, MUX2).
 
 Circuit: a tail on VBN (two ng=2 halves) feeds the common source S of a lower pair; its
 left device drains onto X1, its right device onto X2. X1 feeds an upper pair whose drains
@@ -88,151 +88,236 @@ def _cols(p: dict) -> list[db.DBox]:
     return sorted([*p["S"], *p["D"]], key=lambda b: b.left)
 
 
-def draw_series(layout: db.Layout, cell: db.Cell, lower: tuple[str, str],
-                slots: tuple, sz: dict | None = None) -> dict:
-    """Draw the stage; lower = gate nets of the lower pair's (X1, X2) devices; slots =
-    (what hangs on X1, what hangs on X2). Returns the drawn sizes."""
-    up, direct = slots
-    if not (isinstance(up, Pair) and isinstance(direct, Direct)):
-        raise NotImplementedError("this floorplan draws one upper pair on X1 and X2 direct")
-    if direct.net != up.drains[0]:
-        raise ValueError("the direct slot must join the upper pair's left drain (Metal1 run)")
-    sz = sz or drawn_sizes()
-    pen = Pen(layout, cell)
-    m1a, m1b, m1e = kit.rule("M1_a"), kit.rule("M1_b"), kit.rule("M1_e")
-    v1 = kit.rule("V1_a")
-    pad_half = v1 / 2 + kit.rule("V1_c")            # Via1's Metal1 pad, half width
-    m2_pad_half = v1 / 2 + kit.rule("Mn_c1")        # Via1's Metal2 pad, half width
-    lo_y = T.VBN_Y + T.BIAS_WIDTH / 2 + kit.rule("Mn_b")
-    lo = (lo_y, lo_y + kit.rule("Mn_a"))
-    lo_vc = sum(lo) / 2
-    mid = (lo[1] + kit.rule("Mn_b"), lo[1] + kit.rule("Mn_b") + kit.rule("Mn_a"))
-    mid_vc = sum(mid) / 2
-    # low pin: M1.b above the LO via pads (as lab 1); high pin: top of the band
-    pin_low = (1.65, round(1.65 + T.PIN_MIN_HEIGHT, 3))
-    pin_high = (round(T.PIN_BAND_Y1 - T.PIN_MIN_HEIGHT, 3), T.PIN_BAND_Y1)
-    assert pin_high[0] - mid[1] >= kit.rule("Mn_b") - 1e-9   # a high landing clears MID
-    run_y = (pin_high[1] + m1e, pin_high[1] + m1e + m1a)     # the Metal1 direct-slot run
-    pins: dict[str, db.Box] = {}
+class _Stage:
+    """Shared pieces of both floorplans: rules, tracks, tail, pairs, tabs, loads, frame."""
 
-    # --- tail: as lab 1 ------------------------------------------------------------------
-    tw, tl, tng = sz["tail"]
-    tp = mos_ports("nmos", tw, tl, tng, "top", strap=False, tap=False)
-    t_cols = _cols(tp)
-    t_pitch = t_cols[-1].left - t_cols[0].left
-    drains_x, sources_x, gates = [], [], []
-    for h in range(sz["halves"]):
-        p = draw_mos(layout, cell, "nmos", tw, tl, tng, "top", strap=False, tap=False,
-                     trans=db.DCplxTrans(0.20 + h * t_pitch, T.NMOS_Y0))
-        cols = _cols(p)
-        drains_x += [cols[0], cols[2]]
-        sources_x.append(cols[1])
-        gates.append(p["G"][0])
-    for col in sources_x:
-        pen.box("Metal1", col.left, T.VSS_RAIL_Y, col.right, col.top)
-    tail_pads = [pen.rise_to_via(col, lo_vc)
-                 for col in {round(c.left, 4): c for c in drains_x}.values()]
-    for g in gates:
-        xc = g.left + v1 / 2 + kit.rule("V1_c")
-        pen.box("Metal1", xc - pad_half, T.VBN_Y, xc + pad_half, g.top)
-        pen.via1(xc, T.VBN_Y)
-    tail_pad_right = max(tail_pads) + pad_half
+    def __init__(self, layout: db.Layout, cell: db.Cell, sz: dict):
+        self.layout, self.cell, self.sz = layout, cell, sz
+        self.pen = Pen(layout, cell)
+        self.m1a, self.m1b, self.m1e = kit.rule("M1_a"), kit.rule("M1_b"), kit.rule("M1_e")
+        self.v1 = kit.rule("V1_a")
+        self.pad_half = self.v1 / 2 + kit.rule("V1_c")          # Via1's Metal1 pad, half width
+        self.m2_pad_half = self.v1 / 2 + kit.rule("Mn_c1")      # Via1's Metal2 pad, half width
+        mn_a, mn_b = kit.rule("Mn_a"), kit.rule("Mn_b")
+        lo_y = T.VBN_Y + T.BIAS_WIDTH / 2 + mn_b
+        self.lo = (lo_y, lo_y + mn_a)
+        self.mid = (self.lo[1] + mn_b, self.lo[1] + mn_b + mn_a)
+        self.hi = (T.VBP_Y - T.BIAS_WIDTH / 2 - mn_b - mn_a, T.VBP_Y - T.BIAS_WIDTH / 2 - mn_b)
+        # low pin: M1.b above the LO via pads (as lab 1); high pin: top of the band
+        self.pin_low = (1.65, round(1.65 + T.PIN_MIN_HEIGHT, 3))
+        self.pin_high = (round(T.PIN_BAND_Y1 - T.PIN_MIN_HEIGHT, 3), T.PIN_BAND_Y1)
+        assert self.pin_high[0] - self.mid[1] >= mn_b - 1e-9    # a high landing clears MID
+        assert self.hi[0] - self.pin_low[1] >= mn_b - 1e-9      # a low landing clears HI
+        # Metal1 runs above the high pins, under the loads' gate bar height
+        self.r1 = (self.pin_high[1] + self.m1e, self.pin_high[1] + self.m1e + self.m1a)
+        self.r2 = (self.r1[1] + self.m1b, self.r1[1] + self.m1b + self.m1a)
+        assert T.VDD_RAIL_Y - T.RAIL_WIDTH / 2 - self.r2[1] >= self.m1e - 1e-9
+        self.pins: dict[str, db.Box] = {}
+        pw, pl, png = sz["pair"]
+        self.p_cols = _cols(mos_ports("nmos", pw, pl, png, "bottom", strap=False, tap=False))
+        self.c0 = self.p_cols[0].center().x
+        # a low tab beside a MID pad: its landing keeps Mn_b from the pad's Metal2
+        self.gap_mid = max(self.m1e, self.m2_pad_half + mn_b - self.pad_half)
 
-    # --- pairs -----------------------------------------------------------------------------
-    pw, pl, png = sz["pair"]
-    pp = mos_ports("nmos", pw, pl, png, "bottom", strap=False, tap=False)
-    p_cols = _cols(pp)
-    p_shift = p_cols[-1].left - p_cols[0].left
-    y_p = round(T.NMOS_Y1 - pw / png, 3)
-    c0 = p_cols[0].center().x
-    tab_w = T.PIN_MIN_WIDTH
+    @staticmethod
+    def vc(track: tuple) -> float:
+        return sum(track) / 2
 
-    def pair_at(ox: float) -> tuple[list[dict], list[db.DBox]]:
-        devs = [draw_mos(layout, cell, "nmos", pw, pl, png, "bottom", strap=False, tap=False,
-                         trans=db.DCplxTrans(ox + k * p_shift, y_p)) for k in range(2)]
+    def tail(self, x0: float) -> tuple[list[float], float]:
+        """Tail halves as lab 1 from x0; returns the drain pads' x and their right edge."""
+        layout, cell, pen = self.layout, self.cell, self.pen
+        tw, tl, tng = self.sz["tail"]
+        t_cols = _cols(mos_ports("nmos", tw, tl, tng, "top", strap=False, tap=False))
+        t_pitch = t_cols[-1].left - t_cols[0].left
+        drains_x, sources_x, gates = [], [], []
+        for h in range(self.sz["halves"]):
+            p = draw_mos(layout, cell, "nmos", tw, tl, tng, "top", strap=False, tap=False,
+                         trans=db.DCplxTrans(x0 + h * t_pitch, T.NMOS_Y0))
+            cols = _cols(p)
+            drains_x += [cols[0], cols[2]]
+            sources_x.append(cols[1])
+            gates.append(p["G"][0])
+        for col in sources_x:
+            pen.box("Metal1", col.left, T.VSS_RAIL_Y, col.right, col.top)
+        pads = [pen.rise_to_via(col, self.vc(self.lo))
+                for col in {round(c.left, 4): c for c in drains_x}.values()]
+        for g in gates:
+            xc = g.left + self.v1 / 2 + kit.rule("V1_c")
+            pen.box("Metal1", xc - self.pad_half, T.VBN_Y, xc + self.pad_half, g.top)
+            pen.via1(xc, T.VBN_Y)
+        return pads, max(pads) + self.pad_half
+
+    def ox_after(self, x_right: float, first_gap: float) -> float:
+        """Pair origin so that a tab (first_gap from x_right) fits before its first column."""
+        return snap_up(x_right + first_gap + T.PIN_MIN_WIDTH + self.m1e + self.pad_half - self.c0)
+
+    def pair_at(self, ox: float) -> tuple[list[dict], list[db.DBox]]:
+        pw, pl, png = self.sz["pair"]
+        shift = self.p_cols[-1].left - self.p_cols[0].left
+        y_p = round(T.NMOS_Y1 - pw / png, 3)
+        devs = [draw_mos(self.layout, self.cell, "nmos", pw, pl, png, "bottom", strap=False,
+                         tap=False, trans=db.DCplxTrans(ox + k * shift, y_p)) for k in range(2)]
         cols = sorted({round(b.left, 4): b for d in devs for b in _cols(d)}.values(),
                       key=lambda b: b.left)
         return devs, cols
 
-    def tab(dev: dict, side: int, gap: float, pin_y: tuple, name: str) -> db.Box:
+    def tab(self, dev: dict, side: int, gap: float, pin_y: tuple, name: str) -> db.Box:
         """Gate out sideways under the device's outer column, then a tab up to its pin."""
+        pen, m1a, m1b = self.pen, self.m1a, self.m1b
         g = dev["G"][0]
         cols = _cols(dev)
-        edge = cols[0].center().x - pad_half if side < 0 else cols[-1].center().x + pad_half
+        edge = cols[0].center().x - self.pad_half if side < 0 else cols[-1].center().x + self.pad_half
         t0 = edge - gap if side < 0 else edge + gap
-        t1 = t0 - tab_w if side < 0 else t0 + tab_w
+        t1 = t0 - T.PIN_MIN_WIDTH if side < 0 else t0 + T.PIN_MIN_WIDTH
         ext = (cols[0].bottom - m1b - m1a, cols[0].bottom - m1b)
         pen.box("Metal1", min(g.left, t1) if side < 0 else g.left, ext[0],
                 max(g.right, t1) if side > 0 else g.right, ext[1])
         pen.box("Metal1", t0, ext[0], t1, pin_y[1])
-        pins[name] = pen.box("Metal1", t0, pin_y[0], t1, pin_y[1])
-        return pins[name]
+        self.pins[name] = pen.box("Metal1", t0, pin_y[0], t1, pin_y[1])
+        return self.pins[name]
 
-    # lower pair L: left tab low (no MID there), right tab high (MID passes below it)
-    ox_l = snap_up(tail_pad_right + m1b + tab_w + m1e + pad_half - c0)
-    low_devs, L = pair_at(ox_l)
-    tab(low_devs[0], -1, m1e, pin_low, lower[0])
-    right_l = tab(low_devs[1], +1, m1e, pin_high, lower[1])
-    # upper pair U: its left tab (high) M1.e right of L's right tab
-    ox_u = snap_up(right_l.right * T.DBU + m1e + tab_w + m1e + pad_half - c0)
-    up_devs, U = pair_at(ox_u)
-    tab(up_devs[0], -1, m1e, pin_high, up.gates[0])
-    # the right tab is low: its landing keeps Mn_b from MID's last pad
-    tab(up_devs[1], +1, max(m1e, m2_pad_half + kit.rule("Mn_b") - pad_half), pin_low,
-        up.gates[1])
+    def strap(self, track: tuple, cols: list, x0: float | None = None,
+              x1: float | None = None) -> None:
+        """Columns carried up to Via1 on a Metal2 track, and the track between them."""
+        xs = [self.pen.rise_to_via(c, self.vc(track)) for c in cols]
+        left = min(xs) if x0 is None else x0
+        right = max(xs) if x1 is None else x1
+        self.pen.box("Metal2", left - self.m2_pad_half, track[0], right + self.m2_pad_half, track[1])
 
-    # S on LO: tail drains and L's sources
-    for col in (L[0], L[2], L[4]):
-        pen.rise_to_via(col, lo_vc)
-    pen.box("Metal2", min(tail_pads) - m2_pad_half, lo[0], L[4].center().x + m2_pad_half, lo[1])
-    # X1 on MID: L's left drain and U's sources
-    for col in (L[1], U[0], U[2], U[4]):
-        pen.rise_to_via(col, mid_vc)
-    pen.box("Metal2", L[1].center().x - m2_pad_half, mid[0], U[4].center().x + m2_pad_half, mid[1])
+    def loads(self, da: db.DBox, db_: db.DBox, axis: float) -> tuple[list[dict], float]:
+        """MP_a's drain on column da (source out to the left), MP_b's (mirrored) on db_,
+        one gate bar between them, its VBP tab at axis. Returns the devices and the right
+        edge of MP_b's source run."""
+        layout, cell, pen, sz = self.layout, self.cell, self.pen, self.sz
+        m1a, m1b = self.m1a, self.m1b
+        lw, ll, lng = sz["load"]
+        l_d = mos_ports("pmos", lw, ll, lng, "top", strap=False, tap=False)["D"][0]
+        mp = [draw_mos(layout, cell, "pmos", lw, ll, lng, "top", strap=False, tap=False,
+                       trans=db.DCplxTrans(da.left - l_d.left, T.PMOS_Y0)),
+              draw_mos(layout, cell, "pmos", lw, ll, lng, "top", strap=False, tap=False,
+                       trans=db.DCplxTrans(1, 180, True, db_.left + l_d.right, T.PMOS_Y0))]
+        ga, gb = mp[0]["G"][0], mp[1]["G"][0]
+        psd = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("pSD")))).bbox()
+        pen.box("pSD", psd.left * T.DBU, T.PMOS_Y0 - kit.rule("pSD_i"), psd.right * T.DBU,
+                T.PMOS_Y0 + lw + kit.rule("pSD_i"))
+        pen.box("Metal1", ga.left, ga.bottom, gb.right, ga.top)       # shared gate bar
+        pen.box("Metal1", axis - self.pad_half, T.VBP_Y, axis + self.pad_half, ga.top)
+        pen.via1(axis, T.VBP_Y)
+        outer_right = 0.0
+        for k, side in ((0, -1), (1, +1)):                           # sources out, up to VDD
+            s, g = mp[k]["S"][0], mp[k]["G"][0]
+            outer = (g.left - m1b - m1a) if side < 0 else (g.right + m1b + m1a)
+            pen.box("Metal1", outer, s.bottom, s.right if side < 0 else s.left, s.top)
+            edge = outer + m1a if side < 0 else outer - m1a
+            pen.box("Metal1", outer, s.bottom, edge, T.VDD_RAIL_Y)
+            outer_right = max(outer_right, outer, edge)
+        return mp, outer_right
 
-    # --- loads: MP_a's drain on L's X2 column, MP_b's (mirrored) on U's right drain ----------
-    lw, ll, lng = sz["load"]
-    lp = mos_ports("pmos", lw, ll, lng, "top", strap=False, tap=False)
-    l_d = lp["D"][0]
-    da, db_ = L[3], U[3]
-    mp = [draw_mos(layout, cell, "pmos", lw, ll, lng, "top", strap=False, tap=False,
-                   trans=db.DCplxTrans(da.left - l_d.left, T.PMOS_Y0)),
-          draw_mos(layout, cell, "pmos", lw, ll, lng, "top", strap=False, tap=False,
-                   trans=db.DCplxTrans(1, 180, True, db_.left + l_d.right, T.PMOS_Y0))]
-    ga, gb = mp[0]["G"][0], mp[1]["G"][0]
-    psd = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("pSD")))).bbox()
-    pen.box("pSD", psd.left * T.DBU, T.PMOS_Y0 - kit.rule("pSD_i"), psd.right * T.DBU,
-            T.PMOS_Y0 + lw + kit.rule("pSD_i"))
-    pen.box("Metal1", ga.left, ga.bottom, gb.right, ga.top)       # shared gate bar
-    axis = U[2].center().x                                       # VBP tab between U's drains
-    pen.box("Metal1", axis - pad_half, T.VBP_Y, axis + pad_half, ga.top)
-    pen.via1(axis, T.VBP_Y)
-    outer_right = 0.0
-    for k, side in ((0, -1), (1, +1)):                           # sources out and up to VDD
-        s, g = mp[k]["S"][0], mp[k]["G"][0]
-        outer = (g.left - m1b - m1a) if side < 0 else (g.right + m1b + m1a)
-        pen.box("Metal1", outer, s.bottom, s.right if side < 0 else s.left, s.top)
-        edge = outer + m1a if side < 0 else outer - m1a
-        pen.box("Metal1", outer, s.bottom, edge, T.VDD_RAIL_Y)
-        outer_right = max(outer_right, outer, edge)
-    for dn, dev in ((da, mp[0]), (db_, mp[1])):                  # drains straight up
-        dp = dev["D"][0]
-        pen.box("Metal1", dn.left, dn.bottom, dn.right, dp.top)
-    # U's left drain: up to the run, which joins L's X2 column (the direct slot)
-    za = U[1]
-    pen.box("Metal1", za.left, za.bottom, za.right, run_y[1])
-    pen.box("Metal1", da.left, run_y[0], za.right, run_y[1])
-    for col, net in ((za, up.drains[0]), (db_, up.drains[1])):   # output pins, high
+    def pin_on(self, col: db.DBox, net: str, pin_y: tuple) -> None:
         xc = col.center().x
-        pins[net] = pen.box("Metal1", xc - T.PIN_MIN_WIDTH / 2, pin_high[0],
-                            xc + T.PIN_MIN_WIDTH / 2, pin_high[1])
+        self.pins[net] = self.pen.box("Metal1", xc - T.PIN_MIN_WIDTH / 2, pin_y[0],
+                                      xc + T.PIN_MIN_WIDTH / 2, pin_y[1])
 
-    right = max(max(b.right for b in pins.values()) * T.DBU, outer_right)
-    slices = math.ceil((right + 0.10) / T.SLICE_PITCH - 1e-9)
-    T.draw_frame(layout, cell, slices)
-    for name, b in pins.items():
-        T.label(cell, layout, "Metal1", name, b)
+    def finish(self, right: float) -> None:
+        right = max(right, max(b.right for b in self.pins.values()) * T.DBU)
+        slices = math.ceil((right + 0.10) / T.SLICE_PITCH - 1e-9)
+        T.draw_frame(self.layout, self.cell, slices)
+        for name, b in self.pins.items():
+            T.label(self.cell, self.layout, "Metal1", name, b)
+
+
+def draw_series(layout: db.Layout, cell: db.Cell, lower: tuple[str, str],
+                slots: tuple, sz: dict | None = None) -> dict:
+    """Draw the stage; lower = gate nets of the lower pair's left and right device (drains
+    X1 and X2); slots = (what hangs on X1, what hangs on X2). Returns the drawn sizes."""
+    sz = sz or drawn_sizes()
+    st = _Stage(layout, cell, sz)
+    if isinstance(slots[0], Pair) and isinstance(slots[1], Direct):
+        _pair_and_direct(st, lower, *slots)
+    elif isinstance(slots[0], Pair) and isinstance(slots[1], Pair):
+        _two_pairs(st, lower, *slots)
+    else:
+        raise NotImplementedError("slots: (Pair, Direct) or (Pair, Pair)")
     return sz
+
+
+def _pair_and_direct(st: _Stage, lower: tuple[str, str], up: Pair, direct: Direct) -> None:
+    """| tail | L | U |: S on LO, X1 on MID; U's left drain joins L's X2 column by the run R1;
+    the loads sit on L's X2 column and on U's right drain."""
+    if direct.net != up.drains[0]:
+        raise ValueError("the direct slot must join the upper pair's left drain (Metal1 run)")
+    pen = st.pen
+    tail_pads, tail_right = st.tail(0.20)
+    # lower pair L: left tab low (no MID there), right tab high (MID passes below it)
+    low_devs, L = st.pair_at(st.ox_after(tail_right, st.m1b))
+    st.tab(low_devs[0], -1, st.m1e, st.pin_low, lower[0])
+    right_l = st.tab(low_devs[1], +1, st.m1e, st.pin_high, lower[1])
+    # upper pair U: its left tab (high) M1.e right of L's right tab
+    up_devs, U = st.pair_at(st.ox_after(right_l.right * T.DBU, st.m1e))
+    st.tab(up_devs[0], -1, st.m1e, st.pin_high, up.gates[0])
+    st.tab(up_devs[1], +1, st.gap_mid, st.pin_low, up.gates[1])
+    st.strap(st.lo, [L[0], L[2], L[4]], x0=min(tail_pads))     # S
+    st.strap(st.mid, [L[1], U[0], U[2], U[4]])                 # X1
+    da, db_ = L[3], U[3]
+    mp, outer_right = st.loads(da, db_, U[2].center().x)
+    for dn, dev in ((da, mp[0]), (db_, mp[1])):                # drains straight up
+        pen.box("Metal1", dn.left, dn.bottom, dn.right, dev["D"][0].top)
+    # U's left drain: up to the run R1, which joins L's X2 column (the direct slot)
+    za = U[1]
+    pen.box("Metal1", za.left, za.bottom, za.right, st.r1[1])
+    pen.box("Metal1", da.left, st.r1[0], za.right, st.r1[1])
+    st.pin_on(za, up.drains[0], st.pin_high)
+    st.pin_on(db_, up.drains[1], st.pin_high)
+    st.finish(outer_right)
+
+
+def _two_pairs(st: _Stage, lower: tuple[str, str], left: Pair, right: Pair) -> None:
+    """| tail | U_l | L | U_r | loads |: S on LO; L's left drain X1 feeds U_l, its right
+    drain X2 feeds U_r, both on MID (disjoint). U_l's drains (e, f) and U_r's (b, a):
+    e and a are one output net ("outer", Metal1 run R2 over everything), f and b the other
+    ("inner", run R1 below R2). The loads sit beyond U_r: the outer net reaches its load on
+    HI from a, the inner net on LO from b; both output pins are low, at the loads."""
+    outer, inner = left.drains
+    if right.drains != (inner, outer):
+        raise ValueError("the right pair's drains must be (inner, outer) of the left pair's")
+    pen = st.pen
+    tail_pads, tail_right = st.tail(0.20)
+    ul_devs, Ul = st.pair_at(st.ox_after(tail_right, st.gap_mid))
+    st.tab(ul_devs[0], -1, st.gap_mid, st.pin_low, left.gates[0])
+    r = st.tab(ul_devs[1], +1, st.m1e, st.pin_high, left.gates[1])
+    low_devs, L = st.pair_at(st.ox_after(r.right * T.DBU, st.m1e))
+    st.tab(low_devs[0], -1, st.m1e, st.pin_high, lower[0])
+    r = st.tab(low_devs[1], +1, st.m1e, st.pin_high, lower[1])
+    ur_devs, Ur = st.pair_at(st.ox_after(r.right * T.DBU, st.m1e))
+    st.tab(ur_devs[0], -1, st.m1e, st.pin_high, right.gates[0])
+    tab_r = st.tab(ur_devs[1], +1, st.gap_mid, st.pin_low, right.gates[1])
+    st.strap(st.lo, [L[0], L[2], L[4]], x0=min(tail_pads))     # S
+    st.strap(st.mid, [Ul[0], Ul[2], Ul[4], L[1]])              # X1
+    st.strap(st.mid, [L[3], Ur[0], Ur[2], Ur[4]])              # X2
+    e, f, b, a = Ul[1], Ul[3], Ur[1], Ur[3]
+    for col, run in ((e, st.r2), (a, st.r2), (f, st.r1), (b, st.r1)):
+        pen.box("Metal1", col.left, col.bottom, col.right, run[1])
+    pen.box("Metal1", f.left, st.r1[0], b.right, st.r1[1])     # inner run
+    pen.box("Metal1", e.left, st.r2[0], a.right, st.r2[1])     # outer run
+    # loads beyond U_r: MP_a's source run clears a's column (M1.e), its pin U_r's right tab
+    lw, ll, lng = st.sz["load"]
+    lp = mos_ports("pmos", lw, ll, lng, "top", strap=False, tap=False)
+    reach = lp["D"][0].left - (lp["G"][0].left - st.m1b - st.m1a)    # drain left to source run
+    w = lp["D"][0].width()
+    x_a = snap_up(max(a.right + st.m1e + reach,
+                      tab_r.right * T.DBU + st.m1b + T.PIN_MIN_WIDTH / 2 - w / 2))
+    pitch = st.p_cols[2].left - st.p_cols[0].left                  # drains as far apart as a pair's
+    da = db.DBox(x_a, st.pin_low[0], x_a + w, T.PMOS_Y0)
+    db_ = db.DBox(x_a + pitch, st.lo[0], x_a + pitch + w, T.PMOS_Y0)
+    mp, outer_right = st.loads(da, db_, (da.center().x + db_.center().x) / 2)
+    for dn, dev in ((da, mp[0]), (db_, mp[1])):
+        pen.box("Metal1", dn.left, dn.bottom, dn.right, dev["D"][0].top)
+    # outer net: a -> HI -> MP_a's drain; inner net: b -> LO -> MP_b's drain
+    st.strap(st.hi, [a, da])
+    st.strap(st.lo, [b, db_])
+    st.pin_on(da, outer, st.pin_low)
+    st.pin_on(db_, inner, st.pin_low)
+    st.finish(outer_right)
 
 
 def build(layout: db.Layout, name: str, lower: tuple[str, str], slots: tuple) -> db.Cell:
