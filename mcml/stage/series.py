@@ -1,22 +1,25 @@
 """Two-level series-gated MCML stage in the slice template (AND2 family, MUX2).
 
 Circuit: a tail on VBN (two ng=2 halves) feeds the common source S of a lower pair; its
-left device drains onto X1, its right device onto X2. X1 feeds an upper pair whose drains
-are the outputs; X2 is wired straight to one output ("direct" slot). Two triode
+left device drains onto X1, its right device onto X2. Each of X1, X2 feeds a slot: an
+upper pair (two gate nets, two drain nets) or a direct wire to one output. Two triode
 sg13_lv_pmos loads on VBP sit on the outputs. Sizes: mcml.sizing.size_stage, drawn as
-labs/lab1/pcell.py draws the buffer (see drawn_sizes).
+labs/lab1/pcell.py draws the buffer (drawn_sizes; the benches read it).
 
-Floorplan (x grows right):
-  NMOS row | tail halves | g_lo_l tab | L: S X1 S X2 S | g_lo_r tab | g_up_l tab | U: X1 Za X1 Zb X1 | g_up_r tab
-  PMOS row |                          MP_a (D over L's X2 column)  ...  MP_b (D over U's Zb)
-Wiring, Metal2 in the band between the bias tracks (three horizontal tracks fit there):
-  LO  (just above VBN): S, tail drains to L's sources (as lab 1's source strap)
-  MID (one Mn_b above LO): X1, L's left drain to U's sources
-  HI  stays free: a pin whose Via1 landing would touch MID sits high in the band instead.
-Metal1: U's left drain Za joins L's X2 column (the direct slot) by a run just above the
-high pins, below the loads' shared gate bar; each other drain rises straight into its load.
-Pins: Metal1, PIN_MIN_WIDTH x PIN_MIN_HEIGHT; "low" at lab 1's height where MID is absent,
-"high" at the top of the pin band where MID passes below (its landing clears MID by Mn_b).
+Routing resources (the band between the VBN and VBP tracks holds three Metal2 tracks):
+  LO  Metal2 just above VBN      MID  Metal2, Mn_b above LO      HI  Metal2, Mn_b below VBP
+  R1  Metal1 run M1.e above the high pins      R2  Metal1 run M1.b above R1
+Pins are Metal1, PIN_MIN_WIDTH x PIN_MIN_HEIGHT: "low" at lab 1's height where MID is
+absent, "high" at the top of the band where HI is absent, so that the router's Via1
+landing keeps Mn_b from every internal Metal2 (series_checks.landing_clearance).
+
+Floorplan (Pair, Direct), the AND2 family:
+  | tail | L | U | : S on LO, X1 on MID; the loads' drains sit on L's X2 column and on U's
+  right drain; U's left drain joins L's X2 column on R1, under the loads' gate bar.
+Floorplan (Pair, Pair), MUX2:
+  | tail | U_l | L | U_r | loads | : S on LO, X1 and X2 on MID (disjoint); U_l's drains
+  (e, f) and U_r's (b, a): e-a on R2 over everything, f-b on R1 below it; the loads sit
+  beyond U_r, the outer net reaching its load on HI from a, the inner one on LO from b.
 """
 from __future__ import annotations
 
