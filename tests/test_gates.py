@@ -16,8 +16,8 @@ NAMES = dmg.series_cells()
 
 
 def test_the_family_is_found():
-    assert {"mcml_and2_pmos_1", "mcml_nand2_pmos_1", "mcml_or2_pmos_1",
-            "mcml_nor2_pmos_1"} <= set(NAMES)
+    assert {"mcml_and2_pmos_1", "mcml_nand2_pmos_1", "mcml_or2_pmos_1", "mcml_nor2_pmos_1",
+            "mcml_mux2_pmos_1", "mcml_xor2_pmos_1", "mcml_xnor2_pmos_1"} <= set(NAMES)
 
 
 @pytest.fixture(scope="module", params=NAMES)

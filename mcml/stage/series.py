@@ -1,4 +1,4 @@
-"""Two-level series-gated MCML stage in the slice template (AND2 family, MUX2).
+"""Two-level series-gated MCML stage in the slice template (AND2 family, MUX2, XOR2).
 
 Circuit: a tail on VBN (two ng=2 halves) feeds the common source S of a lower pair; its
 left device drains onto X1, its right device onto X2. Each of X1, X2 feeds a slot: an
@@ -20,6 +20,8 @@ Floorplan (Pair, Pair), MUX2:
   | tail | U_l | L | U_r | loads | : S on LO, X1 and X2 on MID (disjoint); U_l's drains
   (e, f) and U_r's (b, a): e-a on R2 over everything, f-b on R1 below it; the loads sit
   beyond U_r, the outer net reaching its load on HI from a, the inner one on LO from b.
+Floorplan (Pair, Pair) sharing the inner gate net, XOR2:
+  | MP_x | U_l | shared tab | U_r | L_r | L_l | tail | MP_y | : see _shared_gate_pairs.
 """
 from __future__ import annotations
 
@@ -112,7 +114,9 @@ class _Stage:
         assert self.pin_high[0] - self.mid[1] >= mn_b - 1e-9    # a high landing clears MID
         assert self.hi[0] - self.pin_low[1] >= mn_b - 1e-9      # a low landing clears HI
         # Metal1 runs above the high pins, under the loads' gate bar height
-        self.r1 = (self.pin_high[1] + self.m1e, self.pin_high[1] + self.m1e + self.m1a)
+        r1 = max(self.pin_high[1] + self.m1e,                       # over the high pins
+                 self.vc(self.hi) + self.v1 / 2 + kit.rule("V1_c1") + self.m1b)   # and HI pads
+        self.r1 = (r1, r1 + self.m1a)
         self.r2 = (self.r1[1] + self.m1b, self.r1[1] + self.m1b + self.m1a)
         assert T.VDD_RAIL_Y - T.RAIL_WIDTH / 2 - self.r2[1] >= self.m1e - 1e-9
         self.pins: dict[str, db.Box] = {}
@@ -163,6 +167,38 @@ class _Stage:
         cols = sorted({round(b.left, 4): b for d in devs for b in _cols(d)}.values(),
                       key=lambda b: b.left)
         return devs, cols
+
+    def device_at(self, ox: float) -> tuple[dict, list[db.DBox]]:
+        """One input device (ng=2: source, drain, source) on its own Activ."""
+        pw, pl, png = self.sz["pair"]
+        y_p = round(T.NMOS_Y1 - pw / png, 3)
+        dev = draw_mos(self.layout, self.cell, "nmos", pw, pl, png, "bottom", strap=False,
+                       tap=False, trans=db.DCplxTrans(ox, y_p))
+        return dev, _cols(dev)
+
+    def load(self, d: db.DBox, s_side: int) -> tuple[dict, float, float]:
+        """One load, its drain on column d, its source out on side s_side (-1 left, +1
+        right) and up to VDD; its gate bar reaches VBP through a Via1 on the bar and a
+        Metal2 tongue up from the VBP track (no tab: both sides of the load stay free).
+        Returns the device and the x extent of its Metal1."""
+        layout, cell, pen, m1a, m1b = self.layout, self.cell, self.pen, self.m1a, self.m1b
+        lw, ll, lng = self.sz["load"]
+        l_d = mos_ports("pmos", lw, ll, lng, "top", strap=False, tap=False)["D"][0]
+        trans = (db.DCplxTrans(d.left - l_d.left, T.PMOS_Y0) if s_side < 0 else
+                 db.DCplxTrans(1, 180, True, d.left + l_d.right, T.PMOS_Y0))
+        mp = draw_mos(layout, cell, "pmos", lw, ll, lng, "top", strap=False, tap=False,
+                      trans=trans)
+        s, g = mp["S"][0], mp["G"][0]
+        outer = (g.left - m1b - m1a) if s_side < 0 else (g.right + m1b + m1a)
+        pen.box("Metal1", outer, s.bottom, s.right if s_side < 0 else s.left, s.top)
+        edge = outer + m1a if s_side < 0 else outer - m1a
+        pen.box("Metal1", outer, s.bottom, edge, T.VDD_RAIL_Y)
+        xc, yc = g.center().x, g.center().y
+        pen.via1(xc, yc, m1_along_y=False)
+        pen.box("Metal2", xc - self.m2_pad_half, T.VBP_Y, xc + self.m2_pad_half,
+                yc + self.v1 / 2 + kit.rule("Mn_c"))
+        pen.box("Metal1", d.left, d.bottom, d.right, mp["D"][0].top)
+        return mp, min(outer, edge, d.left), max(outer, edge, d.right)
 
     def tab(self, dev: dict, side: int, gap: float, pin_y: tuple, name: str) -> db.Box:
         """Gate out sideways under the device's outer column, then a tab up to its pin."""
@@ -237,6 +273,9 @@ def draw_series(layout: db.Layout, cell: db.Cell, lower: tuple[str, str],
     st = _Stage(layout, cell, sz)
     if isinstance(slots[0], Pair) and isinstance(slots[1], Direct):
         _pair_and_direct(st, lower, *slots)
+    elif isinstance(slots[0], Pair) and isinstance(slots[1], Pair) \
+            and slots[0].gates[1] == slots[1].gates[0]:
+        _shared_gate_pairs(st, lower, *slots)
     elif isinstance(slots[0], Pair) and isinstance(slots[1], Pair):
         _two_pairs(st, lower, *slots)
     else:
@@ -321,6 +360,92 @@ def _two_pairs(st: _Stage, lower: tuple[str, str], left: Pair, right: Pair) -> N
     st.pin_on(da, outer, st.pin_low)
     st.pin_on(db_, inner, st.pin_low)
     st.finish(outer_right)
+
+
+def _shared_gate_pairs(st: _Stage, lower: tuple[str, str], left: Pair, right: Pair) -> None:
+    """XOR2: the upper pairs share their inner gate net (one tab between them) and their
+    outer gate net (joined on LO). Lower devices apart, the tail at the right:
+      | MP_x | U_l | shared tab | U_r | L_r | L_l | tail | MP_y |
+    X1 (L_l's drain, U_l's sources) on HI, X2 (L_r's, U_r's) on MID, S on LO right of U_r,
+    the outer gate net on LO under the pairs. Drains e, f (U_l) and b, a (U_r): x = e, b
+    (left drains), y = f, a. x: e on MID left to its load and right to a riser in the
+    middle, then R1 to b; y: f and a on R2, a on to its load at the right on R1's height."""
+    x_net, y_net = left.drains
+    if right.drains != (x_net, y_net) or right.gates[1] != left.gates[0]:
+        raise ValueError("shared-gate pairs: drains (x, y) on both, outer gate on both ends")
+    pen, m1a, m1b, m1e = st.pen, st.m1a, st.m1b, st.m1e
+    pin_w, ph = T.PIN_MIN_WIDTH, st.pad_half
+    lw, ll, lng = st.sz["load"]
+    lp = mos_ports("pmos", lw, ll, lng, "top", strap=False, tap=False)
+    reach = lp["D"][0].left - (lp["G"][0].left - m1b - m1a)     # drain left to source run
+    w = lp["D"][0].width()
+    # x's load at the left: drain column down to MID
+    x_d = snap_up(0.20 + reach)
+    dx = db.DBox(x_d, st.mid[0], x_d + w, T.PMOS_Y0)
+    _, _, right_x = st.load(dx, -1)
+    # x's pin: a stub up from MID to a high pin, clear of the load
+    xs = snap_up(max(right_x, dx.right) + m1b + pin_w / 2)
+    stub = db.DBox(xs - ph, st.mid[0], xs + ph, st.pin_high[1])
+    pen.box("Metal1", stub.left, stub.bottom, stub.right, stub.top)
+    st.pin_on(stub, x_net, st.pin_high)
+    # U_l with the outer gate's tab on its left (no pin: down to LO only)
+    ul_devs, Ul = st.pair_at(st.ox_after(xs + pin_w / 2, m1b))
+    st.tab(ul_devs[0], -1, m1e, (st.lo[0], st.lo[1] + ph), left.gates[0] + "#l")
+    end_l = st.pins.pop(left.gates[0] + "#l")
+    # the middle: riser for x, the shared tab (low pin), the outer gate's pin on LO
+    c4 = Ul[4].center().x
+    x_m = snap_up(c4 + 2 * ph + m1b)
+    t0 = snap_up(x_m + st.m2_pad_half + kit.rule("Mn_b"))      # pin landing clears MID
+    t1 = t0 + pin_w
+    s0 = t1 + m1e                                               # outer gate's pin
+    s1 = s0 + pin_w
+    # U_r's first column carries X2's MID pad: Mn_b from the pin just left of it
+    ur_devs, Ur = st.pair_at(snap_up(s1 + kit.rule("Mn_b") + st.m2_pad_half - st.c0))
+    # shared tab: both inner gates out under the pairs' inner columns, one run between
+    gl, gr = ul_devs[1]["G"][0], ur_devs[0]["G"][0]
+    ext = (Ul[4].bottom - m1b - m1a, Ul[4].bottom - m1b)
+    pen.box("Metal1", gl.left, ext[0], gr.right, ext[1])
+    pen.box("Metal1", t0, ext[0], t1, st.pin_low[1])
+    st.pins[left.gates[1]] = pen.box("Metal1", t0, st.pin_low[0], t1, st.pin_low[1])
+    # U_r's right tab: outer gate, down to LO only
+    st.tab(ur_devs[1], +1, m1e, (st.lo[0], st.lo[1] + ph), left.gates[0] + "#r")
+    end_r = st.pins.pop(left.gates[0] + "#r")
+    # outer gate net on LO from tab to tab, with a stub up to its pin in the middle
+    lo_c = st.vc(st.lo)
+    xl, xr = end_l.center().x * T.DBU, end_r.center().x * T.DBU
+    sc = (s0 + s1) / 2
+    for x in (xl, xr, sc):
+        pen.via1(x, lo_c)
+    pen.box("Metal2", xl - st.m2_pad_half, st.lo[0], xr + st.m2_pad_half, st.lo[1])
+    pen.box("Metal1", sc - ph, lo_c - ph, sc + ph, st.pin_low[1])
+    st.pins[left.gates[0]] = pen.box("Metal1", s0, st.pin_low[0], s1, st.pin_low[1])
+    # lower devices, apart: L_r (X2) then L_l (X1), tabs to their right, low pins
+    lr_dev, Lr = st.device_at(snap_up(end_r.right * T.DBU + st.m2_pad_half
+                                      + kit.rule("Mn_b") + st.m2_pad_half - st.c0))
+    r = st.tab(lr_dev, +1, st.gap_mid, st.pin_low, lower[1])
+    ll_dev, Ll = st.device_at(st.ox_after(r.right * T.DBU, m1e))
+    r = st.tab(ll_dev, +1, m1e, st.pin_low, lower[0])
+    tail_pads, tail_right = st.tail(snap_up(r.right * T.DBU + m1b + 0.07))
+    # nets on Metal2
+    st.strap(st.lo, [Lr[0], Lr[2], Ll[0], Ll[2]], x1=max(tail_pads))      # S
+    st.strap(st.hi, [Ul[0], Ul[2], Ul[4], Ll[1]])                           # X1
+    st.strap(st.mid, [Ur[0], Ur[2], Ur[4], Lr[1]])                          # X2
+    e, f, b, a = Ul[1], Ul[3], Ur[1], Ur[3]
+    riser = db.DBox(x_m - m1a / 2, st.mid[0], x_m + m1a / 2, st.r1[1])
+    st.strap(st.mid, [dx, stub, e, riser])                                  # x on MID
+    pen.box("Metal1", riser.left, riser.bottom, riser.right, riser.top)
+    pen.box("Metal1", b.left, b.bottom, b.right, st.r1[1])
+    pen.box("Metal1", riser.left, st.r1[0], b.right, st.r1[1])              # x on R1
+    for col in (f, a):
+        pen.box("Metal1", col.left, col.bottom, col.right, st.r2[1])
+    pen.box("Metal1", f.left, st.r2[0], a.right, st.r2[1])                  # y on R2
+    # y's load at the right, its source out to the right; a reaches it on R1's height
+    y_d = snap_up(max(tail_right, a.right) + m1e)
+    dy = db.DBox(y_d, st.pin_low[0], y_d + w, T.PMOS_Y0)
+    _, _, right_y = st.load(dy, +1)
+    pen.box("Metal1", a.left, st.r1[0], dy.right, st.r1[1])
+    st.pin_on(dy, y_net, st.pin_low)
+    st.finish(right_y)
 
 
 def build(layout: db.Layout, name: str, lower: tuple[str, str], slots: tuple) -> db.Cell:

@@ -135,6 +135,8 @@ def headroom(name: str, corner: str, temp: float, lower: str, shift: float = 0.0
 ROLES = {"mcml_and2_pmos_1": {"lower": "B", "tail": ["MN5", "MN6"], "low": ["MN1", "MN2"],
                               "up": ["MN3", "MN4"]},
          "mcml_mux2_pmos_1": {"lower": "S", "tail": ["MN7", "MN8"], "low": ["MN1", "MN2"],
+                              "up": ["MN3", "MN4", "MN5", "MN6"]},
+         "mcml_xor2_pmos_1": {"lower": "B", "tail": ["MN7", "MN8"], "low": ["MN1", "MN2"],
                               "up": ["MN3", "MN4", "MN5", "MN6"]}}
 SHIFTS = (0.0, 0.1, 0.2)
 DECISION = "## Decision"

@@ -78,20 +78,39 @@ def outputs_swapped(src: Path, out: Path) -> Path:
 
 
 def inner_node_cut(src: Path, out: Path) -> Path:
-    """X1 (lower pair's drain to the upper pair's sources) cut: a gap in its Metal2 run."""
+    """An inner node of the stack cut: of the Metal2 runs on the MID and HI tracks (where
+    the lower drains X1, X2 meet the upper sources), the one with the most Via1 that has
+    none under an output pin (those runs carry Z) is cut between its two rightmost vias."""
     layout = db.Layout()
     layout.read(str(src))
     cell = layout.top_cell()
-    layer = layout.layer(*kit.layer("Metal2"))
-    m2 = db.Region(cell.shapes(layer)).merged()
-    mid_y = T.um(T.PIN_BAND_Y0 + kit.rule("Mn_a") + kit.rule("Mn_b") + kit.rule("Mn_a") / 2)
-    run = max((p for p in m2.each() if p.bbox().bottom < mid_y < p.bbox().top
-               and p.bbox().height() < T.um(0.5)), key=lambda p: p.bbox().width())
-    bb = run.bbox()
-    x = bb.left + T.um(0.7)              # past the first via's pad
-    gap = db.Region(db.Box(x, bb.bottom - 10, x + T.um(0.4), bb.top + 10))
-    cell.shapes(layer).clear()
-    cell.shapes(layer).insert(m2 - gap)
+    m2_layer = layout.layer(*kit.layer("Metal2"))
+    m2 = db.Region(cell.shapes(m2_layer)).merged()
+    vias = db.Region(cell.shapes(layout.layer(*kit.layer("Via1"))))
+    _, texts = _texts(layout, cell)
+    pins = db.Region(cell.shapes(layout.layer(*kit.layer("Metal1.pin"))))
+    out_x = []
+    for s in texts:
+        if s.text.string.startswith("Z_"):
+            p = s.text.trans.disp
+            b = pins.interacting(db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))).bbox()
+            out_x.append((b.left, b.right))
+    band = (T.um(T.PIN_BAND_Y0 + kit.rule("Mn_a")), T.um(T.PIN_BAND_Y1))   # above LO
+    best = None
+    for run in m2.each():
+        bb = run.bbox()
+        if not (band[0] < bb.center().y < band[1]) or bb.height() > T.um(0.5):
+            continue
+        xs = sorted(v.bbox().center().x for v in vias.interacting(db.Region(run)).each())
+        if any(lo <= x <= hi for x in xs for lo, hi in out_x):
+            continue
+        if best is None or len(xs) > len(best[1]):
+            best = (bb, xs)
+    bb, xs = best
+    xm = (xs[-2] + xs[-1]) // 2
+    gap = db.Region(db.Box(xm - T.um(0.15), bb.bottom - 10, xm + T.um(0.15), bb.top + 10))
+    cell.shapes(m2_layer).clear()
+    cell.shapes(m2_layer).insert(m2 - gap)
     layout.write(str(out))
     return out
 
