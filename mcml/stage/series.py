@@ -1,0 +1,454 @@
+"""Two-level series-gated MCML stage in the slice template (AND2 family, MUX2, XOR2).
+
+Circuit: a tail on VBN (two ng=2 halves) feeds the common source S of a lower pair; its
+left device drains onto X1, its right device onto X2. Each of X1, X2 feeds a slot: an
+upper pair (two gate nets, two drain nets) or a direct wire to one output. Two triode
+sg13_lv_pmos loads on VBP sit on the outputs. Sizes: mcml.sizing.size_stage, drawn as
+labs/lab1/pcell.py draws the buffer (drawn_sizes; the benches read it).
+
+Routing resources (the band between the VBN and VBP tracks holds three Metal2 tracks):
+  LO  Metal2 just above VBN      MID  Metal2, Mn_b above LO      HI  Metal2, Mn_b below VBP
+  R1  Metal1 run M1.e above the high pins      R2  Metal1 run M1.b above R1
+Pins are Metal1, PIN_MIN_WIDTH x PIN_MIN_HEIGHT: "low" at lab 1's height where MID is
+absent, "high" at the top of the band where HI is absent, so that the router's Via1
+landing keeps Mn_b from every internal Metal2 (series_checks.landing_clearance).
+
+Floorplan (Pair, Direct), the AND2 family:
+  | tail | L | U | : S on LO, X1 on MID; the loads' drains sit on L's X2 column and on U's
+  right drain; U's left drain joins L's X2 column on R1, under the loads' gate bar.
+Floorplan (Pair, Pair), MUX2:
+  | tail | U_l | L | U_r | loads | : S on LO, X1 and X2 on MID (disjoint); U_l's drains
+  (e, f) and U_r's (b, a): e-a on R2 over everything, f-b on R1 below it; the loads sit
+  beyond U_r, the outer net reaching its load on HI from a, the inner one on LO from b.
+Floorplan (Pair, Pair) sharing the inner gate net, XOR2:
+  | MP_x | U_l | shared tab | U_r | L_r | L_l | tail | MP_y | : see _shared_gate_pairs.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .. import kit, sizing, template as T
+from ..devices.geometry import Pen, snap_up
+from ..devices.mos import draw_mos, mos_ports
+
+PAIR_NG = 2           # each input device: one shared source column between two gates
+TAIL_HALVES = 2       # two ng=2 tail halves share their outer (drain) columns
+
+
+@dataclass(frozen=True)
+class Pair:
+    """An upper pair on X1: gate and drain net of its left and of its right device."""
+    gates: tuple[str, str]
+    drains: tuple[str, str]
+
+
+@dataclass(frozen=True)
+class Direct:
+    """X2 wired straight to one output net."""
+    net: str
+
+
+# --- sizes: the lab 1 buffer's devices, drawn the same way -------------------------------
+def _pair_fits(wf: float, l: float) -> bool:
+    p = mos_ports("nmos", wf * PAIR_NG, l, PAIR_NG, "bottom", strap=False, tap=False)
+    y0 = T.NMOS_Y1 - wf
+    g, col = p["G"][0], p["S"][0]
+    rail_top = T.VSS_RAIL_Y + T.RAIL_WIDTH / 2
+    ext_top = y0 + col.bottom - kit.rule("M1_b")
+    return (y0 + g.bottom >= rail_top + kit.rule("M1_b") - 1e-9
+            and ext_top - kit.rule("M1_a") >= rail_top + kit.rule("M1_e") - 1e-9)
+
+
+def _load_fits(wf: float, l: float) -> bool:
+    g = mos_ports("pmos", wf, l, 1, "top", strap=False, tap=False)["G"][0]
+    return T.PMOS_Y0 + g.top <= T.VDD_RAIL_Y - T.RAIL_WIDTH / 2 - kit.rule("M1_e") + 1e-9
+
+
+def _fit_finger(wf: float, l: float, fits) -> float:
+    while not fits(wf, l):
+        wf = round(wf - sizing.GRID, 3)
+        if wf < sizing.CHOICES.w_min:
+            raise ValueError("the slice rows are too short for this device")
+    return wf
+
+
+def drawn_sizes(i_ss: float = 50e-6, swing: float = 0.35, nm: float = 0.10) -> dict:
+    """(W total, L, ng) per device kind as drawn: 'pair' for every lower and upper device,
+    'tail' per half (TAIL_HALVES of them), 'load' per load. Benches read these."""
+    s = sizing.size_stage(i_ss, swing, nm)
+    pair_f = _fit_finger(snap_up(s.w_n / PAIR_NG), s.l_n, _pair_fits)
+    tail_f = snap_up(s.w_tail / (2 * TAIL_HALVES))
+    load_f = _fit_finger(s.w_p, s.l_p, _load_fits)
+    return {"pair": (round(pair_f * PAIR_NG, 3), s.l_n, PAIR_NG),
+            "tail": (round(tail_f * 2, 3), s.l_tail, 2),
+            "load": (load_f, s.l_p, 1),
+            "halves": TAIL_HALVES}
+
+
+# --- drawing -------------------------------------------------------------------------
+def _cols(p: dict) -> list[db.DBox]:
+    return sorted([*p["S"], *p["D"]], key=lambda b: b.left)
+
+
+class _Stage:
+    """Shared pieces of both floorplans: rules, tracks, tail, pairs, tabs, loads, frame."""
+
+    def __init__(self, layout: db.Layout, cell: db.Cell, sz: dict):
+        self.layout, self.cell, self.sz = layout, cell, sz
+        self.pen = Pen(layout, cell)
+        self.m1a, self.m1b, self.m1e = kit.rule("M1_a"), kit.rule("M1_b"), kit.rule("M1_e")
+        self.v1 = kit.rule("V1_a")
+        self.pad_half = self.v1 / 2 + kit.rule("V1_c")          # Via1's Metal1 pad, half width
+        self.m2_pad_half = self.v1 / 2 + kit.rule("Mn_c1")      # Via1's Metal2 pad, half width
+        mn_a, mn_b = kit.rule("Mn_a"), kit.rule("Mn_b")
+        lo_y = T.VBN_Y + T.BIAS_WIDTH / 2 + mn_b
+        self.lo = (lo_y, lo_y + mn_a)
+        self.mid = (self.lo[1] + mn_b, self.lo[1] + mn_b + mn_a)
+        self.hi = (T.VBP_Y - T.BIAS_WIDTH / 2 - mn_b - mn_a, T.VBP_Y - T.BIAS_WIDTH / 2 - mn_b)
+        # low pin: M1.b above the LO via pads (as lab 1); high pin: top of the band
+        self.pin_low = (1.65, round(1.65 + T.PIN_MIN_HEIGHT, 3))
+        self.pin_high = (round(T.PIN_BAND_Y1 - T.PIN_MIN_HEIGHT, 3), T.PIN_BAND_Y1)
+        assert self.pin_high[0] - self.mid[1] >= mn_b - 1e-9    # a high landing clears MID
+        assert self.hi[0] - self.pin_low[1] >= mn_b - 1e-9      # a low landing clears HI
+        # Metal1 runs above the high pins, under the loads' gate bar height
+        r1 = max(self.pin_high[1] + self.m1e,                       # over the high pins
+                 self.vc(self.hi) + self.v1 / 2 + kit.rule("V1_c1") + self.m1b)   # and HI pads
+        self.r1 = (r1, r1 + self.m1a)
+        self.r2 = (self.r1[1] + self.m1b, self.r1[1] + self.m1b + self.m1a)
+        assert T.VDD_RAIL_Y - T.RAIL_WIDTH / 2 - self.r2[1] >= self.m1e - 1e-9
+        self.pins: dict[str, db.Box] = {}
+        pw, pl, png = sz["pair"]
+        self.p_cols = _cols(mos_ports("nmos", pw, pl, png, "bottom", strap=False, tap=False))
+        self.c0 = self.p_cols[0].center().x
+        # a low tab beside a MID pad: its landing keeps Mn_b from the pad's Metal2
+        self.gap_mid = max(self.m1e, self.m2_pad_half + mn_b - self.pad_half)
+
+    @staticmethod
+    def vc(track: tuple) -> float:
+        return sum(track) / 2
+
+    def tail(self, x0: float) -> tuple[list[float], float]:
+        """Tail halves as lab 1 from x0; returns the drain pads' x and their right edge."""
+        layout, cell, pen = self.layout, self.cell, self.pen
+        tw, tl, tng = self.sz["tail"]
+        t_cols = _cols(mos_ports("nmos", tw, tl, tng, "top", strap=False, tap=False))
+        t_pitch = t_cols[-1].left - t_cols[0].left
+        drains_x, sources_x, gates = [], [], []
+        for h in range(self.sz["halves"]):
+            p = draw_mos(layout, cell, "nmos", tw, tl, tng, "top", strap=False, tap=False,
+                         trans=db.DCplxTrans(x0 + h * t_pitch, T.NMOS_Y0))
+            cols = _cols(p)
+            drains_x += [cols[0], cols[2]]
+            sources_x.append(cols[1])
+            gates.append(p["G"][0])
+        for col in sources_x:
+            pen.box("Metal1", col.left, T.VSS_RAIL_Y, col.right, col.top)
+        pads = [pen.rise_to_via(col, self.vc(self.lo))
+                for col in {round(c.left, 4): c for c in drains_x}.values()]
+        for g in gates:
+            xc = g.left + self.v1 / 2 + kit.rule("V1_c")
+            pen.box("Metal1", xc - self.pad_half, T.VBN_Y, xc + self.pad_half, g.top)
+            pen.via1(xc, T.VBN_Y)
+        return pads, max(pads) + self.pad_half
+
+    def ox_after(self, x_right: float, first_gap: float) -> float:
+        """Pair origin so that a tab (first_gap from x_right) fits before its first column."""
+        return snap_up(x_right + first_gap + T.PIN_MIN_WIDTH + self.m1e + self.pad_half - self.c0)
+
+    def pair_at(self, ox: float) -> tuple[list[dict], list[db.DBox]]:
+        pw, pl, png = self.sz["pair"]
+        shift = self.p_cols[-1].left - self.p_cols[0].left
+        y_p = round(T.NMOS_Y1 - pw / png, 3)
+        devs = [draw_mos(self.layout, self.cell, "nmos", pw, pl, png, "bottom", strap=False,
+                         tap=False, trans=db.DCplxTrans(ox + k * shift, y_p)) for k in range(2)]
+        cols = sorted({round(b.left, 4): b for d in devs for b in _cols(d)}.values(),
+                      key=lambda b: b.left)
+        return devs, cols
+
+    def device_at(self, ox: float) -> tuple[dict, list[db.DBox]]:
+        """One input device (ng=2: source, drain, source) on its own Activ."""
+        pw, pl, png = self.sz["pair"]
+        y_p = round(T.NMOS_Y1 - pw / png, 3)
+        dev = draw_mos(self.layout, self.cell, "nmos", pw, pl, png, "bottom", strap=False,
+                       tap=False, trans=db.DCplxTrans(ox, y_p))
+        return dev, _cols(dev)
+
+    def load(self, d: db.DBox, s_side: int) -> tuple[dict, float, float]:
+        """One load, its drain on column d, its source out on side s_side (-1 left, +1
+        right) and up to VDD; its gate bar reaches VBP through a Via1 on the bar and a
+        Metal2 tongue up from the VBP track (no tab: both sides of the load stay free).
+        Returns the device and the x extent of its Metal1."""
+        layout, cell, pen, m1a, m1b = self.layout, self.cell, self.pen, self.m1a, self.m1b
+        lw, ll, lng = self.sz["load"]
+        l_d = mos_ports("pmos", lw, ll, lng, "top", strap=False, tap=False)["D"][0]
+        trans = (db.DCplxTrans(d.left - l_d.left, T.PMOS_Y0) if s_side < 0 else
+                 db.DCplxTrans(1, 180, True, d.left + l_d.right, T.PMOS_Y0))
+        mp = draw_mos(layout, cell, "pmos", lw, ll, lng, "top", strap=False, tap=False,
+                      trans=trans)
+        s, g = mp["S"][0], mp["G"][0]
+        outer = (g.left - m1b - m1a) if s_side < 0 else (g.right + m1b + m1a)
+        pen.box("Metal1", outer, s.bottom, s.right if s_side < 0 else s.left, s.top)
+        edge = outer + m1a if s_side < 0 else outer - m1a
+        pen.box("Metal1", outer, s.bottom, edge, T.VDD_RAIL_Y)
+        xc, yc = g.center().x, g.center().y
+        pen.via1(xc, yc, m1_along_y=False)
+        pen.box("Metal2", xc - self.m2_pad_half, T.VBP_Y, xc + self.m2_pad_half,
+                yc + self.v1 / 2 + kit.rule("Mn_c"))
+        pen.box("Metal1", d.left, d.bottom, d.right, mp["D"][0].top)
+        return mp, min(outer, edge, d.left), max(outer, edge, d.right)
+
+    def tab(self, dev: dict, side: int, gap: float, pin_y: tuple, name: str) -> db.Box:
+        """Gate out sideways under the device's outer column, then a tab up to its pin."""
+        pen, m1a, m1b = self.pen, self.m1a, self.m1b
+        g = dev["G"][0]
+        cols = _cols(dev)
+        edge = cols[0].center().x - self.pad_half if side < 0 else cols[-1].center().x + self.pad_half
+        t0 = edge - gap if side < 0 else edge + gap
+        t1 = t0 - T.PIN_MIN_WIDTH if side < 0 else t0 + T.PIN_MIN_WIDTH
+        ext = (cols[0].bottom - m1b - m1a, cols[0].bottom - m1b)
+        pen.box("Metal1", min(g.left, t1) if side < 0 else g.left, ext[0],
+                max(g.right, t1) if side > 0 else g.right, ext[1])
+        pen.box("Metal1", t0, ext[0], t1, pin_y[1])
+        self.pins[name] = pen.box("Metal1", t0, pin_y[0], t1, pin_y[1])
+        return self.pins[name]
+
+    def strap(self, track: tuple, cols: list, x0: float | None = None,
+              x1: float | None = None) -> None:
+        """Columns carried up to Via1 on a Metal2 track, and the track between them."""
+        xs = [self.pen.rise_to_via(c, self.vc(track)) for c in cols]
+        left = min(xs) if x0 is None else x0
+        right = max(xs) if x1 is None else x1
+        self.pen.box("Metal2", left - self.m2_pad_half, track[0], right + self.m2_pad_half, track[1])
+
+    def loads(self, da: db.DBox, db_: db.DBox, axis: float) -> tuple[list[dict], float]:
+        """MP_a's drain on column da (source out to the left), MP_b's (mirrored) on db_,
+        one gate bar between them, its VBP tab at axis. Returns the devices and the right
+        edge of MP_b's source run."""
+        layout, cell, pen, sz = self.layout, self.cell, self.pen, self.sz
+        m1a, m1b = self.m1a, self.m1b
+        lw, ll, lng = sz["load"]
+        l_d = mos_ports("pmos", lw, ll, lng, "top", strap=False, tap=False)["D"][0]
+        mp = [draw_mos(layout, cell, "pmos", lw, ll, lng, "top", strap=False, tap=False,
+                       trans=db.DCplxTrans(da.left - l_d.left, T.PMOS_Y0)),
+              draw_mos(layout, cell, "pmos", lw, ll, lng, "top", strap=False, tap=False,
+                       trans=db.DCplxTrans(1, 180, True, db_.left + l_d.right, T.PMOS_Y0))]
+        ga, gb = mp[0]["G"][0], mp[1]["G"][0]
+        psd = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("pSD")))).bbox()
+        pen.box("pSD", psd.left * T.DBU, T.PMOS_Y0 - kit.rule("pSD_i"), psd.right * T.DBU,
+                T.PMOS_Y0 + lw + kit.rule("pSD_i"))
+        pen.box("Metal1", ga.left, ga.bottom, gb.right, ga.top)       # shared gate bar
+        pen.box("Metal1", axis - self.pad_half, T.VBP_Y, axis + self.pad_half, ga.top)
+        pen.via1(axis, T.VBP_Y)
+        outer_right = 0.0
+        for k, side in ((0, -1), (1, +1)):                           # sources out, up to VDD
+            s, g = mp[k]["S"][0], mp[k]["G"][0]
+            outer = (g.left - m1b - m1a) if side < 0 else (g.right + m1b + m1a)
+            pen.box("Metal1", outer, s.bottom, s.right if side < 0 else s.left, s.top)
+            edge = outer + m1a if side < 0 else outer - m1a
+            pen.box("Metal1", outer, s.bottom, edge, T.VDD_RAIL_Y)
+            outer_right = max(outer_right, outer, edge)
+        return mp, outer_right
+
+    def pin_on(self, col: db.DBox, net: str, pin_y: tuple) -> None:
+        xc = col.center().x
+        self.pins[net] = self.pen.box("Metal1", xc - T.PIN_MIN_WIDTH / 2, pin_y[0],
+                                      xc + T.PIN_MIN_WIDTH / 2, pin_y[1])
+
+    def finish(self, right: float) -> None:
+        right = max(right, max(b.right for b in self.pins.values()) * T.DBU)
+        slices = math.ceil((right + 0.10) / T.SLICE_PITCH - 1e-9)
+        T.draw_frame(self.layout, self.cell, slices)
+        for name, b in self.pins.items():
+            T.label(self.cell, self.layout, "Metal1", name, b)
+
+
+def draw_series(layout: db.Layout, cell: db.Cell, lower: tuple[str, str],
+                slots: tuple, sz: dict | None = None) -> dict:
+    """Draw the stage; lower = gate nets of the lower pair's left and right device (drains
+    X1 and X2); slots = (what hangs on X1, what hangs on X2). Returns the drawn sizes."""
+    sz = sz or drawn_sizes()
+    st = _Stage(layout, cell, sz)
+    if isinstance(slots[0], Pair) and isinstance(slots[1], Direct):
+        _pair_and_direct(st, lower, *slots)
+    elif isinstance(slots[0], Pair) and isinstance(slots[1], Pair) \
+            and slots[0].gates[1] == slots[1].gates[0]:
+        _shared_gate_pairs(st, lower, *slots)
+    elif isinstance(slots[0], Pair) and isinstance(slots[1], Pair):
+        _two_pairs(st, lower, *slots)
+    else:
+        raise NotImplementedError("slots: (Pair, Direct) or (Pair, Pair)")
+    return sz
+
+
+def _pair_and_direct(st: _Stage, lower: tuple[str, str], up: Pair, direct: Direct) -> None:
+    """| tail | L | U |: S on LO, X1 on MID; U's left drain joins L's X2 column by the run R1;
+    the loads sit on L's X2 column and on U's right drain."""
+    if direct.net != up.drains[0]:
+        raise ValueError("the direct slot must join the upper pair's left drain (Metal1 run)")
+    pen = st.pen
+    tail_pads, tail_right = st.tail(0.20)
+    # lower pair L: left tab low (no MID there), right tab high (MID passes below it)
+    low_devs, L = st.pair_at(st.ox_after(tail_right, st.m1b))
+    st.tab(low_devs[0], -1, st.m1e, st.pin_low, lower[0])
+    right_l = st.tab(low_devs[1], +1, st.m1e, st.pin_high, lower[1])
+    # upper pair U: its left tab (high) M1.e right of L's right tab
+    up_devs, U = st.pair_at(st.ox_after(right_l.right * T.DBU, st.m1e))
+    st.tab(up_devs[0], -1, st.m1e, st.pin_high, up.gates[0])
+    st.tab(up_devs[1], +1, st.gap_mid, st.pin_low, up.gates[1])
+    st.strap(st.lo, [L[0], L[2], L[4]], x0=min(tail_pads))     # S
+    st.strap(st.mid, [L[1], U[0], U[2], U[4]])                 # X1
+    da, db_ = L[3], U[3]
+    mp, outer_right = st.loads(da, db_, U[2].center().x)
+    for dn, dev in ((da, mp[0]), (db_, mp[1])):                # drains straight up
+        pen.box("Metal1", dn.left, dn.bottom, dn.right, dev["D"][0].top)
+    # U's left drain: up to the run R1, which joins L's X2 column (the direct slot)
+    za = U[1]
+    pen.box("Metal1", za.left, za.bottom, za.right, st.r1[1])
+    pen.box("Metal1", da.left, st.r1[0], za.right, st.r1[1])
+    st.pin_on(za, up.drains[0], st.pin_high)
+    st.pin_on(db_, up.drains[1], st.pin_high)
+    st.finish(outer_right)
+
+
+def _two_pairs(st: _Stage, lower: tuple[str, str], left: Pair, right: Pair) -> None:
+    """| tail | U_l | L | U_r | loads |: S on LO; L's left drain X1 feeds U_l, its right
+    drain X2 feeds U_r, both on MID (disjoint). U_l's drains (e, f) and U_r's (b, a):
+    e and a are one output net ("outer", Metal1 run R2 over everything), f and b the other
+    ("inner", run R1 below R2). The loads sit beyond U_r: the outer net reaches its load on
+    HI from a, the inner net on LO from b; both output pins are low, at the loads."""
+    outer, inner = left.drains
+    if right.drains != (inner, outer):
+        raise ValueError("the right pair's drains must be (inner, outer) of the left pair's")
+    pen = st.pen
+    tail_pads, tail_right = st.tail(0.20)
+    ul_devs, Ul = st.pair_at(st.ox_after(tail_right, st.gap_mid))
+    st.tab(ul_devs[0], -1, st.gap_mid, st.pin_low, left.gates[0])
+    r = st.tab(ul_devs[1], +1, st.m1e, st.pin_high, left.gates[1])
+    low_devs, L = st.pair_at(st.ox_after(r.right * T.DBU, st.m1e))
+    st.tab(low_devs[0], -1, st.m1e, st.pin_high, lower[0])
+    r = st.tab(low_devs[1], +1, st.m1e, st.pin_high, lower[1])
+    ur_devs, Ur = st.pair_at(st.ox_after(r.right * T.DBU, st.m1e))
+    st.tab(ur_devs[0], -1, st.m1e, st.pin_high, right.gates[0])
+    tab_r = st.tab(ur_devs[1], +1, st.gap_mid, st.pin_low, right.gates[1])
+    st.strap(st.lo, [L[0], L[2], L[4]], x0=min(tail_pads))     # S
+    st.strap(st.mid, [Ul[0], Ul[2], Ul[4], L[1]])              # X1
+    st.strap(st.mid, [L[3], Ur[0], Ur[2], Ur[4]])              # X2
+    e, f, b, a = Ul[1], Ul[3], Ur[1], Ur[3]
+    for col, run in ((e, st.r2), (a, st.r2), (f, st.r1), (b, st.r1)):
+        pen.box("Metal1", col.left, col.bottom, col.right, run[1])
+    pen.box("Metal1", f.left, st.r1[0], b.right, st.r1[1])     # inner run
+    pen.box("Metal1", e.left, st.r2[0], a.right, st.r2[1])     # outer run
+    # loads beyond U_r: MP_a's source run clears a's column (M1.e), its pin U_r's right tab
+    lw, ll, lng = st.sz["load"]
+    lp = mos_ports("pmos", lw, ll, lng, "top", strap=False, tap=False)
+    reach = lp["D"][0].left - (lp["G"][0].left - st.m1b - st.m1a)    # drain left to source run
+    w = lp["D"][0].width()
+    x_a = snap_up(max(a.right + st.m1e + reach,
+                      tab_r.right * T.DBU + st.m1b + T.PIN_MIN_WIDTH / 2 - w / 2))
+    pitch = st.p_cols[2].left - st.p_cols[0].left                  # drains as far apart as a pair's
+    da = db.DBox(x_a, st.pin_low[0], x_a + w, T.PMOS_Y0)
+    db_ = db.DBox(x_a + pitch, st.lo[0], x_a + pitch + w, T.PMOS_Y0)
+    mp, outer_right = st.loads(da, db_, (da.center().x + db_.center().x) / 2)
+    for dn, dev in ((da, mp[0]), (db_, mp[1])):
+        pen.box("Metal1", dn.left, dn.bottom, dn.right, dev["D"][0].top)
+    # outer net: a -> HI -> MP_a's drain; inner net: b -> LO -> MP_b's drain
+    st.strap(st.hi, [a, da])
+    st.strap(st.lo, [b, db_])
+    st.pin_on(da, outer, st.pin_low)
+    st.pin_on(db_, inner, st.pin_low)
+    st.finish(outer_right)
+
+
+def _shared_gate_pairs(st: _Stage, lower: tuple[str, str], left: Pair, right: Pair) -> None:
+    """XOR2: the upper pairs share their inner gate net (one tab between them) and their
+    outer gate net (joined on LO). Lower devices apart, the tail at the right:
+      | MP_x | U_l | shared tab | U_r | L_r | L_l | tail | MP_y |
+    X1 (L_l's drain, U_l's sources) on HI, X2 (L_r's, U_r's) on MID, S on LO right of U_r,
+    the outer gate net on LO under the pairs. Drains e, f (U_l) and b, a (U_r): x = e, b
+    (left drains), y = f, a. x: e on MID left to its load and right to a riser in the
+    middle, then R1 to b; y: f and a on R2, a on to its load at the right on R1's height."""
+    x_net, y_net = left.drains
+    if right.drains != (x_net, y_net) or right.gates[1] != left.gates[0]:
+        raise ValueError("shared-gate pairs: drains (x, y) on both, outer gate on both ends")
+    pen, m1a, m1b, m1e = st.pen, st.m1a, st.m1b, st.m1e
+    pin_w, ph = T.PIN_MIN_WIDTH, st.pad_half
+    lw, ll, lng = st.sz["load"]
+    lp = mos_ports("pmos", lw, ll, lng, "top", strap=False, tap=False)
+    reach = lp["D"][0].left - (lp["G"][0].left - m1b - m1a)     # drain left to source run
+    w = lp["D"][0].width()
+    # x's load at the left: drain column down to MID
+    x_d = snap_up(0.20 + reach)
+    dx = db.DBox(x_d, st.mid[0], x_d + w, T.PMOS_Y0)
+    _, _, right_x = st.load(dx, -1)
+    # x's pin: a stub up from MID to a high pin, clear of the load
+    xs = snap_up(max(right_x, dx.right) + m1b + pin_w / 2)
+    stub = db.DBox(xs - ph, st.mid[0], xs + ph, st.pin_high[1])
+    pen.box("Metal1", stub.left, stub.bottom, stub.right, stub.top)
+    st.pin_on(stub, x_net, st.pin_high)
+    # U_l with the outer gate's tab on its left (no pin: down to LO only)
+    ul_devs, Ul = st.pair_at(st.ox_after(xs + pin_w / 2, m1b))
+    st.tab(ul_devs[0], -1, m1e, (st.lo[0], st.lo[1] + ph), left.gates[0] + "#l")
+    end_l = st.pins.pop(left.gates[0] + "#l")
+    # the middle: riser for x, the shared tab (low pin), the outer gate's pin on LO
+    c4 = Ul[4].center().x
+    x_m = snap_up(c4 + 2 * ph + m1b)
+    t0 = snap_up(x_m + st.m2_pad_half + kit.rule("Mn_b"))      # pin landing clears MID
+    t1 = t0 + pin_w
+    s0 = t1 + m1e                                               # outer gate's pin
+    s1 = s0 + pin_w
+    # U_r's first column carries X2's MID pad: Mn_b from the pin just left of it
+    ur_devs, Ur = st.pair_at(snap_up(s1 + kit.rule("Mn_b") + st.m2_pad_half - st.c0))
+    # shared tab: both inner gates out under the pairs' inner columns, one run between
+    gl, gr = ul_devs[1]["G"][0], ur_devs[0]["G"][0]
+    ext = (Ul[4].bottom - m1b - m1a, Ul[4].bottom - m1b)
+    pen.box("Metal1", gl.left, ext[0], gr.right, ext[1])
+    pen.box("Metal1", t0, ext[0], t1, st.pin_low[1])
+    st.pins[left.gates[1]] = pen.box("Metal1", t0, st.pin_low[0], t1, st.pin_low[1])
+    # U_r's right tab: outer gate, down to LO only
+    st.tab(ur_devs[1], +1, m1e, (st.lo[0], st.lo[1] + ph), left.gates[0] + "#r")
+    end_r = st.pins.pop(left.gates[0] + "#r")
+    # outer gate net on LO from tab to tab, with a stub up to its pin in the middle
+    lo_c = st.vc(st.lo)
+    xl, xr = end_l.center().x * T.DBU, end_r.center().x * T.DBU
+    sc = (s0 + s1) / 2
+    for x in (xl, xr, sc):
+        pen.via1(x, lo_c)
+    pen.box("Metal2", xl - st.m2_pad_half, st.lo[0], xr + st.m2_pad_half, st.lo[1])
+    pen.box("Metal1", sc - ph, lo_c - ph, sc + ph, st.pin_low[1])
+    st.pins[left.gates[0]] = pen.box("Metal1", s0, st.pin_low[0], s1, st.pin_low[1])
+    # lower devices, apart: L_r (X2) then L_l (X1), tabs to their right, low pins
+    lr_dev, Lr = st.device_at(snap_up(end_r.right * T.DBU + st.m2_pad_half
+                                      + kit.rule("Mn_b") + st.m2_pad_half - st.c0))
+    r = st.tab(lr_dev, +1, st.gap_mid, st.pin_low, lower[1])
+    ll_dev, Ll = st.device_at(st.ox_after(r.right * T.DBU, m1e))
+    r = st.tab(ll_dev, +1, m1e, st.pin_low, lower[0])
+    tail_pads, tail_right = st.tail(snap_up(r.right * T.DBU + m1b + 0.07))
+    # nets on Metal2
+    st.strap(st.lo, [Lr[0], Lr[2], Ll[0], Ll[2]], x1=max(tail_pads))      # S
+    st.strap(st.hi, [Ul[0], Ul[2], Ul[4], Ll[1]])                           # X1
+    st.strap(st.mid, [Ur[0], Ur[2], Ur[4], Lr[1]])                          # X2
+    e, f, b, a = Ul[1], Ul[3], Ur[1], Ur[3]
+    riser = db.DBox(x_m - m1a / 2, st.mid[0], x_m + m1a / 2, st.r1[1])
+    st.strap(st.mid, [dx, stub, e, riser])                                  # x on MID
+    pen.box("Metal1", riser.left, riser.bottom, riser.right, riser.top)
+    pen.box("Metal1", b.left, b.bottom, b.right, st.r1[1])
+    pen.box("Metal1", riser.left, st.r1[0], b.right, st.r1[1])              # x on R1
+    for col in (f, a):
+        pen.box("Metal1", col.left, col.bottom, col.right, st.r2[1])
+    pen.box("Metal1", f.left, st.r2[0], a.right, st.r2[1])                  # y on R2
+    # y's load at the right, its source out to the right; a reaches it on R1's height
+    y_d = snap_up(max(tail_right, a.right) + m1e)
+    dy = db.DBox(y_d, st.pin_low[0], y_d + w, T.PMOS_Y0)
+    _, _, right_y = st.load(dy, +1)
+    pen.box("Metal1", a.left, st.r1[0], dy.right, st.r1[1])
+    st.pin_on(dy, y_net, st.pin_low)
+    st.finish(right_y)
+
+
+def build(layout: db.Layout, name: str, lower: tuple[str, str], slots: tuple) -> db.Cell:
+    cell = layout.create_cell(name)
+    draw_series(layout, cell, lower, slots)
+    return cell
