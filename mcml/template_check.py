@@ -1,7 +1,8 @@
 """The grader's "template" level: does a cell keep the slice template?
 
 check_template(gds, topcell) returns named violations (empty = keeps the template):
-outline, rails, taps' wells, bias tracks and where the Metal1 signal pins sit.
+outline, rails, taps' wells, bias tracks, where the Metal1 signal pins sit and that no
+internal Metal2 comes within Mn_b of a pin (the router's Via1 pad lands anywhere on it).
 Every expected position comes from mcml/template.py.
 """
 from __future__ import annotations
@@ -86,6 +87,7 @@ def check_cell(layout: db.Layout, cell: db.Cell) -> list[str]:
 
     # Metal1 signal pins: .pin shapes carrying a non-supply label, inside the pin band.
     pins = _region(layout, cell, "Metal1.pin")
+    metal2 = _region(layout, cell, "Metal2")
     band = T.box(0, T.PIN_BAND_Y0, w, T.PIN_BAND_Y1)
     for name, points in sorted(m1_labels.items()):
         if name in T.SUPPLY_PINS:
@@ -106,6 +108,9 @@ def check_cell(layout: db.Layout, cell: db.Cell) -> list[str]:
             if missed:
                 bad.append(f"pin {name} holds no Via1 landing on a Metal2 track at site phase(s) "
                            + ", ".join(_fmt(m * T.TRACK_PHASE_STEP) for m in missed))
+            # the router's Via1 lands anywhere on the pin: its Metal2 pad must be free
+            if not (metal2 & shape.sized(T.um(kit.rule("Mn_b")) - 1)).is_empty():
+                bad.append(f"pin {name}: internal Metal2 within Mn_b of its Via1 landing")
     return bad
 
 

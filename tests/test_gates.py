@@ -1,13 +1,13 @@
-"""Series-gated cells (cells/<name>/ drawn by mcml/stage/series.py): template, DRC, LVS
-against the hand-written CDL, free pin landings; damaged copies are caught."""
+"""Series-gated cells (cells/<name>/ drawn by mcml/stage/series.py): the truth table after
+extraction, and damaged copies caught (their template, DRC and LVS as built are checked
+with every registry cell in test_cells.py)."""
 from pathlib import Path
 
 import pytest
 
 from mcml.harness.common import BUILD
-from mcml.harness.drc import run_drc
 from mcml.harness.lvs import run_lvs
-from mcml.stage.series_checks import CELLS, function, landing_clearance
+from mcml.stage.series_checks import CELLS, function
 from mcml.template_check import check_template
 from tests.cases import gates_damaged as dmg
 
@@ -30,32 +30,10 @@ def _cdl(name: str) -> Path:
     return CELLS / name / f"{name}.cdl"
 
 
-def test_template_kept(cell):
-    name, gds = cell
-    assert check_template(gds, name) == []
-
-
-def test_pin_landings_free_of_internal_metal2(cell):
-    name, gds = cell
-    assert landing_clearance(gds, name) == []
-
-
 def test_landing_check_catches_metal2_at_a_pin(cell):
     name, gds = cell
     bad = dmg.metal2_at_pin(gds, OUT / name / "m2_at_pin.gds", dmg.swap_pair(name)[0] + "_P")
-    assert landing_clearance(bad, name)
-
-
-def test_drc_clean(cell):
-    name, gds = cell
-    res = run_drc(gds, name, OUT / name / "drc")
-    assert res.clean, res.summary()
-
-
-def test_lvs_matches_the_hand_written_cdl(cell):
-    name, gds = cell
-    res = run_lvs(gds, _cdl(name), name, OUT / name / "lvs")
-    assert res.match, res.summary()
+    assert any("internal Metal2" in v for v in check_template(bad, name))
 
 
 def test_lvs_catches_swapped_inputs(cell):

@@ -1,14 +1,15 @@
 """mcml_nand2_pmos_1: Z = !(A & B). The AND2 drawing with Z_P and Z_N swapped."""
-from mcml.stage.series import Direct, Pair, build as _build, drawn_sizes
+from mcml.stage import size_stage_drawn
+from mcml.stage.series import Direct, Pair, draw_series
 
 LOWER = ("B_P", "B_N")
 SLOTS = (Pair(gates=("A_N", "A_P"), drains=("Z_N", "Z_P")),   # X1: A_P pulls Z_P low
          Direct("Z_N"))                         # X2 (B low): Z_N low, Z = 1
 
 
-def sizes() -> dict:
-    return drawn_sizes()
+def sizes(targets: dict, graded: list[str]):
+    return size_stage_drawn(targets["i_ss"], targets["swing"], targets["nm"], "pmos")
 
 
-def build(layout, name: str = "mcml_nand2_pmos_1"):
-    return _build(layout, name, LOWER, SLOTS)
+def draw(layout, cell, sz) -> None:
+    draw_series(layout, cell, LOWER, SLOTS, sz)

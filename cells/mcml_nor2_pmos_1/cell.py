@@ -1,15 +1,16 @@
 """mcml_nor2_pmos_1: Z = !(A | B). The AND2 drawing with every input's P/N swapped
 (!A & !B)."""
-from mcml.stage.series import Direct, Pair, build as _build, drawn_sizes
+from mcml.stage import size_stage_drawn
+from mcml.stage.series import Direct, Pair, draw_series
 
 LOWER = ("B_N", "B_P")                          # B low steers the tail current to X1
 SLOTS = (Pair(gates=("A_P", "A_N"), drains=("Z_P", "Z_N")),   # X1: A_N pulls Z_N low, Z = 1
          Direct("Z_P"))                         # X2 (B high): Z_P low, Z = 0
 
 
-def sizes() -> dict:
-    return drawn_sizes()
+def sizes(targets: dict, graded: list[str]):
+    return size_stage_drawn(targets["i_ss"], targets["swing"], targets["nm"], "pmos")
 
 
-def build(layout, name: str = "mcml_nor2_pmos_1"):
-    return _build(layout, name, LOWER, SLOTS)
+def draw(layout, cell, sz) -> None:
+    draw_series(layout, cell, LOWER, SLOTS, sz)

@@ -5,7 +5,8 @@
                           the sources jog outwards and up to VDD
   draw_pmos_loads_beside  triode loads of any size right of the NMOS half: gate bar below
                           (riser onto VBP), source strap against the VDD rail, drain by
-                          Via1 onto a Metal2 run back to its output pin
+                          Via1 onto a Metal2 run that meets a Metal1 run from its output
+                          pin beyond the last pin
   draw_res_loads          rppd / rhigh strips along x in the NWell band (their third pin is
                           the NWell, VDD): R1 Z_N..VDD over the pair, R2 VDD..Z_P right of it
 """
@@ -122,6 +123,27 @@ def draw_pmos_loads_beside(layout: db.Layout, cell: db.Cell, sz: StageSizes, pin
     right = max(b.right for b in pins.values()) * T.DBU     # pins are DBU boxes
     for p in m1.each():      # NMOS half's Metal1 (the rails span the frame, not drawn yet)
         right = max(right, p.bbox().right * T.DBU)
+    # From the pins, Metal1 runs above the pin band carry Z_P (lower run) and Z_N (upper)
+    # right, past the NMOS half; there each jogs down by Via1 onto its Metal2 run under the
+    # loads. No Metal2 comes near a pin: the router's Via1 landing on it stays free.
+    m1e, m1a = kit.rule("M1_e"), kit.rule("M1_a")
+    r_lo = (pin_y[1] + m1e, pin_y[1] + m1e + m1a)
+    r_hi = (r_lo[1] + m1b, r_lo[1] + m1b + m1a)
+    pin_right = max(b.right for b in pins.values()) * T.DBU
+    jog = {"Z_P": snap_up(max(right + m1b + pad_x,
+                              pin_right + kit.rule("Mn_b") + v_h + kit.rule("Mn_c1")))}
+    jog["Z_N"] = snap_up(jog["Z_P"] + 2 * pad_x + m1b)
+    run_m1 = {"Z_P": r_lo, "Z_N": r_hi}
+    for name in ("Z_N", "Z_P"):
+        pin = pins[name]
+        xc = _snap_down(pin.center().x * T.DBU)
+        r = run_m1[name]
+        pen.box("Metal1", xc - m1a / 2, pin.top * T.DBU, xc + m1a / 2, r[1])      # riser
+        pen.box("Metal1", xc - m1a / 2, r[0], jog[name] + pad_x, r[1])            # run
+        yv = run_y[name]
+        pen.box("Metal1", jog[name] - pad_x, yv - pad_y, jog[name] + pad_x, r[1])  # jog down
+        pen.via1(jog[name], yv)
+    right = jog["Z_N"] + pad_x
     riser_l = d_own.left - m1b - 2 * pad_x                    # own x of the VBP riser's left
     x = snap_up(right + m1b - riser_l)
     ends = {}
@@ -141,8 +163,6 @@ def draw_pmos_loads_beside(layout: db.Layout, cell: db.Cell, sz: StageSizes, pin
         pen.via1(xd, yv)
         ends[name] = xd
         x = snap_up(xd + pad_x + m1b - riser_l)
-    for name in ("Z_N", "Z_P"):     # Via1 in the pin, Metal2 up to the run and along it
-        xc, yv = _snap_down(pins[name].center().x * T.DBU), run_y[name]
-        pen.via1(xc, pin_c)
-        pen.box("Metal2", xc - m2_h, pin_c - m2_h, xc + m2_h, yv + m2_h)
-        pen.box("Metal2", xc - m2_h, yv - m2_h, ends[name] + m2_h, yv + m2_h)
+    for name in ("Z_N", "Z_P"):     # Metal2 from the jog to the load's drain drop
+        yv = run_y[name]
+        pen.box("Metal2", jog[name] - m2_h, yv - m2_h, ends[name] + m2_h, yv + m2_h)

@@ -3,15 +3,15 @@
 Circuit: a tail on VBN (two ng=2 halves) feeds the common source S of a lower pair; its
 left device drains onto X1, its right device onto X2. Each of X1, X2 feeds a slot: an
 upper pair (two gate nets, two drain nets) or a direct wire to one output. Two triode
-sg13_lv_pmos loads on VBP sit on the outputs. Sizes: mcml.sizing.size_stage, drawn as
-labs/lab1/pcell.py draws the buffer (drawn_sizes; the benches read it).
+sg13_lv_pmos loads on VBP sit on the outputs. Sizes: the shared StageSizes (mcml/stage/sizes.py),
+the one the buffer and the benches read.
 
 Routing resources (the band between the VBN and VBP tracks holds three Metal2 tracks):
   LO  Metal2 just above VBN      MID  Metal2, Mn_b above LO      HI  Metal2, Mn_b below VBP
   R1  Metal1 run M1.e above the high pins      R2  Metal1 run M1.b above R1
 Pins are Metal1, PIN_MIN_WIDTH x PIN_MIN_HEIGHT: "low" at lab 1's height where MID is
 absent, "high" at the top of the band where HI is absent, so that the router's Via1
-landing keeps Mn_b from every internal Metal2 (series_checks.landing_clearance).
+landing keeps Mn_b from every internal Metal2 (mcml/template_check.py checks it).
 
 Floorplan (Pair, Direct), the AND2 family:
   | tail | L | U | : S on LO, X1 on MID; the loads' drains sit on L's X2 column and on U's
@@ -30,9 +30,10 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .. import kit, sizing, template as T
+from .. import kit, template as T
 from ..devices.geometry import Pen, snap_up
 from ..devices.mos import draw_mos, mos_ports
+from .sizes import StageSizes
 
 PAIR_NG = 2           # each input device: one shared source column between two gates
 TAIL_HALVES = 2       # two ng=2 tail halves share their outer (drain) columns
@@ -49,43 +50,6 @@ class Pair:
 class Direct:
     """X2 wired straight to one output net."""
     net: str
-
-
-# --- sizes: the lab 1 buffer's devices, drawn the same way -------------------------------
-def _pair_fits(wf: float, l: float) -> bool:
-    p = mos_ports("nmos", wf * PAIR_NG, l, PAIR_NG, "bottom", strap=False, tap=False)
-    y0 = T.NMOS_Y1 - wf
-    g, col = p["G"][0], p["S"][0]
-    rail_top = T.VSS_RAIL_Y + T.RAIL_WIDTH / 2
-    ext_top = y0 + col.bottom - kit.rule("M1_b")
-    return (y0 + g.bottom >= rail_top + kit.rule("M1_b") - 1e-9
-            and ext_top - kit.rule("M1_a") >= rail_top + kit.rule("M1_e") - 1e-9)
-
-
-def _load_fits(wf: float, l: float) -> bool:
-    g = mos_ports("pmos", wf, l, 1, "top", strap=False, tap=False)["G"][0]
-    return T.PMOS_Y0 + g.top <= T.VDD_RAIL_Y - T.RAIL_WIDTH / 2 - kit.rule("M1_e") + 1e-9
-
-
-def _fit_finger(wf: float, l: float, fits) -> float:
-    while not fits(wf, l):
-        wf = round(wf - sizing.GRID, 3)
-        if wf < sizing.CHOICES.w_min:
-            raise ValueError("the slice rows are too short for this device")
-    return wf
-
-
-def drawn_sizes(i_ss: float = 50e-6, swing: float = 0.35, nm: float = 0.10) -> dict:
-    """(W total, L, ng) per device kind as drawn: 'pair' for every lower and upper device,
-    'tail' per half (TAIL_HALVES of them), 'load' per load. Benches read these."""
-    s = sizing.size_stage(i_ss, swing, nm)
-    pair_f = _fit_finger(snap_up(s.w_n / PAIR_NG), s.l_n, _pair_fits)
-    tail_f = snap_up(s.w_tail / (2 * TAIL_HALVES))
-    load_f = _fit_finger(s.w_p, s.l_p, _load_fits)
-    return {"pair": (round(pair_f * PAIR_NG, 3), s.l_n, PAIR_NG),
-            "tail": (round(tail_f * 2, 3), s.l_tail, 2),
-            "load": (load_f, s.l_p, 1),
-            "halves": TAIL_HALVES}
 
 
 # --- drawing -------------------------------------------------------------------------
@@ -266,10 +230,12 @@ class _Stage:
 
 
 def draw_series(layout: db.Layout, cell: db.Cell, lower: tuple[str, str],
-                slots: tuple, sz: dict | None = None) -> dict:
+                slots: tuple, sz: StageSizes) -> StageSizes:
     """Draw the stage; lower = gate nets of the lower pair's left and right device (drains
     X1 and X2); slots = (what hangs on X1, what hangs on X2). Returns the drawn sizes."""
-    sz = sz or drawn_sizes()
+    if sz.pair[2] != PAIR_NG or sz.halves != TAIL_HALVES or not sz.load_over:
+        raise ValueError(f"the series floorplans draw ng={PAIR_NG} pairs, {TAIL_HALVES} tail "
+                         f"halves and one-finger loads, not {sz}")
     st = _Stage(layout, cell, sz)
     if isinstance(slots[0], Pair) and isinstance(slots[1], Direct):
         _pair_and_direct(st, lower, *slots)
@@ -448,7 +414,3 @@ def _shared_gate_pairs(st: _Stage, lower: tuple[str, str], left: Pair, right: Pa
     st.finish(right_y)
 
 
-def build(layout: db.Layout, name: str, lower: tuple[str, str], slots: tuple) -> db.Cell:
-    cell = layout.create_cell(name)
-    draw_series(layout, cell, lower, slots)
-    return cell

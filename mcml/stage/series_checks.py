@@ -1,11 +1,11 @@
-"""Checks of the series-gated cells until the lead's generalised benches land (issue 9).
+"""Checks of the series-gated cells beside the grader's levels: headroom and landings.
 
   function(cell)  truth table after Magic extraction (mcml.bench.logic_deck)
   headroom(...)   DC operating point of the schematic CDL at MCML input levels: V_DS,
                   V_DSsat (PSP103's vdss), V_GS, V_th and I_D of every NMOS per input vector
   python -m mcml.stage.series_checks function <cell>...
   python -m mcml.stage.series_checks headroom      -> reports/headroom.md
-Bench devices (VBN mirror, VBP replica) come from series.drawn_sizes(): nothing retyped.
+Bench devices (VBN mirror, VBP replica) come from the cell's StageSizes: nothing retyped.
 """
 from __future__ import annotations
 
@@ -17,13 +17,13 @@ from pathlib import Path
 import yaml
 
 from ..bench import _bias, _pairs, logic_deck
-from ..cells import new_layout
+from ..cells import build_cell, entry, load_cell, new_layout
+from ..logic import truth
 from ..harness.common import BUILD
 from ..harness.corners import CORNERS
 from ..harness.netlist import cdl_to_xdevices, read_subckt_ports
 from ..harness.pex import extract
 from ..harness.spice import model_lines, run_deck
-from .series import drawn_sizes
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ROOT / "cells"
@@ -33,36 +33,23 @@ MIN_DIFF = 0.20        # |V(Z_P) - V(Z_N)| a vector must reach to count as a cle
 
 
 def datasheet(name: str) -> dict:
-    ds = yaml.safe_load((CELLS / name / "datasheet.yaml").read_text())
-    ds.setdefault("lab", "issue9")
-    sz = drawn_sizes(ds["targets"]["i_ss"], ds["targets"]["swing"], ds["targets"]["nm"])
-    tw, tl, tng = sz["tail"]
-    pw, pl, png = sz["pair"]
-    lw, ll, lng = sz["load"]
-    ds["bench"] = dict(ds.get("bench", {})) | {
-        "mirror": {"w": round(tw * sz["halves"], 3), "l": tl, "ng": tng * sz["halves"]},
-        "mirror_match": {"w": pw, "l": pl, "ng": png},
-        "replica": {"w": lw, "l": ll, "ng": lng},
-        "replica_pair": {"w": pw, "l": pl, "ng": png}}
-    return ds
+    return load_cell(name).datasheet
 
 
 def build_gds(name: str, out: Path) -> Path:
-    import importlib.util
-    spec = importlib.util.spec_from_file_location(f"cell_{name}", CELLS / name / "cell.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
+    return build_cell(entry(name), out.parent) if out.stem == name else _build_as(name, out)
+
+
+def _build_as(name: str, out: Path) -> Path:
     layout = new_layout()
-    mod.build(layout, name)
+    load_cell(name).build(layout)
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
     return out
 
 
 def expected(ds: dict, vec: dict[str, int]) -> int:
-    """The datasheet's function (a Python expression over the P pins; '!' is NOT)."""
-    expr = ds["function"].split("=", 1)[1].replace("!", "1^")
-    return int(eval(expr, {}, {f"{k}_P": v for k, v in vec.items()})) & 1
+    return next(iter(truth(ds, vec).values()))
 
 
 def vectors(ds: dict) -> list[dict[str, int]]:
@@ -213,28 +200,3 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
-
-
-def landing_clearance(gds: Path, topcell: str) -> list[str]:
-    """Signal pins whose Via1 landing could touch internal Metal2: the router's landing
-    Metal2 lies inside the pin's box, so any Metal2 closer than Mn_b to a pin is named.
-    (mcml/template_check.py checks that a landing fits the pin; this, that it is free.)"""
-    import klayout.db as db
-    from .. import kit, template as T
-    layout = db.Layout()
-    layout.read(str(gds))
-    cell = layout.cell(topcell)
-    m2 = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("Metal2")))).merged()
-    pins = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("Metal1.pin")))).merged()
-    space = T.um(kit.rule("Mn_b")) - 1
-    bad = []
-    it = cell.begin_shapes_rec(layout.layer(*kit.layer("Metal1.text")))
-    while not it.at_end():
-        text = it.shape().text.transformed(it.trans())
-        it.next()
-        if text.string in T.SUPPLY_PINS:
-            continue
-        pin = pins.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)))
-        if not (m2 & pin.sized(space)).is_empty():
-            bad.append(f"pin {text.string}: internal Metal2 within Mn_b of its Via1 landing")
-    return bad
