@@ -9,6 +9,7 @@ from pathlib import Path
 from .. import kit
 from ..harness import corners as corners_mod
 from ..harness import spice
+from ..harness.common import run_bounded
 
 
 def logical_inputs(datasheet: dict) -> list[str]:
@@ -34,10 +35,11 @@ def verilog_expected(verilog: Path, module: str, vectors: list[dict[str, int]],
         sets = " ".join(f"-set {n}_P {b} -set {n}_N {1 - b}" for n, b in vec.items())
         shows = " ".join(f"-show {o}_P" for o in outputs)
         cmds.append(f"eval {sets} {shows}")
-    out = subprocess.run(["yosys", "-p", "; ".join(cmds)], capture_output=True, text=True)
-    if out.returncode != 0:
-        raise RuntimeError(f"yosys could not evaluate {verilog.name}: {out.stdout[-400:]}")
-    values = re.findall(r"Eval result: \\(\w+)_P = 1'([01x])", out.stdout)
+    status, stdout = run_bounded(["yosys", "-p", "; ".join(cmds)], "yosys",
+                                 stdout=subprocess.PIPE, stderr=subprocess.DEVNULL, text=True)
+    if status != 0:
+        raise RuntimeError(f"yosys could not evaluate {verilog.name}: {stdout[-400:]}")
+    values = re.findall(r"Eval result: \\(\w+)_P = 1'([01x])", stdout)
     if len(values) != len(vectors) * len(outputs):
         raise RuntimeError(f"yosys gave {len(values)} results for {len(vectors)} vectors")
     expected = []

@@ -169,7 +169,7 @@ def extract(gds: Path, topcell: str, run_dir: Path | None = None,
     cmd = [kit.require_tool("magic"), "-dnull", "-noconsole", "-rcfile", str(_magicrc()),
            script.name]
     t0 = time.monotonic()
-    run(cmd, run_dir, log, env={"PDK": kit.KIT_NAME}, timeout=600)
+    run(cmd, run_dir, log, env={"PDK": kit.KIT_NAME}, tool="extraction")
     seconds = time.monotonic() - t0
 
     netlist = run_dir / out_name

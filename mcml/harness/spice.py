@@ -104,8 +104,10 @@ def _place_spiceinit(run_dir: Path) -> None:
     os.replace(tmp, target)
 
 
-def run_deck(deck: str, run_dir: Path, name: str, timeout: int = 600) -> SpiceResult:
-    """Write deck to run_dir/name.cir and run `ngspice -b` there with the kit's .spiceinit."""
+def run_deck(deck: str, run_dir: Path, name: str) -> SpiceResult:
+    """Write deck to run_dir/name.cir and run `ngspice -b` there with the kit's .spiceinit,
+    within the spice limit of mcml/limits.py."""
+    from .common import ToolTimeout, run_bounded
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     _place_spiceinit(run_dir)
@@ -114,18 +116,16 @@ def run_deck(deck: str, run_dir: Path, name: str, timeout: int = 600) -> SpiceRe
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     t0 = time.monotonic()
     try:
-        proc = subprocess.run([kit.require_tool("ngspice"), "-b", cir.name], cwd=run_dir, env=env,
-                              capture_output=True, text=True, timeout=timeout)
-        log, status = proc.stdout + proc.stderr, proc.returncode
-    except subprocess.TimeoutExpired as err:
-        log = (err.stdout or b"").decode(errors="replace") if isinstance(err.stdout, bytes) \
-            else (err.stdout or "")
-        status = None
+        status, log = run_bounded([kit.require_tool("ngspice"), "-b", cir.name], "spice",
+                                  cwd=run_dir, env=env, stdout=subprocess.PIPE,
+                                  stderr=subprocess.STDOUT, text=True)
+    except ToolTimeout as err:
+        log, status, timeout_reason = "", None, str(err)
     seconds = time.monotonic() - t0
     (run_dir / f"{name}.log").write_text(log)
     reason = _fatal_reason(log)
     if status is None:
-        reason = f"timed out after {timeout} s"
+        reason = timeout_reason
     elif status != 0 and not reason:
         reason = f"ngspice exited with status {status}"
     measures = parse_measures(log)
