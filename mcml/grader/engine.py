@@ -13,6 +13,7 @@ A level that cannot run because one it needs failed is 'not run' and never passe
 from __future__ import annotations
 
 import json
+import shutil
 import sys
 import time
 import xml.etree.ElementTree as ET
@@ -22,6 +23,7 @@ from pathlib import Path
 from .. import labs
 from ..harness.common import BUILD
 from .inputs import InputError, read_submission
+from .shared import unique_dir
 
 PASS, FAIL, NOT_RUN = "pass", "fail", "not run"
 LEVELS = ("template", "drc", "lvs", "extraction", "function", "swing", "delay")
@@ -194,18 +196,39 @@ class Grader:
 
 def grade(lab_name: str, gds: Path | None = None, workdir: Path | None = None,
           jobs: int | None = None, progress=_progress) -> Verdict:
-    """Grade a layout (the lab's reference, rebuilt from its PCell, when gds is None)."""
+    """Grade a layout (the lab's reference, rebuilt from its PCell, when gds is None).
+
+    Each call works in a folder of its own (workdir, or a new unique folder under
+    build/grade/<lab>/runs/) on its own copy of the layout, so grades of the same lab
+    at once, in one process or many, never see each other's files."""
     lab = labs.load_lab(lab_name)
     is_reference = gds is None
-    if is_reference:
-        gds = build_reference_gds(lab)
-    read_submission(Path(gds), lab.cell)
-    workdir = Path(workdir or BUILD / "grade" / lab_name / Path(gds).stem)
+    if workdir is None:
+        stem = lab.cell if is_reference else Path(gds).stem
+        workdir = unique_dir(BUILD / "grade" / lab_name / "runs", stem)
+    workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    verdict = Grader(lab, Path(gds), workdir, jobs, progress, is_reference).run()
+    if is_reference:
+        gds = build_reference_gds(lab, workdir / "reference")
+    read_submission(Path(gds), lab.cell)
+    # The tools read a private copy: a file replaced or rewritten while it is graded
+    # cannot mix two layouts in one verdict.
+    copy = workdir / "submission" / f"{lab.cell}.gds"
+    copy.parent.mkdir(exist_ok=True)
+    shutil.copyfile(gds, copy)
+    verdict = Grader(lab, copy, workdir, jobs, progress, is_reference).run()
+    verdict.gds = str(gds)
+    _name_timeouts(verdict)
     verdict.write_json(workdir / "verdict.json")
     verdict.write_junit(workdir / "verdict.junit.xml")
     return verdict
+
+
+def _name_timeouts(verdict: Verdict) -> None:
+    """A level failed by a tool past its limit (mcml/limits.py) says so first."""
+    for l in verdict.levels:
+        if l.status == FAIL and "timed out after" in l.detail + json.dumps(l.evidence, default=str):
+            l.detail = f"timed out at {l.name}: {l.detail}"
 
 
 def grade_all() -> int:

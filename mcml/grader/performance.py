@@ -9,6 +9,7 @@ from pathlib import Path
 from ..harness import spice
 from ..harness.common import BUILD
 from .function import conditions
+from .shared import file_lock, unique_dir, write_atomic
 
 
 def measure(lab, netlist: Path, workdir: Path, jobs, progress) -> list[dict]:
@@ -34,19 +35,22 @@ def _reference_cache(lab) -> Path:
 
 
 def reference_rows(lab, jobs, progress) -> list[dict]:
-    """The reference cell measured the same way; cached per lab fingerprint."""
+    """The reference cell measured the same way; cached per lab fingerprint. Built once
+    under a lock (concurrent grades wait for it, then read it) and written atomically."""
     from .engine import build_reference_gds
     from ..harness.pex import extract
     cache = _reference_cache(lab)
     if cache.is_file():
         return json.loads(cache.read_text())
-    refdir = BUILD / "grade" / lab.name / "reference-run"
-    gds = build_reference_gds(lab, refdir)
-    pex = extract(gds, lab.cell, refdir / "pex")
-    progress(f"{lab.cell}: measuring the reference for the delay yardstick")
-    rows = measure(lab, pex.netlist, refdir / "perf", jobs, progress)
-    cache.parent.mkdir(parents=True, exist_ok=True)
-    cache.write_text(json.dumps(rows, indent=1))
+    with file_lock(cache.with_suffix(".lock")):
+        if cache.is_file():          # another grade built it while we waited
+            return json.loads(cache.read_text())
+        refdir = unique_dir(cache.parent / "reference-runs", lab.cell)
+        gds = build_reference_gds(lab, refdir)
+        pex = extract(gds, lab.cell, refdir / "pex")
+        progress(f"{lab.cell}: measuring the reference for the delay yardstick")
+        rows = measure(lab, pex.netlist, refdir / "perf", jobs, progress)
+        write_atomic(cache, json.dumps(rows, indent=1))
     return rows
 
 
@@ -116,9 +120,7 @@ def check_performance(lab, netlist: Path, workdir: Path, jobs, progress, is_refe
     swing = LevelResult("swing", PASS if ok else FAIL, swing_detail, {"rows": rows})
     if is_reference:
         # Grading the reference itself: its own rows are the yardstick, no second run.
-        cache = _reference_cache(lab)
-        cache.parent.mkdir(parents=True, exist_ok=True)
-        cache.write_text(json.dumps(rows, indent=1))
+        write_atomic(_reference_cache(lab), json.dumps(rows, indent=1))
 
     ref_rows = reference_rows(lab, jobs, progress)
     ok, detail, problems = judge_delay(ds, rows, ref_rows)
