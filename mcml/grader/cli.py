@@ -1,4 +1,5 @@
-"""`mcml-grade LAB [student.gds]`: grade a layout against a lab's datasheet."""
+"""`mcml-grade LAB [student.gds]`: grade a layout against a lab's datasheet.
+`mcml-grade LAB a.gds b.gds ... | FOLDER --out DIR [--jobs N] [--force]`: grade a class."""
 from __future__ import annotations
 
 import argparse
@@ -11,15 +12,24 @@ from .inputs import InputError
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="mcml-grade", description=__doc__)
+    parser = argparse.ArgumentParser(prog="mcml-grade", description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("lab", help=f"lab name ({', '.join(labs.lab_names())})")
-    parser.add_argument("gds", nargs="?", help="layout to grade (default: the lab's reference)")
+    parser.add_argument("gds", nargs="*", type=Path,
+                        help="layout(s) or folder(s) of layouts (default: the lab's reference)")
     parser.add_argument("--json", type=Path, help="also write the verdict as JSON here")
     parser.add_argument("--junit", type=Path, help="also write a JUnit XML here")
-    parser.add_argument("--jobs", type=int, default=None, help="parallel simulations")
+    parser.add_argument("--jobs", type=int, default=None,
+                        help="parallel simulations; in a class run, submissions at once")
+    parser.add_argument("--out", type=Path,
+                        help="class run: write class.md, class.csv and each verdict here")
+    parser.add_argument("--force", action="store_true",
+                        help="class run: grade again submissions unchanged since their verdict")
     args = parser.parse_args(argv)
+    if args.out or len(args.gds) > 1 or any(p.is_dir() for p in args.gds):
+        return _class_run(parser, args)
     try:
-        verdict = grade(args.lab, Path(args.gds) if args.gds else None, jobs=args.jobs)
+        verdict = grade(args.lab, args.gds[0] if args.gds else None, jobs=args.jobs)
     except (InputError, labs.LabError, kit.KitError) as err:
         print(f"mcml-grade: {err}", file=sys.stderr)
         return 2
@@ -29,6 +39,24 @@ def main(argv: list[str] | None = None) -> int:
             path.parent.mkdir(parents=True, exist_ok=True)
             write(path)
     return 0 if verdict.passed else 1
+
+
+def _class_run(parser, args) -> int:
+    """Exit status 0 when the class table is written (the verdicts are in it), 2 when
+    the class cannot be graded at all."""
+    from .classrun import run_class
+    if args.json or args.junit:
+        parser.error("a class run writes each verdict under --out; --json/--junit are for one layout")
+    if not args.gds:
+        parser.error("a class run needs the submissions: files or folders")
+    out = args.out or Path("build") / "grade" / args.lab / "class"
+    try:
+        run_class(args.lab, args.gds, out, args.jobs, args.force)
+    except (labs.LabError, kit.KitError, ValueError) as err:
+        print(f"mcml-grade: {err}", file=sys.stderr)
+        return 2
+    print(f"class table: {out / 'class.md'} and {out / 'class.csv'}")
+    return 0
 
 
 if __name__ == "__main__":
