@@ -7,7 +7,7 @@ export OMP_NUM_THREADS := 1
 # ngspice's OpenMP threads sleep, not spin: two parallel runs on two cores were 40x slower
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all setup check-tools cells grade views corners lab2-study block test clean
+.PHONY: all setup check-tools cells grade views corners lab2-study block test clean bench-grading
 
 all: setup cells grade
 
@@ -54,3 +54,8 @@ test: setup
 
 clean:
 	rm -rf build
+
+# Class-run throughput (a benchmark, not a test): a class of 30 on cores 0,1 and 0,1,2
+BENCH_CORES ?= 0,1 0,1,2
+bench-grading: setup
+	$(PY) benchmarks/grading.py $(foreach c,$(BENCH_CORES),--cores $(c)) --report reports/grading.md

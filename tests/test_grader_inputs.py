@@ -49,3 +49,33 @@ def test_cli_unknown_lab(cases):
                          capture_output=True, text=True)
     assert out.returncode == 2
     assert "unknown lab 'lab99'" in out.stderr and "Traceback" not in out.stderr
+
+
+def test_oversized_and_overfull_layouts_are_refused_before_any_tool(tmp_path):
+    """Over the size limit, or over the shape limit through an array (not flattened)."""
+    from cases import class_submissions
+    from mcml import limits
+    big = class_submissions.too_large(tmp_path / "big.gds", bad_inputs.TOP)
+    assert big.stat().st_size > limits.MAX_GDS_BYTES
+    with pytest.raises(InputError, match="bytes, over the limit"):
+        read_submission(big, bad_inputs.TOP)
+    many = class_submissions.too_many_shapes(tmp_path / "many.gds", bad_inputs.TOP)
+    assert many.stat().st_size < 1000
+    with pytest.raises(InputError, match="shapes, over the limit"):
+        read_submission(many, bad_inputs.TOP)
+
+
+def test_flat_shape_count_follows_arrays_and_nesting():
+    import klayout.db as db
+    from mcml.grader.inputs import flat_shape_count
+    ly = db.Layout()
+    leaf, mid, top = (ly.create_cell(n) for n in ("leaf", "mid", "top"))
+    leaf.shapes(ly.layer(8, 0)).insert(db.Box(0, 0, 10, 10))
+    leaf.shapes(ly.layer(10, 0)).insert(db.Box(0, 0, 10, 10))
+    mid.insert(db.CellInstArray(leaf.cell_index(), db.Trans(), db.Vector(20, 0), db.Vector(0, 20), 3, 4))
+    top.insert(db.CellInstArray(mid.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(mid.cell_index(), db.Trans(db.Vector(500, 0))))
+    top.insert(db.CellInstArray(leaf.cell_index(), db.Trans(db.Vector(900, 0))))
+    top.shapes(ly.layer(8, 0)).insert(db.Box(0, 0, 5, 5))
+    flat = sum(1 for li in ly.layer_indexes() for _ in top.begin_shapes_rec(li))
+    assert flat_shape_count(ly, top) == flat == 2 * 12 * 2 + 2 + 1

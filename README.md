@@ -21,6 +21,8 @@ tool stops `make` with one line that names it.
 |---|---|
 | `make cells` | every cell to `build/gds/<cell>.gds` (top cell of the same name) |
 | `make grade LAB=lab1 [GDS=student.gds]` | grade one layout (default: the lab's reference) |
+| `.venv/bin/mcml-grade lab1 FOLDER --out DIR --jobs N` | grade a class (files or folders of `.gds`): `DIR/class.md`, `class.csv` and each student's JSON and JUnit; reruns skip unchanged submissions (`--force` to regrade); limits in `mcml/limits.py`, see `reports/grading.md` |
+| `make bench-grading` | class-run throughput on 2 and 3 cores into `reports/grading.md` (a benchmark, not a test) |
 | `make views` | LEF and Liberty of every row cell into `views/` (committed; a test checks they regenerate byte for byte) |
 | `make corners LAB=lab1` | the extracted reference at tt/ss/ff/sf/fs x -40/27/125 C into `reports/` |
 | `make lab2-study` | lab 2's I_SS sweep and the fitted delay model: `reports/lab2.md`, plots in `build/lab2/` |
