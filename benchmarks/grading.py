@@ -30,6 +30,8 @@ from mcml.harness.common import BUILD  # noqa: E402
 
 BENCH = BUILD / "bench" / "grading"
 LABS = ("lab1", "lab2")
+# Set from the first measurement (reports/grading.md): a class of 30 on 2 cores.
+TARGET_PER_MINUTE_ON_2_CORES = 3.0
 # swing and delay come from one set of simulations, timed together under "swing"
 TIMED = [n for n in LEVELS if n != "delay"]
 TIMED[TIMED.index("swing")] = "swing+delay"
@@ -46,7 +48,7 @@ def run_class(lab: str, cores: str, jobs: int) -> dict:
     levels, outcomes = defaultdict(float), defaultdict(int)
     for row_file in out.glob("*/row.json"):
         row = json.loads(row_file.read_text())
-        outcomes["pass" if row["passed"] else row["outcome"]] += 1
+        outcomes["pass" if row["passed"] else {"verdict": "fail"}.get(row["outcome"], row["outcome"])] += 1
         for name, seconds in _LEVEL_TIME.findall((row_file.parent / "grade.log").read_text()):
             levels[name] += float(seconds)
     return {"lab": lab, "wall": wall, "count": sum(outcomes.values()),
@@ -73,8 +75,11 @@ def main() -> int:
         runs = [run_class(lab, cores, jobs) for lab in LABS]
         results.append((cores, jobs, before, load(), runs))
         n, wall = sum(r["count"] for r in runs), sum(r["wall"] for r in runs)
-        print(f"cores {cores}: {n} submissions in {wall:.0f} s = {60 * n / wall:.2f} per minute",
-              flush=True)
+        rate = 60 * n / wall
+        print(f"cores {cores}: {n} submissions in {wall:.0f} s = {rate:.2f} per minute", flush=True)
+        if jobs == 2:
+            met = "met" if rate >= TARGET_PER_MINUTE_ON_2_CORES else "MISSED"
+            print(f"target {TARGET_PER_MINUTE_ON_2_CORES} per minute on 2 cores: {met}")
     text = table(results)
     print(text)
     if args.report:
