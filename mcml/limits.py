@@ -1,7 +1,7 @@
 """Every bound on a grading run, in one place: the time each tool call may take, the
 time a whole submission may take, and how large a submitted GDS may be.
 
-A reference cell is about 13 kB and 200 shapes and grades in under a minute
+A reference cell is about 13 kB and 200 shapes and grades in about a minute
 (reports/grading.md); the bounds below leave a wide margin for honest student layouts
 and stop one that would hang a tool or fill memory before it holds up a class."""
 from __future__ import annotations
