@@ -1,11 +1,20 @@
 """Parasitic extraction with Magic and the kit's magicrc: devices, C, coupling C, and R.
 
 Magic can exit 0 after failing (a missing cell is created empty, a bad GDS is skipped),
-so the result is judged from the files it wrote, never from its exit status."""
+so the result is judged from the files it wrote, never from its exit status.
+
+R+C is two Magic runs. Magic 8.3's extresist moves every coupling capacitor of a net it
+splits to the substrate, spread over the net's new nodes, and ext2spice still writes the
+coupling capacitor too: coupling is counted twice (open Magic issue 550). So the R+C
+netlist keeps extresist's devices and wire resistors, and its capacitors are rebuilt from
+the C-only run: each C-only capacitor is spread over the R network's nodes of its two
+nets in proportion to the capacitance extresist put on each node (where along the wire it
+sits). Per net, the total C is then the C-only total, coupling stays coupling."""
 from __future__ import annotations
 
 import re
 import shutil
+from collections import defaultdict
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,6 +23,7 @@ import klayout.db as db
 
 from .. import kit
 from .common import BUILD, ToolError, run
+from .netlist import _logical_lines
 
 # Magic leaves each resistor body as a node with only capacitors on it; without a shunt
 # to ground ngspice reports a singular matrix (TOOLCHAIN.md).
@@ -148,17 +158,8 @@ def parse_netlist(text: str, topcell: str) -> _Parsed | None:
     return parsed
 
 
-def extract(gds: Path, topcell: str, run_dir: Path | None = None,
-            resistance: bool = True) -> PexResult:
-    gds = Path(gds).resolve()
-    if not gds.is_file():
-        raise PexError(f"GDS file not found: {gds}")
-    tops, layout = _gds_top_cells(gds)
-    if layout.cell(topcell) is None:
-        raise PexError(f"cell {topcell!r} is not in {gds.name} (top cells: {', '.join(tops)})")
-    expected = _expected_ports(layout, topcell)
-
-    run_dir = Path(run_dir or BUILD / "pex" / topcell).resolve()
+def _run_magic(gds: Path, topcell: str, run_dir: Path, resistance: bool) -> tuple[Path, Path]:
+    """One Magic run in a fresh run_dir; (netlist, log)."""
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
@@ -168,23 +169,182 @@ def extract(gds: Path, topcell: str, run_dir: Path | None = None,
     log = run_dir / "magic.log"
     cmd = [kit.require_tool("magic"), "-dnull", "-noconsole", "-rcfile", str(_magicrc()),
            script.name]
-    t0 = time.monotonic()
     run(cmd, run_dir, log, env={"PDK": kit.KIT_NAME}, timeout=600)
-    seconds = time.monotonic() - t0
-
     netlist = run_dir / out_name
     tail = log.read_text(errors="replace")[-2000:] if log.exists() else ""
     if not netlist.is_file() or netlist.stat().st_size == 0:
         raise PexError(f"Magic wrote no netlist for {topcell}; log tail:\n{tail}")
-    parsed = parse_netlist(netlist.read_text(errors="replace"), topcell)
-    if parsed is None:
+    if parse_netlist(netlist.read_text(errors="replace"), topcell) is None:
         raise PexError(f"Magic's netlist {netlist} has no .subckt {topcell}; log tail:\n{tail}")
+    return netlist, log
+
+
+def extract(gds: Path, topcell: str, run_dir: Path | None = None,
+            resistance: bool = True) -> PexResult:
+    """C-only (resistance=False) or R+C extraction of topcell into run_dir/<cell>_pex.spice.
+    R+C also leaves Magic's own extresist netlist in run_dir/rc/ and the C-only one in
+    run_dir/c/ (the module docstring says why both are needed)."""
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise PexError(f"GDS file not found: {gds}")
+    tops, layout = _gds_top_cells(gds)
+    if layout.cell(topcell) is None:
+        raise PexError(f"cell {topcell!r} is not in {gds.name} (top cells: {', '.join(tops)})")
+    expected = _expected_ports(layout, topcell)
+
+    run_dir = Path(run_dir or BUILD / "pex" / topcell).resolve()
+    t0 = time.monotonic()
+    if resistance:
+        if run_dir.exists():
+            shutil.rmtree(run_dir)
+        c_only, _ = _run_magic(gds, topcell, run_dir / "c", resistance=False)
+        raw, log = _run_magic(gds, topcell, run_dir / "rc", resistance=True)
+        netlist = run_dir / f"{topcell}_pex.spice"
+        netlist.write_text(rebuild_capacitors(raw.read_text(), c_only.read_text(), topcell))
+    else:
+        netlist, log = _run_magic(gds, topcell, run_dir, resistance=False)
+    seconds = time.monotonic() - t0
+    parsed = parse_netlist(netlist.read_text(errors="replace"), topcell)
     missing = sorted(expected - set(parsed.ports))
     if missing:
         raise PexError(f"pins {missing} of {topcell} are not ports of the extracted subckt "
                        f"(ports: {parsed.ports}); is the label on its pin shape?")
     return PexResult(topcell, netlist, parsed.ports, parsed.devices, parsed.resistors,
                      parsed.capacitors, seconds, log)
+
+
+# --- capacitance per net ----------------------------------------------------------------
+
+_UNITS = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def _value(word: str) -> float:
+    m = re.match(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$", word)
+    if not m:
+        raise ValueError(f"not a SPICE value: {word!r}")
+    return float(m.group(1)) * _UNITS.get(m.group(2)[:1].lower(), 1.0)
+
+
+def _subckt_lines(text: str, cell: str) -> tuple[list[str], list[str], list[str]]:
+    """(lines before the body incl. .subckt, body lines, lines from .ends on) of cell."""
+    lines = _logical_lines(text)
+    head, body, tail, state = [], [], [], 0
+    for line in lines:
+        w = line.split()
+        if state == 0:
+            head.append(line)
+            if len(w) > 1 and w[0].lower() == ".subckt" and w[1] == cell:
+                state = 1
+        elif state == 1 and w and w[0].lower().startswith(".ends"):
+            tail.append(line)
+            state = 2
+        elif state == 1:
+            body.append(line)
+        else:
+            tail.append(line)
+    if state == 0:
+        raise PexError(f"no .subckt {cell} in the netlist")
+    return head, body, tail
+
+
+def _capacitors(body: list[str]) -> list[tuple[str, str, float]]:
+    return [(w[1], w[2], _value(w[3])) for w in (l.split() for l in body)
+            if w and w[0][0].upper() == "C"]
+
+
+def node_nets(text: str, cell: str) -> dict[str, str]:
+    """Node -> net of cell's netlist: nodes joined by parasitic resistors (R elements;
+    devices are X lines) are one net, named by the member without a `.t<k>`/`.n<k>`
+    suffix that extresist adds (a port or net name), else by that prefix."""
+    _, body, _ = _subckt_lines(text, cell)
+    parent: dict[str, str] = {}
+
+    def find(a: str) -> str:
+        parent.setdefault(a, a)
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+
+    for line in body:
+        w = line.split()
+        if not w or w[0].startswith("*"):
+            continue
+        for node in w[1:3] if w[0][0].upper() in "RC" else []:
+            find(node)
+        if w[0][0].upper() == "R":
+            parent[find(w[1])] = find(w[2])
+    groups: dict[str, list[str]] = defaultdict(list)
+    for node in parent:
+        groups[find(node)].append(node)
+    out = {}
+    for members in groups.values():
+        plain = [m for m in members if not re.search(r"\.[tn]\d+$", m)]
+        name = plain[0] if plain else re.sub(r"\.[tn]\d+$", "", sorted(members)[0])
+        for m in members:
+            out[m] = name
+    return out
+
+
+def net_totals(text: str, cell: str) -> dict[str, float]:
+    """Total capacitance (F) on each net of cell: every capacitor with one end on the net,
+    coupling counted on both nets, capacitors within one net not at all. Net names lose
+    Magic's trailing `#` (extresist drops it from the nodes it makes)."""
+    _, body, _ = _subckt_lines(text, cell)
+    nets = node_nets(text, cell)
+    totals: dict[str, float] = defaultdict(float)
+    for a, b, c in _capacitors(body):
+        na, nb = nets.get(a, a).rstrip("#"), nets.get(b, b).rstrip("#")
+        if na != nb:
+            totals[na] += c
+            totals[nb] += c
+    return dict(totals)
+
+
+def compare_totals(rc_text: str, c_text: str, cell: str, rel: float) -> list[str]:
+    """Nets whose total C in the R+C netlist differs from the C-only one by more than rel
+    (of the C-only total), with both values; [] when every net agrees."""
+    rc, c = net_totals(rc_text, cell), net_totals(c_text, cell)
+    return [f"{net}: {rc.get(net, 0.0) * 1e15:.4f} fF with R against "
+            f"{c.get(net, 0.0) * 1e15:.4f} fF C-only"
+            for net in sorted(set(rc) | set(c))
+            if abs(rc.get(net, 0.0) - c.get(net, 0.0)) > rel * max(c.get(net, 0.0), 1e-18)]
+
+
+def rebuild_capacitors(rc_text: str, c_text: str, cell: str) -> str:
+    """extresist's netlist with its capacitors replaced by the C-only run's, each spread
+    over the R network's nodes of its two nets by the capacitance extresist gave each
+    node (to other nets). Total per net = C-only total; coupling stays coupling."""
+    head, body, tail = _subckt_lines(rc_text, cell)
+    _, c_body, _ = _subckt_lines(c_text, cell)
+    nets = node_nets(rc_text, cell)
+    weight: dict[str, float] = defaultdict(float)
+    for a, b, c in _capacitors(body):
+        if nets.get(a, a) != nets.get(b, b):
+            weight[a] += c
+            weight[b] += c
+    members: dict[str, list[str]] = defaultdict(list)
+    for node, net in nets.items():
+        members[net].append(node)
+
+    def spread(net: str) -> list[tuple[str, float]]:
+        name = net if net in members else net.rstrip("#")
+        nodes = members.get(name, [])
+        w = {n: weight[n] for n in nodes if weight[n] > 0}
+        total = sum(w.values())
+        if not total:   # no R network or no C on it: the net's own node
+            return [(name if nodes else net, 1.0)]
+        return [(n, v / total) for n, v in sorted(w.items())]
+
+    caps: dict[tuple[str, str], float] = defaultdict(float)
+    for a, b, c in _capacitors(c_body):
+        for na, fa in spread(a):
+            for nb, fb in spread(b):
+                caps[(na, nb)] += c * fa * fb
+    kept = [l for l in body if not (l.split() and l.split()[0][0].upper() == "C")]
+    new = [f"C{i} {a} {b} {c * 1e15:.6g}f" for i, ((a, b), c) in enumerate(caps.items())]
+    note = ["* capacitors: Magic's C-only run spread over extresist's nodes (mcml.harness.pex)"]
+    return "\n".join(head + kept + note + new + tail) + "\n"
 
 
 def instance_line(pex: PexResult, inst_name: str, net_map: dict[str, str]) -> str:
