@@ -7,12 +7,20 @@ export OMP_NUM_THREADS := 1
 # ngspice's OpenMP threads sleep, not spin: two parallel runs on two cores were 40x slower
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all setup check-tools cells grade views corners lab2-study block test clean
+.PHONY: all setup check-tools cells grade views corners lab2-study block pex-check test clean
 
 all: setup cells grade
 
+# klayout-pex needs Python >= 3.12: the first of these that runs and is new enough (pyenv
+# shims may exist and fail). The kit's scripts keep running on $$PYTHON_EXE. A venv of an
+# older Python is made anew.
+VENV_PYTHON ?= $(shell for p in python3.13 python3.12 /usr/bin/python3.13 /usr/bin/python3; do \
+  $$p -c 'import sys; sys.exit(sys.version_info < (3, 12))' 2>/dev/null && { command -v $$p; break; }; done)
+
 $(VENV)/.installed: pyproject.toml
-	python3 -m venv $(VENV)
+	@test -n "$(VENV_PYTHON)" || { echo "make: no python3.13 or python3.12 on PATH (klayout-pex needs >= 3.12)"; exit 2; }
+	$(VENV)/bin/python -c 'import sys; sys.exit(sys.version_info < (3, 12))' 2>/dev/null || rm -rf $(VENV)
+	$(VENV_PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q --upgrade pip
 	$(VENV)/bin/pip install -q -e '.[test]'
 	touch $@
@@ -48,6 +56,12 @@ corners: setup
 # Lab 2 study: I_SS sweep of extracted cells, the delay model fit, reports/lab2.md, build/lab2/*.png
 lab2-study: setup
 	$(PY) -m mcml.study.report
+
+# Every cell by Magic (gates) and klayout-pex: reports/pex.md, then the tests that bound
+# their agreement and guard Magic's R+C against the extresist double count
+pex-check: setup
+	$(PY) -m mcml.reports.pex
+	$(PY) -m pytest -n $(or $(JOBS),3) -q tests/test_pex_lines.py tests/test_pex_check.py
 
 test: setup
 	$(PY) -m pytest -n $(JOBS) -q tests

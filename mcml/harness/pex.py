@@ -254,8 +254,9 @@ def _capacitors(body: list[str]) -> list[tuple[str, str, float]]:
 
 def node_nets(text: str, cell: str) -> dict[str, str]:
     """Node -> net of cell's netlist: nodes joined by parasitic resistors (R elements;
-    devices are X lines) are one net, named by the member without a `.t<k>`/`.n<k>`
-    suffix that extresist adds (a port or net name), else by that prefix."""
+    devices are X lines) are one net, named by its member without a dot (a port or net
+    name), else by the part before the first dot (Magic's extresist writes NET.t<k> and
+    NET.n<k>, klayout-pex NET.$<k>.<layer> and NET.P<k>.<layer>)."""
     _, body, _ = _subckt_lines(text, cell)
     parent: dict[str, str] = {}
 
@@ -279,8 +280,8 @@ def node_nets(text: str, cell: str) -> dict[str, str]:
         groups[find(node)].append(node)
     out = {}
     for members in groups.values():
-        plain = [m for m in members if not re.search(r"\.[tn]\d+$", m)]
-        name = plain[0] if plain else re.sub(r"\.[tn]\d+$", "", sorted(members)[0])
+        plain = sorted(m for m in members if "." not in m)
+        name = plain[0] if plain else sorted(members)[0].split(".")[0]
         for m in members:
             out[m] = name
     return out

@@ -1,0 +1,26 @@
+"""Magic and klayout-pex agree on every cell with a datasheet within the bound stated in
+mcml/reports/pex.py (what `make pex-check` reports); a damaged klayout-pex netlist fails."""
+from __future__ import annotations
+
+import pytest
+
+from cases import pex_damage
+from conftest import BUILD_TESTS
+from mcml import cells
+from mcml.reports import pex as pex_report
+
+LAB_CELLS = [e for e in cells.CELLS if e.lab != "template"]
+
+
+@pytest.mark.parametrize("entry", LAB_CELLS, ids=[e.name for e in LAB_CELLS])
+def test_extractors_agree(entry):
+    check = pex_report.check_cell(entry, BUILD_TESTS / "pex_check" / entry.name)
+    assert check.bench and check.tpd_half > 0
+    assert check.disagreements() == []
+
+
+def test_damaged_netlist_disagrees():
+    entry = next(e for e in LAB_CELLS if e.lab == "lab1")
+    check = pex_report.check_cell(entry, BUILD_TESTS / "pex_check" / "damaged",
+                                  damage=pex_damage.loaded_outputs("lab1"))
+    assert any("t_PD" in d for d in check.disagreements())
