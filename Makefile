@@ -7,7 +7,7 @@ export OMP_NUM_THREADS := 1
 # ngspice's OpenMP threads sleep, not spin: two parallel runs on two cores were 40x slower
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all setup check-tools cells grade views corners lab2-study block pex-check test clean
+.PHONY: all setup check-tools cells grade views corners lab2-study block pex-check extraction-reports test clean
 
 all: setup cells grade
 
@@ -62,6 +62,14 @@ lab2-study: setup
 pex-check: setup
 	$(PY) -m mcml.reports.pex
 	$(PY) -m pytest -n $(or $(JOBS),3) -q tests/test_pex_lines.py tests/test_pex_check.py
+
+# Everything that rests on the extraction, regenerated in one go (after a change to a cell
+# or to the extraction): views, lab 1's report and corners, the extractor comparison
+extraction-reports: setup
+	$(PY) -m mcml.cli views
+	$(PY) -m mcml.reports.lab1
+	$(PY) -m mcml.reports.corners lab1
+	$(PY) -m mcml.reports.pex
 
 test: setup
 	$(PY) -m pytest -n $(JOBS) -q tests

@@ -11,7 +11,7 @@ from -40 to 125 C. The delay model follows `../shared/references/000_09eb028cc73
     make all     # venv + packages, tool check, build every cell, grade every reference lab
     make test    # the test suite (what .ci/run calls)
 
-Needs `$PDK_ROOT/ihp-sg13g2`, KLayout 0.30, Magic, Netgen, ngspice and Yosys on PATH, and
+Needs Python >= 3.12 for the venv (klayout-pex), `$PDK_ROOT/ihp-sg13g2`, KLayout 0.30, Magic, Netgen, ngspice and Yosys on PATH, and
 `$PYTHON_EXE` with the kit's script requirements (klayout, docopt, pandas). A missing
 tool stops `make` with one line that names it.
 
@@ -23,6 +23,8 @@ tool stops `make` with one line that names it.
 | `make grade LAB=lab1 [GDS=student.gds]` | grade one layout (default: the lab's reference) |
 | `make views` | LEF and Liberty of every row cell into `views/` (committed; a test checks they regenerate byte for byte) |
 | `make corners LAB=lab1` | the extracted reference at tt/ss/ff/sf/fs x -40/27/125 C into `reports/` |
+| `make pex-check` | every cell extracted by Magic (gates) and klayout-pex: `reports/pex.md` (per-net C, t_PD, swing, C_in from both) and the tests that bound their agreement |
+| `make extraction-reports` | everything resting on the extraction in one command: views, `reports/lab1.md`, lab 1 corners, `reports/pex.md` |
 | `make lab2-study` | lab 2's I_SS sweep and the fitted delay model: `reports/lab2.md`, plots in `build/lab2/` |
 | `make block` | every row cell placed and routed with OpenROAD-flow-scripts beside kit cells; DRC, LVS, STA; `reports/block.md` |
 | `.venv/bin/python -m mcml.reports.lab1` | `reports/lab1.md`: lab 1 beside `sg13g2_buf_1`, power crossover plot in `build/reports/` |
@@ -48,7 +50,8 @@ Everything generated goes into `build/` (git-ignored): GDS, extraction, waveform
 - `mcml/kit.py`: kit paths from `$PDK_ROOT`, layers from the kit's `.lyp`, rule values
   from the kit's `sg13g2_tech.json`.
 - `mcml/devices/`: our PCells for sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh.
-- `mcml/harness/`: DRC, LVS, Magic extraction, ngspice runner, corners.
+- `mcml/harness/`: DRC, LVS, Magic extraction (R+C with extresist's double-counted coupling
+  removed: `pex.py`), klayout-pex extraction (`kpex.py`), ngspice runner, corners.
 - `mcml/grader/`: the grading engine and `mcml-grade`.
 - `labs/<lab>/`: PCell source, hand-written CDL, Verilog model, datasheet, lab text.
 - `mcml/views/`, `views/<cell>/`: LEF and Liberty generation and the committed views.
