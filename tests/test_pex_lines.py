@@ -18,7 +18,7 @@ from mcml.harness.common import BUILD
 
 OUT = BUILD / "tests" / "pex_lines" / os.environ.get("PYTEST_XDIST_WORKER", "main")
 EPS0 = 8.854e-18          # F/um
-TOTAL_REL = 0.02          # R+C total per net against C-only (issue 14)
+TOTAL_REL = pex.TOTAL_C_REL
 
 
 def _magic_rule(kind: str, layer: str) -> list[float]:
@@ -134,3 +134,12 @@ def test_wire_resistance_against_itf(lines):
     expect = itf["Metal1"]["RPSQ"] * case.LENGTH / case.WIDTH + itf["Cont"]["RPV"]
     r = _resistance(text, "A", gate)
     assert abs(r - expect) < 0.10 * expect, (r, expect)
+
+
+def test_extract_refuses_a_double_counted_netlist(monkeypatch):
+    """Every R+C run checks itself: with the rebuild undone (Magic's own netlist kept),
+    extract() stops instead of handing on the double count."""
+    monkeypatch.setattr(pex, "rebuild_capacitors", lambda raw, c_only, cell: raw)
+    gds = case.build(OUT / "cell_guard")
+    with pytest.raises(pex.PexError, match="does not keep the C-only totals"):
+        pex.extract(gds, case.CELL, OUT / "pex_guard")

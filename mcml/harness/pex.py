@@ -28,6 +28,7 @@ from .netlist import _logical_lines
 # Magic leaves each resistor body as a node with only capacitors on it; without a shunt
 # to ground ngspice reports a singular matrix (TOOLCHAIN.md).
 RSHUNT_OPTION = ".option rshunt=1e12"
+TOTAL_C_REL = 0.02     # R+C total C per net against the C-only run (issue 14)
 
 
 class PexError(ToolError):
@@ -201,6 +202,11 @@ def extract(gds: Path, topcell: str, run_dir: Path | None = None,
         raw, log = _run_magic(gds, topcell, run_dir / "rc", resistance=True)
         netlist = run_dir / f"{topcell}_pex.spice"
         netlist.write_text(rebuild_capacitors(raw.read_text(), c_only.read_text(), topcell))
+        # every run checks itself: per net, the R+C total is the C-only total
+        bad = compare_totals(netlist.read_text(), c_only.read_text(), topcell, TOTAL_C_REL)
+        if bad:
+            raise PexError(f"R+C netlist of {topcell} does not keep the C-only totals: "
+                           + "; ".join(bad))
     else:
         netlist, log = _run_magic(gds, topcell, run_dir, resistance=False)
     seconds = time.monotonic() - t0
