@@ -143,3 +143,20 @@ def test_extract_refuses_a_double_counted_netlist(monkeypatch):
     gds = case.build(OUT / "cell_guard")
     with pytest.raises(pex.PexError, match="does not keep the C-only totals"):
         pex.extract(gds, case.CELL, OUT / "pex_guard")
+
+
+def test_klayout_pex_on_the_lines(lines):
+    """What reports/pex.md states about klayout-pex 0.6.12: the same C to substrate as
+    Magic, about half its line-to-line coupling. Fails when a kpex release changes that,
+    so the bound in mcml/reports/pex.py is revisited."""
+    from mcml.harness import kpex
+    res = kpex.extract(OUT / "cell" / f"{case.CELL}.gds", case.CELL, OUT / "kpex")
+    text = res.netlist.read_text()
+    for line in ("A", "B"):
+        k, m = _cap(text, line, "VSS"), _cap(lines["fixed"], line, "VSS")
+        assert abs(k - m) < 0.05 * m, (line, k, m)
+    ratio = _cap(text, "A", "B") / _cap(lines["fixed"], "A", "B")
+    assert 0.4 < ratio < 0.6, ratio
+    t, er = _itf()["Metal1"]["THICKNESS"], _itf()["ox1"]["ER"]
+    plate = er * EPS0 * t * case.LENGTH / case.SPACE
+    assert _cap(text, "A", "B") < 1.15 * plate      # barely above the bare sidewall plate

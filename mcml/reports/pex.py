@@ -26,18 +26,19 @@ SUBSTRATE = "VSS"   # Magic's substrate node in our cells
 TPD_MARGIN = 0.05   # kpex's t_PD: from Magic-with-coupling-halved -5 % to Magic +5 %
 SWING_REL = 0.03    # |swing(kpex) - swing(Magic)| / swing(Magic)
 BOUNDS_WHY = (
-    "Why the two differ, and the bound. On a plain pair of Metal1 lines "
-    "(tests/cases/pex_parallel_lines.py: 100 um long, 0.5 um wide, 0.5 um apart) both give "
-    "the same C to substrate, but klayout-pex 0.6.12 gives half the line-to-line coupling "
-    "that the kit's own table states (defaultsidewall 28.735 aF/um / (s - 0.057) in "
-    "ihp-sg13g2-extract.tech, which Magic 8.3.629 applies in full: tests/test_pex_lines.py), "
-    "barely above the bare plate between the two sidewalls from the kit's ITF. So total C "
-    "differs by about 25 % wherever coupling matters. Column 'Magic, coupling halved' is "
+    "Why the two differ, and the bound. On a plain pair of long parallel Metal1 lines "
+    "(tests/cases/pex_parallel_lines.py, checked by tests/test_pex_lines.py) both give the "
+    "same C to substrate, but klayout-pex 0.6.12 gives half the line-to-line coupling that "
+    "the kit's own table states (defaultsidewall for metal1 in ihp-sg13g2-extract.tech, C = "
+    "L k / (s + offset)), which Magic 8.3.629 applies in full; kpex's value lies barely above "
+    "the bare plate between the two sidewalls from the kit's ITF, which fringing must exceed. "
+    "So total C differs wherever coupling matters. Column 'Magic, coupling halved' is "
     "Magic's netlist with every capacitor not to the substrate halved: kpex's t_PD falls "
     "between it and Magic's own, so the coupling factor explains the difference. Bound: "
-    "kpex's t_PD must lie from 5 % below 'Magic, coupling halved' to 5 % above Magic, "
-    "and its swing within 3 % of Magic's. Magic gates: it applies the kit's table as "
-    "written, and its netlist is the larger, safer one.")
+    f"kpex's t_PD must lie from {100 * TPD_MARGIN:.0f} % below 'Magic, coupling halved' to "
+    f"{100 * TPD_MARGIN:.0f} % above Magic, and its swing within {100 * SWING_REL:.0f} % of "
+    "Magic's. Magic gates: it applies the kit's table as written, and its netlist is the "
+    "larger, safer one.")
 
 
 @dataclass
