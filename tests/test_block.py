@@ -1,9 +1,10 @@
-"""The block (issue 6): every library cell placed and routed by OpenROAD-flow-scripts
-beside kit cells, then checked; each check is also run on a damaged copy built by code
-(tests/cases/block_damage.py) and must fail there.
+"""The block (issue 16): delay lines of every logic cell between kit flip-flops, placed
+by the global placer and routed by OpenROAD-flow-scripts on our bias grid, then checked;
+each check is also run on a damaged copy built by code (tests/cases/block_damage.py) and
+must fail there.
 
-The flow runs once per test session (about 40 s on a 100 um core); xdist workers share
-it through a lock and a pickled result under build/tests/block."""
+The flow runs once per test session; xdist workers share it through a lock and a
+pickled result under build/tests/shared/block."""
 from __future__ import annotations
 
 import fcntl
@@ -14,7 +15,7 @@ from pathlib import Path
 import pytest
 
 from mcml import cells
-from mcml.block import checks, design as D
+from mcml.block import checks, design as D, kit_access
 from mcml.block.run import BlockResult, kit_libs, run_block
 from mcml.harness.drc import run_drc
 from mcml.harness.lvs import run_lvs
@@ -50,29 +51,85 @@ def _fake_views(name: str, inputs=(), outputs=()) -> D.CellViews:
     return D.CellViews(name, p, p, {c: p for c in D.CORNERS}, p, list(inputs), list(outputs))
 
 
+def _conns(net: D.Netlist, inst: str) -> dict[str, str]:
+    return next(i.pins for i in net.instances if i.name == inst)
+
+
 def test_netlist_grows_with_the_registry():
-    views = [_fake_views("mcml_fill_1"),
-             _fake_views("mcml_buf_x_1", ["A_N", "A_P"], ["Z_N", "Z_P"])]
-    before = D.netlist(views)
-    views.append(_fake_views("mcml_new_y_1", ["B_N", "B_P"], ["Y_N", "Y_P"]))
-    after = D.netlist(views)
+    buf = _fake_views("mcml_buf_x_1", ["A_P", "A_N"], ["Z_P", "Z_N"])
+    before = D.netlist([buf], lines=2)
+    after = D.netlist([buf, _fake_views("mcml_new_y_1", ["B_P", "B_N"], ["Y_P", "Y_N"])], lines=2)
     assert "mcml_new_y_1" not in before.verilog
-    assert "u_mcml_new_y_1" in after.ours and "u_mcml_new_y_1" in after.group
-    # the new cell is chained: fed by the buffer's outputs, driving the block's outputs
-    line = next(l for l in after.verilog.splitlines() if "u_mcml_new_y_1" in l)
-    assert ".B_P(s1_p)" in line and ".Y_P(out_p)" in line and ".VBN(VBN)" in line
-    assert ".Z_P(s1_p)" in next(l for l in after.verilog.splitlines() if "u_mcml_buf_x_1" in l)
+    cells = [i.cell for i in after.instances if i.ours]
+    assert cells.count("mcml_new_y_1") == cells.count("mcml_buf_x_1") == D.STAGES  # 2 lines
+    # the new cell is chained: fed by the buffer before it
+    assert _conns(after, "u_l0_s1") == {"VBN": "VBN", "VBP": "VBP", "B_P": "l0_s0_z_p",
+                                        "B_N": "l0_s0_z_n", "Y_P": "l0_s1_y_p", "Y_N": "l0_s1_y_n"}
+
+
+def test_a_two_input_cell_takes_its_second_pair_from_an_earlier_stage():
+    buf = _fake_views("mcml_buf_x_1", ["A_P", "A_N"], ["Z_P", "Z_N"])
+    and2 = _fake_views("mcml_and2_x_1", ["A_P", "A_N", "B_P", "B_N"], ["Z_P", "Z_N"])
+    net = D.netlist([buf, and2], lines=1)
+    c = _conns(net, "u_l0_s1")
+    assert (c["A_P"], c["A_N"]) == ("l0_s0_z_p", "l0_s0_z_n")
+    assert (c["B_P"], c["B_N"]) == ("l0_q_p", "l0_q_n")      # the head flip-flop
+    # every output wire has a load: the next stage or a capture flip-flop
+    loads = {n for i in net.instances for p, n in i.pins.items() if p in ("A_P", "A_N", "B_P", "B_N", "D")}
+    outs = {n for i in net.instances if i.ours for p, n in i.pins.items() if p.startswith("Z_")}
+    assert outs <= loads
 
 
 def test_netlist_refuses_a_cell_without_a_differential_pair():
     with pytest.raises(D.ViewError):
-        D.netlist([_fake_views("mcml_odd_1", ["A"], ["Z"])])
+        D.netlist([_fake_views("mcml_odd_1", ["A"], ["Z"])], lines=1)
+    with pytest.raises(D.ViewError):
+        D.netlist([_fake_views("mcml_odd_2", ["A_P"], ["Z_P", "Z_N"])], lines=1)
 
 
-def test_block_holds_every_registry_cell(block):
-    assert {v.name for v in block.design.views} == {e.name for e in cells.CELLS}
-    for e in cells.CELLS:
-        assert f" u_{e.name} (" in block.design.netlist.verilog
+def test_block_holds_every_logic_cell_and_no_filler(block):
+    logic = {e.name for e in cells.CELLS if e.lab != "template"}
+    assert {v.name for v in block.design.views} == logic
+    masters = {i.master for i in block.placement.insts.values()}
+    assert logic <= masters
+    assert not {e.name for e in cells.CELLS if e.lab == "template"} & masters
+
+
+def test_block_size(block):
+    ours = [i for i in block.placement.insts.values() if i.master in {v.name for v in block.design.views}]
+    assert len(ours) >= D.MIN_MCML
+    assert block.flow.metrics()["finish__design__instance__utilization"] >= 0.5
+
+
+def test_nothing_of_ours_is_hand_placed(block):
+    ours = {v.name for v in block.design.views}
+    assert {i.status for i in block.placement.insts.values() if i.master in ours} == {"PLACED"}
+    assert not (block.design.dir / "post_floorplan.tcl").exists()
+
+
+# --- kit cells under the bias lines ------------------------------------------------------
+
+def test_kit_access_finds_blocked_pins_and_the_block_avoids_them(block):
+    acc = kit_access.kit_access()
+    assert 0 < len(acc.blocked_cells) < acc.cells
+    assert block.design.dont_use == acc.blocked_cells
+    assert f"DONT_USE_CELLS = {' '.join(acc.blocked_cells)}" in block.design.config.read_text()
+    assert block.blocked_used == []
+
+
+def test_kit_access_tells_a_blocked_pin_from_a_free_one():
+    vias = kit_access.via1_defs()
+    lines = kit_access.bias_lines()
+    y = lines[0]
+    # a pin exactly under a line: no pad clears it; one in the middle of the band is free
+    assert not kit_access.pin_reachable([(0.0, y - 0.15, 1.0, y + 0.15)], vias, lines)
+    mid = (lines[0] + lines[-1]) / 2
+    assert kit_access.pin_reachable([(0.0, mid - 0.15, 1.0, mid + 0.15)], vias, lines)
+
+
+def test_blocked_cell_in_the_block_is_caught(block):
+    bad = damage.with_blocked_cell(block.placement, block.design.dont_use[0])
+    assert checks.blocked_kit_cells(bad, block.design.dont_use)
 
 
 # --- detailed routing --------------------------------------------------------------------
@@ -87,46 +144,40 @@ def test_route_violations_are_counted(block, tmp_path):
     assert checks.route_violations(log, rpt) == 3
 
 
-# --- placement: one row, abutting, bias from the ports -----------------------------------
+# --- the bias grid reaches every MCML instance -------------------------------------------
 
-@pytest.fixture(scope="module")
-def placement(block):
-    return checks.parse_placement((OUT / "run" / "checks" / "placement.txt").read_text())
-
-
-def _check(block, pl):
-    return checks.check_placement(pl, block.design.netlist.group, {v.name for v in block.design.views})
+def test_bias_grid_reaches_every_instance(block):
+    assert block.bias_problems == []
 
 
-def test_placement_abuts_in_one_row(block, placement):
-    assert _check(block, placement) == []
-    group = [placement.insts[g] for g in block.design.netlist.group]
-    ours = {v.name for v in block.design.views}
-    assert any(i.master.startswith("sg13g2_") for i in group)
-    assert ours <= {i.master for i in group}
+@pytest.mark.parametrize("how", ["line", "straps", "rewired", "off_line", "special"])
+def test_bias_grid_check_catches_damage(block, how):
+    pl, ours = block.placement, {v.name for v in block.design.views}
+    first = block.design.netlist.ours[0]
+    # the row of the first instance of ours loses its VBN line
+    row_line = sorted(b for l, b in pl.wires["VBN"] if l == "Metal2").index(
+        next(b for l, b in pl.wires["VBN"] if l == "Metal2"
+             and checks._inside(pl.insts[first].pin_boxes["VBN"], b)))
+    bad = {"line": lambda: damage.without_line(pl, "VBN", row_line),
+           "straps": lambda: damage.without_straps(pl, "VBP"),
+           "rewired": lambda: damage.bias_rewired(pl, first),
+           "off_line": lambda: damage.moved_up_half_row(pl, first),
+           "special": lambda: damage.bias_not_special(pl)}[how]()
+    assert checks.check_bias_grid(bad, ours), f"damage '{how}' was not caught"
 
 
-@pytest.mark.parametrize("how", ["shift", "row", "flip", "bias", "missing", "special", "pin",
-                                 "order"])
-def test_placement_check_catches_damage(block, placement, how):
-    group = block.design.netlist.group
-    ours = block.design.netlist.ours
-    damaged = {
-        "shift": lambda: damage.shifted(placement, group[-1], placement.dbu * 48 // 100),
-        "row": lambda: damage.moved_up(placement, ours[0]),
-        "flip": lambda: damage.flipped(placement, ours[-1]),
-        "bias": lambda: damage.bias_rewired(placement, ours[0]),
-        "missing": lambda: damage.without_master(placement, block.design.views[-1].name),
-        "special": lambda: damage.bias_not_special(placement),
-        "pin": lambda: damage.bias_pin_lowered(placement),
-        "order": lambda: placement,
-    }[how]()
-    if how == "order":   # a kit driver between two of our cells breaks the bias line
-        group = [*ours[:1], "u_drv_p", *ours[1:], "u_drv_n"]
-    found = checks.check_placement(damaged, group, {v.name for v in block.design.views})
-    assert found, f"damage '{how}' was not caught"
-    if how == "order":
-        assert any("breaks the run" in p for p in found), found
+# --- no kit buffer in an MCML net --------------------------------------------------------
+
+def test_mcml_nets_are_as_designed(block):
+    assert block.net_problems == []
+
+
+def test_a_buffer_in_an_mcml_net_is_caught(block, tmp_path):
+    net = block.design.netlist.mcml_nets[0]
+    bad = damage.verilog_with_buffer(block.flow.results / "6_final.v", net, tmp_path / "bad.v")
+    found = checks.mcml_net_problems(block.design.netlist.instances, bad.read_text(),
+                                     {v.name for v in block.design.views})
+    assert any("u_damage_buf" in p for p in found), found
 
 
 # --- timing ------------------------------------------------------------------------------
@@ -177,5 +228,17 @@ def test_lvs_matches(block):
 
 def test_lvs_catches_a_missing_instance(block, tmp_path):
     cdl = OUT / "run" / "checks" / "lvs_in" / f"{D.DESIGN}.cdl"
-    bad = damage.cdl_without_instance(cdl, "u_drv_n", tmp_path / "bad.cdl")
+    bad = damage.cdl_without_instance(cdl, block.design.netlist.ours[-1], tmp_path / "bad.cdl")
     assert not run_lvs(block.flow.gds, bad, D.DESIGN, tmp_path / "lvs", run_mode="deep").match
+
+
+def test_lvs_catches_a_missing_bias_line(block, tmp_path):
+    """One row's VBN line removed from the merged GDS: that row's cells lose VBN."""
+    pl = block.placement
+    first = pl.insts[block.design.netlist.ours[0]]
+    line = next(b for l, b in pl.wires["VBN"] if l == "Metal2"
+                and checks._inside(first.pin_boxes["VBN"], b))
+    y = (line[1] + line[3]) / 2 / pl.dbu
+    bad = damage.gds_without_line(block.flow.gds, D.DESIGN, y, tmp_path / "bad.gds")
+    cdl = OUT / "run" / "checks" / "lvs_in" / f"{D.DESIGN}.cdl"
+    assert not run_lvs(bad, cdl, D.DESIGN, tmp_path / "lvs", run_mode="deep").match

@@ -22,32 +22,39 @@ def route_violations(route_log: Path, drc_report: Path) -> int:
     return max(int(counts[-1]), in_report)
 
 
-# ---------------------------------------------------------------- placement
+# ---------------------------------------------------------------- placement and bias grid
+
+Box = tuple[int, int, int, int]
+
 
 @dataclass
 class Inst:
     name: str
     master: str
-    box: tuple[int, int, int, int]
+    box: Box
     orient: str
     status: str
-    pins: dict[str, str] = field(default_factory=dict)   # pin -> net
+    pins: dict[str, str] = field(default_factory=dict)      # pin -> net
+    pin_boxes: dict[str, Box] = field(default_factory=dict)  # bias pin -> bbox
 
 
 @dataclass
 class Placement:
     dbu: int
-    rows: list[tuple[str, tuple[int, int, int, int], str]]
+    rows: list[tuple[str, Box, str]]
     insts: dict[str, Inst]
-    ports: dict[str, str]                                   # port -> net
-    special: set[str] = field(default_factory=set)          # special nets (not routed)
-    port_boxes: dict[str, list[tuple[str, tuple[int, int, int, int]]]] = field(default_factory=dict)
+    ports: dict[str, str]                                    # port -> net
+    special: set[str] = field(default_factory=set)           # special (supply) nets
+    wires: dict[str, list[tuple[str, Box]]] = field(default_factory=dict)   # net -> (layer, box)
+    core: Box = (0, 0, 0, 0)
 
 
 DUMP_TCL = """read_db {odb}
 set block [ord::get_db_block]
 set f [open {out} w]
 puts $f "DBU [$block getDbUnitsPerMicron]"
+set c [$block getCoreArea]
+puts $f "CORE [$c xMin] [$c yMin] [$c xMax] [$c yMax]"
 foreach row [$block getRows] {{
   set b [$row getBBox]
   puts $f "ROW [$row getName] [$b xMin] [$b yMin] [$b xMax] [$b yMax] [$row getOrient]"
@@ -57,14 +64,24 @@ foreach inst [$block getInsts] {{
   puts $f "INST [$inst getName] [[$inst getMaster] getName] [$b xMin] [$b yMin] [$b xMax] [$b yMax] [$inst getOrient] [$inst getPlacementStatus]"
   foreach it [$inst getITerms] {{
     set n [$it getNet]
-    if {{$n != "NULL"}} {{ puts $f "PIN [$inst getName] [[$it getMTerm] getName] [$n getName]" }}
+    set name [[$it getMTerm] getName]
+    if {{$n != "NULL"}} {{ puts $f "PIN [$inst getName] $name [$n getName]" }}
+    if {{[lsearch {{{bias}}} $name] >= 0}} {{
+      set pb [$it getBBox]
+      puts $f "PINBOX [$inst getName] $name [$pb xMin] [$pb yMin] [$pb xMax] [$pb yMax]"
+    }}
   }}
 }}
 foreach bt [$block getBTerms] {{
   puts $f "PORT [$bt getName] [[$bt getNet] getName] [[$bt getNet] isSpecial]"
-  foreach pin [$bt getBPins] {{
-    foreach b [$pin getBoxes] {{
-      puts $f "PORTBOX [$bt getName] [[$b getTechLayer] getName] [$b xMin] [$b yMin] [$b xMax] [$b yMax]"
+}}
+foreach name {{{bias}}} {{
+  set net [$block findNet $name]
+  if {{$net == "NULL"}} {{ continue }}
+  foreach sw [$net getSWires] {{
+    foreach b [$sw getWires] {{
+      if {{[$b isVia]}} {{ continue }}
+      puts $f "WIRE $name [[$b getTechLayer] getName] [$b xMin] [$b yMin] [$b xMax] [$b yMax]"
     }}
   }}
 }}
@@ -73,11 +90,13 @@ close $f
 
 
 def dump_placement(odb: Path, out_dir: Path) -> Path:
-    """Rows, instances (box, orientation, status, pin nets) and ports of a database, as text."""
+    """Rows, instances (box, orientation, status, pin nets, bias pin boxes), ports and the
+    bias nets' special wires of a database, as text."""
     out_dir.mkdir(parents=True, exist_ok=True)
     out = out_dir / "placement.txt"
     script = out_dir / "dump_placement.tcl"
-    script.write_text(DUMP_TCL.format(odb=Path(odb).resolve(), out=out.resolve()))
+    script.write_text(DUMP_TCL.format(odb=Path(odb).resolve(), out=out.resolve(),
+                                      bias=" ".join(template.BIAS_PINS)))
     out.unlink(missing_ok=True)
     run(["openroad", "-exit", "-no_init", str(script)], out_dir, out_dir / "dump_placement.log")
     if not out.exists():
@@ -93,90 +112,116 @@ def parse_placement(text: str) -> Placement:
             continue
         if w[0] == "DBU":
             pl.dbu = int(w[1])
+        elif w[0] == "CORE":
+            pl.core = tuple(map(int, w[1:5]))
         elif w[0] == "ROW":
             pl.rows.append((w[1], tuple(map(int, w[2:6])), w[6]))
         elif w[0] == "INST":
             pl.insts[w[1]] = Inst(w[1], w[2], tuple(map(int, w[3:7])), w[7], w[8])
         elif w[0] == "PIN":
             pl.insts[w[1]].pins[w[2]] = w[3]
+        elif w[0] == "PINBOX":
+            pl.insts[w[1]].pin_boxes[w[2]] = tuple(map(int, w[3:7]))
         elif w[0] == "PORT":
             pl.ports[w[1]] = w[2]
             if len(w) > 3 and w[3] == "1":
                 pl.special.add(w[2])
-        elif w[0] == "PORTBOX":
-            pl.port_boxes.setdefault(w[1], []).append((w[2], tuple(map(int, w[3:7]))))
+        elif w[0] == "WIRE":
+            pl.wires.setdefault(w[1], []).append((w[2], tuple(map(int, w[3:7]))))
     return pl
 
 
-def check_placement(pl: Placement, group: list[str], our_masters: set[str]) -> list[str]:
-    """Problems with the abutting group and the bias wiring; empty when all is well.
+def _inside(a: Box, b: Box) -> bool:
+    return b[0] <= a[0] and b[1] <= a[1] and a[2] <= b[2] and a[3] <= b[3]
 
-    - every library cell is placed at least once;
-    - the group's instances sit in one row (same y, the row's orientation), each
-      touching the next (x edges equal), with no other instance inside the span;
-    - the group holds our cells next to at least one kit cell;
-    - every instance of our cells has VBN/VBP on the nets of the top-level ports;
-    - the bias lines are carried by abutment: VBN/VBP are special (unrouted) nets, our
-      cells are one unbroken run at the group's start, and each bias port has a Metal2
-      pin that meets the first cell's bias track edge to edge."""
+
+def _cross(a: Box, b: Box) -> bool:
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+def check_bias_grid(pl: Placement, our_masters: set[str], line: str = "Metal2",
+                    strap: str = "Metal4") -> list[str]:
+    """Problems with the bias grid; empty when every instance of ours is served.
+
+    - each bias net is a special (supply) net, on the port of its name;
+    - every instance of ours has its VBN/VBP pin on that net, and the pin's shape lies
+      under a Metal2 line of the same net (so the line, not abutment, feeds it);
+    - every such line is crossed by a Metal4 strap of its net (tied to the ring);
+    - no instance of ours sits under a line of the other bias net at its pin."""
     problems = []
-    masters = {i.master for i in pl.insts.values()}
-    problems += [f"cell {m} is not in the block" for m in sorted(our_masters - masters)]
-    missing = [g for g in group if g not in pl.insts]
-    if missing:
-        return problems + [f"group instance {g} is missing" for g in missing]
-    insts = [pl.insts[g] for g in group]
-    y0, y1 = insts[0].box[1], insts[0].box[3]
-    row = next((r for r in pl.rows if r[1][1] == y0 and r[1][3] == y1), None)
-    if row is None:
-        problems.append(f"{insts[0].name} is not on a row (y {y0})")
-    for a in insts:
-        if (a.box[1], a.box[3]) != (y0, y1):
-            problems.append(f"{a.name} is not in the row of {insts[0].name} (y {a.box[1]} vs {y0})")
-        if row and a.orient != row[2]:
-            problems.append(f"{a.name} is {a.orient} in a {row[2]} row")
-        if a.status not in ("FIRM", "FIXED", "LOCKED"):
-            problems.append(f"{a.name} is {a.status}, not fixed")
-    for a, b in zip(insts, insts[1:]):
-        if a.box[2] != b.box[0]:
-            problems.append(f"{a.name} and {b.name} do not abut (x {a.box[2]} vs {b.box[0]})")
-    span = (insts[0].box[0], insts[-1].box[2])
-    for i in pl.insts.values():
-        if i.name not in group and i.box[1] < y1 and i.box[3] > y0 \
-                and i.box[0] < span[1] and i.box[2] > span[0]:
-            problems.append(f"{i.name} ({i.master}) lies inside the group")
-    kinds = [i.master in our_masters for i in insts]
-    if not any(x != y for x, y in zip(kinds, kinds[1:])):
-        problems.append("no kit cell abuts one of our cells in the group")
-    for i in pl.insts.values():
-        if i.master not in our_masters:
+    ours = [i for i in pl.insts.values() if i.master in our_masters]
+    if not ours:
+        problems.append("no instance of our cells in the block")
+    for bias in template.BIAS_PINS:
+        net = pl.ports.get(bias)
+        if net is None:
+            problems.append(f"no {bias} port")
             continue
-        for bias in template.BIAS_PINS:
-            net = i.pins.get(bias)
-            if net is None or pl.ports.get(bias) != net:
-                problems.append(f"{i.name}/{bias} is on net {net}, not the {bias} port")
-    problems += _bias_line_problems(pl, insts, our_masters)
+        if net not in pl.special:
+            problems.append(f"{bias} is not a special (supply) net")
+        lines = [b for layer, b in pl.wires.get(net, []) if layer == line]
+        straps = [b for layer, b in pl.wires.get(net, []) if layer == strap]
+        if not lines:
+            problems.append(f"{bias} has no {line} line")
+        used = set()
+        for i in ours:
+            if i.pins.get(bias) != net:
+                problems.append(f"{i.name}/{bias} is on net {i.pins.get(bias)}, not {net}")
+                continue
+            pin = i.pin_boxes.get(bias)
+            under = [k for k, b in enumerate(lines) if pin and _inside(pin, b)]
+            if not under:
+                problems.append(f"{i.name}/{bias} lies under no {bias} {line} line")
+            used.update(under)
+        for k in sorted(used):
+            if not any(_cross(lines[k], s) for s in straps):
+                problems.append(f"{bias} {line} line at y {lines[k][1]} meets no {strap} strap")
     return problems
 
 
-def _bias_line_problems(pl: Placement, insts: list[Inst], our_masters: set[str]) -> list[str]:
-    problems = []
-    n_ours = sum(i.master in our_masters for i in insts)
-    if any(i.master not in our_masters for i in insts[:n_ours]):
-        problems.append("a kit cell breaks the run of our cells (the bias line would break)")
-    first = insts[0]
-    height = first.box[3] - first.box[1]
-    for bias, y in (("VBN", template.VBN_Y), ("VBP", template.VBP_Y)):
-        net = pl.ports.get(bias)
-        if net not in pl.special:
-            problems.append(f"{bias} is not a special net: the router would try to join the line")
-        y = template.um(y) * pl.dbu // 1000
-        yc = first.box[1] + (height - y if first.orient == "MX" else y)
-        half = template.um(template.BIAS_WIDTH / 2) * pl.dbu // 1000
-        want = (first.box[0], yc - half, yc + half)
-        if not any(layer == "Metal2" and (b[2], b[1], b[3]) == want
-                   for layer, b in pl.port_boxes.get(bias, [])):
-            problems.append(f"{bias} port has no Metal2 pin meeting {first.name}'s {bias} track")
+def blocked_kit_cells(pl: Placement, blocked: list[str]) -> list[str]:
+    """Instances of kit cells whose pins cannot be reached under the bias lines."""
+    return sorted(f"{i.name} ({i.master})" for i in pl.insts.values() if i.master in set(blocked))
+
+
+# ---------------------------------------------------------------- the final netlist
+
+def verilog_instances(text: str) -> dict[str, tuple[str, dict[str, str]]]:
+    """instance -> (cell, pin -> net) of a structural Verilog netlist (write_verilog's)."""
+    text = re.sub(r"//.*", "", text)
+    out = {}
+    for m in re.finditer(r"^\s*(\S+)\s+(\\\S+|\w+)\s*\((.*?)\);", text, re.S | re.M):
+        cell, inst, body = m.groups()
+        if cell in ("module", "input", "output", "wire", "inout", "assign"):
+            continue
+        pins = {p: n.strip() for p, n in re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", body)}
+        out[inst.lstrip("\\")] = (cell, pins)
+    return out
+
+
+def mcml_net_problems(design_insts, final_verilog: str, our_masters: set[str]) -> list[str]:
+    """No kit cell entered an MCML net: in the routed netlist, every signal net with a pin
+    of ours connects exactly the pins it connects in the design (so no buffer, inverter or
+    delay cell was inserted, and no wire was re-driven), and every instance of ours is there."""
+    final = verilog_instances(final_verilog)
+    def pins_on(insts):
+        nets: dict[str, set[tuple[str, str]]] = {}
+        for name, (cell, pins) in insts.items():
+            for p, n in pins.items():
+                nets.setdefault(n, set()).add((name, p))
+        return nets
+    want = {i.name: (i.cell, i.pins) for i in design_insts}
+    want_nets, got_nets = pins_on(want), pins_on(final)
+    problems = [f"{n} ({c}) missing from the routed netlist" for n, (c, _) in want.items()
+                if c in our_masters and n not in final]
+    mcml = sorted({n for name, (c, pins) in want.items() if c in our_masters
+                   for p, n in pins.items() if p not in template.BIAS_PINS})
+    for net in mcml:
+        got = got_nets.get(net, set())
+        for inst, pin in sorted(got - want_nets[net]):
+            problems.append(f"net {net}: {inst}/{pin} ({final[inst][0]}) is not in the design")
+        for inst, pin in sorted(want_nets[net] - got):
+            problems.append(f"net {net}: {inst}/{pin} was moved off it")
     return problems
 
 

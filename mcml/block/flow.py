@@ -13,6 +13,8 @@ from ..harness.common import ToolError, run
 from .design import BLOCK_DIR, DESIGN, Design
 
 PLATFORM = "ihp-sg13g2"
+# Threads ORFS may use: CI runs on 2 cores (override with MCML_BLOCK_CORES).
+CORES = int(os.environ.get("MCML_BLOCK_CORES", "2"))
 
 
 def orfs_flow() -> Path:
@@ -65,7 +67,7 @@ def run_flow(design: Design, work: Path | None = None) -> FlowRun:
     start = time.monotonic()
     rc = run(["make", "-C", str(orfs_flow()), f"DESIGN_CONFIG={design.config.resolve()}",
               f"WORK_HOME={work}"], work, work / "make.log",
-             env={"PDK": PLATFORM, "OMP_NUM_THREADS": "1"})
+             env={"PDK": PLATFORM, "OMP_NUM_THREADS": "1", "NUM_CORES": str(CORES)})
     result = FlowRun(work, time.monotonic() - start)
     if rc != 0 or not result.gds.is_file():
         tail = (work / "make.log").read_text(errors="replace")[-3000:]

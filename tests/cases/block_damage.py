@@ -22,29 +22,17 @@ def route_log_with_violations(good_log: Path, good_rpt: Path, out: Path, n: int 
     return log, rpt
 
 
-def shifted(pl: Placement, inst: str, dx: int) -> Placement:
-    """inst moved right by dx database units (breaks the abutment)."""
-    p = dataclasses.replace(pl, insts=dict(pl.insts))
-    i = p.insts[inst]
-    x0, y0, x1, y1 = i.box
-    p.insts[inst] = dataclasses.replace(i, box=(x0 + dx, y0, x1 + dx, y1))
-    return p
+def without_line(pl: Placement, bias: str = "VBN", row: int = 0) -> Placement:
+    """The bias grid with one row's Metal2 line of `bias` gone (from the parsed dump)."""
+    lines = sorted(b for layer, b in pl.wires[bias] if layer == "Metal2")
+    gone = lines[row]
+    wires = {**pl.wires, bias: [(l, b) for l, b in pl.wires[bias] if (l, b) != ("Metal2", gone)]}
+    return dataclasses.replace(pl, wires=wires)
 
 
-def moved_up(pl: Placement, inst: str) -> Placement:
-    """inst moved one row up (same x)."""
-    p = dataclasses.replace(pl, insts=dict(pl.insts))
-    i = p.insts[inst]
-    h = i.box[3] - i.box[1]
-    p.insts[inst] = dataclasses.replace(i, box=(i.box[0], i.box[1] + h, i.box[2], i.box[3] + h))
-    return p
-
-
-def flipped(pl: Placement, inst: str) -> Placement:
-    p = dataclasses.replace(pl, insts=dict(pl.insts))
-    i = p.insts[inst]
-    p.insts[inst] = dataclasses.replace(i, orient="R0" if i.orient != "R0" else "MX")
-    return p
+def without_straps(pl: Placement, bias: str = "VBP") -> Placement:
+    wires = {**pl.wires, bias: [(l, b) for l, b in pl.wires[bias] if l != "Metal4"]}
+    return dataclasses.replace(pl, wires=wires)
 
 
 def bias_rewired(pl: Placement, inst: str, bias: str = "VBN", net: str = "VBN_other") -> Placement:
@@ -55,8 +43,63 @@ def bias_rewired(pl: Placement, inst: str, bias: str = "VBN", net: str = "VBN_ot
     return p
 
 
-def without_master(pl: Placement, master: str) -> Placement:
-    return dataclasses.replace(pl, insts={k: v for k, v in pl.insts.items() if v.master != master})
+def moved_up_half_row(pl: Placement, inst: str) -> Placement:
+    """inst's bias pins half a row up: off every line of their nets."""
+    p = dataclasses.replace(pl, insts=dict(pl.insts))
+    i = p.insts[inst]
+    dy = (i.box[3] - i.box[1]) // 2
+    boxes = {k: (b[0], b[1] + dy, b[2], b[3] + dy) for k, b in i.pin_boxes.items()}
+    p.insts[inst] = dataclasses.replace(i, pin_boxes=boxes)
+    return p
+
+
+def bias_not_special(pl: Placement, bias: str = "VBN") -> Placement:
+    """The bias net left to the router (as in the failed DRT-0206 runs)."""
+    return dataclasses.replace(pl, special=pl.special - {pl.ports[bias]})
+
+
+def with_blocked_cell(pl: Placement, master: str) -> Placement:
+    """A kit cell of the DONT_USE list placed in the block."""
+    p = dataclasses.replace(pl, insts=dict(pl.insts))
+    any_inst = next(iter(p.insts.values()))
+    p.insts["u_damage"] = dataclasses.replace(any_inst, name="u_damage", master=master, pins={})
+    return p
+
+
+def verilog_with_buffer(good: Path, net: str, out: Path, cell: str = "sg13g2_buf_1") -> Path:
+    """The routed netlist with a kit buffer cut into `net`: the net's last pin in the text
+    moves to the buffer's output, as the resizer would do."""
+    text = good.read_text()
+    hits = list(re.finditer(rf"(\.\w+\(\s*){re.escape(net)}(\s*\))", text))
+    if not hits:
+        raise ValueError(f"no pin on {net} in {good}")
+    m = hits[-1]
+    text = text[:m.start()] + f"{m.group(1)}{net}_buf{m.group(2)}" + text[m.end():]
+    text = text.replace("endmodule", f"  wire {net}_buf;\n  {cell} u_damage_buf (.A({net}),"
+                        f" .X({net}_buf));\nendmodule")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+def gds_without_line(good: Path, top: str, y_um: float, out: Path) -> Path:
+    """The merged GDS with the top cell's Metal2 shapes inside the bias line centred on
+    y_um removed: one row's line gone, its cells cut off from the grid."""
+    layout = db.Layout()
+    layout.read(str(good))
+    cell = layout.cell(top)
+    m2 = layout.layer(*kit.layer("Metal2"))
+    half = template.BIAS_WIDTH / 2
+    band = db.DBox(-1e6, y_um - half, 1e6, y_um + half).to_itype(layout.dbu)
+    gone = [s for s in cell.shapes(m2).each() if band.contains(s.bbox().p1) and band.contains(s.bbox().p2)
+            and s.bbox().height() > 0]
+    if not gone:
+        raise ValueError(f"no Metal2 line at y {y_um} in {good}")
+    for s in gone:
+        cell.shapes(m2).erase(s)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    return out
 
 
 def gds_with_sliver(good: Path, top: str, out: Path) -> Path:
@@ -86,18 +129,6 @@ def sdc_without_output_delay(good: Path, out: Path) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return out
-
-
-def bias_not_special(pl: Placement, bias: str = "VBN") -> Placement:
-    """The bias net left to the router (as in the failed DRT-0206 runs)."""
-    return dataclasses.replace(pl, special=pl.special - {pl.ports[bias]})
-
-
-def bias_pin_lowered(pl: Placement, bias: str = "VBP", dy: int = 100) -> Placement:
-    """The bias port's Metal2 pin off its line by dy database units."""
-    boxes = {**pl.port_boxes,
-             bias: [(l, (b[0], b[1] - dy, b[2], b[3] - dy)) for l, b in pl.port_boxes[bias]]}
-    return dataclasses.replace(pl, port_boxes=boxes)
 
 
 def spef_without_first_net(good: Path, out: Path) -> Path:
