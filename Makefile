@@ -37,7 +37,8 @@ endif
 views: setup
 	$(PY) -m mcml.cli views
 
-# Every cell placed and routed with OpenROAD-flow-scripts beside kit cells; DRC, LVS, STA
+# Delay lines of every logic cell between kit flip-flops, placed by the global placer on
+# our bias grid (mcml/block/pdn.tcl); routing, bias grid, MCML nets, DRC, LVS, STA -> reports/block.md
 block: setup
 	$(PY) -m mcml.cli block
 

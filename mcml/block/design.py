@@ -37,8 +37,10 @@ PDN_TCL = Path(__file__).resolve().with_name("pdn.tcl")
 # The platform's Liberty corners (ADDITIONAL_<X>_LIBS) -> the corners of mcml.views.
 CORNERS = {"typ": "typical", "slow": "slow", "fast": "fast"}
 
-# The kit flip-flop at both ends of a line: cell and its CLK, RESET_B, D, Q, Q_N pins.
+# Kit flip-flops: the head drives a line with Q and Q_N; a capture flop has Q alone, so
+# no output is left without a load (an unloaded driver has no parasitics to annotate).
 KIT_FF = "sg13g2_dfrbp_1"
+KIT_CAPTURE = "sg13g2_dfrbpq_1"
 STAGES = 8                  # our cells in one line (rounded up to a whole turn of the library)
 MIN_MCML = 96
 TARGET_UTILISATION = 0.55
@@ -168,13 +170,11 @@ def line_cells(views: list[CellViews], stages: int = STAGES) -> list[CellViews]:
     return [v for _ in range(turns) for v in views]
 
 
-def _ff(name: str, d: str, q: str | None = None, qn: str | None = None) -> Instance:
-    pins = {"CLK": "clk", "RESET_B": "rst_n", "D": d}
-    if q:
-        pins["Q"] = q
+def _ff(name: str, d: str, q: str, qn: str | None = None) -> Instance:
+    pins = {"CLK": "clk", "RESET_B": "rst_n", "D": d, "Q": q}
     if qn:
         pins["Q_N"] = qn
-    return Instance(name, KIT_FF, pins, False)
+    return Instance(name, KIT_FF if qn else KIT_CAPTURE, pins, False)
 
 
 def delay_line(k: int, cells: list[CellViews]) -> list[Instance]:
@@ -198,7 +198,7 @@ def delay_line(k: int, cells: list[CellViews]) -> list[Instance]:
         if sig in used:
             continue
         for wire in sig:
-            insts.append(_ff(f"u_{wire}_cap", wire, q=f"{wire}_q"))
+            insts.append(_ff(f"u_{wire}_cap", wire, f"{wire}_q"))
     return insts
 
 
@@ -289,6 +289,8 @@ export MCML_BIAS_TRACKS = {tracks}
 export MCML_BIAS_WIDTH = {template.BIAS_WIDTH:g}
 # Kit cells with a pin no Via1 reaches under the bias lines (mcml.block.kit_access).
 export DONT_USE_CELLS = {' '.join(dont_use)}
+# CTS: no dummy loads (an inverter with its output left open is an unloaded driver).
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
 # More access points per pin: with the default, a kit pin's Via1 landed Mn.b-close to a line.
 export DETAILED_ROUTE_ARGS = -min_access_points 10 -verbose 1
 """

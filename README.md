@@ -24,7 +24,7 @@ tool stops `make` with one line that names it.
 | `make views` | LEF and Liberty of every row cell into `views/` (committed; a test checks they regenerate byte for byte) |
 | `make corners LAB=lab1` | the extracted reference at tt/ss/ff/sf/fs x -40/27/125 C into `reports/` |
 | `make lab2-study` | lab 2's I_SS sweep and the fitted delay model: `reports/lab2.md`, plots in `build/lab2/` |
-| `make block` | every row cell placed and routed with OpenROAD-flow-scripts beside kit cells; DRC, LVS, STA; `reports/block.md` |
+| `make block` | delay lines of every logic cell between kit flip-flops, placed by the global placer and routed with OpenROAD-flow-scripts on our VBN/VBP grid; routing, bias-grid, no-buffer, DRC, LVS and STA checks; `reports/block.md` |
 | `.venv/bin/python -m mcml.reports.lab1` | `reports/lab1.md`: lab 1 beside `sg13g2_buf_1`, power crossover plot in `build/reports/` |
 
 Or directly: `.venv/bin/mcml-grade lab1 student.gds --json v.json --junit v.xml`. The grader
@@ -52,5 +52,6 @@ Everything generated goes into `build/` (git-ignored): GDS, extraction, waveform
 - `mcml/grader/`: the grading engine and `mcml-grade`.
 - `labs/<lab>/`: PCell source, hand-written CDL, Verilog model, datasheet, lab text.
 - `mcml/views/`, `views/<cell>/`: LEF and Liberty generation and the committed views.
-- `mcml/block/`: the OpenROAD-flow-scripts block; `mcml/study/`: lab 2's study.
+- `mcml/block/`: the OpenROAD-flow-scripts block (netlist from the registry, our PDN script
+  `pdn.tcl` for the bias lines, the kit cells blocked under them); `mcml/study/`: lab 2's study.
 - `tests/`: pytest; `tests/cases/` holds our own (damaged) inputs, built by code.

@@ -62,12 +62,13 @@ Everything else in the project reads these names; docs/template.md is generated 
 - VBN (tail bias) and VBP (load bias) are Metal2 tracks of `BIAS_WIDTH` at `VBN_Y` and
   `VBP_Y`, running the full width: abutting cells join them, never on a rail. A cell
   that uses no bias still carries both tracks so the line continues through it.
-- In a placed block the bias lines are carried by abutment, not by the router: the flow
-  declares VBN and VBP special nets (like VDD/VSS), so the detailed router leaves them
-  alone, and the floorplan brings each top-level port onto its line's end. Routed as
-  ordinary nets, the router took the abutting cells' full-width pins for separate pieces
-  it had to join and left them "not visited" (DRT-0206). Two abutting cells on different
-  bias nets would short, which is why a block has one VBN/VBP pair per row group.
+- In a placed block the bias lines come from the power grid, not from abutment or the
+  router: the block flow (mcml/block/pdn.tcl) makes VBN and VBP secondary supply nets of
+  the core and pdngen draws one Metal2 line per row on each track (the y mirrored in FS
+  rows), strapped on Metal4 to a ring that carries the ports; the cells' own tracks lie
+  under those lines. Routed as ordinary nets, the router took the abutting cells'
+  full-width pins for separate pieces and left them "not visited" (DRT-0206). Kit cells
+  whose pins no Via1 reaches under the lines are kept out (mcml/block/kit_access.py).
 - Signal pins are Metal1, between `PIN_BAND_Y0` and `PIN_BAND_Y1` (`Mn_b` from the bias
   tracks, so the Via1's Metal2 pad clears them), at least `PIN_MIN_WIDTH` x
   `PIN_MIN_HEIGHT`. That is one Via1 Metal1 landing (`V1_LANDING_W` across the track,
