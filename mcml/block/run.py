@@ -1,6 +1,7 @@
 """`make block`: generate, run ORFS, check everything, write reports/block.md."""
 from __future__ import annotations
 
+import pickle
 import shutil
 import sys
 import time
@@ -77,7 +78,7 @@ def check_block(design: Design, flow: FlowRun, out: Path) -> BlockResult:
     return BlockResult(design, flow, violations, pl, bias, blocked, nets, sta, drc, lvs, t)
 
 
-KIT_KINDS = (("fill", ("sg13g2_fill", "sg13g2_decap")), ("clock tree", ("clkbuf", "sg13g2_buf")))
+KIT_KINDS = (("fill", ("sg13g2_fill", "sg13g2_decap")), ("buffer", ("clkbuf", "sg13g2_buf")))
 
 
 def kind(master: str, ours: set[str]) -> str:
@@ -144,18 +145,22 @@ def report(r: BlockResult, picture_link: str, seconds_total: float) -> str:
     mcml, kit, rows_ours, rows = counts(r)
     fill = sum(n for c, n in kit.items() if kind(c, set()) == "kit fill")
     t = dict(flow=r.flow.seconds, **r.seconds)
-    verdict = lambda problems: "pass" if not problems else f"FAIL ({len(problems)}: {problems[0]})"
+    verdict = lambda problems: "pass" if not problems else f"FAIL ({len(problems)}: {problems[0][:200]})"
     acc = kit_access.kit_access()
     study = kit_access.track_study()
     from .flow import CORES
+    ours_insts = [i.name for i in r.design.netlist.instances if i.ours]
+    n_lines = len({n.split("_s")[0] for n in ours_insts})
+    stages = len(ours_insts) // n_lines
     table = "\n".join(f"| {c} | {n} |" for c, n in sorted(mcml.items()))
     kit_table = "\n".join(f"| {c} | {n} |" for c, n in sorted(kit.items()) if kind(c, set()) != "kit fill")
+    best = min(study, key=lambda r: (r[3], r[2]))
     study_rows = "\n".join(f"| {a:.2f} | {b:.2f} | {p} | {c} |" for a, b, p, c in study)
     return f"""# Block: a bank of MCML delay lines placed and routed with OpenROAD-flow-scripts
 
 Written by `make block` (mcml/block/run.py); the routed result stays in build/block/.
-The netlist is written from mcml.cells.CELLS (mcml/block/design.py): {r.design.netlist.verilog.count(' u_l') and len({i.name.split('_s')[0] for i in r.design.netlist.instances if i.ours})}
-delay lines, each a kit flip-flop (Q / Q_N) into {len([i for i in r.design.netlist.instances if i.ours and i.name.startswith('u_l0_')])} cells of ours (every logic cell
+The netlist is written from mcml.cells.CELLS (mcml/block/design.py): {n_lines}
+delay lines, each a kit flip-flop (Q / Q_N) into {stages} cells of ours (every logic cell
 of the registry in turn) into one kit flip-flop per output wire. Placed by the global
 placer, no cell hand-placed; VBN/VBP from our bias grid (mcml/block/pdn.tcl). One clean
 `make` of ORFS (platform ihp-sg13g2) on {CORES} threads.
@@ -208,10 +213,10 @@ above the NWell edge) gives:
 |---|---|---|---|
 {study_rows}
 
-The template's tracks (VBN {template.VBN_Y:g}, VBP {template.VBP_Y:g}) tie for the fewest blocked cells
-among the pairs that keep VBN over the NMOS devices and clear of the VSS rail; moving
-VBP to the top track would need every cell redrawn, so the tracks stay and the cells
-are DONT_USE.
+The fewest blocked cells: VBN {best[0]:g} / VBP {best[1]:g} um ({best[2]} pins in {best[3]} cells);
+the template's tracks (VBN {template.VBN_Y:g}, VBP {template.VBP_Y:g}) block {acc.n_blocked_pins} pins in {len(acc.blocked_cells)} cells.
+The tracks sit over the tail and load gates of every cell of ours, so moving them means
+redrawing every cell and its views; the tracks stay and the blocked cells are DONT_USE.
 """
 
 
@@ -224,6 +229,7 @@ def run_block(entries=None, write_report: bool = True, root: Path | None = None,
     design = write_design(root / "design", entries, lines)
     flow = run_flow(design, root / "orfs")
     result = check_block(design, flow, root / "checks")
+    (root / "result.pickle").write_bytes(pickle.dumps(result))   # for `report` without a rerun
     if write_report:
         png = picture(result, root / "block.png")
         link = f"../{png.relative_to(REPORT.parents[1])}" if png.is_relative_to(REPORT.parents[1]) else str(png)
