@@ -7,7 +7,7 @@ export OMP_NUM_THREADS := 1
 # ngspice's OpenMP threads sleep, not spin: two parallel runs on two cores were 40x slower
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all setup check-tools cells grade views corners lab2-study block test clean
+.PHONY: all setup check-tools cells grade views corners lab2-study block block-full test clean
 
 all: setup cells grade
 
@@ -38,9 +38,14 @@ views: setup
 	$(PY) -m mcml.cli views
 
 # Delay lines of every logic cell between kit flip-flops, placed by the global placer on
-# our bias grid (mcml/block/pdn.tcl); routing, bias grid, MCML nets, DRC, LVS, STA -> reports/block.md
+# our bias grid (mcml/block/pdn.tcl); routing, bias grid, MCML nets, DRC, LVS, STA.
+# block: the CI size (what the tests run) -> reports/block_ci.md;
+# block-full: at least 96 MCML instances -> reports/block.md
 block: setup
 	$(PY) -m mcml.cli block
+
+block-full: setup
+	$(PY) -m mcml.cli block --full
 
 # make corners LAB=lab1: the extracted reference at tt/ss/ff/sf/fs x -40/27/125 C -> reports/
 corners: setup

@@ -14,8 +14,10 @@ def main(argv: list[str] | None = None) -> int:
     sub.add_parser("cells", help="build every cell to build/gds/<cell>.gds")
     sub.add_parser("lef", help="build every cell and write build/lef/<cell>.lef with Magic")
     sub.add_parser("views", help="write views/<cell>/ LEF and Liberty (3 corners) for every cell")
-    sub.add_parser("block", help="place and route every cell in a block with ORFS, check it, "
-                   "write reports/block.md")
+    block = sub.add_parser("block", help="place and route the CI block with ORFS, check it, "
+                           "write reports/block_ci.md")
+    block.add_argument("--full", action="store_true",
+                       help="the full design (>= 96 MCML instances), reports/block.md")
     sub.add_parser("grade-all", help="grade every reference lab")
     args = parser.parse_args(argv)
     try:
@@ -38,7 +40,7 @@ def main(argv: list[str] | None = None) -> int:
                     print(path)
         elif args.command == "block":
             from .block.run import main as block_main
-            return block_main()
+            return block_main(full=args.full)
         elif args.command == "grade-all":
             from .grader.engine import grade_all
             return grade_all()

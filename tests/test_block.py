@@ -38,7 +38,7 @@ def block() -> BlockResult:
         if done.exists() and stamp.exists() and stamp.read_text() == run_id:
             return pickle.loads(done.read_bytes())
         done.unlink(missing_ok=True)
-        result = run_block(write_report=False, root=OUT / "run")
+        result = run_block(write_report=False, root=OUT / "run", lines=D.CI_LINES)
         done.write_bytes(pickle.dumps(result))
         stamp.write_text(run_id)
         return result
@@ -95,9 +95,20 @@ def test_block_holds_every_logic_cell_and_no_filler(block):
     assert not {e.name for e in cells.CELLS if e.lab == "template"} & masters
 
 
+def test_full_netlist_size():
+    """The full design (make block-full) holds MIN_MCML instances of ours at the target
+    utilisation of its core; the CI block is the same netlist with CI_LINES lines."""
+    views = D.collect_views()
+    net = D.netlist(views)
+    assert len(net.ours) >= D.MIN_MCML
+    area = {v.name: v.area() for v in views}
+    total = sum(area[i.cell] if i.ours else D.kit_area(i.cell) for i in net.instances)
+    assert total / D.core_um(net, views) ** 2 >= 0.5
+
+
 def test_block_size(block):
     ours = [i for i in block.placement.insts.values() if i.master in {v.name for v in block.design.views}]
-    assert len(ours) >= D.MIN_MCML
+    assert len(ours) == D.CI_LINES * len(D.line_cells(block.design.views))
     assert block.flow.metrics()["finish__design__instance__utilization"] >= 0.5
 
 

@@ -43,6 +43,9 @@ KIT_FF = "sg13g2_dfrbp_1"
 KIT_CAPTURE = "sg13g2_dfrbpq_1"
 STAGES = 8                  # our cells in one line (rounded up to a whole turn of the library)
 MIN_MCML = 96
+# The CI block (`make block`, the tests): fewer lines, still >= TARGET_UTILISATION of the
+# smallest core; `make block-full` places the MIN_MCML design.
+CI_LINES = 6
 TARGET_UTILISATION = 0.55
 
 # Floorplan: a square core of at least 100 um (the platform's PDN needs it), CORE_MARGIN around.

@@ -15,10 +15,11 @@ from ..harness.drc import DrcResult, run_drc
 from ..harness.lvs import LvsResult, run_lvs
 from . import checks
 from . import kit_access
-from .design import BLOCK_DIR, DESIGN, Design, ViewError, write_design
+from .design import BLOCK_DIR, CI_LINES, DESIGN, Design, ViewError, write_design
 from .flow import FlowRun, orfs_flow, run_flow
 
-REPORT = Path(__file__).resolve().parents[2] / "reports" / "block.md"
+REPORT = Path(__file__).resolve().parents[2] / "reports" / "block.md"          # make block-full
+CI_REPORT = REPORT.with_name("block_ci.md")                                      # make block
 PICTURE_MAX_BYTES = 200_000    # a picture this small is committed beside the report
 
 
@@ -220,8 +221,20 @@ redrawing every cell and its views; the tracks stay and the blocked cells are DO
 """
 
 
+def publish(result: BlockResult, root: Path, seconds: float, path: Path = REPORT) -> Path:
+    """The markdown report and the picture (beside the report when small, else in root)."""
+    png = picture(result, root / "block.png")
+    link = str(png)
+    if png.stat().st_size < PICTURE_MAX_BYTES:
+        shutil.copyfile(png, path.with_suffix(".png"))
+        link = path.with_suffix(".png").name
+    path.parent.mkdir(exist_ok=True)
+    path.write_text(report(result, link, seconds))
+    return path
+
+
 def run_block(entries=None, write_report: bool = True, root: Path | None = None,
-              lines: int | None = None) -> BlockResult:
+              lines: int | None = None, report_path: Path = REPORT) -> BlockResult:
     """root: where everything goes (build/block by default; tests use their own)."""
     kit.pdk_root()
     start = time.monotonic()
@@ -231,19 +244,16 @@ def run_block(entries=None, write_report: bool = True, root: Path | None = None,
     result = check_block(design, flow, root / "checks")
     (root / "result.pickle").write_bytes(pickle.dumps(result))   # for `report` without a rerun
     if write_report:
-        png = picture(result, root / "block.png")
-        link = f"../{png.relative_to(REPORT.parents[1])}" if png.is_relative_to(REPORT.parents[1]) else str(png)
-        if png.stat().st_size < PICTURE_MAX_BYTES:
-            shutil.copyfile(png, REPORT.with_suffix(".png"))
-            link = REPORT.with_suffix(".png").name
-        REPORT.parent.mkdir(exist_ok=True)
-        REPORT.write_text(report(result, link, time.monotonic() - start))
+        publish(result, root, time.monotonic() - start, report_path)
     return result
 
 
-def main() -> int:
+def main(full: bool = False) -> int:
+    """full: the MIN_MCML design (make block-full); else the CI block (make block)."""
+    path = REPORT if full else CI_REPORT
     try:
-        r = run_block()
+        r = run_block(root=BLOCK_DIR / ("full" if full else "ci"), lines=None if full else CI_LINES,
+                      report_path=path)
     except (ToolError, ViewError) as err:
         print(f"block: {err}", file=sys.stderr)
         return 1
@@ -251,5 +261,5 @@ def main() -> int:
           f"{'ok' if not r.bias_problems else r.bias_problems[:3]}, blocked kit cells "
           f"{r.blocked_used or 'none'}, MCML nets {'ok' if not r.net_problems else r.net_problems[:3]}, "
           f"sta {'ok' if r.sta.clean else r.sta.problems}, drc {r.drc.summary()}, "
-          f"lvs {r.lvs.summary()}; report {REPORT}")
+          f"lvs {r.lvs.summary()}; report {path}")
     return 0 if r.ok else 1

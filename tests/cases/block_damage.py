@@ -115,12 +115,20 @@ def gds_with_sliver(good: Path, top: str, out: Path) -> Path:
 
 
 def cdl_without_instance(good: Path, inst: str, out: Path) -> Path:
-    """The block's CDL with one instance line removed from the top circuit."""
-    lines = [l for l in good.read_text().splitlines() if not l.startswith(f"X{inst} ")]
-    if len(lines) == len(good.read_text().splitlines()):
+    """The block's CDL with one instance call (and its `+` continuation lines) removed."""
+    lines, kept, skipping = good.read_text().splitlines(), [], False
+    for l in lines:
+        if l.startswith(f"X{inst} "):
+            skipping = True
+            continue
+        if skipping and l.startswith("+"):
+            continue
+        skipping = False
+        kept.append(l)
+    if len(kept) == len(lines):
         raise ValueError(f"no instance {inst} in {good}")
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(lines) + "\n")
+    out.write_text("\n".join(kept) + "\n")
     return out
 
 

@@ -24,7 +24,8 @@ tool stops `make` with one line that names it.
 | `make views` | LEF and Liberty of every row cell into `views/` (committed; a test checks they regenerate byte for byte) |
 | `make corners LAB=lab1` | the extracted reference at tt/ss/ff/sf/fs x -40/27/125 C into `reports/` |
 | `make lab2-study` | lab 2's I_SS sweep and the fitted delay model: `reports/lab2.md`, plots in `build/lab2/` |
-| `make block` | delay lines of every logic cell between kit flip-flops, placed by the global placer and routed with OpenROAD-flow-scripts on our VBN/VBP grid; routing, bias-grid, no-buffer, DRC, LVS and STA checks; `reports/block.md` |
+| `make block` | delay lines of every logic cell between kit flip-flops, placed by the global placer and routed with OpenROAD-flow-scripts on our VBN/VBP grid; routing, bias-grid, no-buffer, DRC, LVS and STA checks; the CI size, `reports/block_ci.md` |
+| `make block-full` | the same with at least 96 MCML instances; `reports/block.md` |
 | `.venv/bin/python -m mcml.reports.lab1` | `reports/lab1.md`: lab 1 beside `sg13g2_buf_1`, power crossover plot in `build/reports/` |
 
 Or directly: `.venv/bin/mcml-grade lab1 student.gds --json v.json --junit v.xml`. The grader

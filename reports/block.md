@@ -1,32 +1,81 @@
-# Block: our cells placed and routed with OpenROAD-flow-scripts
+# Block: a bank of MCML delay lines placed and routed with OpenROAD-flow-scripts
 
 Written by `make block` (mcml/block/run.py); the routed result stays in build/block/.
-Cells from mcml.cells.CELLS: mcml_fill_1, mcml_fill_2, mcml_fill_4, mcml_buf_pmos_1, mcml_buf_rppd_1; kit cells: sg13g2_dfrbp_1, two sg13g2_buf_1,
-and the flow's fillers. Core 100 x 100 um, one clean
-`make` of ORFS (platform ihp-sg13g2).
+The netlist is written from mcml.cells.CELLS (mcml/block/design.py): 12
+delay lines, each a kit flip-flop (Q / Q_N) into 8 cells of ours (every logic cell
+of the registry in turn) into one kit flip-flop per output wire. Placed by the global
+placer, no cell hand-placed; VBN/VBP from our bias grid (mcml/block/pdn.tcl). One clean
+`make` of ORFS (platform ihp-sg13g2) on 2 threads.
+
+![placed block](block.png)
 
 | item | value |
 |---|---|
-| die area (um^2) | 18225 |
-| core area (um^2) | 9765 |
-| standard-cell area (um^2) | 255.8 |
-| instances (without fillers) | 8 |
-| utilisation | 2.62 % |
-| worst slack, typ (ns, OpenSTA with SPEF) | 4.694 |
-| WNS / TNS (ns) | 0.0 / 0.0 |
+| MCML instances | 96 |
+| kit instances (without fill) / fill and decap | 55 / 714 |
+| rows holding MCML cells / rows | 33 / 35 |
+| core (um) | 137 x 137 |
+| standard-cell area (um^2) | 10476.3 |
+| utilisation | 58.1 % |
 | detailed-routing violations | 0 |
-| placement check (row, abutment, bias ports) | pass |
-| OpenSTA (Liberty bound, SPEF annotated, check_setup) | pass |
-| run_drc.py --no_density | clean |
+| bias grid: every MCML VBN/VBP pin under a line of its net, lines strapped | pass |
+| kit cells blocked under the lines in the block | pass |
+| MCML nets in the routed netlist as designed (no kit buffer) | pass |
+| OpenSTA typ with SPEF: worst slack / WNS / TNS (ns) | 4.269 / 0.0 / 0.0 |
+| OpenSTA checks (Liberty bound, SPEF annotated, check_setup) | pass |
+| run_drc.py --no_density on the merged GDS | clean |
 | run_lvs.py deep vs write_cdl + kit CDL + ours | match |
-| run time: ORFS / checks / DRC / LVS (s) | 39 / 0 / 29 / 6 |
+| run time: ORFS / checks / DRC / LVS / total (s) | 1167 / 1 / 213 / 27 / 1413 |
 
-The utilisation is low on purpose: the platform's power grid needs a core of 100 um
-or more, and the block holds one of each cell. Our cells, then the two kit drivers, are
-one hand-placed abutting group from the left end of a row, so their Metal2 VBN/VBP
-tracks form one unbroken line. VBN and VBP are special nets: the router leaves them
-alone (routed as ordinary nets, it stopped with DRT-0206 on the abutting pins), each
-port is a Metal2 pin from the die edge onto its line, and the placement check sees that
-the pins meet the first cell's tracks and that no kit cell breaks the run. For the same
-reason the two bias ports are the only drivers OpenSTA may find without parasitics.
-Signal pins are reached by a Via1 on a vertical Metal2 track (docs/template.md).
+| MCML cell | instances |
+|---|---|
+| mcml_buf_pmos_1 | 48 |
+| mcml_buf_rppd_1 | 48 |
+
+| kit cell (fill and decap left out) | instances |
+|---|---|
+| sg13g2_buf_1 | 8 |
+| sg13g2_buf_4 | 9 |
+| sg13g2_dfrbp_1 | 12 |
+| sg13g2_dfrbpq_1 | 24 |
+| sg13g2_dlygate4sd3_1 | 2 |
+
+## Bias pins and the kit cells under the lines
+
+The bias pins stay `USE SIGNAL` in the LEF: the Liberty states them as input pins with a
+characterised capacitance and no arcs, and a LEF `USE POWER` pin that Liberty calls a
+signal pin is two contradicting views of one pin. What makes the tools treat VBN/VBP as
+supplies is the net: the block flow connects them with `add_global_connection -power`
+and declares them `-secondary_power` of the core domain, so they are special supply nets
+that pin placement, the placer, the resizer and the router leave to pdngen.
+
+Kit cells: by the kit's LEF pin shapes and its DEFAULT Via1 definitions, 12 of the
+283 signal pins of the kit's 85 cells have no Via1 whose Metal2 pad keeps Mn.b from
+the lines at the template's tracks (N and FS rows), in 11 cells, kept out of the
+block by DONT_USE_CELLS: sg13g2_a21o_1, sg13g2_and2_1, sg13g2_and2_2, sg13g2_and3_1, sg13g2_and3_2, sg13g2_dlhr_1, sg13g2_nand2b_1, sg13g2_nand4_1, sg13g2_nor2b_2, sg13g2_or2_2, sg13g2_tielo.
+Moving the tracks instead (every VBN / VBP pair on the 0.42 um grid, VBN below and VBP
+above the NWell edge) gives:
+
+| VBN y (um) | VBP y (um) | blocked kit pins | blocked kit cells |
+|---|---|---|---|
+| 0.42 | 2.10 | 184 | 74 |
+| 0.42 | 2.52 | 63 | 49 |
+| 0.42 | 2.94 | 12 | 11 |
+| 0.42 | 3.36 | 5 | 5 |
+| 0.84 | 2.10 | 283 | 78 |
+| 0.84 | 2.52 | 63 | 49 |
+| 0.84 | 2.94 | 12 | 11 |
+| 0.84 | 3.36 | 12 | 11 |
+| 1.26 | 2.10 | 205 | 76 |
+| 1.26 | 2.52 | 18 | 14 |
+| 1.26 | 2.94 | 63 | 49 |
+| 1.26 | 3.36 | 63 | 49 |
+| 1.68 | 2.10 | 180 | 74 |
+| 1.68 | 2.52 | 205 | 76 |
+| 1.68 | 2.94 | 283 | 78 |
+| 1.68 | 3.36 | 184 | 74 |
+
+The template's tracks (VBN 0.84, VBP 2.94) tie for the fewest blocked cells
+among the pairs that keep VBN over the NMOS devices and clear of the VSS rail; moving
+VBP to the top track would need every cell redrawn, so the tracks stay and the cells
+are DONT_USE.
