@@ -15,7 +15,7 @@ from ..harness.drc import DrcResult, run_drc
 from ..harness.lvs import LvsResult, run_lvs
 from . import checks
 from . import kit_access
-from .design import BLOCK_DIR, CI_LINES, DESIGN, Design, ViewError, write_design
+from .design import BLOCK_DIR, CI_LINES, DESIGN, MIN_MCML, Design, ViewError, write_design
 from .flow import FlowRun, orfs_flow, run_flow
 
 REPORT = Path(__file__).resolve().parents[2] / "reports" / "block.md"          # make block-full
@@ -141,7 +141,7 @@ def counts(r: BlockResult) -> tuple[Counter, Counter, int, int]:
     return mcml, kit, len(ys), len(r.placement.rows)
 
 
-def report(r: BlockResult, picture_link: str, seconds_total: float) -> str:
+def report(r: BlockResult, picture_link: str, seconds_total: float, target: str) -> str:
     m = r.flow.metrics()
     mcml, kit, rows_ours, rows = counts(r)
     fill = sum(n for c, n in kit.items() if kind(c, set()) == "kit fill")
@@ -159,12 +159,14 @@ def report(r: BlockResult, picture_link: str, seconds_total: float) -> str:
     study_rows = "\n".join(f"| {a:.2f} | {b:.2f} | {p} | {c} |" for a, b, p, c in study)
     return f"""# Block: a bank of MCML delay lines placed and routed with OpenROAD-flow-scripts
 
-Written by `make block` (mcml/block/run.py); the routed result stays in build/block/.
+Written by `{target}` (mcml/block/run.py); the routed result stays in build/block/.
 The netlist is written from mcml.cells.CELLS (mcml/block/design.py): {n_lines}
 delay lines, each a kit flip-flop (Q / Q_N) into {stages} cells of ours (every logic cell
 of the registry in turn) into one kit flip-flop per output wire. Placed by the global
 placer, no cell hand-placed; VBN/VBP from our bias grid (mcml/block/pdn.tcl). One clean
-`make` of ORFS (platform ihp-sg13g2) on {CORES} threads.
+`make` of ORFS (platform ihp-sg13g2) on {CORES} threads (NUM_CORES), on a shared machine:
+run times are wall-clock seconds of this run. The CI block (`make block`, the tests) is
+the same netlist with fewer lines; `make block-full` holds at least {MIN_MCML} cells of ours.
 
 ![placed block]({picture_link})
 
@@ -229,7 +231,8 @@ def publish(result: BlockResult, root: Path, seconds: float, path: Path = REPORT
         shutil.copyfile(png, path.with_suffix(".png"))
         link = path.with_suffix(".png").name
     path.parent.mkdir(exist_ok=True)
-    path.write_text(report(result, link, seconds))
+    target = "make block-full" if path == REPORT else "make block"
+    path.write_text(report(result, link, seconds, target))
     return path
 
 

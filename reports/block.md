@@ -1,11 +1,13 @@
 # Block: a bank of MCML delay lines placed and routed with OpenROAD-flow-scripts
 
-Written by `make block` (mcml/block/run.py); the routed result stays in build/block/.
+Written by `make block-full` (mcml/block/run.py); the routed result stays in build/block/.
 The netlist is written from mcml.cells.CELLS (mcml/block/design.py): 12
 delay lines, each a kit flip-flop (Q / Q_N) into 8 cells of ours (every logic cell
 of the registry in turn) into one kit flip-flop per output wire. Placed by the global
 placer, no cell hand-placed; VBN/VBP from our bias grid (mcml/block/pdn.tcl). One clean
-`make` of ORFS (platform ihp-sg13g2) on 2 threads.
+`make` of ORFS (platform ihp-sg13g2) on 2 threads (NUM_CORES), on a shared machine:
+run times are wall-clock seconds of this run. The CI block (`make block`, the tests) is
+the same netlist with fewer lines; `make block-full` holds at least 96 cells of ours.
 
 ![placed block](block.png)
 
@@ -25,7 +27,7 @@ placer, no cell hand-placed; VBN/VBP from our bias grid (mcml/block/pdn.tcl). On
 | OpenSTA checks (Liberty bound, SPEF annotated, check_setup) | pass |
 | run_drc.py --no_density on the merged GDS | clean |
 | run_lvs.py deep vs write_cdl + kit CDL + ours | match |
-| run time: ORFS / checks / DRC / LVS / total (s) | 1167 / 1 / 213 / 27 / 1413 |
+| run time: ORFS / checks / DRC / LVS / total (s) | 1069 / 1 / 201 / 20 / 1291 |
 
 | MCML cell | instances |
 |---|---|
@@ -75,7 +77,7 @@ above the NWell edge) gives:
 | 1.68 | 2.94 | 283 | 78 |
 | 1.68 | 3.36 | 184 | 74 |
 
-The template's tracks (VBN 0.84, VBP 2.94) tie for the fewest blocked cells
-among the pairs that keep VBN over the NMOS devices and clear of the VSS rail; moving
-VBP to the top track would need every cell redrawn, so the tracks stay and the cells
-are DONT_USE.
+The fewest blocked cells: VBN 0.42 / VBP 3.36 um (5 pins in 5 cells);
+the template's tracks (VBN 0.84, VBP 2.94) block 12 pins in 11 cells.
+The tracks sit over the tail and load gates of every cell of ours, so moving them means
+redrawing every cell and its views; the tracks stay and the blocked cells are DONT_USE.
