@@ -27,7 +27,7 @@ the same netlist with fewer lines; `make block-full` holds at least 96 cells of 
 | OpenSTA checks (Liberty bound, SPEF annotated, check_setup) | pass |
 | run_drc.py --no_density on the merged GDS | clean |
 | run_lvs.py deep vs write_cdl + kit CDL + ours | match |
-| run time: ORFS / checks / DRC / LVS / total (s) | 1069 / 1 / 201 / 20 / 1291 |
+| run time: ORFS / checks / DRC / LVS / total (s) | 1293 / 1 / 98 / 16 / 1408 |
 
 | MCML cell | instances |
 |---|---|
