@@ -29,7 +29,8 @@ tool stops `make` with one line that names it.
 | `make pex-check` | every cell extracted by Magic (gates) and klayout-pex: `reports/pex.md` (per-net C, t_PD, swing, C_in from both) and the tests that bound their agreement |
 | `make extraction-reports` | everything resting on the extraction in one command: views, `reports/lab1.md`, lab 1 corners, `reports/pex.md` |
 | `make lab2-study` | lab 2's I_SS sweep and the fitted delay model: `reports/lab2.md`, plots in `build/lab2/` |
-| `make block` | every row cell placed and routed with OpenROAD-flow-scripts beside kit cells; DRC, LVS, STA; `reports/block.md` |
+| `make block` | delay lines of every logic cell between kit flip-flops, placed by the global placer and routed with OpenROAD-flow-scripts on our VBN/VBP grid; routing, bias-grid, no-buffer, DRC, LVS and STA checks; the CI size, `reports/block_ci.md` |
+| `make block-full` | the same with at least 96 MCML instances; `reports/block.md` |
 | `.venv/bin/python -m mcml.reports.lab1` | `reports/lab1.md`: lab 1 beside `sg13g2_buf_1`, power crossover plot in `build/reports/` |
 
 Or directly: `.venv/bin/mcml-grade lab1 student.gds --json v.json --junit v.xml`. The grader
@@ -67,5 +68,6 @@ Everything generated goes into `build/` (git-ignored): GDS, extraction, waveform
   removed: `pex.py`), klayout-pex extraction (`kpex.py`), ngspice runner, corners.
 - `mcml/grader/`: the grading engine and `mcml-grade`.
 - `mcml/views/`, `views/<cell>/`: LEF and Liberty generation and the committed views.
-- `mcml/block/`: the OpenROAD-flow-scripts block; `mcml/study/`: lab 2's study.
+- `mcml/block/`: the OpenROAD-flow-scripts block (netlist from the registry, our PDN script
+  `pdn.tcl` for the bias lines, the kit cells blocked under them); `mcml/study/`: lab 2's study.
 - `tests/`: pytest; `tests/cases/` holds our own (damaged) inputs, built by code.
