@@ -9,7 +9,7 @@ from conftest import BUILD_TESTS
 from mcml import cells
 from mcml.reports import pex as pex_report
 
-LAB_CELLS = [e for e in cells.CELLS if e.lab != "template"]
+LAB_CELLS = [e for e in cells.CELLS if not e.is_filler]
 
 
 @pytest.mark.parametrize("entry", LAB_CELLS, ids=[e.name for e in LAB_CELLS])
@@ -20,7 +20,7 @@ def test_extractors_agree(entry):
 
 
 def test_damaged_netlist_disagrees():
-    entry = next(e for e in LAB_CELLS if e.lab == "lab1")
+    entry = cells.entry("mcml_buf_pmos_1")
     check = pex_report.check_cell(entry, BUILD_TESTS / "pex_check" / "damaged",
                                   damage=pex_damage.loaded_outputs("lab1"))
     assert any("t_PD" in d for d in check.disagreements())

@@ -67,7 +67,8 @@ class CellCheck:
 
 
 def _lab_of(entry) -> labs.Lab | None:
-    return labs.load_lab(entry.lab) if entry.lab != "template" else None
+    """The cell as the grader sees it (its datasheet), or None for a filler."""
+    return None if entry.is_filler else labs.load_lab(entry.name)
 
 
 def _bench(lab: labs.Lab, netlist: Path, run_dir: Path) -> dict[str, float]:
