@@ -36,7 +36,7 @@ res_typ (res_fit.yaml); rhigh moves about -2300 ppm/K, i.e. over -40..125 C roug
 third of its value, which no sensible swing tolerance covers. Measured on the extracted
 reference (grade, R+C extraction): swing 0.333 to 0.350 V over the six conditions (the
 slow corner's higher R is offset by its lower tail current at 1.08 V), so the datasheet
-states +/- 10 %. Delay 62.7 to 72.8 ps (fan-out of one); limits 75 ps typical, 85 ps slow.
+states +/- 10 %. Delay 47.5 to 54.1 ps (fan-out of one, corrected extraction); limits 58 ps typical, 63 ps slow (about 15 % over the worst case).
 
 ## The study
 `make lab2-study` sweeps I_SS for the PMOS load and both resistors and fits the paper's
