@@ -34,7 +34,7 @@ The swing of a resistor load is I_SS * R_D with nothing to hold it: no replica l
 rppd moves about +170 ppm/K and its slow-corner section (res_wcs) is about 12 % above
 res_typ (res_fit.yaml); rhigh moves about -2300 ppm/K, i.e. over -40..125 C roughly a
 third of its value, which no sensible swing tolerance covers. Measured on the extracted
-reference (grade, R+C extraction): swing 0.333 to 0.350 V over the six conditions (the
+reference (grade, R+C extraction): swing 0.325 to 0.365 V over the six conditions (the
 slow corner's higher R is offset by its lower tail current at 1.08 V), so the datasheet
 states +/- 10 %. Delay 47.5 to 54.1 ps (fan-out of one, corrected extraction); limits 58 ps typical, 63 ps slow (about 15 % over the worst case).
 
