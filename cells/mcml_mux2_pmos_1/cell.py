@@ -9,7 +9,7 @@ SLOTS = (Pair(gates=("D0_P", "D0_N"), drains=("Z_N", "Z_P")),   # D0_P pulls Z_N
 
 
 def sizes(targets: dict, graded: list[str]):
-    return size_stage_drawn(targets["i_ss"], targets["swing"], targets["nm"], "pmos")
+    return size_stage_drawn(targets["i_ss"], targets["swing"], targets["nm"], "pmos", levels=2)
 
 
 def draw(layout, cell, sz) -> None:

@@ -8,7 +8,7 @@ SLOTS = (Pair(gates=("A_N", "A_P"), drains=("Z_N", "Z_P")),   # X1: A_P pulls Z_
 
 
 def sizes(targets: dict, graded: list[str]):
-    return size_stage_drawn(targets["i_ss"], targets["swing"], targets["nm"], "pmos")
+    return size_stage_drawn(targets["i_ss"], targets["swing"], targets["nm"], "pmos", levels=2)
 
 
 def draw(layout, cell, sz) -> None:

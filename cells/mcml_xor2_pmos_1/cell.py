@@ -9,7 +9,7 @@ SLOTS = (Pair(gates=("A_N", "A_P"), drains=("Z_N", "Z_P")),   # X1 (B = 1): A_P 
 
 
 def sizes(targets: dict, graded: list[str]):
-    return size_stage_drawn(targets["i_ss"], targets["swing"], targets["nm"], "pmos")
+    return size_stage_drawn(targets["i_ss"], targets["swing"], targets["nm"], "pmos", levels=2)
 
 
 def draw(layout, cell, sz) -> None:

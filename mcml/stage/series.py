@@ -35,7 +35,6 @@ from ..devices.geometry import Pen, snap_up
 from ..devices.mos import draw_mos, mos_ports
 from .sizes import StageSizes
 
-PAIR_NG = 2           # each input device: one shared source column between two gates
 TAIL_HALVES = 2       # two ng=2 tail halves share their outer (drain) columns
 
 
@@ -55,6 +54,17 @@ class Direct:
 # --- drawing -------------------------------------------------------------------------
 def _cols(p: dict) -> list[db.DBox]:
     return sorted([*p["S"], *p["D"]], key=lambda b: b.left)
+
+
+class Cols(list):
+    """A pair's Metal1 columns left to right (two even-ng devices sharing their middle
+    source column), or one device's: by role."""
+
+    def __init__(self, cols: list[db.DBox], ng: int, pair: bool = True):
+        super().__init__(cols)
+        self.src = cols[0::2]                                  # sources: even columns
+        self.dl = cols[1:ng:2]                                 # left device's drains
+        self.dr = cols[ng + 1::2] if pair else []              # right device's drains
 
 
 class _Stage:
@@ -122,7 +132,7 @@ class _Stage:
         """Pair origin so that a tab (first_gap from x_right) fits before its first column."""
         return snap_up(x_right + first_gap + T.PIN_MIN_WIDTH + self.m1e + self.pad_half - self.c0)
 
-    def pair_at(self, ox: float) -> tuple[list[dict], list[db.DBox]]:
+    def pair_at(self, ox: float) -> tuple[list[dict], Cols]:
         pw, pl, png = self.sz["pair"]
         shift = self.p_cols[-1].left - self.p_cols[0].left
         y_p = round(T.NMOS_Y1 - pw / png, 3)
@@ -130,15 +140,15 @@ class _Stage:
                          tap=False, trans=db.DCplxTrans(ox + k * shift, y_p)) for k in range(2)]
         cols = sorted({round(b.left, 4): b for d in devs for b in _cols(d)}.values(),
                       key=lambda b: b.left)
-        return devs, cols
+        return devs, Cols(cols, png)
 
-    def device_at(self, ox: float) -> tuple[dict, list[db.DBox]]:
-        """One input device (ng=2: source, drain, source) on its own Activ."""
+    def device_at(self, ox: float) -> tuple[dict, Cols]:
+        """One input device (source, drain, ..., source) on its own Activ."""
         pw, pl, png = self.sz["pair"]
         y_p = round(T.NMOS_Y1 - pw / png, 3)
         dev = draw_mos(self.layout, self.cell, "nmos", pw, pl, png, "bottom", strap=False,
                        tap=False, trans=db.DCplxTrans(ox, y_p))
-        return dev, _cols(dev)
+        return dev, Cols(_cols(dev), png, pair=False)
 
     def load(self, d: db.DBox, s_side: int) -> tuple[dict, float, float]:
         """One load, its drain on column d, its source out on side s_side (-1 left, +1
@@ -233,9 +243,11 @@ def draw_series(layout: db.Layout, cell: db.Cell, lower: tuple[str, str],
                 slots: tuple, sz: StageSizes) -> StageSizes:
     """Draw the stage; lower = gate nets of the lower pair's left and right device (drains
     X1 and X2); slots = (what hangs on X1, what hangs on X2). Returns the drawn sizes."""
-    if sz.pair[2] != PAIR_NG or sz.halves != TAIL_HALVES or not sz.load_over:
-        raise ValueError(f"the series floorplans draw ng={PAIR_NG} pairs, {TAIL_HALVES} tail "
-                         f"halves and one-finger loads, not {sz}")
+    if (sz.upper is None or sz.upper != sz.pair or sz.pair[2] % 2
+            or sz.halves != TAIL_HALVES or not sz.load_over):
+        raise ValueError(f"the series floorplans draw levels=2 sizes with one even-ng pair "
+                         f"size on both levels, {TAIL_HALVES} tail halves and one-finger "
+                         f"loads, not {sz}")
     st = _Stage(layout, cell, sz)
     if isinstance(slots[0], Pair) and isinstance(slots[1], Direct):
         _pair_and_direct(st, lower, *slots)
@@ -264,16 +276,21 @@ def _pair_and_direct(st: _Stage, lower: tuple[str, str], up: Pair, direct: Direc
     up_devs, U = st.pair_at(st.ox_after(right_l.right * T.DBU, st.m1e))
     st.tab(up_devs[0], -1, st.m1e, st.pin_high, up.gates[0])
     st.tab(up_devs[1], +1, st.gap_mid, st.pin_low, up.gates[1])
-    st.strap(st.lo, [L[0], L[2], L[4]], x0=min(tail_pads))     # S
-    st.strap(st.mid, [L[1], U[0], U[2], U[4]])                 # X1
-    da, db_ = L[3], U[3]
-    mp, outer_right = st.loads(da, db_, U[2].center().x)
+    st.strap(st.lo, L.src, x0=min(tail_pads))                  # S
+    st.strap(st.mid, [*L.dl, *U.src])                          # X1
+    da, db_ = L.dr[0], U.dr[-1]
+    mp, outer_right = st.loads(da, db_, U.src[len(U.src) // 2].center().x)
     for dn, dev in ((da, mp[0]), (db_, mp[1])):                # drains straight up
         pen.box("Metal1", dn.left, dn.bottom, dn.right, dev["D"][0].top)
-    # U's left drain: up to the run R1, which joins L's X2 column (the direct slot)
-    za = U[1]
-    pen.box("Metal1", za.left, za.bottom, za.right, st.r1[1])
-    pen.box("Metal1", da.left, st.r1[0], za.right, st.r1[1])
+    # U's left drains: up to the run R1, which joins L's X2 columns (the direct slot)
+    for col in [*L.dr, *U.dl]:
+        pen.box("Metal1", col.left, col.bottom, col.right, st.r1[1])
+    pen.box("Metal1", L.dr[0].left, st.r1[0], U.dl[-1].right, st.r1[1])
+    # U's right drains joined on R1's height right of the VBP tab (R2 is the loads' height)
+    for col in U.dr:
+        pen.box("Metal1", col.left, col.bottom, col.right, st.r1[1])
+    pen.box("Metal1", U.dr[0].left, st.r1[0], U.dr[-1].right, st.r1[1])
+    za = U.dl[-1]
     st.pin_on(za, up.drains[0], st.pin_high)
     st.pin_on(db_, up.drains[1], st.pin_high)
     st.finish(outer_right)
@@ -299,12 +316,13 @@ def _two_pairs(st: _Stage, lower: tuple[str, str], left: Pair, right: Pair) -> N
     ur_devs, Ur = st.pair_at(st.ox_after(r.right * T.DBU, st.m1e))
     st.tab(ur_devs[0], -1, st.m1e, st.pin_high, right.gates[0])
     tab_r = st.tab(ur_devs[1], +1, st.gap_mid, st.pin_low, right.gates[1])
-    st.strap(st.lo, [L[0], L[2], L[4]], x0=min(tail_pads))     # S
-    st.strap(st.mid, [Ul[0], Ul[2], Ul[4], L[1]])              # X1
-    st.strap(st.mid, [L[3], Ur[0], Ur[2], Ur[4]])              # X2
-    e, f, b, a = Ul[1], Ul[3], Ur[1], Ur[3]
-    for col, run in ((e, st.r2), (a, st.r2), (f, st.r1), (b, st.r1)):
-        pen.box("Metal1", col.left, col.bottom, col.right, run[1])
+    st.strap(st.lo, L.src, x0=min(tail_pads))                  # S
+    st.strap(st.mid, [*Ul.src, *L.dl])                         # X1
+    st.strap(st.mid, [*L.dr, *Ur.src])                         # X2
+    for cols, run in ((Ul.dl, st.r2), (Ur.dr, st.r2), (Ul.dr, st.r1), (Ur.dl, st.r1)):
+        for col in cols:
+            pen.box("Metal1", col.left, col.bottom, col.right, run[1])
+    e, f, b, a = Ul.dl[0], Ul.dr[0], Ur.dl[-1], Ur.dr[-1]
     pen.box("Metal1", f.left, st.r1[0], b.right, st.r1[1])     # inner run
     pen.box("Metal1", e.left, st.r2[0], a.right, st.r2[1])     # outer run
     # loads beyond U_r: MP_a's source run clears a's column (M1.e), its pin U_r's right tab
@@ -359,7 +377,7 @@ def _shared_gate_pairs(st: _Stage, lower: tuple[str, str], left: Pair, right: Pa
     st.tab(ul_devs[0], -1, m1e, (st.lo[0], st.lo[1] + ph), left.gates[0] + "#l")
     end_l = st.pins.pop(left.gates[0] + "#l")
     # the middle: riser for x, the shared tab (low pin), the outer gate's pin on LO
-    c4 = Ul[4].center().x
+    c4 = Ul[-1].center().x
     x_m = snap_up(c4 + 2 * ph + m1b)
     t0 = snap_up(x_m + st.m2_pad_half + kit.rule("Mn_b"))      # pin landing clears MID
     t1 = t0 + pin_w
@@ -369,7 +387,7 @@ def _shared_gate_pairs(st: _Stage, lower: tuple[str, str], left: Pair, right: Pa
     ur_devs, Ur = st.pair_at(snap_up(s1 + kit.rule("Mn_b") + st.m2_pad_half - st.c0))
     # shared tab: both inner gates out under the pairs' inner columns, one run between
     gl, gr = ul_devs[1]["G"][0], ur_devs[0]["G"][0]
-    ext = (Ul[4].bottom - m1b - m1a, Ul[4].bottom - m1b)
+    ext = (Ul[-1].bottom - m1b - m1a, Ul[-1].bottom - m1b)
     pen.box("Metal1", gl.left, ext[0], gr.right, ext[1])
     pen.box("Metal1", t0, ext[0], t1, st.pin_low[1])
     st.pins[left.gates[1]] = pen.box("Metal1", t0, st.pin_low[0], t1, st.pin_low[1])
@@ -393,18 +411,19 @@ def _shared_gate_pairs(st: _Stage, lower: tuple[str, str], left: Pair, right: Pa
     r = st.tab(ll_dev, +1, m1e, st.pin_low, lower[0])
     tail_pads, tail_right = st.tail(snap_up(r.right * T.DBU + m1b + 0.07))
     # nets on Metal2
-    st.strap(st.lo, [Lr[0], Lr[2], Ll[0], Ll[2]], x1=max(tail_pads))      # S
-    st.strap(st.hi, [Ul[0], Ul[2], Ul[4], Ll[1]])                           # X1
-    st.strap(st.mid, [Ur[0], Ur[2], Ur[4], Lr[1]])                          # X2
-    e, f, b, a = Ul[1], Ul[3], Ur[1], Ur[3]
+    st.strap(st.lo, [*Lr.src, *Ll.src], x1=max(tail_pads))                # S
+    st.strap(st.hi, [*Ul.src, *Ll.dl])                                      # X1
+    st.strap(st.mid, [*Ur.src, *Lr.dl])                                     # X2
     riser = db.DBox(x_m - m1a / 2, st.mid[0], x_m + m1a / 2, st.r1[1])
-    st.strap(st.mid, [dx, stub, e, riser])                                  # x on MID
+    st.strap(st.mid, [dx, stub, *Ul.dl, riser])                             # x on MID
     pen.box("Metal1", riser.left, riser.bottom, riser.right, riser.top)
-    pen.box("Metal1", b.left, b.bottom, b.right, st.r1[1])
-    pen.box("Metal1", riser.left, st.r1[0], b.right, st.r1[1])              # x on R1
-    for col in (f, a):
+    for col in Ur.dl:
+        pen.box("Metal1", col.left, col.bottom, col.right, st.r1[1])
+    pen.box("Metal1", riser.left, st.r1[0], Ur.dl[-1].right, st.r1[1])      # x on R1
+    for col in (*Ul.dr, *Ur.dr):
         pen.box("Metal1", col.left, col.bottom, col.right, st.r2[1])
-    pen.box("Metal1", f.left, st.r2[0], a.right, st.r2[1])                  # y on R2
+    a = Ur.dr[-1]
+    pen.box("Metal1", Ul.dr[0].left, st.r2[0], a.right, st.r2[1])           # y on R2
     # y's load at the right, its source out to the right; a reaches it on R1's height
     y_d = snap_up(max(tail_right, a.right) + m1e)
     dy = db.DBox(y_d, st.pin_low[0], y_d + w, T.PMOS_Y0)

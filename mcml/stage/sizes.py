@@ -20,6 +20,13 @@ from ..devices.mos import mos_drawing, mos_ports
 LOADS = ("pmos", "rppd", "rhigh")
 TAIL_FINGER_MAX = 0.64 # tallest tail finger the floorplan was checked DRC-clean with
 PMOS_FINGER_MAX = 1.0  # tallest load finger between the NWell edge and the VDD rail (beside)
+# Two-level series gating (levels=2): the lower pair and the upper pair get this many times
+# the buffer's eq. 12 pair width, as more ng=2 units of the same finger. Chosen from the
+# schematic sweep in reports/headroom.md: the upper pair's smaller V_GS - V_th lifts X1 and
+# so gives the lower on-device V_DS (it left triode) and the off devices less leakage.
+# The tail stays the buffer's (VBN is shared by the row) and so do the loads (VBP).
+SERIES_LOWER_UNITS = 2
+SERIES_UPPER_UNITS = 2
 PAIR_TRIM = 0.05       # a pair finger may be this much narrower than sized before it splits
 LOAD_TRIM = 0.05       # a load finger over the drain may be this much narrower than sized
 RES_W_MAX = 1.0        # widest strip the NWell band holds above the Z_P run
@@ -34,6 +41,8 @@ class StageSizes:
     load: str                            # pmos, rppd or rhigh
     load_size: tuple                     # pmos (W, L, ng) per load; resistor (w, l)
     load_over: bool = False              # pmos: one finger straight over the pair's drain
+    upper: tuple[float, float, int] | None = None   # levels=2: each upper-pair device (W, L, ng)
+    buffer_pair: tuple[float, float, int] | None = None   # levels=2: the buffer's pair device
 
     def __getitem__(self, key: str):
         """Dict access as the drawing code reads it: sz['pair'], sz['res'], ..."""
@@ -43,11 +52,17 @@ class StageSizes:
             return self.load_size
         return getattr(self, key)
 
+    @property
+    def bias_pair(self) -> tuple[float, float, int]:
+        """The buffer's pair device, which the bias circuits copy: VBN and VBP are shared
+        by every cell of a row, so a series-gated stage keeps the buffer's bias devices."""
+        return self.pair if self.buffer_pair is None else self.buffer_pair
+
     def bench_devices(self) -> dict:
         """Devices the benches copy from the cell: the whole tail (VBN mirror), one pair
         device (fully on, stacked on the mirror; replica pair) and one load (replica)."""
         tw, tl, tng = self.tail
-        pw, pl, png = self.pair
+        pw, pl, png = self.bias_pair
         out = {"mirror": {"w": round(tw * self.halves, 3), "l": tl, "ng": tng * self.halves},
                "mirror_match": {"w": pw, "l": pl, "ng": png}}
         if self.load == "pmos":
@@ -141,8 +156,16 @@ def _res_strip(kind: str, r_d: float, graded: list[str] | None) -> tuple[float, 
 
 
 def size_stage_drawn(i_ss: float, swing: float, nm: float, load: str = "pmos",
-                     graded: list[str] | None = None, pmos_over: bool = True) -> StageSizes:
-    """Drawn sizes of one stage. pmos_over=False forces the loads beside the NMOS half."""
+                     graded: list[str] | None = None, pmos_over: bool = True,
+                     levels: int = 1) -> StageSizes:
+    """Drawn sizes of one stage. pmos_over=False forces the loads beside the NMOS half.
+    levels=2: a two-level series-gated stage on the same tail and loads; pair is the lower
+    pair (SERIES_LOWER_UNITS x the ng=2 unit of the buffer's eq. 12 pair), upper the upper
+    pair (SERIES_UPPER_UNITS x). At 1.2 V one eq. 12 pair per level leaves the lower
+    on-device in triode (reports/headroom.md); the gain condition of eqs. 10-12 still holds
+    with the wider pairs (a larger gm)."""
+    if levels not in (1, 2):
+        raise ValueError(f"levels must be 1 or 2, not {levels}")
     if load not in LOADS:
         raise ValueError(f"load must be one of {LOADS}, not {load!r}")
     s = sizing.size_stage(i_ss, swing, nm)
@@ -156,8 +179,20 @@ def size_stage_drawn(i_ss: float, swing: float, nm: float, load: str = "pmos",
     halves = max(2, math.ceil(s.w_tail / (2 * TAIL_FINGER_MAX) - 1e-9))
     tail_f = max(snap_up(s.w_tail / (2 * halves)), kit.rule("Act_a"))   # low I_SS: Act.a floor
     pair = (round(pair_f * 2 * units, 3), s.l_n, 2 * units)
+    upper = buffer_pair = None
+    if levels == 2:
+        buffer_pair = pair
+        if units != 1:
+            raise ValueError("levels=2 is drawn from a one-unit (ng=2) buffer pair")
+        # the same finger, trimmed (PAIR_TRIM) where the longer gate bar needs more room
+        pair_f = _pair_finger(pair_f, s.l_n, 2 * SERIES_LOWER_UNITS)
+        if pair_f is None or SERIES_UPPER_UNITS != SERIES_LOWER_UNITS:
+            raise ValueError("levels=2 draws one pair size on both levels, with a finger that fits")
+        pair = (round(pair_f * 2 * SERIES_LOWER_UNITS, 3), s.l_n, 2 * SERIES_LOWER_UNITS)
+        upper = pair
     tail = (round(tail_f * 2, 3), s.l_tail, 2)
     if load == "pmos":
         size, over = _pmos_load(s, pmos_over)
-        return StageSizes(pair, tail, halves, load, size, over)
-    return StageSizes(pair, tail, halves, load, _res_strip(load, sizing.r_d(i_ss, swing), graded))
+        return StageSizes(pair, tail, halves, load, size, over, upper, buffer_pair)
+    return StageSizes(pair, tail, halves, load, _res_strip(load, sizing.r_d(i_ss, swing), graded),
+                      upper=upper, buffer_pair=buffer_pair)
