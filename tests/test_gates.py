@@ -60,3 +60,29 @@ def test_function_check_catches_swapped_outputs(cell):
     bad = dmg.outputs_swapped(gds, OUT / name / "z_swapped.gds")
     ok, rows = function(name, bad, out=OUT / name / "function_z_swapped")
     assert not ok, rows
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_shares_the_rows_bias_with_the_buffer(name):
+    """VBN and VBP are shared by a row: the gate keeps the buffer's tail, loads and bias
+    devices (only its pairs are wider, levels=2)."""
+    from mcml.cells import load_cell
+    from mcml.stage.sizes import row_bias_mismatch, size_stage_drawn
+    t = load_cell(name).datasheet["targets"]
+    sz = load_cell(name).sizes()
+    assert sz.upper is not None and sz.pair[0] > sz.buffer_pair[0]
+    assert row_bias_mismatch(sz, size_stage_drawn(t["i_ss"], t["swing"], t["nm"], "pmos")) == []
+
+
+def test_row_bias_check_catches_a_gate_specific_tail_or_load():
+    from dataclasses import replace
+    from mcml.stage.sizes import row_bias_mismatch, size_stage_drawn
+    buf = size_stage_drawn(50e-6, 0.35, 0.10, "pmos")
+    gate = size_stage_drawn(50e-6, 0.35, 0.10, "pmos", levels=2)
+    assert row_bias_mismatch(gate, buf) == []
+    wider_tail = replace(gate, tail=(gate.tail[0] * 2, *gate.tail[1:]))
+    assert any(m.startswith("tail") for m in row_bias_mismatch(wider_tail, buf))
+    other_load = replace(gate, load_size=(1.2, *gate.load_size[1:]))
+    assert any(m.startswith("load_size") for m in row_bias_mismatch(other_load, buf))
+    own_replica = replace(gate, buffer_pair=gate.pair)
+    assert any(m.startswith("bench") for m in row_bias_mismatch(own_replica, buf))

@@ -4,6 +4,8 @@
   headroom(...)   DC operating point of the schematic CDL at MCML input levels: V_DS,
                   V_DSsat (PSP103's vdss), V_GS, V_th and I_D of every NMOS per input vector
   python -m mcml.stage.series_checks function <cell>...
+  sizing(...)     the grader's fan-out-of-one swing, tail current and delay of the
+                  schematic AND2 with other pair widths (the levels=2 choice in sizes.py)
   python -m mcml.stage.series_checks headroom      -> reports/headroom.md
 Bench devices (VBN mirror, VBP replica) come from the cell's StageSizes: nothing retyped.
 """
@@ -16,14 +18,16 @@ from pathlib import Path
 
 import yaml
 
-from ..bench import _bias, _pairs, logic_deck
+import re
+
+from ..bench import _bias, _pairs, delay_deck, logic_deck
 from ..cells import build_cell, entry, load_cell, new_layout
 from ..logic import truth
 from ..harness.common import BUILD
 from ..harness.corners import CORNERS
 from ..harness.netlist import cdl_to_xdevices, read_subckt_ports
 from ..harness.pex import extract
-from ..harness.spice import model_lines, run_deck
+from ..harness.spice import model_lines, run_deck, run_many
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ROOT / "cells"
@@ -126,6 +130,11 @@ ROLES = {"mcml_and2_pmos_1": {"lower": "B", "tail": ["MN5", "MN6"], "low": ["MN1
          "mcml_xor2_pmos_1": {"lower": "B", "tail": ["MN7", "MN8"], "low": ["MN1", "MN2"],
                               "up": ["MN3", "MN4", "MN5", "MN6"]}}
 SHIFTS = (0.0, 0.1, 0.2)
+# (lower pair, upper pair) device sizes (W um, ng) tried in the sizing table: the buffer's
+# pair (1.44 um, ng=2) on both levels, the chosen levels=2 sizes, and wider upper pairs.
+SIZING_CELL = "mcml_and2_pmos_1"
+SIZINGS = (((1.44, 2), (1.44, 2)), ((2.8, 4), (2.8, 4)), ((1.44, 2), (4.2, 6)),
+           ((2.8, 4), (4.2, 6)), ((4.2, 6), (4.2, 6)))
 DECISION = "## Decision"
 
 
@@ -134,13 +143,79 @@ def _on(devs: dict, names: list[str]) -> str:
     return max(names, key=lambda d: devs[d]["ids"])
 
 
-def headroom_report(corner: str = "slow", temp: float = -40) -> str:
+def _resized(cdl: str, devs: dict[str, tuple[float, int]]) -> str:
+    """The CDL with the named devices' W and ng replaced (a study netlist, not for LVS)."""
+    out = []
+    for line in cdl.splitlines():
+        name = line.split()[0] if line.strip() else ""
+        if name in devs:
+            w, ng = devs[name]
+            line = re.sub(r"W=\S+", f"W={w}u", re.sub(r"ng=\d+", f"ng={ng}", line))
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def sizing(lower: tuple[float, int], upper: tuple[float, int], name: str = SIZING_CELL,
+           jobs: int = 3) -> list[dict]:
+    """The grader's delay bench (every arc, every datasheet condition) on the schematic CDL
+    with the lower and upper pairs resized; bias devices as the cell's (the buffer's)."""
+    from ..grader.function import conditions
+    ds = datasheet(name)
+    role = ROLES[name]
+    devs = {d: lower for d in role["low"]} | {d: upper for d in role["up"]}
+    tag = f"{lower[0]}x{lower[1]}_{upper[0]}x{upper[1]}"
+    out = OUT / name / f"sizing_{tag}"
+    out.mkdir(parents=True, exist_ok=True)
+    net = out / "schematic.spice"
+    net.write_text(cdl_to_xdevices(_resized((CELLS / name / f"{name}.cdl").read_text(), devs)))
+    runs = [(arc, c, t) for arc in _pairs(ds["pins"]["inputs"]) for c, t in conditions(ds)]
+    res = run_many([(delay_deck(ds, net, c, t, arc), out / f"{arc}_{c.name}_{t}", "delay")
+                    for arc, c, t in runs], workers=jobs, progress=False)
+    rows = []
+    for (arc, c, t), r in zip(runs, res):
+        if not r.ok:
+            raise RuntimeError(f"{name} {tag} {arc} {c.name} {t}: {r.reason}")
+        rows.append({"arc": arc, "corner": c.name, "temp": t,
+                     **{k: r.measures[k] for k in ("swing", "i_ss", "tpd")}})
+    return rows
+
+
+def sizing_report() -> str:
+    ds = datasheet(SIZING_CELL)
+    t, tol = ds["targets"], ds["tolerance"]
+    lo, hi = t["swing"] * (1 - tol["swing"]), t["swing"] * (1 + tol["swing"])
+    lines = [f"## Pair sizing of {SIZING_CELL} (schematic)", "",
+             "The grader's fan-out-of-one bench (mcml/bench.py delay_deck) on the schematic "
+             "CDL with the lower and upper pairs resized, every arc at typical and slow, "
+             "-40/27/125 C; tail, loads and bias devices (VBN mirror, VBP replica) stay "
+             f"the buffer's. Swing tolerance {lo:.3f} to {hi:.3f} V. "
+             "`worst at` names the condition of the swing farthest from the target.", "",
+             "| lower W/ng | upper W/ng | swing min V | swing max V | worst at | "
+             "I_SS uA | tpd ps | in tolerance |", "|---|---|---|---|---|---|---|---|"]
+    for lower, upper in SIZINGS:
+        rows = sizing(lower, upper)
+        sw = [r["swing"] for r in rows]
+        worst = max(rows, key=lambda r: abs(r["swing"] - t["swing"]))
+        ok = all(lo <= v <= hi for v in sw) and all(
+            abs(r["i_ss"] - t["i_ss"]) <= tol["i_ss"] * t["i_ss"] for r in rows)
+        lines.append(f"| {lower[0]} / {lower[1]} | {upper[0]} / {upper[1]} | {min(sw):.3f} | "
+                     f"{max(sw):.3f} | {worst['arc']} {worst['corner']} {worst['temp']} C | "
+                     f"{min(r['i_ss'] for r in rows) * 1e6:.1f} to "
+                     f"{max(r['i_ss'] for r in rows) * 1e6:.1f} | "
+                     f"{min(r['tpd'] for r in rows) * 1e12:.0f} to "
+                     f"{max(r['tpd'] for r in rows) * 1e12:.0f} | {'yes' if ok else 'no'} |")
+    return "\n".join(lines) + "\n\n"
+
+
+def headroom_report(corner: str = "slow", temps: tuple = (-40, 125)) -> str:
     c = CORNERS[corner]
     lines = ["# Headroom of the two-level series-gated cells",
              "",
              f"Generated by `.venv/bin/python -m mcml.stage.series_checks headroom` "
-             f"(mcml/stage/series_checks.py). Schematic CDL of each cell, DC operating point "
-             f"at the {corner} corner ({c.mos_lib_section}, VDD {c.vdd} V) and {temp:g} C; "
+             f"(mcml/stage/series_checks.py). Schematic CDL of each cell (its drawn sizes: "
+             f"levels=2 in mcml/stage/sizes.py), DC operating point "
+             f"at the {corner} corner ({c.mos_lib_section}, VDD {c.vdd} V) and "
+             f"{' and '.join(f'{t:g}' for t in temps)} C (shifted inputs at {temps[0]:g} C only); "
              "VBN from the matched mirror and VBP from the replica loop of mcml/bench.py; "
              "inputs at MCML levels (high = VDD, low = VDD - 0.35 V). For the conducting "
              "device of each level: V_DS and V_DS - V_DSsat (V_DSsat = PSP103 `vdss`), "
@@ -151,11 +226,11 @@ def headroom_report(corner: str = "slow", temp: float = -40) -> str:
              ""]
     for name, role in ROLES.items():
         lines += [f"## {name} (lower pair on {role['lower']})", "",
-                  "| shift V | vector | tail V_DS | tail V_DS-V_DSsat | lower V_DS | "
+                  "| T C | shift V | vector | tail V_DS | tail V_DS-V_DSsat | lower V_DS | "
                   "lower V_DS-V_DSsat | lower V_GS-V_th | upper V_DS | upper V_DS-V_DSsat | "
                   "I_D tail uA | V(Z_P)-V(Z_N) |",
-                  "|---|---|---|---|---|---|---|---|---|---|---|"]
-        for shift in SHIFTS:
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for temp, shift in [(temps[0], s) for s in SHIFTS] + [(t, 0.0) for t in temps[1:]]:
             for vec, devs, vdiff in headroom(name, corner, temp, role["lower"], shift):
                 t = devs[role["tail"][0]]
                 lo = devs[_on(devs, role["low"])]
@@ -167,7 +242,7 @@ def headroom_report(corner: str = "slow", temp: float = -40) -> str:
                 up_cols = ("-", "-") if direct else (f"{up['vds']:.3f}",
                                                      f"{up['vds'] - up['vdss']:+.3f}")
                 lines.append(
-                    f"| {shift:.1f} | {vs} | {t['vds']:.3f} | {t['vds'] - t['vdss']:+.3f} | "
+                    f"| {temp:g} | {shift:.1f} | {vs} | {t['vds']:.3f} | {t['vds'] - t['vdss']:+.3f} | "
                     f"{lo['vds']:.3f} | {lo['vds'] - lo['vdss']:+.3f} | "
                     f"{lo['vgs'] - lo['vth']:+.3f} | {up_cols[0]} | {up_cols[1]} | "
                     f"{itail * 1e6:.1f} | {vdiff:+.3f} |")
@@ -184,7 +259,7 @@ def main(argv=None) -> int:
         report = ROOT / "reports" / "headroom.md"
         # the decision below the tables is written by hand from them: keep it
         kept = report.read_text().partition(DECISION)[1:] if report.is_file() else ("", "")
-        report.write_text(headroom_report() + "".join(kept))
+        report.write_text(headroom_report() + sizing_report() + "".join(kept))
         print(ROOT / "reports" / "headroom.md")
         return 0
     bad = 0

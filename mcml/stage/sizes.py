@@ -196,3 +196,14 @@ def size_stage_drawn(i_ss: float, swing: float, nm: float, load: str = "pmos",
         return StageSizes(pair, tail, halves, load, size, over, upper, buffer_pair)
     return StageSizes(pair, tail, halves, load, _res_strip(load, sizing.r_d(i_ss, swing), graded),
                       upper=upper, buffer_pair=buffer_pair)
+
+
+def row_bias_mismatch(sz: StageSizes, buffer: StageSizes) -> list[str]:
+    """What keeps a stage from sharing a row's VBN and VBP with the buffer of the same
+    I_SS: its tail (VBN sets the tail current density), its loads (VBP sets their R) and the
+    bias devices the benches copy must be the buffer's. Empty when they are."""
+    bad = [f"{k}: {getattr(sz, k)} != buffer's {getattr(buffer, k)}"
+           for k in ("tail", "halves", "load", "load_size") if getattr(sz, k) != getattr(buffer, k)]
+    if sz.bench_devices() != buffer.bench_devices():
+        bad.append(f"bench devices {sz.bench_devices()} != buffer's {buffer.bench_devices()}")
+    return bad
