@@ -129,6 +129,10 @@ ROLES = {"mcml_and2_pmos_1": {"lower": "B", "tail": ["MN5", "MN6"], "low": ["MN1
                               "up": ["MN3", "MN4", "MN5", "MN6"]},
          "mcml_xor2_pmos_1": {"lower": "B", "tail": ["MN7", "MN8"], "low": ["MN1", "MN2"],
                               "up": ["MN3", "MN4", "MN5", "MN6"]}}
+# the other cells of each family: the same devices by the same CDL names
+SIZING_ROLES = ROLES | {n: ROLES["mcml_and2_pmos_1"] for n in
+                        ("mcml_nand2_pmos_1", "mcml_or2_pmos_1", "mcml_nor2_pmos_1")} \
+    | {"mcml_xnor2_pmos_1": ROLES["mcml_xor2_pmos_1"]}
 SHIFTS = (0.0, 0.1, 0.2)
 # (lower pair, upper pair) device sizes (W um, ng) tried in the sizing table: the buffer's
 # pair (1.44 um, ng=2) on both levels, the chosen levels=2 sizes, and wider upper pairs.
@@ -161,7 +165,7 @@ def sizing(lower: tuple[float, int], upper: tuple[float, int], name: str = SIZIN
     with the lower and upper pairs resized; bias devices as the cell's (the buffer's)."""
     from ..grader.function import conditions
     ds = datasheet(name)
-    role = ROLES[name]
+    role = SIZING_ROLES[name]
     devs = {d: lower for d in role["low"]} | {d: upper for d in role["up"]}
     tag = f"{lower[0]}x{lower[1]}_{upper[0]}x{upper[1]}"
     out = OUT / name / f"sizing_{tag}"
