@@ -123,10 +123,14 @@ Written by hand from the tables above and from `mcml-grade` runs of the extracte
 - **Measured on the extracted cells (mcml-grade, 2x/2x):** AND2 swing 0.323 to 0.362 V,
   I_SS 49.5 to 50.9 uA over 12 arc/conditions: **passes**; tpd 83 to 130 ps, so its
   datasheet now states max_tpd typical 147 ps, slow 150 ps (1.15 x the worst, 127.7 and
-  130.1 ps) and tolerance.delay 0.20. **NAND2 fails** (0.305 V, arc B, typical 125 C) and
-  **OR2 fails** (0.287 V, arc B, typical 125 C); NOR2, MUX2, XOR2, XNOR2 were not graded
-  at this size (in schematic, `sizing()`: NOR2 0.333 to 0.381, MUX2 and XOR2 0.317 to
-  0.352, OR2 0.305 to 0.350).
+  130.1 ps) and tolerance.delay 0.20. NOR2: 0.319 to 0.356 V, tpd 83 to 120 ps, max_tpd
+  typical 137 ps, slow 139 ps: **passes**. **Fail on swing:** NAND2 0.305 V (arc B,
+  typical 125 C), OR2 0.287 V (arc B, typical 125 C), MUX2 0.230 to 0.296 V (tpd 149 to
+  227 ps), XOR2 0.253 to 0.302 V (tpd 157 to 196 ps); XNOR2 was not graded. Their datasheets
+  carry no max_tpd yet (a limit over a cell that misses its swing would be premature). In
+  schematic (`sizing()`) the same sizes give NOR2 0.333 to 0.381, MUX2 and XOR2 0.317 to
+  0.352, OR2 0.305 to 0.350 V: the extracted cells lose 0.02 to 0.07 V more, the most in
+  the MUX2/XOR2 floorplans with the longest X1/X2 and output runs.
 - **What limits it is settling, not DC headroom.** The extracted OR2 at 3x/3x (W 4.2 um,
   ng 6) did worse than at 2x (0.281 V), although its schematic swing is higher (0.332 V).
   Its fan-out-of-one waveform (arc B, typical 27 C) shows why: the DC operating point
