@@ -3,7 +3,10 @@
 A logic cell is a folder cells/<name>/ holding its composition over the stage generator
 (cell.py: sizes(targets) and draw(layout, cell, sizes)), its hand-written CDL, its Verilog
 model and its datasheet (datasheet.yaml: kind, pins, targets, tolerance, conditions).
-Adding a folder adds the cell everywhere: cells, views, block, grader and tests.
+Adding a folder adds the cell everywhere: cells, views, block, grader and tests. A folder
+whose datasheet says `status: draft` (with the reason) is drawn, built and checked by the
+tests (template, DRC, LVS, truth table) and graded on request, but not shipped: no views,
+not in the block, not in CELLS, until it passes every grading level.
 Template fillers have no folder: they are the frame alone (mcml/template_cells.py).
 """
 from __future__ import annotations
@@ -58,6 +61,10 @@ class Cell:
     @property
     def kind(self) -> str:
         return self.raw_datasheet["kind"]
+
+    @property
+    def draft(self) -> bool:
+        return self.raw_datasheet.get("status", "shipped") == "draft"
 
     def file(self, key: str) -> Path:
         path = self.folder / self.raw_datasheet[key]
@@ -140,13 +147,16 @@ class CellEntry:
 
 CELLS: list[CellEntry] = [
     *(CellEntry(filler_name(n), "mcml.template_cells:build_filler") for n in FILLER_SLICES),
-    *(CellEntry(name, kind=load_cell(name).kind) for name in cell_names()),
+    *(CellEntry(name, kind=load_cell(name).kind) for name in cell_names()
+      if not load_cell(name).draft),
 ]
 LOGIC_CELLS = [e for e in CELLS if not e.is_filler]
+DRAFT_CELLS = [CellEntry(name, kind=load_cell(name).kind) for name in cell_names()
+               if load_cell(name).draft]
 
 
 def entry(name: str) -> CellEntry:
-    for e in CELLS:
+    for e in CELLS + DRAFT_CELLS:
         if e.name == name:
             return e
     raise KeyError(f"no cell {name!r} in the registry")

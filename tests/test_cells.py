@@ -12,7 +12,7 @@ from mcml.harness.drc import run_drc
 from mcml.harness.lvs import run_lvs
 from mcml.template_check import check_template
 
-NAMES = [e.name for e in cells.LOGIC_CELLS]
+NAMES = [e.name for e in cells.LOGIC_CELLS + cells.DRAFT_CELLS]   # drafts are checked too
 
 
 def _out(worker_id: str) -> Path:
@@ -28,6 +28,7 @@ def test_registry_finds_every_cell_folder():
     folders = sorted(p.name for p in cells.CELLS_DIR.iterdir() if p.is_dir()
                      and not p.name.startswith(("_", ".")))
     assert folders == sorted(NAMES)
+    assert not {e.name for e in cells.DRAFT_CELLS} & {e.name for e in cells.CELLS}
     assert all(cells.load_cell(n).kind in cells.KINDS for n in NAMES)
 
 

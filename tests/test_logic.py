@@ -5,7 +5,7 @@ import pytest
 from mcml import cells, logic
 from mcml.grader.function import input_vectors, logical_outputs, verilog_expected
 
-NAMES = [e.name for e in cells.LOGIC_CELLS]
+NAMES = [e.name for e in cells.LOGIC_CELLS + cells.DRAFT_CELLS]
 
 
 def _model(cell: cells.Cell) -> list[dict[str, int]]:
