@@ -2,8 +2,10 @@
 and a check that a LEF's pin shapes are the GDS pin shapes.
 
 Magic reads prBoundary (GDS 189/*, our frame draws 189/4 as the kit's cells do) as the
-cell boundary, so SIZE is the template outline. `-pinonly -hide` keeps only the .pin
-shapes as pin geometry and covers the rest with obstructions.
+cell boundary, so SIZE is the template outline. `-pinonly` keeps only the .pin shapes as
+pin geometry and writes the rest as obstructions shape by shape. Not `-hide`: it merges
+each layer into one band, and a cell with internal Metal2 above its pins' height (beside
+loads, series-gated stacks) then hid every pin's Via1 landing from the router (DRT-0073).
 """
 from __future__ import annotations
 
@@ -32,7 +34,7 @@ def _cell_script(gds: Path, cell: str, out: Path, pins: dict[str, tuple[str, str
         # findlabel selects the label; port then sets the LEF DIRECTION and USE
         lines += [f"findlabel {name}", f"port class {direction}", f"port use {use}"]
     lines += ["property LEFclass CORE", f"property LEFsite {template.SITE_NAME}",
-              'property LEFsymmetry "X Y"', f"lef write {out.resolve()} -pinonly -hide"]
+              'property LEFsymmetry "X Y"', f"lef write {out.resolve()} -pinonly"]
     return "\n".join(lines)
 
 
