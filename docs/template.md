@@ -76,7 +76,9 @@ Everything else in the project reads these names; docs/template.md is generated 
   (`METAL2_TRACK_PITCH`, offset 0 in the platform's make_tracks.tcl), so a landing sits
   on some track at each of the `TRACK_PHASES` phases (steps of `TRACK_PHASE_STEP`) that
   the site grid gives the tracks against the cell, mirrored or not; mcml/template_check.py
-  checks the landing itself, not only the size. Metal1 tracks (0.48 in y) give no access:
-  the LEF hides the rest of the cell's Metal1 as obstruction right around each pin. So a
+  checks the landing itself, not only the size, and that no internal Metal2 comes within
+  `Mn_b` of a pin (the LEF states internal Metal2 as obstruction shape by shape, so the
+  landing's Metal2 pad must be free). Metal1 tracks (0.48 in y) give no access: the
+  cell's own Metal1 crowds each pin. So a
   router reaches a pin with a Via1 onto it, a short vertical Metal2 stub in the band and a
   Via2 up to Metal3 (horizontal, `METAL3_TRACK_PITCH`).
