@@ -47,7 +47,12 @@ Everything generated goes into `build/` (git-ignored): GDS, extraction, waveform
   `mcml/stage/`), the hand-written CDL, the Verilog model and `datasheet.yaml` (kind, pins,
   function, targets, tolerance, conditions). The registry (`mcml/cells.py`) finds every
   folder; cells, views, block, grader and tests iterate over it, so a new cell of a known
-  kind is one new folder.
+  kind is one new folder. A datasheet with `status: draft` is built and checked by the
+  tests and gradable by name, but gets no views and stays out of the block until it passes
+  every level (today NAND2, OR2, MUX2, XOR2 and XNOR2: their swing after extraction is
+  short, see `reports/headroom.md`).
+- Shipped row cells: `mcml_fill_1/2/4`, `mcml_buf_pmos_1/2/4`, `mcml_buf_rppd_1`,
+  `mcml_and2_pmos_1`, `mcml_nor2_pmos_1`.
 - `labs/<lab>/`: teaching material: `lab.md` (the text) and `lab.yaml` (the cells it
   grades, what its skeleton in `tests/cases/` leaves out).
 - `labs/lab1`: MCML buffer with triode sg13_lv_pmos loads (`mcml_buf_pmos_1`; drives 2 and 4 beside it).
