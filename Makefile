@@ -1,7 +1,8 @@
 # Lixel MCML labs. Targets are the user's interface; the Python behind them is in mcml/.
 VENV   ?= .venv
 PY     := $(VENV)/bin/python
-JOBS   ?= $(shell nproc)
+# nproc honours OMP_NUM_THREADS, which this Makefile exports as 1: ask it without that
+JOBS   ?= $(shell env -u OMP_NUM_THREADS nproc)
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 # ngspice's OpenMP threads sleep, not spin: two parallel runs on two cores were 40x slower
