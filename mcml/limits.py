@@ -15,6 +15,7 @@ TOOL_SECONDS = {
     "extraction": 120,   # Magic R+C extraction (under 1 s)
     "spice": 600,        # one ngspice deck (about 1 s in grading; Liberty and study decks longer)
     "yosys": 60,         # evaluating the lab's Verilog model
+    "kpex": 900,         # klayout-pex, the second extractor (about 6 s a cell)
     "other": 1800,       # any other tool run through harness.common.run
 }
 

@@ -45,7 +45,7 @@ def extract(gds: Path, topcell: str, run_dir: Path | None = None) -> PexResult:
            "--2.5D", "--mode", "RC", "--threads", str(THREADS), "--out-dir", str(run_dir / "out"),
            "--out-netlist", str(netlist)]
     t0 = time.monotonic()
-    status = run(cmd, run_dir, log, timeout=900)
+    status = run(cmd, run_dir, log, tool="kpex")
     seconds = time.monotonic() - t0
     tail = log.read_text(errors="replace")[-2000:] if log.exists() else ""
     if status != 0 or not netlist.is_file() or netlist.stat().st_size == 0:
