@@ -16,6 +16,7 @@ TOOL_SECONDS = {
     "spice": 600,        # one ngspice deck (about 1 s in grading; Liberty and study decks longer)
     "yosys": 60,         # evaluating the lab's Verilog model
     "kpex": 900,         # klayout-pex, the second extractor (about 6 s a cell)
+    "orfs": 7200,        # one whole ORFS flow of the block (make block: 1673 s on a loaded machine)
     "other": 1800,       # any other tool run through harness.common.run
 }
 

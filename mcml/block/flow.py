@@ -67,7 +67,7 @@ def run_flow(design: Design, work: Path | None = None) -> FlowRun:
     start = time.monotonic()
     rc = run(["make", "-C", str(orfs_flow()), f"DESIGN_CONFIG={design.config.resolve()}",
               f"WORK_HOME={work}"], work, work / "make.log",
-             env={"PDK": PLATFORM, "OMP_NUM_THREADS": "1", "NUM_CORES": str(CORES)})
+             env={"PDK": PLATFORM, "OMP_NUM_THREADS": "1", "NUM_CORES": str(CORES)}, tool="orfs")
     result = FlowRun(work, time.monotonic() - start)
     if rc != 0 or not result.gds.is_file():
         tail = (work / "make.log").read_text(errors="replace")[-3000:]
