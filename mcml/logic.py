@@ -120,9 +120,11 @@ def unate(ds: dict, toggled: str, output: str | None = None) -> str:
 def sensitising_hold(ds: dict, toggled: str, output: str | None = None) -> dict[str, int]:
     """Values of the other inputs under which `output` (the first by default) changes when
     `toggled` does; all-ones first, so a buffer-like input keeps the old default of 1."""
+    others = [n for n in inputs_of(ds) if n != toggled]
+    if not others:
+        return {}                     # one input: nothing to hold (study cells state no function)
     funcs = functions(ds)
     out = output or next(iter(funcs))
-    others = [n for n in inputs_of(ds) if n != toggled]
     for bits in itertools.product((1, 0), repeat=len(others)):
         hold = dict(zip(others, bits))
         if truth(ds, {**hold, toggled: 0})[out] != truth(ds, {**hold, toggled: 1})[out]:

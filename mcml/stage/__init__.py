@@ -11,4 +11,4 @@
 Two-level series-gated stacks (AND2, XOR2, MUX2, the latch) are in series.py.
 """
 from .sizes import StageSizes, size_stage_drawn   # noqa: F401
-from .buffer import draw_buffer, finish            # noqa: F401
+from .buffer import buffer_cdl, draw_buffer, finish   # noqa: F401

@@ -23,19 +23,20 @@ def finish(layout: db.Layout, cell: db.Cell, pins: dict) -> None:
 
 
 def draw_loads(layout: db.Layout, cell: db.Cell, sz: StageSizes, pins: dict, risers: dict,
-               pin_y: tuple) -> None:
+               pin_y: tuple, pin_access: bool = True) -> None:
     if sz.load != "pmos":
         draw_res_loads(layout, cell, sz, pins, risers, pin_y)
     elif sz.load_over:
         draw_pmos_loads_over(layout, cell, sz, pins, risers, pin_y)
     else:
-        draw_pmos_loads_beside(layout, cell, sz, pins, risers, pin_y)
+        draw_pmos_loads_beside(layout, cell, sz, pins, risers, pin_y, pin_access)
 
 
-def draw_buffer(layout: db.Layout, cell: db.Cell, sz: StageSizes) -> None:
-    """Z_P follows A_P: MN1 (gate A_P) pulls Z_N down, MN2 (gate A_N) pulls Z_P down."""
+def draw_buffer(layout: db.Layout, cell: db.Cell, sz: StageSizes, pin_access: bool = True) -> None:
+    """Z_P follows A_P: MN1 (gate A_P) pulls Z_N down, MN2 (gate A_N) pulls Z_P down.
+    pin_access=False: a cell never placed (study points) may run Metal2 over its pins."""
     pins, risers, pin_y = draw_nmos_half(layout, cell, sz)
-    draw_loads(layout, cell, sz, pins, risers, pin_y)
+    draw_loads(layout, cell, sz, pins, risers, pin_y, pin_access)
     finish(layout, cell, pins)
 
 

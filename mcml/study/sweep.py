@@ -99,7 +99,7 @@ def build_point(load: str, i_ss: float, out: Path, cdl_of=None) -> Point:
     # at every I_SS, so the load is scaled by eqs. 3-4 alone, never trimmed to fit
     sz = stage.size_stage_drawn(i_ss, SWING, NM, load, graded=None, pmos_over=False)
     layout = new_layout()
-    stage.draw_buffer(layout, layout.create_cell(name), sz)
+    stage.draw_buffer(layout, layout.create_cell(name), sz, pin_access=False)   # never placed
     gds, cdl = d / f"{name}.gds", d / f"{name}.cdl"
     layout.write(str(gds))
     cdl.write_text((cdl_of or stage.buffer_cdl)(name, sz))
