@@ -12,7 +12,7 @@ import time
 from pathlib import Path
 
 from .common import BUILD, run
-from .pex import PexError, PexResult, _expected_ports, _gds_top_cells, parse_netlist
+from .pex import PexError, PexResult, checked_input, parse_netlist
 
 THREADS = 3     # the machine is shared: kpex's default is 32 threads
 
@@ -28,13 +28,7 @@ def kpex_exe() -> str:
 
 def extract(gds: Path, topcell: str, run_dir: Path | None = None) -> PexResult:
     """kpex --2.5D --mode RC into run_dir/<cell>_kpex.spice (subckt <cell>)."""
-    gds = Path(gds).resolve()
-    if not gds.is_file():
-        raise PexError(f"GDS file not found: {gds}")
-    tops, layout = _gds_top_cells(gds)
-    if layout.cell(topcell) is None:
-        raise PexError(f"cell {topcell!r} is not in {gds.name} (top cells: {', '.join(tops)})")
-    expected = _expected_ports(layout, topcell)
+    gds, expected = checked_input(gds, topcell)
     run_dir = Path(run_dir or BUILD / "kpex" / topcell).resolve()
     if run_dir.exists():
         shutil.rmtree(run_dir)

@@ -180,18 +180,24 @@ def _run_magic(gds: Path, topcell: str, run_dir: Path, resistance: bool) -> tupl
     return netlist, log
 
 
-def extract(gds: Path, topcell: str, run_dir: Path | None = None,
-            resistance: bool = True) -> PexResult:
-    """C-only (resistance=False) or R+C extraction of topcell into run_dir/<cell>_pex.spice.
-    R+C also leaves Magic's own extresist netlist in run_dir/rc/ and the C-only one in
-    run_dir/c/ (the module docstring says why both are needed)."""
+def checked_input(gds: Path, topcell: str) -> tuple[Path, set[str]]:
+    """(the GDS's absolute path, the ports the netlist must have), or PexError with the
+    reason: no such file, or no such cell in it."""
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise PexError(f"GDS file not found: {gds}")
     tops, layout = _gds_top_cells(gds)
     if layout.cell(topcell) is None:
         raise PexError(f"cell {topcell!r} is not in {gds.name} (top cells: {', '.join(tops)})")
-    expected = _expected_ports(layout, topcell)
+    return gds, _expected_ports(layout, topcell)
+
+
+def extract(gds: Path, topcell: str, run_dir: Path | None = None,
+            resistance: bool = True) -> PexResult:
+    """C-only (resistance=False) or R+C extraction of topcell into run_dir/<cell>_pex.spice.
+    R+C also leaves Magic's own extresist netlist in run_dir/rc/ and the C-only one in
+    run_dir/c/ (the module docstring says why both are needed)."""
+    gds, expected = checked_input(gds, topcell)
 
     run_dir = Path(run_dir or BUILD / "pex" / topcell).resolve()
     t0 = time.monotonic()

@@ -92,8 +92,8 @@ def draw_res_loads(layout: db.Layout, cell: db.Cell, sz: StageSizes, pins: dict,
 
 def draw_pmos_loads_beside(layout: db.Layout, cell: db.Cell, sz: StageSizes, pins: dict,
                            risers: dict, pin_y: tuple, pin_access: bool = True) -> None:
-    """MP1 (Z_N) and MP2 (Z_P) right of the NMOS half. Metal2 runs from the output pins
-    pass under MP1 without touching it."""
+    """MP1 (Z_N) and MP2 (Z_P) right of the NMOS half. Metal2 runs to their drains pass
+    under MP1 without touching it. pin_access=False: a cell never placed (study points)."""
     pen = Pen(layout, cell)
     m1b = kit.rule("M1_b")
     v_h = kit.rule("V1_a") / 2
@@ -123,31 +123,35 @@ def draw_pmos_loads_beside(layout: db.Layout, cell: db.Cell, sz: StageSizes, pin
     right = max(b.right for b in pins.values()) * T.DBU     # pins are DBU boxes
     for p in m1.each():      # NMOS half's Metal1 (the rails span the frame, not drawn yet)
         right = max(right, p.bbox().right * T.DBU)
-    # From the pins, Metal1 runs above the pin band carry Z_P (lower run) and Z_N (upper)
-    # right, past the NMOS half; there each jogs down by Via1 onto its Metal2 run under the
-    # loads. No Metal2 comes near a pin: the router's Via1 landing on it stays free.
-    if not pin_access:
-        # a cell that is never placed (study points): Metal2 straight from its pins, the
-        # shorter path; a router could not land on those pins
-        return _beside_from_pins(layout, cell, sz, pins, pin_y, y0, run_y, right)
-    m1e, m1a = kit.rule("M1_e"), kit.rule("M1_a")
-    r_lo = (pin_y[1] + m1e, pin_y[1] + m1e + m1a)
-    r_hi = (r_lo[1] + m1b, r_lo[1] + m1b + m1a)
-    pin_right = max(b.right for b in pins.values()) * T.DBU
-    jog = {"Z_P": snap_up(max(right + m1b + pad_x,
-                              pin_right + kit.rule("Mn_b") + v_h + kit.rule("Mn_c1")))}
-    jog["Z_N"] = snap_up(jog["Z_P"] + 2 * pad_x + m1b)
-    run_m1 = {"Z_P": r_lo, "Z_N": r_hi}
-    for name in ("Z_N", "Z_P"):
-        pin = pins[name]
-        xc = _snap_down(pin.center().x * T.DBU)
-        r = run_m1[name]
-        pen.box("Metal1", xc - m1a / 2, pin.top * T.DBU, xc + m1a / 2, r[1])      # riser
-        pen.box("Metal1", xc - m1a / 2, r[0], jog[name] + pad_x, r[1])            # run
-        yv = run_y[name]
-        pen.box("Metal1", jog[name] - pad_x, yv - pad_y, jog[name] + pad_x, r[1])  # jog down
-        pen.via1(jog[name], yv)
-    right = jog["Z_N"] + pad_x
+    if pin_access:
+        # From the pins, Metal1 runs above the pin band carry Z_P (lower run) and Z_N (upper)
+        # right, past the NMOS half; there each jogs down by Via1 onto its Metal2 run under
+        # the loads. No Metal2 comes near a pin: the router's Via1 landing on it stays free.
+        m1e, m1a = kit.rule("M1_e"), kit.rule("M1_a")
+        r_lo = (pin_y[1] + m1e, pin_y[1] + m1e + m1a)
+        r_hi = (r_lo[1] + m1b, r_lo[1] + m1b + m1a)
+        pin_right = max(b.right for b in pins.values()) * T.DBU
+        start = {"Z_P": snap_up(max(right + m1b + pad_x,
+                                    pin_right + kit.rule("Mn_b") + v_h + kit.rule("Mn_c1")))}
+        start["Z_N"] = snap_up(start["Z_P"] + 2 * pad_x + m1b)
+        for name, r in (("Z_N", r_hi), ("Z_P", r_lo)):
+            pin = pins[name]
+            xc = _snap_down(pin.center().x * T.DBU)
+            pen.box("Metal1", xc - m1a / 2, pin.top * T.DBU, xc + m1a / 2, r[1])      # riser
+            pen.box("Metal1", xc - m1a / 2, r[0], start[name] + pad_x, r[1])          # run
+            yv = run_y[name]
+            pen.box("Metal1", start[name] - pad_x, yv - pad_y, start[name] + pad_x, r[1])
+            pen.via1(start[name], yv)                                                # jog
+        right = start["Z_N"] + pad_x
+    else:
+        # a cell never placed (study points): Via1 in each output pin and Metal2 straight up
+        # to its run, the shorter path; a router could not land on those pins
+        start = {}
+        for name in ("Z_N", "Z_P"):
+            xc, yv = _snap_down(pins[name].center().x * T.DBU), run_y[name]
+            pen.via1(xc, pin_c)
+            pen.box("Metal2", xc - m2_h, pin_c - m2_h, xc + m2_h, yv + m2_h)
+            start[name] = xc
     riser_l = d_own.left - m1b - 2 * pad_x                    # own x of the VBP riser's left
     x = snap_up(right + m1b - riser_l)
     ends = {}
@@ -167,43 +171,6 @@ def draw_pmos_loads_beside(layout: db.Layout, cell: db.Cell, sz: StageSizes, pin
         pen.via1(xd, yv)
         ends[name] = xd
         x = snap_up(xd + pad_x + m1b - riser_l)
-    for name in ("Z_N", "Z_P"):     # Metal2 from the jog to the load's drain drop
+    for name in ("Z_N", "Z_P"):     # Metal2 from the jog (or pin) to the load's drain drop
         yv = run_y[name]
-        pen.box("Metal2", jog[name] - m2_h, yv - m2_h, ends[name] + m2_h, yv + m2_h)
-
-
-def _beside_from_pins(layout, cell, sz, pins, pin_y, y0, run_y, right) -> None:
-    """The loads beside, reached by Via1 in each output pin and a Metal2 run (study cells)."""
-    pen = Pen(layout, cell)
-    m1b = kit.rule("M1_b")
-    v_h = kit.rule("V1_a") / 2
-    pad_x, pad_y = v_h + kit.rule("V1_c"), v_h + kit.rule("V1_c1")
-    m2_h = v_h + kit.rule("Mn_c")
-    lw, ll, lng = sz.load_size
-    own_d, own_p = mos_drawing("pmos", lw, ll, lng, "bottom", strap=True, tap=False)
-    d_own = own_p["D"][0]
-    pin_c = _snap_down((pin_y[0] + pin_y[1]) / 2)
-    riser_l = d_own.left - m1b - 2 * pad_x
-    x = snap_up(right + m1b - riser_l)
-    ends = {}
-    for name in ("Z_N", "Z_P"):
-        t = db.DCplxTrans(x, y0)
-        p = draw_mos(layout, cell, "pmos", lw, ll, lng, "bottom", strap=True, tap=False, trans=t)
-        sp, dp, gp = p["S"][0], p["D"][0], p["G"][0]
-        pen.box("Metal1", sp.left, sp.bottom, sp.right, T.VDD_RAIL_Y)
-        xr = x + riser_l + pad_x
-        pen.box("Metal1", xr - pad_x, gp.bottom, gp.left, gp.top)
-        pen.box("Metal1", xr - pad_x, gp.bottom, xr + pad_x, T.VBP_Y + pad_y)
-        pen.via1(xr, T.VBP_Y)
-        xd = dp.right + m1b + pad_x
-        pen.box("Metal1", dp.left, dp.bottom, xd + pad_x, dp.top)
-        yv = run_y[name]
-        pen.box("Metal1", xd - pad_x, min(dp.bottom, yv - pad_y), xd + pad_x, max(dp.top, yv + pad_y))
-        pen.via1(xd, yv)
-        ends[name] = xd
-        x = snap_up(xd + pad_x + m1b - riser_l)
-    for name in ("Z_N", "Z_P"):
-        xc, yv = _snap_down(pins[name].center().x * T.DBU), run_y[name]
-        pen.via1(xc, pin_c)
-        pen.box("Metal2", xc - m2_h, pin_c - m2_h, xc + m2_h, yv + m2_h)
-        pen.box("Metal2", xc - m2_h, yv - m2_h, ends[name] + m2_h, yv + m2_h)
+        pen.box("Metal2", start[name] - m2_h, yv - m2_h, ends[name] + m2_h, yv + m2_h)

@@ -21,7 +21,7 @@ import yaml
 import re
 
 from ..bench import _bias, _pairs, delay_deck, logic_deck
-from ..cells import build_cell, entry, load_cell, new_layout
+from ..cells import load_cell, new_layout
 from ..logic import truth
 from ..harness.common import BUILD
 from ..harness.corners import CORNERS
@@ -41,10 +41,7 @@ def datasheet(name: str) -> dict:
 
 
 def build_gds(name: str, out: Path) -> Path:
-    return build_cell(entry(name), out.parent) if out.stem == name else _build_as(name, out)
-
-
-def _build_as(name: str, out: Path) -> Path:
+    """The cell as its folder draws it, written to `out` (top cell `name`)."""
     layout = new_layout()
     load_cell(name).build(layout)
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -13,6 +13,7 @@ import yaml
 from mcml import kit, template as T
 from mcml.bench import _pairs
 from mcml.stage.series_checks import CELLS, build_gds
+from tests.cases.views_damage import labels_renamed, labels_swapped
 
 
 def series_cells() -> list[str]:
@@ -46,35 +47,20 @@ def _texts(layout: db.Layout, cell: db.Cell):
 
 
 def inputs_swapped(src: Path, out: Path, a: str, b: str) -> Path:
-    """Labels of inputs a and b exchanged (both polarities): the gate sees a where b was."""
-    layout = db.Layout()
-    layout.read(str(src))
-    _, texts = _texts(layout, layout.top_cell())
-    swap = {}
-    for pol in ("_P", "_N"):
-        swap[a + pol], swap[b + pol] = b + pol, a + pol
-    for s in texts:
-        if s.text.string in swap:
-            t = s.text
-            t.string = swap[t.string]
-            s.text = t
-    layout.write(str(out))
-    return out
+    """The labels of input pairs a and b exchanged (both polarities)."""
+    return labels_renamed(src, _top(src), {a + "_P": b + "_P", b + "_P": a + "_P",
+                                           a + "_N": b + "_N", b + "_N": a + "_N"}, out)
 
 
 def outputs_swapped(src: Path, out: Path) -> Path:
     """Z_P and Z_N labels exchanged: the cell computes the complement of its datasheet."""
+    return labels_swapped(src, _top(src), "Z_P", "Z_N", out)
+
+
+def _top(src: Path) -> str:
     layout = db.Layout()
     layout.read(str(src))
-    _, texts = _texts(layout, layout.top_cell())
-    swap = {"Z_P": "Z_N", "Z_N": "Z_P"}
-    for s in texts:
-        if s.text.string in swap:
-            t = s.text
-            t.string = swap[t.string]
-            s.text = t
-    layout.write(str(out))
-    return out
+    return layout.top_cell().name
 
 
 def inner_node_cut(src: Path, out: Path) -> Path:

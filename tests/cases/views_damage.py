@@ -94,17 +94,22 @@ def only_contact_removed(gds: Path, cell: str, out: Path) -> tuple[Path, str]:
     raise ValueError(f"{cell}: no GatPoly with a single contact")
 
 
-def labels_swapped(gds: Path, cell: str, a: str, b: str, out: Path) -> Path:
-    """Swap the pin names a and b (text and the .pin shapes stay where they are)."""
+def labels_renamed(gds: Path, cell: str, names: dict[str, str], out: Path) -> Path:
+    """Rename pin labels by `names` (text and the .pin shapes stay where they are)."""
     layout, top = _flat(gds, cell)
     for metal in ("Metal1", "Metal2"):
         for s in _texts(layout, top, metal):
             t = s.text
-            if t.string in (a, b):
-                t.string = b if t.string == a else a
+            if t.string in names:
+                t.string = names[t.string]
                 s.text = t
     layout.write(str(out))
     return out
+
+
+def labels_swapped(gds: Path, cell: str, a: str, b: str, out: Path) -> Path:
+    """Swap the pin names a and b."""
+    return labels_renamed(gds, cell, {a: b, b: a}, out)
 
 
 def inner_node_cut(gds: Path, cell: str, out: Path, pad: float = 0.05) -> tuple[Path, str]:
