@@ -13,7 +13,9 @@ TOOL_SECONDS = {
     "drc": 300,          # the kit's run_drc.py (about 30 s on a reference)
     "lvs": 180,          # the kit's run_lvs.py (about 7 s)
     "extraction": 120,   # Magic R+C extraction (under 1 s)
-    "spice": 600,        # one ngspice deck (about 1 s in grading; Liberty and study decks longer)
+    "spice": 600,        # one ngspice deck in grading, reports and studies (about 1 s in grading)
+    "characterisation": 3600,  # one Liberty deck, nine DUTs of a cell (mcml_buf_pmos_4 went
+                               # past 600 s with eight test workers sharing the cores)
     "yosys": 60,         # evaluating the lab's Verilog model
     "kpex": 900,         # klayout-pex, the second extractor (about 6 s a cell)
     "orfs": 7200,        # one whole ORFS flow of the block (make block: 1673 s on a loaded machine)

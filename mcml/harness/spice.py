@@ -104,9 +104,9 @@ def _place_spiceinit(run_dir: Path) -> None:
     os.replace(tmp, target)
 
 
-def run_deck(deck: str, run_dir: Path, name: str) -> SpiceResult:
+def run_deck(deck: str, run_dir: Path, name: str, tool: str = "spice") -> SpiceResult:
     """Write deck to run_dir/name.cir and run `ngspice -b` there with the kit's .spiceinit,
-    within the spice limit of mcml/limits.py."""
+    within the limit of `tool` in mcml/limits.py."""
     from .common import ToolTimeout, run_bounded
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -116,7 +116,7 @@ def run_deck(deck: str, run_dir: Path, name: str) -> SpiceResult:
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     t0 = time.monotonic()
     try:
-        status, log = run_bounded([kit.require_tool("ngspice"), "-b", cir.name], "spice",
+        status, log = run_bounded([kit.require_tool("ngspice"), "-b", cir.name], tool,
                                   cwd=run_dir, env=env, stdout=subprocess.PIPE,
                                   stderr=subprocess.STDOUT, text=True)
     except ToolTimeout as err:
@@ -133,12 +133,8 @@ def run_deck(deck: str, run_dir: Path, name: str) -> SpiceResult:
     return SpiceResult(name, not reason, measures, log, reason, failed, seconds, run_dir)
 
 
-def _run_job(job) -> SpiceResult:
-    deck, run_dir, name = job
-    return run_deck(deck, Path(run_dir), name)
-
-
-def run_many(jobs, workers: int | None = None, progress: bool = True) -> list[SpiceResult]:
+def run_many(jobs, workers: int | None = None, progress: bool = True,
+             tool: str = "spice") -> list[SpiceResult]:
     """Run (deck, run_dir, name) jobs over all cores; results come back in job order.
     Threads suffice: each job is its own ngspice process (OMP_NUM_THREADS=1 each)."""
     jobs = list(jobs)
@@ -148,7 +144,8 @@ def run_many(jobs, workers: int | None = None, progress: bool = True) -> list[Sp
     results: list[SpiceResult | None] = [None] * len(jobs)
     t0 = time.monotonic()
     with ThreadPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
-        futures = {pool.submit(_run_job, job): i for i, job in enumerate(jobs)}
+        futures = {pool.submit(run_deck, deck, Path(run_dir), name, tool): i
+                   for i, (deck, run_dir, name) in enumerate(jobs)}
         for done, fut in enumerate(as_completed(futures), 1):
             i = futures[fut]
             results[i] = fut.result()

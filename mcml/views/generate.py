@@ -50,7 +50,7 @@ def generate(entries: list[CellEntry] | None = None, out_dir: Path | None = None
             j = liberty.lab_jobs(ds, pex[e.name], corner, work / "spice" / e.name)
             spans[(e.name, corner)] = (len(jobs), len(jobs) + len(j))
             jobs += j
-    results = spice.run_many(jobs, progress=False)
+    results = spice.run_many(jobs, progress=False, tool="characterisation")
     print(f"views: characterisation ({len(jobs)} ngspice decks) in "
           f"{time.monotonic() - t1:.1f}s", file=log)
 

@@ -470,7 +470,7 @@ def resimulate(ds: dict, pex: PexResult, corner: str, pin: str, related: str, na
     """A fresh ngspice run of one arc at one slew and load; the value in ns."""
     jobs = lab_jobs(ds, pex, corner, run_dir, (slew,), (load,))
     pairs = bench._pairs(ds["pins"]["inputs"])
-    results = [spice.run_deck(*job) for job in jobs]
+    results = [spice.run_deck(*job, tool="characterisation") for job in jobs]
     char = lab_char(ds, None, corner, results[:len(pairs)] + results[len(pairs):], (slew,), (load,))
     arc = next(a for a in char.arcs if a.pin == pin and a.related == related)
     return getattr(arc, name)[0][0]

@@ -84,19 +84,25 @@ def verilog_with_buffer(good: Path, net: str, out: Path, cell: str = "sg13g2_buf
 
 def gds_without_line(good: Path, top: str, y_um: float, out: Path) -> Path:
     """The merged GDS with the top cell's Metal2 shapes inside the bias line centred on
-    y_um removed: one row's line gone, its cells cut off from the grid."""
+    y_um removed, and the Via2 stacks that drop the straps onto it: one row's line gone, its
+    cells cut off from the grid. (A strap's Via2 left in place still lands on the bias track
+    of one of our cells lying under the strap, and ties the row to the grid.)"""
     layout = db.Layout()
     layout.read(str(good))
     cell = layout.cell(top)
-    m2 = layout.layer(*kit.layer("Metal2"))
     half = template.BIAS_WIDTH / 2
     band = db.DBox(-1e6, y_um - half, 1e6, y_um + half).to_itype(layout.dbu)
-    gone = [s for s in cell.shapes(m2).each() if band.contains(s.bbox().p1) and band.contains(s.bbox().p2)
-            and s.bbox().height() > 0]
+    m2 = layout.layer(*kit.layer("Metal2"))
+    gone = [s for s in cell.shapes(m2).each() if band.contains(s.bbox().p1)
+            and band.contains(s.bbox().p2) and s.bbox().height() > 0]
     if not gone:
         raise ValueError(f"no Metal2 line at y {y_um} in {good}")
     for s in gone:
         cell.shapes(m2).erase(s)
+    # the flow's via stacks (cells VIA_via2_3_*, ...) that drop the straps onto that line
+    for inst in [i for i in cell.each_inst() if i.cell.name.startswith("VIA_via2_")
+                 and band.contains(i.bbox().p1) and band.contains(i.bbox().p2)]:
+        inst.delete()
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
     return out
