@@ -18,10 +18,12 @@ CORES = int(os.environ.get("MCML_BLOCK_CORES", "2"))
 
 
 def orfs_flow() -> Path:
-    """The ORFS flow folder: $ORFS_FLOW, else the install on the project's machines."""
-    flow = Path(os.environ.get("ORFS_FLOW", "/opt/orfs/flow"))
+    """The ORFS flow folder: $FLOW_HOME, as OpenROAD-flow-scripts' own env.sh sets it."""
+    if not os.environ.get("FLOW_HOME"):
+        raise kit.KitError("FLOW_HOME is not set (the OpenROAD-flow-scripts flow folder)")
+    flow = Path(os.environ["FLOW_HOME"])
     if not (flow / "Makefile").is_file():
-        raise kit.KitError(f"no OpenROAD-flow-scripts at {flow} (set ORFS_FLOW)")
+        raise kit.KitError(f"no OpenROAD-flow-scripts at FLOW_HOME={flow}")
     return flow
 
 
