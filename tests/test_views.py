@@ -96,7 +96,6 @@ def test_lef_matches_gds(regen, name):
     assert (macro.cls, macro.site) == ("CORE", T.SITE_NAME)
     for bias in T.BIAS_PINS:
         assert {layer for layer, _ in macro.pins[bias].rects} == {"Metal2"}, bias
-    assert "OBS" in lef.read_text()
     assert lefmod.compare_lef_gds(lef, gds / f"{name}.gds", name) == []
 
 
@@ -108,6 +107,15 @@ def test_lef_pin_moved_is_caught(regen, tmp_path):
     bad.write_text(damage.lef_pin_moved((VIEWS / e.name / f"{e.name}.lef").read_text(), pin))
     problems = lefmod.compare_lef_gds(bad, gds / f"{e.name}.gds", e.name)
     assert any(p.startswith(f"pin {pin} on ") for p in problems), problems
+
+
+def test_lef_obs_removed_is_caught(regen, tmp_path):
+    _, gds = regen
+    e = (LAB_CELLS or CELLS)[0]
+    bad = tmp_path / f"{e.name}.lef"
+    bad.write_text(damage.lef_obs_removed((VIEWS / e.name / f"{e.name}.lef").read_text()))
+    problems = lefmod.compare_lef_gds(bad, gds / f"{e.name}.gds", e.name)
+    assert any("not covered by a pin or OBS" in p for p in problems), problems
 
 
 # --- DRC: alone, arrayed with itself (N / FS rows), beside the kit's cells ----------------
@@ -145,7 +153,7 @@ def test_lvs_clean_and_damage_caught(regen, name):
     # with an output: the labels move, the devices do not.
     a, z = ds["pins"]["inputs"][0], ds["pins"]["outputs"][0]
     cases = {
-        "contact": damage.only_contact_removed(gds / f"{name}.gds", name, OUT / "bad_cont.gds")[0],
+        "contact": damage.gate_contacts_removed(gds / f"{name}.gds", name, OUT / "bad_cont.gds")[0],
         "swap": damage.labels_swapped(gds / f"{name}.gds", name, a, z, OUT / "bad_swap.gds"),
         "cut": damage.inner_node_cut(gds / f"{name}.gds", name, OUT / "bad_cut.gds")[0],
     }

@@ -78,11 +78,12 @@ class LefMacro:
     site: str = ""
     symmetry: str = ""
     pins: dict[str, LefPin] = field(default_factory=dict)
+    obs: list[tuple[str, tuple[float, float, float, float]]] = field(default_factory=list)
 
 
 def read_lef(path: Path) -> dict[str, LefMacro]:
-    """Macros of a LEF file: class, size, site, symmetry and pin rectangles (enough
-    for our checks; not a general LEF parser)."""
+    """Macros of a LEF file: class, size, site, symmetry, pin and obstruction
+    rectangles (enough for our checks; not a general LEF parser)."""
     macros: dict[str, LefMacro] = {}
     macro = pin = None
     layer = ""
@@ -123,6 +124,8 @@ def read_lef(path: Path) -> dict[str, LefMacro]:
         elif key == "RECT" and pin is not None and not in_obs:
             x0, y0, x1, y1 = map(float, words[1:5])
             pin.rects.append((layer, (x0, y0, x1, y1)))
+        elif key == "RECT" and in_obs:
+            macro.obs.append((layer, tuple(map(float, words[1:5]))))
     return macros
 
 
@@ -149,8 +152,10 @@ def gds_pins(layout: db.Layout, cell: db.Cell) -> dict[str, dict[str, db.Region]
 
 
 def compare_lef_gds(lef: Path, gds: Path, cell: str) -> list[str]:
-    """Named differences between the LEF pins of `cell` and its GDS pin shapes;
-    empty when every pin is on the same layers with the same outline."""
+    """Named differences between the LEF pins of `cell` and its GDS pin shapes, and
+    metal the LEF leaves open; empty when every pin is on the same layers with the
+    same outline and every other metal shape lies under an obstruction (a router
+    would otherwise wire over it)."""
     macros = read_lef(lef)
     if cell not in macros:
         return [f"LEF has no macro {cell}"]
@@ -178,4 +183,14 @@ def compare_lef_gds(lef: Path, gds: Path, cell: str) -> list[str]:
                 b = diff.bbox()
                 problems.append(f"pin {name} on {metal} differs from GDS near "
                                 f"({b.left * template.DBU:.3f}, {b.bottom * template.DBU:.3f})")
+    covered: dict[str, list] = {}
+    for layer, rect in macros[cell].obs + [r for p in got.values() for r in p.rects]:
+        covered.setdefault(layer, []).append(rect)
+    for metal in PIN_METALS:
+        drawn = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer(metal)))).merged()
+        open_metal = drawn - _region(covered.get(metal, []))
+        if not open_metal.is_empty():
+            b = open_metal.bbox()
+            problems.append(f"{metal} not covered by a pin or OBS near "
+                            f"({b.left * template.DBU:.3f}, {b.bottom * template.DBU:.3f})")
     return problems

@@ -22,6 +22,13 @@ def lef_pin_moved(lef_text: str, pin: str, dy: float = 0.1) -> str:
     return lef_text.replace(block, moved)
 
 
+def lef_obs_removed(lef_text: str) -> str:
+    """The OBS block dropped: the cell's inner metal is left open to the router."""
+    cut = re.sub(r"\n\s*OBS\b.*?\n\s*END\b(?=\s*\n)", "", lef_text, count=1, flags=re.S)
+    assert cut != lef_text, "LEF has no OBS block"
+    return cut
+
+
 def liberty_value_scaled(lib_text: str, cell: str, pin: str, related: str, table: str,
                          i: int, j: int, factor: float = 0.5) -> str:
     """values[i][j] of one table of one arc multiplied by factor (e.g. a delay halved)."""
@@ -76,22 +83,24 @@ def _texts(layout, cell, metal):
     return [s for s in cell.shapes(layout.layer(*kit.layer(f"{metal}.text"))).each() if s.is_text()]
 
 
-def only_contact_removed(gds: Path, cell: str, out: Path) -> tuple[Path, str]:
-    """Remove a contact that is the only one on its GatPoly polygon (a gate left
-    floating). Returns the GDS and where it was."""
+def gate_contacts_removed(gds: Path, cell: str, out: Path) -> tuple[Path, str]:
+    """Remove every contact of the GatPoly polygon with the fewest contacts (a gate
+    left floating; drive 2/4 gates have several). Returns the GDS and where it was."""
     layout, top = _flat(gds, cell)
     cont_layer = layout.layer(*kit.layer("Cont"))
     conts = db.Region(top.shapes(cont_layer))
-    for poly in sorted(_region(layout, top, "GatPoly").merged().each(), key=lambda p: p.bbox().p1):
-        hit = conts.interacting(db.Region(poly))
-        if hit.count() == 1:
-            c = list(hit.each())[0]
-            for s in list(top.shapes(cont_layer).each()):
-                if s.bbox() == c.bbox():
-                    top.shapes(cont_layer).erase(s)
-            layout.write(str(out))
-            return out, f"contact at {c.bbox().center()}"
-    raise ValueError(f"{cell}: no GatPoly with a single contact")
+    contacted = [(conts.interacting(db.Region(p)), p)
+                 for p in _region(layout, top, "GatPoly").merged().each()]
+    contacted = [(hit, p) for hit, p in contacted if hit.count() > 0]
+    if not contacted:
+        raise ValueError(f"{cell}: no contacted GatPoly")
+    hit, poly = min(contacted, key=lambda hp: (hp[0].count(), hp[1].bbox().p1.x, hp[1].bbox().p1.y))
+    boxes = {c.bbox() for c in hit.each()}
+    for s in list(top.shapes(cont_layer).each()):
+        if s.bbox() in boxes:
+            top.shapes(cont_layer).erase(s)
+    layout.write(str(out))
+    return out, f"{hit.count()} contacts of the gate at {poly.bbox().center()}"
 
 
 def labels_renamed(gds: Path, cell: str, names: dict[str, str], out: Path) -> Path:
