@@ -60,9 +60,10 @@ block: setup
 block-full: setup
 	$(PY) -m mcml.cli block --full
 
-# make corners LAB=lab1: the extracted reference at tt/ss/ff/sf/fs x -40/27/125 C -> reports/
+# make corners [LAB=lab1]: the extracted reference of one lab (default: every lab) at every
+# cornerMOSlv x cornerRES section x -40/27/125 C, JOBS simulations at a time -> reports/
 corners: setup
-	$(PY) -m mcml.reports.corners $(or $(LAB),lab1)
+	$(PY) -m mcml.reports.corners $(or $(LAB),all) --jobs $(JOBS)
 
 # Lab 2 study: I_SS sweep of extracted cells, the delay model fit, reports/lab2.md, build/lab2/*.png
 lab2-study: setup
@@ -79,7 +80,7 @@ pex-check: setup
 extraction-reports: setup
 	$(PY) -m mcml.cli views
 	$(PY) -m mcml.reports.lab1
-	$(PY) -m mcml.reports.corners lab1
+	$(PY) -m mcml.reports.corners all --jobs $(JOBS)
 	$(PY) -m mcml.reports.pex
 
 test: setup

@@ -33,6 +33,18 @@ _SKEWED = {
 
 TEMPERATURES = (-40, 27, 125)   # degrees C
 
+# The supply each cornerMOSlv.lib section is run at (the kit's Liberty pairs slow devices
+# with 1.08 V and fast with 1.32 V); the resistor corner does not move the supply.
+MOS_SUPPLY = {"mos_tt": VDD_NOMINAL, "mos_ss": VDD_LOW, "mos_ff": VDD_HIGH,
+              "mos_sf": VDD_NOMINAL, "mos_fs": VDD_NOMINAL}
+RES_SECTIONS = ("res_typ", "res_bcs", "res_wcs")   # cornerRES.lib
+
+
+def corner_matrix() -> list[Corner]:
+    """Every cornerMOSlv x cornerRES combination, named e.g. 'ss_bcs', at its MOS supply."""
+    return [Corner(f"{mos.removeprefix('mos_')}_{res.removeprefix('res_')}", mos, res, vdd)
+            for mos, vdd in MOS_SUPPLY.items() for res in RES_SECTIONS]
+
 
 def all_mos_corners() -> list[Corner]:
     """tt, ss, ff, sf, fs, each with its matching resistor section and supply."""

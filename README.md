@@ -25,9 +25,9 @@ tool stops `make` with one line that names it.
 | `.venv/bin/mcml-grade lab1 FOLDER --out DIR --jobs N` | grade a class (files or folders of `.gds`): `DIR/class.md`, `class.csv` and each student's JSON and JUnit; reruns skip unchanged submissions (`--force` to regrade); limits in `mcml/limits.py`, see `reports/grading.md` |
 | `make bench-grading` | class-run throughput on 2 and 3 cores into `reports/grading.md` (a benchmark, not a test) |
 | `make views` | LEF and Liberty of every row cell into `views/` (committed; a test checks they regenerate byte for byte) |
-| `make corners LAB=lab1` | the extracted reference at tt/ss/ff/sf/fs x -40/27/125 C into `reports/` |
+| `make corners [LAB=lab1]` | the extracted reference of a lab (default every lab) at every cornerMOSlv (tt/ss/ff/sf/fs, at its supply) x cornerRES (typ/bcs/wcs) section x -40/27/125 C into `reports/<lab>_corners.md` and `.csv` |
 | `make pex-check` | every cell extracted by Magic (gates) and klayout-pex: `reports/pex.md` (per-net C, t_PD, swing, C_in from both) and the tests that bound their agreement |
-| `make extraction-reports` | everything resting on the extraction in one command: views, `reports/lab1.md`, lab 1 corners, `reports/pex.md` |
+| `make extraction-reports` | everything resting on the extraction in one command: views, `reports/lab1.md`, every lab's corners, `reports/pex.md` |
 | `make lab2-study` | lab 2's I_SS sweep and the fitted delay model: `reports/lab2.md`, plots in `build/lab2/` |
 | `make block` | delay lines of every logic cell between kit flip-flops, placed by the global placer and routed with OpenROAD-flow-scripts on our VBN/VBP grid; routing, bias-grid, no-buffer, DRC, LVS and STA checks; the CI size, `reports/block_ci.md` |
 | `make block-full` | the same with at least 96 MCML instances; `reports/block.md` |
