@@ -67,7 +67,7 @@ corners: setup
 
 # Lab 2 study: I_SS sweep of extracted cells, the delay model fit, reports/lab2.md, build/lab2/*.png
 lab2-study: setup
-	$(PY) -m mcml.study.report
+	$(PY) -m mcml.study.report --jobs $(JOBS)
 
 # Every cell by Magic (gates) and klayout-pex: reports/pex.md, then the tests that bound
 # their agreement and guard Magic's R+C against the extresist double count

@@ -31,6 +31,7 @@ T_FALL = 1.5e-9        # ... and low here
 T_STOP = 2.5e-9
 T_STEP = 1e-12
 SETTLE = (0.25e-9, 0.05e-9)   # level windows: from this long before an edge to this long before
+RIPPLE = 0.5e-3        # V: level moves below this that are not exponential count as settled
 AMP_GAIN = 100.0       # replica loop error amplifier (ideal) ...
 AMP_POLE_RC = (1e3, 1e-12)    # ... and its pole, R and C: 1 ns, slow against nothing in the DC op
 
@@ -123,12 +124,15 @@ def _hold_nets(ds: dict, inputs: list[str], skip: str, vdd: float, tag: str) -> 
 
 
 def delay_deck(datasheet: dict, dut_netlist: Path, corner: Corner, temp: float,
-               toggled: str | None = None) -> str:
+               toggled: str | None = None, stretch: float = 1.0) -> str:
     """Fan-out-of-one bench for the arc from input pair `toggled` (default the first) to
     the first output; the other inputs sensitise it. Chain: ideal 30 ps source -> driver stage -> DUT -> load stage
     -> second load stage (so the load stage has its own realistic load). All four are the
-    same netlist. Only the DUT has its own VDD/VSS ammeters."""
+    same netlist. Only the DUT has its own VDD/VSS ammeters. stretch: every time of the
+    bench (edges, stop) multiplied, for a stage too slow to settle in the standard one;
+    the level windows stay just before each edge (settle_residual says if they settled)."""
     ds, vdd = datasheet, corner.vdd
+    t_rise, t_fall, t_stop = T_RISE * stretch, T_FALL * stretch, T_STOP * stretch
     cell = ds["cell"]
     ports = read_subckt_ports(Path(dut_netlist), cell)
     inputs, outputs = _pairs(ds["pins"]["inputs"]), _pairs(ds["pins"]["outputs"])
@@ -138,10 +142,10 @@ def delay_deck(datasheet: dict, dut_netlist: Path, corner: Corner, temp: float,
     lines = _header(ds, dut_netlist, corner, temp, "delay bench")
     lines += _bias(ds, vdd)
     lines += ["* ideal differential source, MCML levels, 30 ps edges",
-              f"Vinp srcp 0 PWL(0 {lo} {T_RISE} {lo} {T_RISE + EDGE} {hi} "
-              f"{T_FALL} {hi} {T_FALL + EDGE} {lo})",
-              f"Vinn srcn 0 PWL(0 {hi} {T_RISE} {hi} {T_RISE + EDGE} {lo} "
-              f"{T_FALL} {lo} {T_FALL + EDGE} {hi})",
+              f"Vinp srcp 0 PWL(0 {lo} {t_rise} {lo} {t_rise + EDGE} {hi} "
+              f"{t_fall} {hi} {t_fall + EDGE} {lo})",
+              f"Vinn srcn 0 PWL(0 {hi} {t_rise} {hi} {t_rise + EDGE} {lo} "
+              f"{t_fall} {lo} {t_fall + EDGE} {hi})",
               "Vmdd vdd vdd_dut 0   ; DUT supply ammeter", "Vmss vss_dut 0 0    ; DUT tail ammeter"]
     chain = [("drv", "src", "in", "vdd", "0"), ("dut", "in", "z", "vdd_dut", "vss_dut"),
              ("ld1", "z", "z1", "vdd", "0"), ("ld2", "z1", "z2", "vdd", "0")]
@@ -154,16 +158,19 @@ def delay_deck(datasheet: dict, dut_netlist: Path, corner: Corner, temp: float,
             nets[f"{o}_P"], nets[f"{o}_N"] = (f"{z}p", f"{z}n") if o == out \
                 else (f"{name}_{o.lower()}_p", f"{name}_{o.lower()}_n")
         lines.append(_stage(name, cell, ports, nets))
-    # Differential crossings: DUT input (in) and output (z); T_RISE/T_FALL bound each edge.
+    # Differential crossings: DUT input (in) and output (z); t_rise/t_fall bound each edge.
     pre, post = SETTLE
-    lines += [f".tran {T_STEP} {T_STOP}", ".control", "run",
+    lines += [f".tran {T_STEP} {t_stop}", ".control", "run",
               "let vin = v(inp) - v(inn)", "let vout = v(zp) - v(zn)",
-              f"meas tran d1 trig vin val=0 cross=1 td={T_RISE} targ vout val=0 cross=1 td={T_RISE}",
-              f"meas tran d2 trig vin val=0 cross=1 td={T_FALL} targ vout val=0 cross=1 td={T_FALL}",
-              f"meas tran after1 avg vout from={T_FALL - pre} to={T_FALL - post}",
-              f"meas tran z_a avg v(zp) from={T_FALL - pre} to={T_FALL - post}",
-              f"meas tran z_b avg v(zp) from={T_STOP - pre} to={T_STOP - post}",
+              f"meas tran d1 trig vin val=0 cross=1 td={t_rise} targ vout val=0 cross=1 td={t_rise}",
+              f"meas tran d2 trig vin val=0 cross=1 td={t_fall} targ vout val=0 cross=1 td={t_fall}",
+              f"meas tran after1 avg vout from={t_fall - pre} to={t_fall - post}",
+              f"meas tran z_a avg v(zp) from={t_fall - pre} to={t_fall - post}",
+              f"meas tran z_b avg v(zp) from={t_stop - pre} to={t_stop - post}",
               "meas tran i_dd avg i(vmdd)", "meas tran i_tail avg i(vmss)",
+              # three samples of each level: how far it still is from settling (settle_residual)
+              *[f"meas tran {k}{j} find v(zp) at={t - pre + j * (pre - post) / 2}"
+                for k, t in (("za", t_fall), ("zb", t_stop)) for j in range(3)],
               # the output edge after the input's rise is a rising one for a non-inverting cell
               "if after1 > 0", "let tpd_lh = d1", "let tpd_hl = d2", "else",
               "let tpd_lh = d2", "let tpd_hl = d1", "end",
@@ -173,6 +180,29 @@ def delay_deck(datasheet: dict, dut_netlist: Path, corner: Corner, temp: float,
               f"let power = abs(i_dd) * {vdd}",
               "print tpd_lh tpd_hl tpd swing i_ss power", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def settle_residual(measures: dict) -> float | None:
+    """How far (V) the DUT's output still was from its final level at the end of the
+    slower of the two level windows of delay_deck: three equally spaced samples of an
+    exponential settling give the remaining distance by Aitken's delta-squared,
+    d2^2 / (d1 - d2). None when a sample is missing; inf when the level moves away or
+    does not slow down by more than RIPPLE (not a settling exponential)."""
+    worst = 0.0
+    for k in ("za", "zb"):
+        v = [measures.get(f"{k}{j}") for j in range(3)]
+        if None in v:
+            return None
+        d1, d2 = v[1] - v[0], v[2] - v[1]
+        if d1 * d2 <= 0 or abs(d2) >= abs(d1):
+            # not a settling exponential: a ripple far below the swing is settled, else not
+            small = max(abs(d1), abs(d2))
+            if small > RIPPLE:
+                return float("inf")
+            worst = max(worst, small)
+            continue
+        worst = max(worst, d2 * d2 / (abs(d1) - abs(d2)))
+    return worst
 
 
 VECTOR_TIME = 1e-9     # each logic vector is held this long; sampled in its last 0.2 ns

@@ -1,12 +1,13 @@
 """Lab 2: the rppd-load reference (its DRC/LVS are in test_cells.py; here CDL vs generator, R_D from the measured
 sheet resistance), damaged copies caught, the skeleton failing what it leaves undone, and
 the study's fit and pipeline."""
+import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from mcml import labs, sizing
+from mcml import bench, labs, sizing
 from mcml.harness.common import BUILD
 from mcml.harness.lvs import run_lvs
 from mcml.study import model, sheet, sweep
@@ -133,3 +134,36 @@ def test_study_pipeline_end_to_end():
     from mcml.study.report import series_from_rows
     r = model.fit(series_from_rows(rows), sweep.SWING, sweep.C_L)
     assert all(np.isfinite(v) for v in r["values"].values())
+
+
+# -- settling and the PMOS load's tau_RD (issue 15) ---------------------------------------
+def _levels(tau: float, left: float, dt: float = 0.1e-9) -> dict:
+    """Three samples 0.1 ns apart of a level still `left` V from final at the first one."""
+    return {f"{k}{j}": 1.2 - left * math.exp(-j * dt / tau) for k in ("za", "zb") for j in range(3)}
+
+
+def test_settle_residual_passes_a_settled_level():
+    res = bench.settle_residual(_levels(tau=20e-12, left=0.01))
+    assert res is not None and res < sweep.SETTLED * sweep.SWING
+
+
+def test_settle_residual_finds_a_slow_level():
+    """A level with a 300 ps time constant 50 mV short is not settled (damaged input)."""
+    m = _levels(tau=300e-12, left=0.05)
+    res = bench.settle_residual(m)
+    assert res > sweep.SETTLED * sweep.SWING
+    left = 0.05 * math.exp(-2 * 0.1e-9 / 300e-12)      # the true distance at the last sample
+    assert res == pytest.approx(left, rel=1e-6)
+    m["zb1"] = m["zb0"] - 0.01                          # a level moving both ways
+    assert bench.settle_residual(m) == math.inf
+    del m["za2"]
+    assert bench.settle_residual(m) is None
+
+
+def test_tau_pmos_fit_recovers_its_shape():
+    i = np.geomspace(8e-6, 300e-6, 14)
+    tau = model.tau_pmos(i, 12e-12, 15e-6, 1.7)
+    f = model.fit_tau_pmos(i, tau, 15e-6)
+    assert f["tau0"] == pytest.approx(12e-12) and f["k"] == pytest.approx(1.7)
+    flat = model.fit_tau_pmos(i, np.full(len(i), 12e-12), 15e-6)     # no rise below I_SSmin
+    assert flat["k"] == pytest.approx(0.0, abs=1e-9)
