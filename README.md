@@ -28,7 +28,7 @@ tool stops `make` with one line that names it.
 | `make corners [LAB=lab1]` | the extracted reference of a lab (default every lab) at every cornerMOSlv (tt/ss/ff/sf/fs, at its supply) x cornerRES (typ/bcs/wcs) section x -40/27/125 C into `reports/<lab>_corners.md` and `.csv` |
 | `make pex-check` | every cell extracted by Magic (gates) and klayout-pex: `reports/pex.md` (per-net C, t_PD, swing, C_in from both) and the tests that bound their agreement |
 | `make extraction-reports` | everything resting on the extraction in one command: views, `reports/lab1.md`, every lab's corners, `reports/pex.md` |
-| `make lab2-study` | lab 2's I_SS sweep and the fitted delay model: `reports/lab2.md`, plots in `build/lab2/` |
+| `make lab2-study` | lab 2's I_SS sweep (every point settled before it is measured; the PMOS load below I_SSmin by VBP and by length, its tau_RD measured per point) and the fitted delay model: `reports/lab2.md` with the errors per scenario and what limits them; plots (t_PD/PDP with LP/PE/HS, tau_RD, the three scenarios) in `build/lab2/`; exits 1 when the paper's model does not describe the points |
 | `make block` | delay lines of every logic cell between kit flip-flops, placed by the global placer and routed with OpenROAD-flow-scripts on our VBN/VBP grid; routing, bias-grid, no-buffer, DRC, LVS and STA checks; the CI size, `reports/block_ci.md` |
 | `make block-full` | the same with at least 96 MCML instances; `reports/block.md` |
 | `.venv/bin/python -m mcml.reports.lab1` | `reports/lab1.md`: lab 1 beside `sg13g2_buf_1`, power crossover plot in `build/reports/` |
