@@ -5,7 +5,8 @@ import pytest
 from mcml import cells, logic
 from mcml.grader.function import input_vectors, logical_outputs, verilog_expected
 
-NAMES = [e.name for e in cells.LOGIC_CELLS + cells.DRAFT_CELLS]
+# combinational cells: a sequential cell's function is a clocked sequence (tests/test_lab3.py)
+NAMES = [e.name for e in cells.LOGIC_CELLS + cells.DRAFT_CELLS if e.kind == "combinational"]
 
 
 def _model(cell: cells.Cell) -> list[dict[str, int]]:

@@ -45,6 +45,11 @@ class Pair:
     drains: tuple[str, str]
 
 
+def cross_coupled(drains: tuple[str, str]) -> Pair:
+    """A latch's hold pair: each device's gate on the other's drain (positive feedback)."""
+    return Pair(gates=(drains[1], drains[0]), drains=drains)
+
+
 @dataclass(frozen=True)
 class Direct:
     """X2 wired straight to one output net."""
@@ -314,8 +319,10 @@ def _two_pairs(st: _Stage, lower: tuple[str, str], left: Pair, right: Pair) -> N
     st.tab(low_devs[0], -1, st.m1e, st.pin_high, lower[0])
     r = st.tab(low_devs[1], +1, st.m1e, st.pin_high, lower[1])
     ur_devs, Ur = st.pair_at(st.ox_after(r.right * T.DBU, st.m1e))
-    st.tab(ur_devs[0], -1, st.m1e, st.pin_high, right.gates[0])
-    tab_r = st.tab(ur_devs[1], +1, st.gap_mid, st.pin_low, right.gates[1])
+    # a cross-coupled U_r (latch hold pair): its gate tabs join the outputs, no pins
+    hold = right == cross_coupled((inner, outer))
+    tab_l = st.tab(ur_devs[0], -1, st.m1e, st.pin_high, right.gates[0] + "#hold" * hold)
+    tab_r = st.tab(ur_devs[1], +1, st.gap_mid, st.pin_low, right.gates[1] + "#hold" * hold)
     st.strap(st.lo, L.src, x0=min(tail_pads))                  # S
     st.strap(st.mid, [*Ul.src, *L.dl])                         # X1
     st.strap(st.mid, [*L.dr, *Ur.src])                         # X2
@@ -341,6 +348,14 @@ def _two_pairs(st: _Stage, lower: tuple[str, str], left: Pair, right: Pair) -> N
     # outer net: a -> HI -> MP_a's drain; inner net: b -> LO -> MP_b's drain
     st.strap(st.hi, [a, da])
     st.strap(st.lo, [b, db_])
+    if hold:   # outer gate: its tab up to a Via1 on HI, which runs on to a; inner on LO
+        for name, tab, track in ((outer, tab_l, st.hi), (inner, tab_r, st.lo)):
+            st.pins.pop(name + "#hold")
+            xc, yc = tab.center().x * T.DBU, st.vc(track)
+            pen.box("Metal1", xc - st.pad_half, tab.bottom * T.DBU, xc + st.pad_half,
+                    yc + st.v1 / 2 + kit.rule("V1_c1"))
+            pen.via1(xc, yc)
+        st.strap(st.hi, [], x0=tab_l.center().x * T.DBU, x1=a.center().x)
     st.pin_on(da, outer, st.pin_low)
     st.pin_on(db_, inner, st.pin_low)
     st.finish(outer_right)

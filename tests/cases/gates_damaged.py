@@ -17,11 +17,14 @@ from tests.cases.views_damage import labels_renamed, labels_swapped
 
 
 def series_cells() -> list[str]:
-    """Every cell folder drawn by the series generator (its cell.py names LOWER)."""
+    """Every combinational cell folder drawn by the series generator (its cell.py names
+    LOWER); the sequential ones (the latch) have their own checks (tests/test_lab3.py)."""
     out = []
     for folder in sorted(CELLS.iterdir()):
         f = folder / "cell.py"
-        if f.is_file() and "mcml.stage.series" in f.read_text():
+        if (f.is_file() and "mcml.stage.series" in f.read_text()
+                and yaml.safe_load((folder / "datasheet.yaml").read_text())["kind"]
+                == "combinational"):
             out.append(folder.name)
     return out
 
