@@ -16,6 +16,7 @@ Differential signals use the MCML levels: high = VDD, low = VDD - swing.
 """
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 from . import logic
@@ -230,4 +231,113 @@ def logic_deck(datasheet: dict, dut_netlist: Path, corner: Corner, temp: float,
             lines.append(f"meas tran vd_{o.lower()}_{i} avg vd_{o.lower()} "
                          f"from={t1 - 0.2e-9} to={t1 - 0.02e-9}")
     lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# --- clocked benches (kind: sequential) ------------------------------------------------
+# The datasheet's `clock` names the clock pair and when the cell takes D: a latch is
+# `transparent: high` (follows D while CLK_P is high), a flip-flop `edge: rising`.
+# Every input pair is driven by an ideal 30 ps source through a stage of the bench's
+# driver cell, and every output loads a driver-cell stage which loads another (fan-out of
+# one, as delay_deck). The driver cell is the DUT's own cell, or the latch named by
+# bench.stage (a flip-flop cannot be held transparent): held transparent (CLK high) it is
+# a buffer. The first load is the netlist under test; the source drivers and the second
+# load are the driver cell's hand-written CDL (schematic): an extracted latch carries about
+# 3300 coupling capacitors, and five of them made one 14 ns run take 7 minutes.
+SEQ_SAMPLE = (0.2e-9, 0.02e-9)   # a level is averaged from this long before a phase's end to this
+
+
+def clock_of(ds: dict) -> tuple[str, str]:
+    """(clock base name, 'high' | 'rising'): how the cell takes its data input."""
+    c = ds["clock"]
+    mode = c.get("transparent") or c.get("edge")
+    if mode not in ("high", "rising"):
+        raise ValueError(f"{ds['cell']}: clock must say transparent: high or edge: rising")
+    return c["pin"], mode
+
+
+def data_of(ds: dict) -> str:
+    """The one data input (every input pair but the clock)."""
+    clk = clock_of(ds)[0]
+    data = [p for p in _pairs(ds["pins"]["inputs"]) if p != clk]
+    if len(data) != 1:
+        raise ValueError(f"{ds['cell']}: the clocked benches drive one data input, not {data}")
+    return data[0]
+
+
+def _pwl_bits(events: list[tuple[float, int]], hi: float, lo: float, neg: bool) -> str:
+    """PWL of a differential half: bit (or its complement for N) at each event time."""
+    pts, level = [], None
+    for t, bit in events:
+        v = (lo if bit else hi) if neg else (hi if bit else lo)
+        if level is None:
+            pts.append(f"0 {v}")
+        elif v != level:
+            pts += [f"{t} {level}", f"{t + EDGE} {v}"]
+        level = v
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def _driver_stage(ds: dict, dut_netlist: Path) -> tuple[dict, Path, list[str]]:
+    """(datasheet, schematic netlist file beside the DUT's, ports) of the cell that drives
+    and loads the DUT; its schematic subcircuit is named <cell>_sch."""
+    from .cells import load_cell
+    from .harness.netlist import cdl_to_xdevices
+    name = ds.get("bench", {}).get("stage") or ds["cell"]
+    cell = load_cell(name)
+    path = Path(dut_netlist).resolve().parent / f"{name}_sch.spice"
+    text = cdl_to_xdevices(cell.cdl.read_text())
+    text = re.sub(rf"(?im)^(\.subckt\s+){name}\b", rf"\g<1>{name}_sch", text)
+    path.write_text(text)
+    return cell.datasheet, path, read_subckt_ports(path, f"{name}_sch")
+
+
+def clocked_deck(datasheet: dict, dut_netlist: Path, corner: Corner, temp: float,
+                 chains: dict[str, dict[str, list[tuple[float, int]]]], t_stop: float,
+                 measures: list[str], step: float = T_STEP) -> str:
+    """One DUT per chain tag, its input pairs driven by `chains[tag][base]` = [(t, bit)]
+    (bit from t on). Nets: <tag><in>p/n at the DUT's inputs, <tag><out>p/n at its
+    outputs, <tag>i_tail the DUT's tail ammeter. `measures` are .control lines."""
+    ds, vdd = datasheet, corner.vdd
+    cell = ds["cell"]
+    ports = read_subckt_ports(Path(dut_netlist), cell)
+    sds, snet, sports = _driver_stage(ds, dut_netlist)
+    sclk, smode = clock_of(sds)
+    if smode != "high":
+        raise ValueError(f"bench.stage {sds['cell']} must be a latch (transparent: high)")
+    sdata = data_of(sds)
+    souts = _pairs(sds["pins"]["outputs"])
+    hi, lo = _levels(ds, vdd)
+    lines = _header(ds, dut_netlist, corner, temp, "clocked bench")
+    lines.append(f".include {snet.resolve()}")
+    first_load = (cell, ports) if sds["cell"] == cell else (f"{sds['cell']}_sch", sports)
+    lines += _bias(ds, vdd)
+    lines += [f"Vclkhi sclk_p 0 {hi}   ; driver stages held transparent",
+              f"Vclklo sclk_n 0 {lo}"]
+
+    def stage(name: str, a: str, z: str, subckt=(f"{sds['cell']}_sch", sports)) -> str:
+        nets = {f"{sdata}_P": f"{a}p", f"{sdata}_N": f"{a}n", f"{sclk}_P": "sclk_p",
+                f"{sclk}_N": "sclk_n", "VBN": "vbn", "VBP": "vbp", "VDD": "vdd", "VSS": "0"}
+        for k, o in enumerate(souts):
+            nets[f"{o}_P"], nets[f"{o}_N"] = (f"{z}p", f"{z}n") if k == 0 \
+                else (f"{name}_{o.lower()}_p", f"{name}_{o.lower()}_n")
+        return _stage(name, subckt[0], subckt[1], nets)
+
+    inputs, outputs = _pairs(ds["pins"]["inputs"]), _pairs(ds["pins"]["outputs"])
+    for tag, waves in chains.items():
+        nets = {"VBN": "vbn", "VBP": "vbp", "VDD": "vdd", "VSS": f"{tag}vss"}
+        lines.append(f"V{tag}mss {tag}vss 0 0   ; DUT tail ammeter")
+        for name in inputs:
+            src = f"{tag}s{name.lower()}"
+            lines += [f"V{tag}{name}p {src}p 0 {_pwl_bits(waves[name], hi, lo, False)}",
+                      f"V{tag}{name}n {src}n 0 {_pwl_bits(waves[name], hi, lo, True)}",
+                      stage(f"{tag}drv{name.lower()}", src, f"{tag}{name.lower()}")]
+            nets[f"{name}_P"], nets[f"{name}_N"] = f"{tag}{name.lower()}p", f"{tag}{name.lower()}n"
+        for o in outputs:
+            q = f"{tag}{o.lower()}"
+            nets[f"{o}_P"], nets[f"{o}_N"] = f"{q}p", f"{q}n"
+            lines += [stage(f"{tag}ld1{o.lower()}", q, f"{q}l1", first_load),
+                      stage(f"{tag}ld2{o.lower()}", f"{q}l1", f"{q}l2")]
+        lines.append(_stage(f"{tag}dut", cell, ports, nets))
+    lines += [f".tran {step} {t_stop}", ".control", "run", *measures, ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -17,6 +17,7 @@ TOOL_SECONDS = {
     "characterisation": 3600,  # one Liberty deck, nine DUTs of a cell (mcml_buf_pmos_4 went
                                # past 600 s with eight test workers sharing the cores)
     "yosys": 60,         # evaluating the lab's Verilog model
+    "verilog": 60,       # iverilog + vvp: a sequential cell's Verilog model on its sequence
     "kpex": 900,         # klayout-pex, the second extractor (about 6 s a cell)
     "orfs": 7200,        # one whole ORFS flow of the block (make block: 1673 s on a loaded machine)
     "other": 1800,       # any other tool run through harness.common.run

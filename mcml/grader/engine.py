@@ -9,6 +9,8 @@ datasheet's kind picks the levels (LEVELS_BY_KIND). A combinational cell gets:
   swing      single-ended swing at every datasheet condition vs target and tolerance
   delay      fan-out-of-one delay of every input-to-output arc at every condition vs the
              datasheet max_tpd and the reference's
+A sequential cell (latch, flip-flop) gets the same first four, then function, swing and
+timing from the clocked benches (mcml/grader/sequential.py).
 
 A level that cannot run because one it needs failed is 'not run' and never passes.
 """
@@ -29,10 +31,12 @@ from .shared import unique_dir
 
 PASS, FAIL, NOT_RUN = "pass", "fail", "not run"
 LEVELS = ("template", "drc", "lvs", "extraction", "function", "swing", "delay")
-# Kinds still to come (sequential, oscillator, bias, converter) add their own tuples here.
-LEVELS_BY_KIND = {"combinational": LEVELS}
+# sequential: function from a clocked sequence, swing, clock-to-Q/setup/hold (sequential.py)
+SEQUENTIAL_LEVELS = ("template", "drc", "lvs", "extraction", "function", "swing", "timing")
+# Kinds still to come (oscillator, bias, converter) add their own tuples here.
+LEVELS_BY_KIND = {"combinational": LEVELS, "sequential": SEQUENTIAL_LEVELS}
 NEEDS = {"extraction": ("lvs",), "function": ("extraction",),
-         "swing": ("extraction",), "delay": ("extraction",)}
+         "swing": ("extraction",), "delay": ("extraction",), "timing": ("extraction",)}
 
 
 @dataclass
@@ -158,6 +162,36 @@ class Grader:
                                               self.jobs, self.progress)
         return LevelResult("function", PASS if ok else FAIL, detail, evidence)
 
+    # -- sequential levels: function and swing share one clocked run ---------------
+    def _sequence(self) -> dict:
+        from .sequential import run_sequence
+        if not hasattr(self, "_seq_run"):
+            self._seq_run = run_sequence(self.lab, self.netlist, self.workdir / "sequence",
+                                         self.jobs, self.progress)
+        return self._seq_run
+
+    def level_seq_function(self) -> LevelResult:
+        from .sequential import judge_function
+        ok, detail, problems = judge_function(self._sequence())
+        return LevelResult("function", PASS if ok else FAIL, detail,
+                           {"problems": problems, "expected": self._sequence()["expected"]})
+
+    def level_seq_swing(self) -> LevelResult:
+        from .sequential import judge_swing
+        ok, detail, rows = judge_swing(self.ds, self._sequence())
+        return LevelResult("swing", PASS if ok else FAIL, detail,
+                           {"swings": rows, "i_ss": [(r["corner"], r["temp"], r["i_ss"])
+                                                     for r in self._sequence()["rows"]]})
+
+    def level_timing(self) -> LevelResult:
+        from .sequential import judge_timing, measure_timing
+        rows = measure_timing(self.lab, self.netlist, self.workdir / "timing", self.jobs,
+                              self.progress)
+        ok, detail, problems = judge_timing(self.ds, rows)
+        return LevelResult("timing", PASS if ok else FAIL, detail,
+                           {"rows": rows, "problems": problems,
+                            "limits": self.ds["targets"].get("timing")})
+
     def level_swing_delay(self) -> tuple[LevelResult, LevelResult]:
         from .performance import check_performance
         return check_performance(self.lab, self.netlist, self.workdir / "perf",
@@ -182,13 +216,15 @@ class Grader:
             blocked = self._blocked(name)
             if blocked:
                 self.results[name] = LevelResult(name, NOT_RUN, blocked)
-                if name == "swing":
+                if name == "swing" and "delay" in self.levels:
                     self.results["delay"] = LevelResult("delay", NOT_RUN, blocked)
                 continue
             self.progress(f"{self.cell}: {name} ...")
             t0 = time.time()
             try:
-                if name in ("swing", "delay"):
+                if self.lab.kind == "sequential" and name in ("function", "swing"):
+                    self.results[name] = getattr(self, f"level_seq_{name}")()
+                elif name in ("swing", "delay"):
                     self.results["swing"], self.results["delay"] = self.level_swing_delay()
                 else:
                     self.results[name] = getattr(self, f"level_{name}")()
@@ -251,9 +287,10 @@ def grade_all(names: list[str] | None = None) -> int:
     for v in verdicts:
         print(v.table())
     print()
-    print("| lab | cell | " + " | ".join(LEVELS) + " | overall |")
-    print("|---|---|" + "---|" * (len(LEVELS) + 1))
+    columns = [n for n in dict.fromkeys(l for k in LEVELS_BY_KIND.values() for l in k)]
+    print("| lab | cell | " + " | ".join(columns) + " | overall |")
+    print("|---|---|" + "---|" * (len(columns) + 1))
     for v in verdicts:
-        print(f"| {v.lab} | {v.cell} | " + " | ".join(v.statuses().get(n, "-") for n in LEVELS)
+        print(f"| {v.lab} | {v.cell} | " + " | ".join(v.statuses().get(n, "-") for n in columns)
               + f" | {'PASS' if v.passed else 'FAIL'} |")
     return 0 if verdicts and all(v.passed for v in verdicts) else 1

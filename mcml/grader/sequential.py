@@ -1,0 +1,353 @@
+"""Levels of kind `sequential` (latch, flip-flop) on the extracted netlist, at every
+datasheet condition, in the clocked benches of mcml/bench.py:
+
+  function  a clocked vector sequence (clock toggles at phase boundaries, D a quarter
+            phase later) against the cell's Verilog model simulated by iverilog: the latch
+            holds while CLK is low and follows D while high, the flip-flop changes only on
+            the rising edge
+  swing     the same run: at every output pin, its lowest high level minus its highest low
+            level, and the tail current, against target and tolerance
+  timing    clock-to-Q, and setup and hold found by bisection (the smallest D lead before,
+            and the smallest D stability after, the capturing clock edge at which the new
+            value is still captured), against the datasheet's per-corner limits
+
+The capturing edge is the one after which D no longer matters: the falling edge of a
+latch that is transparent while CLK is high, the rising edge of a flip-flop.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+from pathlib import Path
+
+from .. import bench, kit
+from ..harness import spice
+from ..harness.common import run_bounded
+from .function import conditions
+
+PHASE = 1e-9                 # the function sequence: one (CLK, D) pair a phase
+SEQ_STEP = 5e-12             # largest time step of the sequence (as bench.logic_deck)
+TIMING_STEP = 5e-12          # ... and of the timing decks (meas interpolates between steps)
+D_SKEW = 0.25                # D moves this fraction of a phase after the clock edge
+# (CLK, D) per phase: holds while closed, follows while open, ignores D away from an edge
+SEQUENCE = [(1, 1), (0, 1), (0, 0), (1, 0), (1, 1), (0, 1), (1, 0), (0, 0), (0, 1),
+            (1, 1), (0, 0), (1, 0), (0, 1), (1, 1)]
+
+# Timing decks: the clock rises at CLK_EDGES[0::2] and falls at CLK_EDGES[1::2]
+CLK_EDGES = (0.3e-9, 1.3e-9, 2.3e-9, 3.3e-9)
+T_TIMING = 4.5e-9
+BISECT_RANGE = (-0.5e-9, 0.9e-9)     # D offsets tried around the capturing edge
+BISECT_STEPS = 7                      # resolution (range / 2**7): 11 ps
+
+
+# --- function and swing ----------------------------------------------------------------
+def _waves(ds: dict, phases: list[tuple[int, int]]) -> dict[str, list[tuple[float, int]]]:
+    clk, data = bench.clock_of(ds)[0], bench.data_of(ds)
+    return {clk: [(i * PHASE, c) for i, (c, _) in enumerate(phases)],
+            data: [((i + D_SKEW) * PHASE if i else 0.0, d) for i, (_, d) in enumerate(phases)]}
+
+
+def verilog_sequence(verilog: Path, module: str, ds: dict, phases, outputs: list[str],
+                     workdir: Path) -> list[dict[str, int | None]]:
+    """The cell's Verilog model under the same waveforms (iverilog): each output's P pin at
+    the end of each phase (None where the model says x)."""
+    kit.require_tool("iverilog")
+    waves = _waves(ds, phases)
+    ins = [p for p in ds["pins"]["inputs"]]
+    events = sorted({t for w in waves.values() for t, _ in w})
+    tb = ["`timescale 1ps/1ps", "module tb;"]
+    tb += [f"  reg {p} = 0;" for p in ins]
+    tb += [f"  wire {p};" for p in ds["pins"]["outputs"]]
+    ports = ", ".join(f".{p}({p})" for p in ins + ds["pins"]["outputs"])
+    tb += [f"  {module} dut ({ports});", "  initial begin"]
+    schedule = []
+    for t in events:
+        for base, w in waves.items():
+            for te, bit in w:
+                if te == t:
+                    schedule.append((t, f"{base}_P = {bit}; {base}_N = {1 - bit};"))
+    for i in range(len(phases)):
+        schedule.append(((i + 1) * PHASE - 1e-12, "$display(\"S " + " ".join(
+            f"{o}=%b" for o in outputs) + "\", " + ", ".join(f"{o}_P" for o in outputs) + ");"))
+    now = 0
+    for t, stmt in sorted(schedule, key=lambda x: x[0]):
+        ps = round(t * 1e12)
+        tb.append(f"    #{ps - now} {stmt}")
+        now = ps
+    tb += ["    $finish;", "  end", "endmodule"]
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "tb.v").write_text("\n".join(tb) + "\n")
+    status, out = run_bounded(["iverilog", "-o", str(workdir / "tb.vvp"), str(workdir / "tb.v"),
+                               str(verilog)], "verilog", stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True)
+    if status == 0:
+        status, out = run_bounded(["vvp", "-n", str(workdir / "tb.vvp")], "verilog",
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if status != 0:
+        raise RuntimeError(f"iverilog could not simulate {verilog.name}: {out[-400:]}")
+    rows = []
+    for line in out.splitlines():
+        if line.startswith("S "):
+            vals = dict(kv.split("=") for kv in line[2:].split())
+            rows.append({o: (int(v) if v in "01" else None) for o, v in vals.items()})
+    if len(rows) != len(phases):
+        raise RuntimeError(f"iverilog gave {len(rows)} samples for {len(phases)} phases")
+    return rows
+
+
+def sequence_deck(ds: dict, netlist: Path, corner, temp: float, phases) -> str:
+    outputs = bench._pairs(ds["pins"]["outputs"])
+    pre, post = bench.SEQ_SAMPLE
+    meas = []
+    for i in range(len(phases)):
+        t1 = (i + 1) * PHASE
+        for o in outputs:
+            for pol in ("p", "n"):
+                meas.append(f"meas tran v_{o.lower()}{pol}_{i} avg v(s{o.lower()}{pol}) "
+                            f"from={t1 - pre} to={t1 - post}")
+    meas += ["meas tran i_tail avg i(Vsmss)", "let i_ss = abs(i_tail)", "print i_ss"]
+    return bench.clocked_deck(ds, netlist, corner, temp, {"s": _waves(ds, phases)},
+                              len(phases) * PHASE, meas, SEQ_STEP)
+
+
+def run_sequence(lab, netlist: Path, workdir: Path, jobs, progress,
+                 phases=SEQUENCE) -> dict:
+    """The clocked sequence at every condition: {'expected', 'rows'} (one row a condition
+    with each output pin's level at the end of each phase, and i_ss)."""
+    ds = lab.datasheet
+    outputs = bench._pairs(ds["pins"]["outputs"])
+    expected = verilog_sequence(lab.file("verilog"), lab.cell, ds, phases, outputs,
+                                workdir / "model")
+    conds = list(conditions(ds))
+    results = spice.run_many([(sequence_deck(ds, netlist, c, t, phases),
+                               workdir / f"{c.name}_{t}", f"seq_{c.name}_{t}")
+                              for c, t in conds], workers=jobs, progress=progress is not None)
+    rows = []
+    for (c, t), res in zip(conds, results):
+        m = res.measures
+        levels = [{f"{o}_{pol.upper()}": m.get(f"v_{o.lower()}{pol}_{i}")
+                   for o in outputs for pol in ("p", "n")} for i in range(len(phases))]
+        rows.append({"corner": c.name, "temp": t, "ok": res.ok,
+                     "error": None if res.ok else res.reason,
+                     "levels": levels, "i_ss": m.get("i_ss")})
+    return {"expected": expected, "rows": rows, "phases": phases}
+
+
+def judge_function(run: dict) -> tuple[bool, str, list[str]]:
+    problems, checked = [], 0
+    for r in run["rows"]:
+        where = f"{r['corner']} {r['temp']} C"
+        if not r["ok"]:
+            problems.append(f"{where}: simulation failed ({r['error']})")
+            continue
+        for i, (lv, exp) in enumerate(zip(r["levels"], run["expected"])):
+            for o, bit in exp.items():
+                if bit is None:
+                    continue                     # the model has no value yet (no edge seen)
+                p, n = lv[f"{o}_P"], lv[f"{o}_N"]
+                got = None if p is None or n is None else int(p > n)
+                checked += 1
+                if got != bit:
+                    c, d = run["phases"][i]
+                    problems.append(f"{where} phase {i} (CLK {c}, D {d}): {o}={got}, "
+                                    f"model says {bit}")
+    if problems:
+        more = f" (+{len(problems) - 1} more)" if len(problems) > 1 else ""
+        return False, problems[0] + more, problems
+    return True, (f"{len(run['phases'])}-phase clocked sequence x {len(run['rows'])} "
+                  f"conditions matches the Verilog model ({checked} samples)"), []
+
+
+def swings(run: dict) -> list[dict]:
+    """Per condition and output pin: lowest high level minus highest low level."""
+    out = []
+    for r in run["rows"]:
+        if not r["ok"]:
+            out.append({"corner": r["corner"], "temp": r["temp"], "pin": None, "swing": None})
+            continue
+        for o in run["expected"][0]:
+            for pol, sense in (("P", 1), ("N", 0)):
+                high, low = [], []
+                for lv, exp in zip(r["levels"], run["expected"]):
+                    if exp[o] is None or lv[f"{o}_{pol}"] is None:
+                        continue
+                    (high if exp[o] == sense else low).append(lv[f"{o}_{pol}"])
+                s = min(high) - max(low) if high and low else None
+                out.append({"corner": r["corner"], "temp": r["temp"], "pin": f"{o}_{pol}",
+                            "swing": s})
+    return out
+
+
+def judge_swing(ds: dict, run: dict) -> tuple[bool, str, list[dict]]:
+    """Every output pin's swing and the tail current at every condition within tolerance."""
+    rows = swings(run)
+    checks = [("swing", "V", 1.0, rows, "pin"),
+              ("i_ss", "uA", 1e6, run["rows"], None)]
+    problems, parts = [], []
+    for key, unit, scale, items, label in checks:
+        target, tol = ds["targets"][key], ds["tolerance"][key]
+        lo, hi = target * (1 - tol), target * (1 + tol)
+        values = [r[key] for r in items if r[key] is not None]
+        for r in items:
+            if r[key] is None or not lo <= r[key] <= hi:
+                got = "none" if r[key] is None else f"{r[key] * scale:.3f} {unit}"
+                at = f"{r[label]} " if label and r[label] else ""
+                problems.append(f"{key} {got} at {at}{r['corner']} {r['temp']} C, "
+                                f"target {target * scale:.3f} {unit} +/- {tol:.0%}")
+        if values:
+            parts.append(f"{key} {min(values) * scale:.3f} to {max(values) * scale:.3f} "
+                         f"{unit} (target {target * scale:.3f} +/- {tol:.0%})")
+    if problems:
+        more = f" (+{len(problems) - 1} more)" if len(problems) > 1 else ""
+        return False, problems[0] + more, rows
+    return True, f"{'; '.join(parts)} over {len(run['rows'])} conditions", rows
+
+
+# --- timing ------------------------------------------------------------------------------
+def capture_edge(ds: dict) -> tuple[float, float, int]:
+    """(capturing edge time, prime edge time, clock level the edge leaves) of the timing
+    decks: a latch captures on the falling edge at CLK_EDGES[3] after opening at [2], a
+    flip-flop on the rising edge at CLK_EDGES[2] after priming at [0]."""
+    mode = bench.clock_of(ds)[1]
+    return (CLK_EDGES[3], CLK_EDGES[1], 1) if mode == "high" else (CLK_EDGES[2], CLK_EDGES[0], 0)
+
+
+def _clock_wave() -> list[tuple[float, int]]:
+    return [(0.0, 0)] + [(t, 1 - k % 2) for k, t in enumerate(CLK_EDGES)]
+
+
+def timing_deck(ds: dict, netlist: Path, corner, temp: float, test: str,
+                offsets: dict[int, float]) -> str:
+    """One chain per new value (1: D rises, 0: D falls). test 'setup': D moves from old to
+    new `offset` before the capturing edge; 'hold': D is new from 0.9 ns before the edge
+    and returns to old `offset` after it; 'clk_q': D moves while the cell is closed and
+    the next opening (latch) or capturing (flip-flop) edge at CLK_EDGES[2] moves Q.
+    Prints q_<new> (the output's difference at the end) and the DUT-pin crossings."""
+    clk, data = bench.clock_of(ds)[0], bench.data_of(ds)
+    out = bench._pairs(ds["pins"]["outputs"])[0].lower()
+    edge = capture_edge(ds)[0]
+    pre, post = bench.SEQ_SAMPLE
+    chains, meas = {}, []
+    for new, off in offsets.items():
+        old, tag = 1 - new, f"c{new}"
+        if test == "setup":
+            d = [(0.0, old), (edge - off, new)]
+        elif test == "hold":
+            d = [(0.0, old), (edge - 0.9e-9, new), (edge + off, old)]
+        else:
+            edge = CLK_EDGES[2]
+            d = [(0.0, old), (edge - 0.5e-9, new)]
+        chains[tag] = {clk: _clock_wave(), data: d}
+        c, dd, q = f"{tag}{clk.lower()}", f"{tag}{data.lower()}", f"{tag}{out}"
+        meas += [f"let vc{new} = v({c}p) - v({c}n)", f"let vd{new} = v({dd}p) - v({dd}n)",
+                 f"let vq{new} = v({q}p) - v({q}n)",
+                 f"meas tran q_{new} avg vq{new} from={T_TIMING - pre} to={T_TIMING - post}",
+                 f"meas tran tc_{new} when vc{new}=0 cross=1 td={edge - 0.2e-9}"]
+        if test == "clk_q":
+            meas.append(f"meas tran tq_{new} when vq{new}=0 cross=1 td={edge}")
+        elif test == "setup":
+            meas.append(f"meas tran td_{new} when vd{new}=0 cross=1 td={edge - off - 0.1e-9}")
+        else:
+            meas.append(f"meas tran td_{new} when vd{new}=0 cross=LAST td={edge - 0.5e-9}")
+    return bench.clocked_deck(ds, netlist, corner, temp, chains, T_TIMING, meas, TIMING_STEP)
+
+
+def measure_timing(lab, netlist: Path, workdir: Path, jobs, progress,
+                   conds: list | None = None) -> list[dict]:
+    """Per condition: clock-to-Q (mean of Q rising and falling), setup and hold (worse of
+    D rising and falling, by bisection over the source offset; reported as the crossing
+    difference at the DUT's pins at the last passing offset)."""
+    ds = lab.datasheet
+    conds = conds or list(conditions(ds))
+    run = lambda decks: spice.run_many(decks, workers=jobs, progress=False)  # noqa: E731
+    rows = [{"corner": c.name, "temp": t} for c, t in conds]
+    # clock-to-Q
+    res = run([(timing_deck(ds, netlist, c, t, "clk_q", {1: 0, 0: 0}),
+                workdir / f"clkq_{c.name}_{t}", "clk_q") for c, t in conds])
+    for row, r in zip(rows, res):
+        m = r.measures
+        ds_ = [m.get(f"tq_{n}", 0) - m.get(f"tc_{n}", 0) if f"tq_{n}" in m and f"tc_{n}" in m
+               else None for n in (1, 0)]
+        row["clk_q"] = None if None in ds_ else sum(ds_) / 2
+    # setup and hold: bisection per condition and per new value, all runs of a step at once
+    lo_off, hi_off = BISECT_RANGE
+    for test in ("setup", "hold"):
+        state = {(k, n): [lo_off, hi_off, None] for k in range(len(conds)) for n in (1, 0)}
+        for step in range(BISECT_STEPS + 1):
+            # step 0 checks the bracket: hi must pass and lo must fail
+            trials = {}
+            for k, (c, t) in enumerate(conds):
+                for n in (1, 0):
+                    lo, hi, _ = state[(k, n)]
+                    trials[(k, n)] = (hi, lo) if step == 0 else ((lo + hi) / 2,)
+            decks, keys = [], []
+            for j in range(len(next(iter(trials.values())))):
+                for k, (c, t) in enumerate(conds):
+                    offs = {n: trials[(k, n)][j] for n in (1, 0)}
+                    decks.append((timing_deck(ds, netlist, c, t, test, offs),
+                                  workdir / f"{test}_{c.name}_{t}", f"{test}_{step}_{j}"))
+                    keys.append((k, j, offs))
+            for (k, j, offs), r in zip(keys, run(decks)):
+                for n, off in offs.items():
+                    q = r.measures.get(f"q_{n}")
+                    ok = q is not None and (q > 0) == bool(n)
+                    s = state[(k, n)]
+                    if step == 0:
+                        if j == 0 and not ok:
+                            s[2] = f"does not capture even {off * 1e12:.0f} ps from the edge"
+                        if j == 1 and ok and s[2] is None:
+                            s[2] = f"captures even at {off * 1e12:.0f} ps (outside the range)"
+                        if j == 0 and ok:
+                            s.append(_pin_offset(test, r.measures, n))
+                    elif ok:
+                        s[1] = off
+                        s[3:] = [_pin_offset(test, r.measures, n)]
+                    else:
+                        s[0] = off
+            if all(s[2] for s in state.values()):
+                break
+        for k, row in enumerate(rows):
+            vals, errs = [], []
+            for n in (1, 0):
+                s = state[(k, n)]
+                if s[2]:
+                    errs.append(f"D {'rising' if n else 'falling'}: {s[2]}")
+                else:
+                    vals.append(s[3] if len(s) > 3 and s[3] is not None else s[1])
+            row[test] = None if errs else max(vals)
+            row[f"{test}_error"] = "; ".join(errs) or None
+            row[f"{test}_resolution"] = (hi_off - lo_off) / 2 ** BISECT_STEPS
+    return rows
+
+
+def _pin_offset(test: str, m: dict, n: int) -> float | None:
+    """Setup: clock crossing minus D crossing at the DUT; hold: D crossing minus clock."""
+    tc, td = m.get(f"tc_{n}"), m.get(f"td_{n}")
+    if tc is None or td is None:
+        return None
+    return tc - td if test == "setup" else td - tc
+
+
+def judge_timing(ds: dict, rows: list[dict]) -> tuple[bool, str, list[str]]:
+    limits = ds["targets"].get("timing") or {}
+    problems, parts = [], []
+    for key in ("clk_q", "setup", "hold"):
+        lim = limits.get(key) or {}
+        for r in rows:
+            where = f"{r['corner']} {r['temp']} C"
+            v = r.get(key)
+            if v is None:
+                problems.append(f"{key} at {where}: not measured "
+                                f"({r.get(f'{key}_error') or 'no crossing'})")
+            elif r["corner"] not in lim:
+                problems.append(f"{key} at {where}: the datasheet states no limit")
+            elif v > lim[r["corner"]]:
+                problems.append(f"{key} {v * 1e12:.1f} ps at {where} exceeds "
+                                f"{lim[r['corner']] * 1e12:.1f} ps")
+        vals = [r[key] for r in rows if r.get(key) is not None]
+        if vals:
+            parts.append(f"{key} {min(vals) * 1e12:.1f} to {max(vals) * 1e12:.1f} ps")
+    if problems:
+        more = f" (+{len(problems) - 1} more)" if len(problems) > 1 else ""
+        return False, problems[0] + more, problems
+    return True, "; ".join(parts) + f" over {len(rows)} conditions", []
