@@ -269,21 +269,19 @@ def measure_timing(lab, netlist: Path, workdir: Path, jobs, progress,
         ds_ = [m.get(f"tq_{n}", 0) - m.get(f"tc_{n}", 0) if f"tq_{n}" in m and f"tc_{n}" in m
                else None for n in (1, 0)]
         row["clk_q"] = None if None in ds_ else sum(ds_) / 2
-    # setup and hold: bisection per condition and per new value, all runs of a step at once
+    # setup and hold: bisection per condition and per new value, all runs of a step at once.
+    # Each state: [failing offset, passing offset, error, DUT-pin offset at the passing one]
     lo_off, hi_off = BISECT_RANGE
     for test in ("setup", "hold"):
-        state = {(k, n): [lo_off, hi_off, None] for k in range(len(conds)) for n in (1, 0)}
+        state = {(k, n): [lo_off, hi_off, None, None] for k in range(len(conds)) for n in (1, 0)}
         for step in range(BISECT_STEPS + 1):
-            # step 0 checks the bracket: hi must pass and lo must fail
-            trials = {}
-            for k, (c, t) in enumerate(conds):
-                for n in (1, 0):
-                    lo, hi, _ = state[(k, n)]
-                    trials[(k, n)] = (hi, lo) if step == 0 else ((lo + hi) / 2,)
+            # step 0 checks the bracket: the passing end must pass, the failing end fail
+            tries = [1, 0] if step == 0 else [None]
             decks, keys = [], []
-            for j in range(len(next(iter(trials.values())))):
+            for j in tries:
                 for k, (c, t) in enumerate(conds):
-                    offs = {n: trials[(k, n)][j] for n in (1, 0)}
+                    offs = {n: (state[(k, n)][j] if j is not None
+                                else sum(state[(k, n)][:2]) / 2) for n in (1, 0)}
                     decks.append((timing_deck(ds, netlist, c, t, test, offs),
                                   workdir / f"{test}_{c.name}_{t}", f"{test}_{step}_{j}"))
                     keys.append((k, j, offs))
@@ -292,20 +290,14 @@ def measure_timing(lab, netlist: Path, workdir: Path, jobs, progress,
                     q = r.measures.get(f"q_{n}")
                     ok = q is not None and (q > 0) == bool(n)
                     s = state[(k, n)]
-                    if step == 0:
-                        if j == 0 and not ok:
-                            s[2] = f"does not capture even {off * 1e12:.0f} ps from the edge"
-                        if j == 1 and ok and s[2] is None:
-                            s[2] = f"captures even at {off * 1e12:.0f} ps (outside the range)"
-                        if j == 0 and ok:
-                            s.append(_pin_offset(test, r.measures, n))
+                    if j == 1 and not ok:
+                        s[2] = s[2] or f"does not capture even {off * 1e12:.0f} ps from the edge"
+                    elif j == 0 and ok:
+                        s[2] = s[2] or f"captures even at {off * 1e12:.0f} ps (outside the range)"
                     elif ok:
-                        s[1] = off
-                        s[3:] = [_pin_offset(test, r.measures, n)]
-                    else:
+                        s[1], s[3] = off, _pin_offset(test, r.measures, n)
+                    elif j is None:
                         s[0] = off
-            if all(s[2] for s in state.values()):
-                break
         for k, row in enumerate(rows):
             vals, errs = [], []
             for n in (1, 0):
@@ -313,7 +305,7 @@ def measure_timing(lab, netlist: Path, workdir: Path, jobs, progress,
                 if s[2]:
                     errs.append(f"D {'rising' if n else 'falling'}: {s[2]}")
                 else:
-                    vals.append(s[3] if len(s) > 3 and s[3] is not None else s[1])
+                    vals.append(s[3] if s[3] is not None else s[1])
             row[test] = None if errs else max(vals)
             row[f"{test}_error"] = "; ".join(errs) or None
             row[f"{test}_resolution"] = (hi_off - lo_off) / 2 ** BISECT_STEPS

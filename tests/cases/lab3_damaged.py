@@ -23,6 +23,7 @@ def good(out: Path, name: str = LATCH) -> Path:
 def d_clk_swapped(src: Path, out: Path) -> Path:
     """The D and CLK pin labels exchanged (both polarities): the clock drives the tracking
     pair and D the lower pair."""
+    out.parent.mkdir(parents=True, exist_ok=True)
     return labels_renamed(src, LATCH, {"D_P": "CLK_P", "CLK_P": "D_P",
                                        "D_N": "CLK_N", "CLK_N": "D_N"}, out)
 
