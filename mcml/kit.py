@@ -90,7 +90,7 @@ def rule(name: str) -> float:
     return float(value)
 
 
-TOOLS = ("klayout", "magic", "ngspice", "netgen", "yosys", "sta", "openroad")
+TOOLS = ("klayout", "magic", "ngspice", "netgen", "yosys", "iverilog", "sta", "openroad")
 
 
 def check_tools(names=TOOLS) -> None:

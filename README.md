@@ -11,7 +11,7 @@ from -40 to 125 C. The delay model follows `../shared/references/000_09eb028cc73
     make all     # venv + packages, tool check, build every cell, grade every reference lab
     make test    # the test suite (what .ci/run calls)
 
-Needs Python >= 3.12 for the venv (klayout-pex), `$PDK_ROOT/ihp-sg13g2`, KLayout 0.30, Magic, Netgen, ngspice and Yosys on PATH, and
+Needs Python >= 3.12 for the venv (klayout-pex), `$PDK_ROOT/ihp-sg13g2`, KLayout 0.30, Magic, Netgen, ngspice, Yosys and Icarus Verilog (sequential models) on PATH, and
 `$PYTHON_EXE` with the kit's script requirements (klayout, docopt, pandas). A missing
 tool stops `make` with one line that names it.
 
@@ -57,6 +57,10 @@ Everything generated goes into `build/` (git-ignored): GDS, extraction, waveform
   grades, what its skeleton in `tests/cases/` leaves out).
 - `labs/lab1`: MCML buffer with triode sg13_lv_pmos loads (`mcml_buf_pmos_1`; drives 2 and 4 beside it).
 - `labs/lab2`: the same buffer with an rppd (or rhigh) load (`mcml_buf_rppd_1`) and the study.
+- Lab 3 (issue 10, in progress): `mcml_latch_pmos_1`, a series-gated D latch (kind
+  `sequential`, `status: draft`: its swing after extraction is short, `reports/lab3.md`),
+  graded by name: `mcml-grade mcml_latch_pmos_1` (function from a clocked sequence
+  against the Verilog model, swing, clock-to-Q, setup and hold by bisection).
 - The KLayout library of our device PCells (and the stage generator as PCell `mcml_buf`) opens in the GUI with
   `klayout -e -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt -rm klayout/mcml_devices.py`.
 
