@@ -107,3 +107,15 @@ def test_timing_judge_needs_every_figure_within_its_limit():
     assert not S.judge_timing(ds, [dict(row, setup=120e-12)])[0]
     assert not S.judge_timing(ds, [dict(row, hold=None, hold_error="no capture")])[0]
     assert not S.judge_timing({"targets": {}}, [row])[0]       # no limit stated
+
+
+def test_the_grader_rejects_the_swapped_latch_at_lvs(good, worker_id):
+    """mcml-grade picks the sequential levels from the datasheet's kind; the D/CLK swap
+    fails LVS and every simulated level after it is not run (so none passes)."""
+    from mcml.grader.engine import FAIL, NOT_RUN, SEQUENTIAL_LEVELS, grade
+    bad = dmg.d_clk_swapped(good, OUT / worker_id / "swapped_g" / f"{LATCH}.gds")
+    v = grade(LATCH, bad, OUT / worker_id / "grade_swapped", jobs=1, progress=lambda m: None)
+    assert tuple(l.name for l in v.levels) == SEQUENTIAL_LEVELS
+    assert v.level("lvs").status == FAIL
+    assert {v.level(n).status for n in ("extraction", "function", "swing", "timing")} == {NOT_RUN}
+    assert not v.passed

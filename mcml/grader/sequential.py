@@ -41,18 +41,19 @@ BISECT_STEPS = 7                      # resolution (range / 2**7): 11 ps
 
 
 # --- function and swing ----------------------------------------------------------------
-def _waves(ds: dict, phases: list[tuple[int, int]]) -> dict[str, list[tuple[float, int]]]:
+def _waves(ds: dict, phases: list[tuple[int, int]],
+           phase: float = PHASE) -> dict[str, list[tuple[float, int]]]:
     clk, data = bench.clock_of(ds)[0], bench.data_of(ds)
-    return {clk: [(i * PHASE, c) for i, (c, _) in enumerate(phases)],
-            data: [((i + D_SKEW) * PHASE if i else 0.0, d) for i, (_, d) in enumerate(phases)]}
+    return {clk: [(i * phase, c) for i, (c, _) in enumerate(phases)],
+            data: [((i + D_SKEW) * phase if i else 0.0, d) for i, (_, d) in enumerate(phases)]}
 
 
 def verilog_sequence(verilog: Path, module: str, ds: dict, phases, outputs: list[str],
-                     workdir: Path) -> list[dict[str, int | None]]:
+                     workdir: Path, phase: float = PHASE) -> list[dict[str, int | None]]:
     """The cell's Verilog model under the same waveforms (iverilog): each output's P pin at
     the end of each phase (None where the model says x)."""
     kit.require_tool("iverilog")
-    waves = _waves(ds, phases)
+    waves = _waves(ds, phases, phase)
     ins = [p for p in ds["pins"]["inputs"]]
     events = sorted({t for w in waves.values() for t, _ in w})
     tb = ["`timescale 1ps/1ps", "module tb;"]
@@ -67,7 +68,7 @@ def verilog_sequence(verilog: Path, module: str, ds: dict, phases, outputs: list
                 if te == t:
                     schedule.append((t, f"{base}_P = {bit}; {base}_N = {1 - bit};"))
     for i in range(len(phases)):
-        schedule.append(((i + 1) * PHASE - 1e-12, "$display(\"S " + " ".join(
+        schedule.append(((i + 1) * phase - 1e-12, "$display(\"S " + " ".join(
             f"{o}=%b" for o in outputs) + "\", " + ", ".join(f"{o}_P" for o in outputs) + ");"))
     now = 0
     for t, stmt in sorted(schedule, key=lambda x: x[0]):
@@ -95,31 +96,32 @@ def verilog_sequence(verilog: Path, module: str, ds: dict, phases, outputs: list
     return rows
 
 
-def sequence_deck(ds: dict, netlist: Path, corner, temp: float, phases) -> str:
+def sequence_deck(ds: dict, netlist: Path, corner, temp: float, phases,
+                  phase: float = PHASE) -> str:
     outputs = bench._pairs(ds["pins"]["outputs"])
     pre, post = bench.SEQ_SAMPLE
     meas = []
     for i in range(len(phases)):
-        t1 = (i + 1) * PHASE
+        t1 = (i + 1) * phase
         for o in outputs:
             for pol in ("p", "n"):
                 meas.append(f"meas tran v_{o.lower()}{pol}_{i} avg v(s{o.lower()}{pol}) "
                             f"from={t1 - pre} to={t1 - post}")
     meas += ["meas tran i_tail avg i(Vsmss)", "let i_ss = abs(i_tail)", "print i_ss"]
-    return bench.clocked_deck(ds, netlist, corner, temp, {"s": _waves(ds, phases)},
-                              len(phases) * PHASE, meas, SEQ_STEP)
+    return bench.clocked_deck(ds, netlist, corner, temp, {"s": _waves(ds, phases, phase)},
+                              len(phases) * phase, meas, SEQ_STEP)
 
 
 def run_sequence(lab, netlist: Path, workdir: Path, jobs, progress,
-                 phases=SEQUENCE) -> dict:
+                 phases=SEQUENCE, phase: float = PHASE, conds: list | None = None) -> dict:
     """The clocked sequence at every condition: {'expected', 'rows'} (one row a condition
     with each output pin's level at the end of each phase, and i_ss)."""
     ds = lab.datasheet
     outputs = bench._pairs(ds["pins"]["outputs"])
     expected = verilog_sequence(lab.file("verilog"), lab.cell, ds, phases, outputs,
-                                workdir / "model")
-    conds = list(conditions(ds))
-    results = spice.run_many([(sequence_deck(ds, netlist, c, t, phases),
+                                workdir / "model", phase)
+    conds = conds or list(conditions(ds))
+    results = spice.run_many([(sequence_deck(ds, netlist, c, t, phases, phase),
                                workdir / f"{c.name}_{t}", f"seq_{c.name}_{t}")
                               for c, t in conds], workers=jobs, progress=progress is not None)
     rows = []
