@@ -161,17 +161,23 @@ def delay_deck(datasheet: dict, dut_netlist: Path, corner: Corner, temp: float,
               f"meas tran d1 trig vin val=0 cross=1 td={T_RISE} targ vout val=0 cross=1 td={T_RISE}",
               f"meas tran d2 trig vin val=0 cross=1 td={T_FALL} targ vout val=0 cross=1 td={T_FALL}",
               f"meas tran after1 avg vout from={T_FALL - pre} to={T_FALL - post}",
-              f"meas tran z_a avg v(zp) from={T_FALL - pre} to={T_FALL - post}",
-              f"meas tran z_b avg v(zp) from={T_STOP - pre} to={T_STOP - post}",
+              # both output pins: each one's own swing must meet the target (issue 9)
+              f"meas tran zp_a avg v(zp) from={T_FALL - pre} to={T_FALL - post}",
+              f"meas tran zp_b avg v(zp) from={T_STOP - pre} to={T_STOP - post}",
+              f"meas tran zn_a avg v(zn) from={T_FALL - pre} to={T_FALL - post}",
+              f"meas tran zn_b avg v(zn) from={T_STOP - pre} to={T_STOP - post}",
               "meas tran i_dd avg i(vmdd)", "meas tran i_tail avg i(vmss)",
               # the output edge after the input's rise is a rising one for a non-inverting cell
               "if after1 > 0", "let tpd_lh = d1", "let tpd_hl = d2", "else",
               "let tpd_lh = d2", "let tpd_hl = d1", "end",
               "let tpd = (tpd_lh + tpd_hl) / 2",
-              "let swing = abs(z_a - z_b)",
+              "let swing_p = abs(zp_a - zp_b)", "let swing_n = abs(zn_a - zn_b)",
+              # the pin farther from the target is the cell's swing
+              f"let swing = swing_p", f"if abs(swing_n - {ds['targets']['swing']}) > "
+              f"abs(swing_p - {ds['targets']['swing']})", "let swing = swing_n", "end",
               "let i_ss = abs(i_tail)",
               f"let power = abs(i_dd) * {vdd}",
-              "print tpd_lh tpd_hl tpd swing i_ss power", ".endc", ".end"]
+              "print tpd_lh tpd_hl tpd swing swing_p swing_n i_ss power", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -59,6 +59,21 @@ def test_a_dut_without_loads_fails_the_swing(runs):
     assert swing is None or abs(swing / target - 1) > tol, r.measures
 
 
+def test_the_swing_of_each_output_pin_is_judged():
+    """Only Z_N's load damaged: Z_P still swings as it should, Z_N does not, and the
+    cell's swing is the worse pin (issue 9: the stated swing at every output)."""
+    from tests.cases.lab1_damaged import zn_load_narrowed
+    net = schematic(zn_load_narrowed(CDL), "zn_load_narrowed")
+    r = spice.run_deck(bench.delay_deck(DS, net, CORNERS["typical"], 27),
+                       OUT / "zn_load_narrowed", "delay")
+    assert r.ok, r.reason
+    m = r.measures
+    target, tol = DS["targets"]["swing"], DS["tolerance"]["swing"]
+    assert abs(m["swing_p"] / target - 1) <= tol, m
+    assert abs(m["swing_n"] / target - 1) > tol, m
+    assert m["swing"] == m["swing_n"], m
+
+
 def test_logic_follows_the_buffer_function(runs):
     r = runs["logic"]
     assert r.ok, r.reason

@@ -26,7 +26,7 @@ def measure(lab, netlist: Path, workdir: Path, jobs, progress) -> list[dict]:
     for (arc, corner, temp), res in zip(runs, results):
         row = {"arc": arc, "corner": corner.name, "temp": temp, "ok": res.ok,
                "error": None if res.ok else res.reason}
-        for key in ("tpd", "tpd_lh", "tpd_hl", "swing", "i_ss", "power"):
+        for key in ("tpd", "tpd_lh", "tpd_hl", "swing", "swing_p", "swing_n", "i_ss", "power"):
             row[key] = res.measures.get(key)
         rows.append(row)
     return rows

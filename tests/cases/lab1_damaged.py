@@ -59,3 +59,12 @@ def cdl_with_wrong_load(out: Path) -> Path:
     text = re.sub(r"(MP\d .* W=)([\d.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) * 1.5:g}u", text)
     out.write_text(text)
     return out
+
+
+def zn_load_narrowed(cdl: str, w: str = "0.6u") -> str:
+    """The CDL with only Z_N's load made narrower: Z_N swings wider than Z_P, so a bench
+    that reads Z_P alone passes it."""
+    out = re.sub(r"^(MP\S*\s+Z_N\s.*?)W=\S+", rf"\g<1>W={w}", cdl, flags=re.M)
+    if out == cdl:
+        raise ValueError("no load on Z_N in this CDL")
+    return out
