@@ -1,6 +1,7 @@
 """mcml_nor2_pmos_1: Z = !(A | B). The AND2 drawing with every input's P/N swapped
 (!A & !B)."""
 from mcml.stage import size_stage_drawn
+from mcml.stage.sizes import DIRECT_UPPER_UNITS
 from mcml.stage.series import Direct, Pair, draw_series
 
 LOWER = ("B_N", "B_P")                          # B low steers the tail current to X1
@@ -9,7 +10,8 @@ SLOTS = (Pair(gates=("A_P", "A_N"), drains=("Z_P", "Z_N")),   # X1: A_N pulls Z_
 
 
 def sizes(targets: dict, graded: list[str]):
-    return size_stage_drawn(targets["i_ss"], targets["swing"], targets["nm"], "pmos", levels=2)
+    return size_stage_drawn(targets["i_ss"], targets["swing"], targets["nm"], "pmos", levels=2,
+                            upper_units=DIRECT_UPPER_UNITS)
 
 
 def draw(layout, cell, sz) -> None:

@@ -132,9 +132,13 @@ class _Stage:
         """Pair origin so that a tab (first_gap from x_right) fits before its first column."""
         return snap_up(x_right + first_gap + T.PIN_MIN_WIDTH + self.m1e + self.pad_half - self.c0)
 
-    def pair_at(self, ox: float) -> tuple[list[dict], Cols]:
-        pw, pl, png = self.sz["pair"]
-        shift = self.p_cols[-1].left - self.p_cols[0].left
+    def pair_at(self, ox: float, size: tuple | None = None) -> tuple[list[dict], Cols]:
+        """Two devices of `size` (default the lower pair's) sharing their middle column."""
+        pw, pl, png = size or self.sz["pair"]
+        cols = _cols(mos_ports("nmos", pw, pl, png, "bottom", strap=False, tap=False))
+        if abs(cols[0].center().x - self.c0) > 1e-6:
+            raise ValueError(f"pair {size}: its first column is not where the lower pair's is")
+        shift = cols[-1].left - cols[0].left
         y_p = round(T.NMOS_Y1 - pw / png, 3)
         devs = [draw_mos(self.layout, self.cell, "nmos", pw, pl, png, "bottom", strap=False,
                          tap=False, trans=db.DCplxTrans(ox + k * shift, y_p)) for k in range(2)]
@@ -243,11 +247,12 @@ def draw_series(layout: db.Layout, cell: db.Cell, lower: tuple[str, str],
                 slots: tuple, sz: StageSizes) -> StageSizes:
     """Draw the stage; lower = gate nets of the lower pair's left and right device (drains
     X1 and X2); slots = (what hangs on X1, what hangs on X2). Returns the drawn sizes."""
-    if (sz.upper is None or sz.upper != sz.pair or sz.pair[2] % 2
+    if (sz.upper is None or sz.pair[2] % 2 or sz.upper[2] % 2
             or sz.halves != TAIL_HALVES or not sz.load_over):
-        raise ValueError(f"the series floorplans draw levels=2 sizes with one even-ng pair "
-                         f"size on both levels, {TAIL_HALVES} tail halves and one-finger "
-                         f"loads, not {sz}")
+        raise ValueError(f"the series floorplans draw levels=2 sizes with even-ng pairs, "
+                         f"{TAIL_HALVES} tail halves and one-finger loads, not {sz}")
+    if sz.upper != sz.pair and not isinstance(slots[1], Direct):
+        raise ValueError("only the (Pair, Direct) floorplan draws an upper pair of its own size")
     st = _Stage(layout, cell, sz)
     if isinstance(slots[0], Pair) and isinstance(slots[1], Direct):
         _pair_and_direct(st, lower, *slots)
@@ -273,7 +278,7 @@ def _pair_and_direct(st: _Stage, lower: tuple[str, str], up: Pair, direct: Direc
     st.tab(low_devs[0], -1, st.m1e, st.pin_low, lower[0])
     right_l = st.tab(low_devs[1], +1, st.m1e, st.pin_high, lower[1])
     # upper pair U: its left tab (high) M1.e right of L's right tab
-    up_devs, U = st.pair_at(st.ox_after(right_l.right * T.DBU, st.m1e))
+    up_devs, U = st.pair_at(st.ox_after(right_l.right * T.DBU, st.m1e), st.sz["upper"])
     st.tab(up_devs[0], -1, st.m1e, st.pin_high, up.gates[0])
     st.tab(up_devs[1], +1, st.gap_mid, st.pin_low, up.gates[1])
     st.strap(st.lo, L.src, x0=min(tail_pads))                  # S

@@ -30,6 +30,12 @@ PMOS_FINGER_MAX = 1.0  # tallest load finger between the NWell edge and the VDD 
 # The tail stays the buffer's (VBN is shared by the row) and so do the loads (VBP).
 SERIES_LOWER_UNITS = 2
 SERIES_UPPER_UNITS = 2
+# The (Pair, Direct) cells (AND2 family) draw their upper pair 3x: at 125 C the off lower
+# device leaks into the other output (its V_GS is the upper pair's V_GS plus the lower
+# on-device's V_DS, less the input swing) and a wider upper pair lowers that V_GS; the
+# direct path's S, hence its swing at the slow corner, stays the 2x lower pair's
+# (reports/headroom.md, Decision). The two-pair floorplans keep one size on both levels.
+DIRECT_UPPER_UNITS = 3
 PAIR_TRIM = 0.05       # a pair finger may be this much narrower than sized before it splits
 LOAD_TRIM = 0.05       # a load finger over the drain may be this much narrower than sized
 RES_W_MAX = 1.0        # widest strip the NWell band holds above the Z_P run
@@ -160,11 +166,11 @@ def _res_strip(kind: str, r_d: float, graded: list[str] | None) -> tuple[float, 
 
 def size_stage_drawn(i_ss: float, swing: float, nm: float, load: str = "pmos",
                      graded: list[str] | None = None, pmos_over: bool = True,
-                     levels: int = 1) -> StageSizes:
+                     levels: int = 1, upper_units: int = SERIES_UPPER_UNITS) -> StageSizes:
     """Drawn sizes of one stage. pmos_over=False forces the loads beside the NMOS half.
     levels=2: a two-level series-gated stage on the same tail and loads; pair is the lower
     pair (SERIES_LOWER_UNITS x the ng=2 unit of the buffer's eq. 12 pair), upper the upper
-    pair (SERIES_UPPER_UNITS x). At 1.2 V one eq. 12 pair per level leaves the lower
+    pair (upper_units x, SERIES_UPPER_UNITS unless the floorplan says). At 1.2 V one eq. 12 pair per level leaves the lower
     on-device in triode (reports/headroom.md); the gain condition of eqs. 10-12 still holds
     with the wider pairs (a larger gm)."""
     if levels not in (1, 2):
@@ -188,11 +194,12 @@ def size_stage_drawn(i_ss: float, swing: float, nm: float, load: str = "pmos",
         if units != 1:
             raise ValueError("levels=2 is drawn from a one-unit (ng=2) buffer pair")
         # the same finger, trimmed (PAIR_TRIM) where the longer gate bar needs more room
-        pair_f = _pair_finger(pair_f, s.l_n, 2 * SERIES_LOWER_UNITS)
-        if pair_f is None or SERIES_UPPER_UNITS != SERIES_LOWER_UNITS:
-            raise ValueError("levels=2 draws one pair size on both levels, with a finger that fits")
+        units = max(SERIES_LOWER_UNITS, upper_units)
+        pair_f = _pair_finger(pair_f, s.l_n, 2 * units)    # one finger that fits both bars
+        if pair_f is None:
+            raise ValueError("levels=2 needs a pair finger that fits the longer gate bar")
         pair = (round(pair_f * 2 * SERIES_LOWER_UNITS, 3), s.l_n, 2 * SERIES_LOWER_UNITS)
-        upper = pair
+        upper = (round(pair_f * 2 * upper_units, 3), s.l_n, 2 * upper_units)
     tail = (round(tail_f * 2, 3), s.l_tail, 2)
     if load == "pmos":
         size, over = _pmos_load(s, pmos_over)
