@@ -14,33 +14,33 @@ the same netlist with fewer lines; `make block-full` holds at least 96 cells of 
 | item | value |
 |---|---|
 | MCML instances | 72 |
-| kit instances (without fill) / fill and decap | 28 / 526 |
-| rows holding MCML cells / rows | 29 / 30 |
-| core (um) | 118 x 118 |
-| standard-cell area (um^2) | 7758.4 |
-| utilisation | 58.2 % |
+| kit instances (without fill) / fill and decap | 27 / 572 |
+| rows holding MCML cells / rows | 30 / 31 |
+| core (um) | 120 x 120 |
+| standard-cell area (um^2) | 7925.3 |
+| utilisation | 56.6 % |
 | detailed-routing violations | 0 |
 | bias grid: every MCML VBN/VBP pin under a line of its net, lines strapped | pass |
 | kit cells blocked under the lines in the block | pass |
 | MCML nets in the routed netlist as designed (no kit buffer) | pass |
-| OpenSTA typ with SPEF: worst slack / WNS / TNS (ns) | 3.95 / 0.0 / 0.0 |
+| OpenSTA typ with SPEF: worst slack / WNS / TNS (ns) | 3.895 / 0.0 / 0.0 |
 | OpenSTA checks (Liberty bound, SPEF annotated, check_setup) | pass |
 | run_drc.py --no_density on the merged GDS | clean |
 | run_lvs.py deep vs write_cdl + kit CDL + ours | match |
-| run time: ORFS / checks / DRC / LVS / total (s) | 1673 / 1 / 74 / 15 / 1763 |
+| run time: ORFS / checks / DRC / LVS / total (s) | 1676 / 0 / 75 / 12 / 1765 |
 
 | MCML cell | instances |
 |---|---|
-| mcml_and2_pmos_1 | 12 |
 | mcml_buf_pmos_1 | 12 |
 | mcml_buf_pmos_2 | 12 |
 | mcml_buf_pmos_4 | 12 |
 | mcml_buf_rppd_1 | 12 |
+| mcml_nand2_pmos_1 | 12 |
 | mcml_nor2_pmos_1 | 12 |
 
 | kit cell (fill and decap left out) | instances |
 |---|---|
-| sg13g2_buf_1 | 3 |
+| sg13g2_buf_1 | 2 |
 | sg13g2_buf_4 | 5 |
 | sg13g2_dfrbp_1 | 6 |
 | sg13g2_dfrbpq_1 | 12 |
