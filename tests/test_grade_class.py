@@ -150,3 +150,22 @@ def test_memory_bound_holds_the_tools_too(small_class):
     rows, _ = _class_run(folder / "b", OUT / "memory_limit", limits="memory=300000000")
     row = rows["student"]
     assert row["drc"] == "fail" and "could not run" in row["reason"], row
+
+
+def test_class_table_has_the_levels_of_the_cells_kind(tmp_path):
+    """A class run of a sequential cell lists its own levels (timing, not delay): the
+    table's columns come from the datasheet's kind. A refused file is enough to show it."""
+    folder = tmp_path / "class"
+    folder.mkdir()
+    (folder / "student.gds").write_text("not a GDS\n")
+    out = tmp_path / "out"
+    proc = subprocess.run([sys.executable, "-m", "mcml.grader.cli", "mcml_latch_pmos_1",
+                           str(folder), "--out", str(out), "--jobs", "1"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert proc.returncode == 0, proc.stderr[-3000:]
+    with open(out / "class.csv") as f:
+        header = next(csv.reader(f))
+    assert header[2:-3] == list(engine.SEQUENTIAL_LEVELS), header
+    row = json.loads((out / "student" / "row.json").read_text())
+    assert set(row["statuses"]) == set(engine.SEQUENTIAL_LEVELS), row
+    assert row["outcome"] == "refused", row

@@ -28,7 +28,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from .. import labs, limits
-from .engine import FAIL, LEVELS, NOT_RUN, PASS, LevelResult, Verdict
+from .engine import FAIL, LEVELS_BY_KIND, NOT_RUN, PASS, LevelResult, Verdict
 from .shared import write_atomic
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -132,7 +132,7 @@ def _blank_verdict(lab: labs.Lab, sub: Submission, detail: str,
     their status, the level it stopped in fails, the rest did not run."""
     done = done or {}
     levels = []
-    for name in LEVELS:
+    for name in LEVELS_BY_KIND[lab.kind]:
         if name in done:
             levels.append(LevelResult(name, done[name], "(see grade.log)"))
         elif name == failed_at:
@@ -213,20 +213,22 @@ def grade_one(lab: labs.Lab, sub: Submission, out: Path, force: bool) -> Row:
     return row
 
 
-COLUMNS = ["submission", "file", *LEVELS, "overall", "seconds", "reason"]
+def columns(lab: labs.Lab) -> list[str]:
+    """The table's columns: the levels of the lab's kind (combinational, sequential, ...)."""
+    return ["submission", "file", *LEVELS_BY_KIND[lab.kind], "overall", "seconds", "reason"]
 
 
-def _cells(row: Row) -> list[str]:
-    return [row.id, row.file, *(row.statuses.get(n, NOT_RUN) for n in LEVELS),
+def _cells(lab: labs.Lab, row: Row) -> list[str]:
+    return [row.id, row.file, *(row.statuses.get(n, NOT_RUN) for n in LEVELS_BY_KIND[lab.kind]),
             PASS.upper() if row.passed else FAIL.upper(), f"{row.seconds:.0f}", row.reason]
 
 
 def write_tables(lab: labs.Lab, rows: list[Row], out: Path, wall: float) -> None:
     buf = io.StringIO()
     writer = csv.writer(buf, lineterminator="\n")
-    writer.writerow(COLUMNS)
+    writer.writerow(columns(lab))
     for row in rows:
-        writer.writerow(_cells(row))
+        writer.writerow(_cells(lab, row))
     write_atomic(out / "class.csv", buf.getvalue())
     passed = sum(r.passed for r in rows)
     graded = [r for r in rows if not r.reused]
@@ -234,9 +236,9 @@ def write_tables(lab: labs.Lab, rows: list[Row], out: Path, wall: float) -> None
              f"{len(rows) - passed} fail", "",
              f"{len(graded)} graded in this run, {len(rows) - len(graded)} unchanged since "
              f"their last verdict; wall time {wall:.0f} s.", "",
-             "| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
+             "| " + " | ".join(columns(lab)) + " |", "|" + "---|" * len(columns(lab))]
     for row in rows:
-        lines.append("| " + " | ".join(c.replace("|", "/") for c in _cells(row)) + " |")
+        lines.append("| " + " | ".join(c.replace("|", "/") for c in _cells(lab, row)) + " |")
     write_atomic(out / "class.md", "\n".join(lines) + "\n")
 
 
@@ -258,7 +260,7 @@ def run_class(lab_name: str, paths: list[Path], out: Path, jobs: int | None = No
             try:
                 row = fut.result()
             except Exception as err:   # our own fault in the class run: say it, go on
-                row = Row(sub.id, str(sub.path), "", "crashed", {n: NOT_RUN for n in LEVELS},
+                row = Row(sub.id, str(sub.path), "", "crashed", {n: NOT_RUN for n in LEVELS_BY_KIND[lab.kind]},
                           False, f"class run could not grade it: {err!r}"[:300])
             rows[sub.id] = row
             verdict = "PASS" if row.passed else f"FAIL  {row.reason}"
