@@ -1,8 +1,8 @@
 # Block: a bank of MCML delay lines placed and routed with OpenROAD-flow-scripts
 
 Written by `make block-full` (mcml/block/run.py); the routed result stays in build/block/.
-The netlist is written from mcml.cells.CELLS (mcml/block/design.py): 12
-delay lines, each a kit flip-flop (Q / Q_N) into 8 cells of ours (every logic cell
+The netlist is written from mcml.cells.CELLS (mcml/block/design.py): 8
+delay lines, each a kit flip-flop (Q / Q_N) into 12 cells of ours (every logic cell
 of the registry in turn) into one kit flip-flop per output wire. Placed by the global
 placer, no cell hand-placed; VBN/VBP from our bias grid (mcml/block/pdn.tcl). One clean
 `make` of ORFS (platform ihp-sg13g2) on 2 threads (NUM_CORES), on a shared machine:
@@ -14,32 +14,36 @@ the same netlist with fewer lines; `make block-full` holds at least 96 cells of 
 | item | value |
 |---|---|
 | MCML instances | 96 |
-| kit instances (without fill) / fill and decap | 55 / 714 |
-| rows holding MCML cells / rows | 33 / 35 |
-| core (um) | 137 x 137 |
-| standard-cell area (um^2) | 10476.3 |
-| utilisation | 58.1 % |
+| kit instances (without fill) / fill and decap | 36 / 744 |
+| rows holding MCML cells / rows | 33 / 36 |
+| core (um) | 138 x 138 |
+| standard-cell area (um^2) | 10548.9 |
+| utilisation | 56.5 % |
 | detailed-routing violations | 0 |
 | bias grid: every MCML VBN/VBP pin under a line of its net, lines strapped | pass |
 | kit cells blocked under the lines in the block | pass |
 | MCML nets in the routed netlist as designed (no kit buffer) | pass |
-| OpenSTA typ with SPEF: worst slack / WNS / TNS (ns) | 4.269 / 0.0 / 0.0 |
+| OpenSTA typ with SPEF: worst slack / WNS / TNS (ns) | 3.852 / 0.0 / 0.0 |
 | OpenSTA checks (Liberty bound, SPEF annotated, check_setup) | pass |
 | run_drc.py --no_density on the merged GDS | clean |
 | run_lvs.py deep vs write_cdl + kit CDL + ours | match |
-| run time: ORFS / checks / DRC / LVS / total (s) | 1293 / 1 / 98 / 16 / 1408 |
+| run time: ORFS / checks / DRC / LVS / total (s) | 4690 / 1 / 107 / 12 / 4810 |
 
 | MCML cell | instances |
 |---|---|
-| mcml_buf_pmos_1 | 48 |
-| mcml_buf_rppd_1 | 48 |
+| mcml_buf_pmos_1 | 16 |
+| mcml_buf_pmos_2 | 16 |
+| mcml_buf_pmos_4 | 16 |
+| mcml_buf_rppd_1 | 16 |
+| mcml_nand2_pmos_1 | 16 |
+| mcml_nor2_pmos_1 | 16 |
 
 | kit cell (fill and decap left out) | instances |
 |---|---|
-| sg13g2_buf_1 | 8 |
-| sg13g2_buf_4 | 9 |
-| sg13g2_dfrbp_1 | 12 |
-| sg13g2_dfrbpq_1 | 24 |
+| sg13g2_buf_1 | 5 |
+| sg13g2_buf_4 | 5 |
+| sg13g2_dfrbp_1 | 8 |
+| sg13g2_dfrbpq_1 | 16 |
 | sg13g2_dlygate4sd3_1 | 2 |
 
 ## Bias pins and the kit cells under the lines
