@@ -48,7 +48,7 @@ grade-cells: setup
 
 # LEF + Liberty of every cell into views/ (committed; a test checks they regenerate byte for byte)
 views: setup
-	$(PY) -m mcml.cli views
+	$(PY) -m mcml.cli views $(CELLS)
 
 # Delay lines of every logic cell between kit flip-flops, placed by the global placer on
 # our bias grid (mcml/block/pdn.tcl); routing, bias grid, MCML nets, DRC, LVS, STA.

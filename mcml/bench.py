@@ -70,7 +70,10 @@ def _bias(ds: dict, vdd: float) -> list[str]:
                  f"Iref vdd vbn {t['i_ss']}",
                  f"XMmatch vbn vdd vmatch 0 sg13_lv_nmos w={p['w']}u l={p['l']}u "
                  f"ng={p.get('ng', 1)} m=1",
-                 f"XMref vmatch vbn 0 0 {ref}"]
+                 f"XMref vmatch vbn 0 0 {ref}",
+                 # from an all-zero start both devices are off and vbn sees only Iref:
+                 # the first operating-point try is singular (drive 4 at slow 125 C)
+                 f".nodeset v(vbn)={vdd / 2}"]
     else:
         raise ValueError(f"bench.vbn must be 'mirror' or 'matched_mirror', not {b.get('vbn')!r}")
     if b.get("vbp") == "replica":

@@ -13,7 +13,8 @@ def main(argv: list[str] | None = None) -> int:
     sub.add_parser("check-tools", help="stop with one line if a tool or the kit is missing")
     sub.add_parser("cells", help="build every cell to build/gds/<cell>.gds")
     sub.add_parser("lef", help="build every cell and write build/lef/<cell>.lef with Magic")
-    sub.add_parser("views", help="write views/<cell>/ LEF and Liberty (3 corners) for every cell")
+    views = sub.add_parser("views", help="write views/<cell>/ LEF and Liberty (3 corners) for every cell")
+    views.add_argument("cells", nargs="*", help="only these cells (default: every shipped cell)")
     block = sub.add_parser("block", help="place and route the CI block with ORFS, check it, "
                            "write reports/block_ci.md")
     block.add_argument("--full", action="store_true",
@@ -35,8 +36,15 @@ def main(argv: list[str] | None = None) -> int:
             for path in write_lefs({p.stem: p for p in build_all()}).values():
                 print(path)
         elif args.command == "views":
+            from .cells import CELLS
             from .views.generate import generate
-            for paths in generate().values():
+            shipped = {e.name: e for e in CELLS}
+            unknown = [n for n in args.cells if n not in shipped]
+            if unknown:
+                print(f"mcml: no shipped cell {', '.join(unknown)} (drafts get no views)",
+                      file=sys.stderr)
+                return 2
+            for paths in generate([shipped[n] for n in args.cells] or None).values():
                 for path in paths:
                     print(path)
         elif args.command == "block":

@@ -24,7 +24,7 @@ tool stops `make` with one line that names it.
 | `make grade-cells` | every logic cell of the registry graded as its own reference |
 | `.venv/bin/mcml-grade lab1 FOLDER --out DIR --jobs N` | grade a class (files or folders of `.gds`): `DIR/class.md`, `class.csv` and each student's JSON and JUnit; reruns skip unchanged submissions (`--force` to regrade); limits in `mcml/limits.py`, see `reports/grading.md` |
 | `make bench-grading` | class-run throughput on 2 and 3 cores into `reports/grading.md` (a benchmark, not a test) |
-| `make views` | LEF and Liberty of every row cell into `views/` (committed; a test checks they regenerate byte for byte) |
+| `make views [CELLS="a b"]` | LEF and Liberty of every shipped row cell (or only the named ones) into `views/` (committed; a test checks they regenerate byte for byte) |
 | `make corners [LAB=lab1]` | the extracted reference of a lab (default every lab) at every cornerMOSlv (tt/ss/ff/sf/fs, at its supply) x cornerRES (typ/bcs/wcs) section x -40/27/125 C into `reports/<lab>_corners.md` and `.csv` |
 | `make pex-check` | every cell extracted by Magic (gates) and klayout-pex: `reports/pex.md` (per-net C, t_PD, swing, C_in from both) and the tests that bound their agreement |
 | `make extraction-reports` | everything resting on the extraction in one command: views, `reports/lab1.md`, every lab's corners, `reports/pex.md` |
@@ -51,12 +51,12 @@ Everything generated goes into `build/` (git-ignored): GDS, extraction, waveform
   tests and gradable by name, but gets no views and stays out of the block until it passes
   every level (today AND2, OR2, MUX2, XOR2 and XNOR2: the swing of one output pin after
   extraction is short at 125 C, see `reports/headroom.md`).
-- Shipped row cells: `mcml_fill_1/2/4`, `mcml_buf_pmos_1/2/4`, `mcml_buf_rppd_1`,
+- Shipped row cells: `mcml_fill_1/2/4`, `mcml_buf_pmos_1/2/4`, `mcml_buf_rppd_1/2/4`,
   `mcml_nand2_pmos_1`, `mcml_nor2_pmos_1`.
 - `labs/<lab>/`: teaching material: `lab.md` (the text) and `lab.yaml` (the cells it
   grades, what its skeleton in `tests/cases/` leaves out).
 - `labs/lab1`: MCML buffer with triode sg13_lv_pmos loads (`mcml_buf_pmos_1`; drives 2 and 4 beside it).
-- `labs/lab2`: the same buffer with an rppd (or rhigh) load (`mcml_buf_rppd_1`) and the study.
+- `labs/lab2`: the same buffer with an rppd (or rhigh) load (`mcml_buf_rppd_1`; drives 2 and 4 beside it) and the study.
 - Lab 3 (issue 10, in progress): `mcml_latch_pmos_1`, a series-gated D latch (kind
   `sequential`, `status: draft`: its swing after extraction is short, `reports/lab3.md`),
   graded by name: `mcml-grade mcml_latch_pmos_1` (function from a clocked sequence

@@ -6,6 +6,9 @@ Reference: cells/mcml_buf_rppd_1/ (a composition over the stage generator mcml/s
 in the GUI the PCell `mcml_buf` of library MCML_Devices, parameter `load`: rppd or rhigh).
 Grade: `mcml-grade lab2 your.gds` (template, DRC, LVS against mcml_buf_rppd_1.cdl, Magic
 extraction, function, swing and delay at typical and slow, -40/27/125 C).
+Drives 2 and 4 (`mcml_buf_rppd_2`, `_4`: I_SS 100 and 200 uA, the pair and tail scaled,
+R_D and so the strip length 1/2 and 1/4) are in the library for reading and for the block;
+grade one by name, e.g. `mcml-grade mcml_buf_rppd_2`.
 
 ## What to do
 1. Size R_D for the swing: R_D = swing / I_SS (000_09eb028cc732efb4.txt, eq. 1).
