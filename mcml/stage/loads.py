@@ -25,7 +25,10 @@ RES_GAP = 0.75         # between the inner heads: their pSD and EXTBlock keep pS
 
 
 def draw_pmos_loads_over(layout: db.Layout, cell: db.Cell, sz: StageSizes, pins: dict,
-                         risers: dict, pin_y: tuple) -> None:
+                         risers: dict, pin_y: tuple, mirror: bool = False) -> None:
+    """mirror=True: a current-mirror load instead of triode loads on VBP: the joined gate
+    bar takes no VBP tab, and MP1's drain (Z_N) rises into it (diode), so MP2 mirrors
+    MN1's current into Z_P (the converter's input stage, mcml/stage/converter.py)."""
     pen = Pen(layout, cell)
     m1b = kit.rule("M1_b")
     pad_half = kit.rule("V1_a") / 2 + kit.rule("V1_c")
@@ -46,8 +49,12 @@ def draw_pmos_loads_over(layout: db.Layout, cell: db.Cell, sz: StageSizes, pins:
     pen.box("pSD", psd.left * T.DBU, T.PMOS_Y0 - kit.rule("pSD_i"), psd.right * T.DBU,
             T.PMOS_Y0 + lw + kit.rule("pSD_i"))
     pen.box("Metal1", min(g1.left, g2.left), g1.bottom, max(g1.right, g2.right), g1.top)
-    pen.box("Metal1", axis - pad_half, T.VBP_Y, axis + pad_half, g1.top)
-    pen.via1(axis, T.VBP_Y)
+    if mirror:                                # MP1 diode: drain column up into the bar
+        d = mp[0]["D"][0]
+        pen.box("Metal1", d.left, d.top, d.right, g1.bottom)
+    else:
+        pen.box("Metal1", axis - pad_half, T.VBP_Y, axis + pad_half, g1.top)
+        pen.via1(axis, T.VBP_Y)
     for k, side in ((0, -1), (1, +1)):        # sources jog outwards and up to VDD
         s, g = mp[k]["S"][0], mp[k]["G"][0]
         outer = (g.left - m1b - 0.16) if side < 0 else (g.right + m1b + 0.16)

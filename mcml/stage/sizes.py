@@ -217,3 +217,38 @@ def row_bias_mismatch(sz: StageSizes, buffer: StageSizes) -> list[str]:
     if sz.bench_devices() != buffer.bench_devices():
         bad.append(f"bench devices {sz.bench_devices()} != buffer's {buffer.bench_devices()}")
     return bad
+
+
+# --- CML-to-CMOS converter (kind converter, mcml/stage/converter.py) ---------------------
+# The input stage is the buffer's NMOS half (pair, tail on VBN: the row's I_SS) with a
+# sg13_lv_pmos current mirror for load; two CMOS inverters follow. Sizes chosen on the
+# schematic with mcml_buf_pmos_1 driving at 1 GHz and the kit's sg13g2_dfrbp_1 on the
+# output, for the duty cycle nearest 50 % over typical/slow and -40/27/125 C
+# (reports/lab5.md): the first inverter's NMOS a little wider sets its threshold near
+# the mirror's balance point. Each device (W, L, ng), L the kit's minimum for the CMOS.
+CONV_MIRROR = (0.95, 0.13, 1)            # each mirror device (the widest over the drain)
+CONV_INV1 = ((0.6, 0.13, 1), (1.0, 0.13, 1))   # first inverter (NMOS, PMOS)
+CONV_INV2 = ((0.5, 0.13, 1), (1.0, 0.13, 1))   # output inverter (NMOS, PMOS)
+
+
+@dataclass(frozen=True)
+class ConverterSizes:
+    stage: StageSizes                    # the input stage as drawn (load_size: the mirror)
+    inv1: tuple
+    inv2: tuple
+    row: StageSizes                      # the buffer of the same targets: the row's bias
+
+    def bench_devices(self) -> dict:
+        """The converter shares VBN (and VBP, unused) with the row's buffers: the benches
+        bias it with the buffer's mirror and replica devices."""
+        return self.row.bench_devices()
+
+
+def size_converter_drawn(i_ss: float, swing: float, nm: float) -> ConverterSizes:
+    row = size_stage_drawn(i_ss, swing, nm, "pmos")
+    if row.halves != 2 or row.load_over is not True:
+        raise ValueError("the converter is drawn over a buffer whose loads sit over the pair")
+    if not load_over_fits(CONV_MIRROR[0], CONV_MIRROR[1]):
+        raise ValueError(f"mirror device {CONV_MIRROR} does not fit over the drain")
+    stage = StageSizes(row.pair, row.tail, row.halves, "pmos", CONV_MIRROR, True)
+    return ConverterSizes(stage, CONV_INV1, CONV_INV2, row)

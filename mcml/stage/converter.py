@@ -1,0 +1,128 @@
+"""The CML-to-CMOS converter: an MCML input stage with a current-mirror load, then two
+CMOS inverters, in one row cell of the slice template.
+
+Floorplan (x grows right):
+  tail | A_P tab | MN1 MN2 (mirror MP1 MP2 over their drains) | A_N tab | INV1 | INV2 (Z)
+The NMOS half is the buffer's (nmos.draw_nmos_half, its Z_N/Z_P pin bars left unlabelled:
+XN and Y inside the cell). MP1 is diode-connected (loads.draw_pmos_loads_over, mirror),
+so Y follows A_P with a single-ended swing. Y leaves MP2's drain by Via1 on a Metal2 run
+above the pin band (clear of the A_N pin by Mn.b), drops right of the A_N tab and lands
+on INV1's gate riser. Each inverter: NMOS (gate bar above, at the NMOS band's floor) and
+PMOS (gate bar below, at the PMOS band's floor) on one x, sources on the rails, drains
+jogging right onto one Metal1 riser (the output); a Metal1 riser joins the two gate
+bars. INV1's output riser runs along the pin band onto INV2's gate riser; INV2's output
+riser carries the Z pin.
+"""
+from __future__ import annotations
+
+import klayout.db as db
+
+from .. import kit, template as T
+from ..devices.geometry import Pen, snap_up
+from ..devices.mos import draw_mos, mos_ports
+from .buffer import finish
+from .loads import draw_pmos_loads_over
+from .nmos import draw_nmos_half, tail_y
+from .sizes import ConverterSizes, _snap_down
+
+Y_RUN = 2.30        # centre of the Metal2 run carrying Y (Mn.b above the pins, below VBP)
+
+
+def _inverter(layout: db.Layout, cell: db.Cell, x: float, nmos: tuple, pmos: tuple) -> dict:
+    """One inverter with its device origin at x. Returns Metal1 boxes: 'gate' (the riser
+    between the gate bars) and 'out' (the output riser), in um."""
+    pen = Pen(layout, cell)
+    m1a, m1b = kit.rule("M1_a"), kit.rule("M1_b")
+    (nw, nl, nng), (pw, pl, png) = nmos, pmos
+    y_n = tail_y(nw, nl, nng)
+    n = draw_mos(layout, cell, "nmos", nw, nl, nng, "top", strap=False, tap=False,
+                 trans=db.DCplxTrans(x, y_n))
+    p = draw_mos(layout, cell, "pmos", pw, pl, png, "bottom", strap=False, tap=False,
+                 trans=db.DCplxTrans(x, T.PMOS_Y0))
+    rail_lo, rail_hi = T.VSS_RAIL_Y + T.RAIL_WIDTH / 2, T.VDD_RAIL_Y - T.RAIL_WIDTH / 2
+    ns, nd, ng_ = n["S"][0], n["D"][0], n["G"][0]
+    ps, pd, pg = p["S"][0], p["D"][0], p["G"][0]
+    pen.box("Metal1", ns.left, rail_lo - 0.01, ns.right, ns.top)          # source onto VSS
+    pen.box("Metal1", ps.left, ps.bottom, ps.right, rail_hi + 0.01)       # source onto VDD
+    # gate riser between the two bars, as wide as the gate poly's contact metal allows
+    gx0 = max(ng_.left, pg.left)
+    gx1 = min(ng_.right, pg.right, nd.left - m1b)
+    gate = db.DBox(gx0, ng_.top - 0.01, gx1, pg.bottom + 0.01)
+    pen.box("Metal1", gate.left, gate.bottom, gate.right, gate.top)
+    # the two gate poly bars sit closer than Gat.b across the band gap: one poly bridge
+    # (as wide as the contact pads) joins them into one gate
+    cnt_d = kit.rule("Cnt_d")
+    if (pg.bottom - cnt_d) - (ng_.top + cnt_d) < kit.rule("Gat_b") - 1e-9:
+        xc = (ng_.left + ng_.right) / 2
+        ph = kit.rule("Cnt_a") / 2 + cnt_d
+        pen.box("GatPoly", xc - ph, ng_.top, xc + ph, pg.bottom)
+    # drains jog right, past the gate bars, onto the output riser
+    xr = snap_up(max(ng_.right, pg.right, nd.right) + m1b)
+    out = db.DBox(xr, nd.bottom, xr + m1a, pd.top)
+    pen.box("Metal1", nd.left, nd.bottom, out.right, nd.bottom + m1a)
+    pen.box("Metal1", pd.left, pd.top - m1a, out.right, pd.top)
+    pen.box("Metal1", out.left, out.bottom, out.right, out.top)
+    return {"gate": gate, "out": out, "left": ns.left}
+
+
+def draw_converter(layout: db.Layout, cell: db.Cell, sz: ConverterSizes) -> None:
+    pen = Pen(layout, cell)
+    m1b, mnb = kit.rule("M1_b"), kit.rule("Mn_b")
+    v_h = kit.rule("V1_a") / 2
+    m2_x = v_h + kit.rule("Mn_c1")          # Via1's Metal2 pad, half width
+    m2_y = v_h + kit.rule("Mn_c")
+    pins, risers, pin_y = draw_nmos_half(layout, cell, sz.stage, ("A_P", "A_N"), ("Z_N", "Z_P"))
+    draw_pmos_loads_over(layout, cell, sz.stage, pins, risers, pin_y, mirror=True)
+    if Y_RUN - m2_y < pin_y[1] + mnb - 1e-9 or \
+            Y_RUN + m2_y > T.VBP_Y - T.BIAS_WIDTH / 2 - mnb + 1e-9:
+        raise ValueError("no room for the Y run between the pins and VBP")
+    a_n = pins["A_N"]
+    m1 = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("Metal1")))).merged()
+    right = m1.bbox().right * T.DBU
+    # INV1 left of everything drawn by M1.b, its gate riser's Via1 pad Mn.b from the A_N pin
+    own = mos_ports("nmos", *sz.inv1[0], "top", strap=False, tap=False)
+    x1 = snap_up(max(right + m1b - own["S"][0].left,
+                     a_n.right * T.DBU + mnb + m2_x - own["G"][0].center().x))
+    inv1 = _inverter(layout, cell, x1, *sz.inv1)
+    own2 = mos_ports("nmos", *sz.inv2[0], "top", strap=False, tap=False)
+    x2 = snap_up(inv1["out"].right + m1b - own2["S"][0].left)
+    inv2 = _inverter(layout, cell, x2, *sz.inv2)
+    # Y: Via1 on MP2's drain riser, Metal2 right above the pins, down onto INV1's gate
+    y_col = risers["Z_P"]
+    xy = y_col.center().x
+    pen.box("Metal1", xy - v_h - kit.rule("V1_c"), Y_RUN - v_h - kit.rule("V1_c1"),
+            xy + v_h + kit.rule("V1_c"), Y_RUN + v_h + kit.rule("V1_c1"))
+    pen.via1(xy, Y_RUN)
+    g1 = inv1["gate"]
+    xg, yg = _snap_down(g1.center().x), _snap_down(g1.center().y)
+    pen.via1(xg, yg)
+    pen.box("Metal2", xy - m2_x, Y_RUN - m2_y, xg + m2_x, Y_RUN + m2_y)
+    pen.box("Metal2", xg - m2_x, yg - m2_y, xg + m2_x, Y_RUN + m2_y)
+    # YB: INV1's output riser along the pin band onto INV2's gate riser
+    g2, o1 = inv2["gate"], inv1["out"]
+    yb_c = _snap_down(g2.center().y)
+    yb = (yb_c - kit.rule("M1_a") / 2, yb_c + kit.rule("M1_a") / 2)
+    pen.box("Metal1", o1.left, yb[0], g2.right, yb[1])
+    # Z: a pin box on INV2's output riser, in the pin band, at its floor
+    o2 = inv2["out"]
+    pins_out = {"A_P": pins["A_P"], "A_N": pins["A_N"],
+                "Z": pen.box("Metal1", o2.left, pin_y[0], o2.left + T.PIN_MIN_WIDTH, pin_y[1])}
+    finish(layout, cell, pins_out)
+
+
+def converter_cdl(name: str, sz: ConverterSizes) -> str:
+    """The netlist of what draw_converter makes, for a test only: the cell's CDL is
+    written by hand, and a test compares the two."""
+    (n1, p1), (n2, p2) = sz.inv1, sz.inv2
+    f = lambda d: f"W={d[0]:g}u L={d[1]:g}u ng={d[2]}"   # noqa: E731
+    lines = [f".SUBCKT {name} A_P A_N Z VBN VBP VDD VSS",
+             f"MN1 XN A_P S VSS sg13_lv_nmos {f(sz.stage.pair)}",
+             f"MN2 Y A_N S VSS sg13_lv_nmos {f(sz.stage.pair)}"]
+    lines += [f"MN{3 + h} S VBN VSS VSS sg13_lv_nmos {f(sz.stage.tail)}"
+              for h in range(sz.stage.halves)]
+    lines += [f"MP1 XN XN VDD VDD sg13_lv_pmos {f(sz.stage.load_size)}",
+              f"MP2 Y XN VDD VDD sg13_lv_pmos {f(sz.stage.load_size)}",
+              f"MN5 YB Y VSS VSS sg13_lv_nmos {f(n1)}", f"MP3 YB Y VDD VDD sg13_lv_pmos {f(p1)}",
+              f"MN6 Z YB VSS VSS sg13_lv_nmos {f(n2)}", f"MP4 Z YB VDD VDD sg13_lv_pmos {f(p2)}",
+              ".ENDS"]
+    return "\n".join(lines) + "\n"
