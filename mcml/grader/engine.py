@@ -10,7 +10,9 @@ datasheet's kind picks the levels (LEVELS_BY_KIND). A combinational cell gets:
   delay      fan-out-of-one delay of every input-to-output arc at every condition vs the
              datasheet max_tpd and the reference's
 A sequential cell (latch, flip-flop) gets the same first four, then function, swing and
-timing from the clocked benches (mcml/grader/sequential.py).
+timing from the clocked benches (mcml/grader/sequential.py). A converter (MCML in, CMOS
+out) gets the first four, then function, full swing, duty cycle, delay and the kit
+flip-flop's capture from one bench a condition (mcml/grader/converter.py).
 
 A level that cannot run because one it needs failed is 'not run' and never passes.
 """
@@ -33,10 +35,15 @@ PASS, FAIL, NOT_RUN = "pass", "fail", "not run"
 LEVELS = ("template", "drc", "lvs", "extraction", "function", "swing", "delay")
 # sequential: function from a clocked sequence, swing, clock-to-Q/setup/hold (sequential.py)
 SEQUENTIAL_LEVELS = ("template", "drc", "lvs", "extraction", "function", "swing", "timing")
-# Kinds still to come (oscillator, bias, converter) add their own tuples here.
-LEVELS_BY_KIND = {"combinational": LEVELS, "sequential": SEQUENTIAL_LEVELS}
+# converter: function, full swing, duty cycle, delay, flip-flop capture (converter.py)
+CONVERTER_LEVELS = ("template", "drc", "lvs", "extraction", "function", "swing", "duty",
+                    "delay", "capture")
+# Kinds still to come (oscillator, bias) add their own tuples here.
+LEVELS_BY_KIND = {"combinational": LEVELS, "sequential": SEQUENTIAL_LEVELS,
+                  "converter": CONVERTER_LEVELS}
 NEEDS = {"extraction": ("lvs",), "function": ("extraction",),
-         "swing": ("extraction",), "delay": ("extraction",), "timing": ("extraction",)}
+         "swing": ("extraction",), "delay": ("extraction",), "timing": ("extraction",),
+         "duty": ("extraction",), "capture": ("extraction",)}
 
 
 @dataclass
@@ -192,6 +199,18 @@ class Grader:
                            {"rows": rows, "problems": problems,
                             "limits": self.ds["targets"].get("timing")})
 
+    # -- converter levels: one bench run a condition, judged five ways -------------
+    def level_converter(self, name: str) -> LevelResult:
+        from . import converter
+        if not hasattr(self, "_conv_run"):
+            self._conv_run = converter.run(self.lab, self.netlist, self.workdir / "converter",
+                                           self.jobs, self.progress)
+        judge = getattr(converter, f"judge_{name}")
+        args = (self._conv_run,) if name in ("function", "capture") else (self.ds, self._conv_run)
+        ok, detail, problems = judge(*args)
+        return LevelResult(name, PASS if ok else FAIL, detail,
+                           {"problems": problems, "rows": self._conv_run["rows"]})
+
     def level_swing_delay(self) -> tuple[LevelResult, LevelResult]:
         from .performance import check_performance
         return check_performance(self.lab, self.netlist, self.workdir / "perf",
@@ -222,7 +241,9 @@ class Grader:
             self.progress(f"{self.cell}: {name} ...")
             t0 = time.time()
             try:
-                if self.lab.kind == "sequential" and name in ("function", "swing"):
+                if self.lab.kind == "converter" and name in CONVERTER_LEVELS[4:]:
+                    self.results[name] = self.level_converter(name)
+                elif self.lab.kind == "sequential" and name in ("function", "swing"):
                     self.results[name] = getattr(self, f"level_seq_{name}")()
                 elif name in ("swing", "delay"):
                     self.results["swing"], self.results["delay"] = self.level_swing_delay()

@@ -65,18 +65,20 @@ def _inverter(layout: db.Layout, cell: db.Cell, x: float, nmos: tuple, pmos: tup
     return {"gate": gate, "out": out, "left": ns.left}
 
 
-def draw_converter(layout: db.Layout, cell: db.Cell, sz: ConverterSizes) -> None:
+def draw_converter(layout: db.Layout, cell: db.Cell, sz: ConverterSizes,
+                   inputs: tuple[str, str] = ("A_P", "A_N")) -> None:
+    """inputs: the gate nets of MN1 (the diode side) and MN2 (the output side)."""
     pen = Pen(layout, cell)
     m1b, mnb = kit.rule("M1_b"), kit.rule("Mn_b")
     v_h = kit.rule("V1_a") / 2
     m2_x = v_h + kit.rule("Mn_c1")          # Via1's Metal2 pad, half width
     m2_y = v_h + kit.rule("Mn_c")
-    pins, risers, pin_y = draw_nmos_half(layout, cell, sz.stage, ("A_P", "A_N"), ("Z_N", "Z_P"))
+    pins, risers, pin_y = draw_nmos_half(layout, cell, sz.stage, inputs, ("Z_N", "Z_P"))
     draw_pmos_loads_over(layout, cell, sz.stage, pins, risers, pin_y, mirror=True)
     if Y_RUN - m2_y < pin_y[1] + mnb - 1e-9 or \
             Y_RUN + m2_y > T.VBP_Y - T.BIAS_WIDTH / 2 - mnb + 1e-9:
         raise ValueError("no room for the Y run between the pins and VBP")
-    a_n = pins["A_N"]
+    a_n = pins[inputs[1]]
     m1 = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("Metal1")))).merged()
     right = m1.bbox().right * T.DBU
     # INV1 left of everything drawn by M1.b, its gate riser's Via1 pad Mn.b from the A_N pin
