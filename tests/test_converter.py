@@ -140,3 +140,26 @@ def test_the_bench_references_the_kit_flip_flop_and_the_buffer(tmp_path):
     assert str(C.flop_netlist()).startswith(str(Path(__import__("os").environ["PDK_ROOT"])))
     assert "sg13g2_dfrbp_1" in deck and " z vdd vdd 0 sg13g2_dfrbp_1" in deck
     assert "mcml_buf_pmos_1_sch" in deck
+
+
+def _devices(text: str) -> list[tuple]:
+    """Device lines as (nets, model, W, L, ng), names and case aside, sorted."""
+    out = []
+    for line in text.splitlines():
+        w = line.split()
+        if w and w[0][0] in "Mm":
+            params = dict(p.lower().split("=") for p in w if "=" in p)
+            out.append((tuple(w[1:5]), w[5], float(params["w"].rstrip("u")),
+                        float(params["l"].rstrip("u")), int(params["ng"])))
+    return sorted(out)
+
+
+def test_hand_written_cdl_is_what_the_generator_draws():
+    import dataclasses
+    from mcml.stage.converter import converter_cdl
+    cell = load_cell(CELL)
+    sz = cell.sizes()
+    assert _devices(cell.cdl.read_text()) == _devices(converter_cdl(CELL, sz))
+    # and the comparison can fail: another first inverter draws other devices
+    other = dataclasses.replace(sz, inv1=((0.5, 0.13, 1), sz.inv1[1]))
+    assert _devices(cell.cdl.read_text()) != _devices(converter_cdl(CELL, other))

@@ -61,6 +61,12 @@ Everything generated goes into `build/` (git-ignored): GDS, extraction, waveform
   `sequential`, `status: draft`: its swing after extraction is short, `reports/lab3.md`),
   graded by name: `mcml-grade mcml_latch_pmos_1` (function from a clocked sequence
   against the Verilog model, swing, clock-to-Q, setup and hold by bisection).
+- Lab 5 (issue 12, in progress): `mcml_c2c_1`, a CML-to-CMOS converter (kind `converter`,
+  `status: draft` until it has views): the buffer's MCML input stage with a PMOS
+  current-mirror load, two CMOS inverters, full-swing Z into the kit's `sg13g2_dfrbp_1`.
+  Graded by name: `mcml-grade mcml_c2c_1` (function, full swing, duty cycle and delay at
+  its stated rate driven by `mcml_buf_pmos_1`, and the kit flip-flop capturing Z);
+  `python -m mcml.reports.lab5` writes `reports/lab5.md` from that run.
 - The KLayout library of our device PCells (and the stage generator as PCell `mcml_buf`) opens in the GUI with
   `klayout -e -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt -rm klayout/mcml_devices.py`.
 
