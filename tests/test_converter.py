@@ -1,6 +1,7 @@
-"""Kind `converter` (mcml_c2c_1): the damaged converter (input pair swapped) rejected by
-LVS and, simulated after extraction, by the function judge; every judge of the converter
-levels passes in-limit figures and fails each out-of-limit one; the grader knows the kind.
+"""Kind `converter` (mcml_c2c_1): the damaged converters (input pair swapped; output stage
+on the diode side) rejected by LVS and, simulated after extraction, by the function judge;
+every judge of the converter levels passes in-limit figures and fails each out-of-limit
+one; the grader knows the kind.
 The converter's own template, DRC and LVS are checked with every registry cell in
 test_cells.py; the full grade of the reference is reports/lab5.md."""
 from pathlib import Path
@@ -39,6 +40,12 @@ def test_lvs_rejects_the_input_pair_swapped(worker_id):
     assert not res.match, res.summary()
 
 
+def test_lvs_rejects_the_output_stage_on_the_diode_side(worker_id):
+    bad = dmg.output_from_diode(OUT / worker_id / "diode" / f"{CELL}.gds")
+    res = run_lvs(bad, load_cell(CELL).cdl, CELL, OUT / worker_id / "lvs_diode")
+    assert not res.match, res.summary()
+
+
 def _run_at(lab, netlist: Path, out: Path) -> dict:
     c, t = CORNERS["typical"], 27
     return C.run(lab, netlist, out, 1, None, conds=[(c, t)])
@@ -48,7 +55,7 @@ def _run_at(lab, netlist: Path, out: Path) -> dict:
 def test_function_after_extraction_and_the_swap_caught(worker_id):
     """Typical 27 C only (the grader runs every condition): the good converter's Z and
     the flip-flop follow A; the swapped one's Z is the complement, which the function and
-    capture judges reject."""
+    capture judges reject; fed from the diode node, Z is wrong too."""
     lab = labs.load_lab(CELL)
     base = OUT / worker_id
     good = dmg.good(base / "good" / f"{CELL}.gds")
@@ -65,6 +72,11 @@ def test_function_after_extraction_and_the_swap_caught(worker_id):
     ok, detail, _ = C.judge_function(run)
     assert not ok and "model says" in detail
     assert not C.judge_capture(run)[0]
+    bad = dmg.output_from_diode(base / "diode_f" / f"{CELL}.gds")
+    pex = extract(bad, CELL, base / "pex_diode")
+    run = _run_at(lab, pex.netlist, base / "conv_diode")
+    ok, detail, _ = C.judge_function(run)
+    assert not ok, detail
 
 
 def test_judges_pass_figures_inside_the_limits():

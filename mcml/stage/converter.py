@@ -66,8 +66,10 @@ def _inverter(layout: db.Layout, cell: db.Cell, x: float, nmos: tuple, pmos: tup
 
 
 def draw_converter(layout: db.Layout, cell: db.Cell, sz: ConverterSizes,
-                   inputs: tuple[str, str] = ("A_P", "A_N")) -> None:
-    """inputs: the gate nets of MN1 (the diode side) and MN2 (the output side)."""
+                   inputs: tuple[str, str] = ("A_P", "A_N"), tap: str = "Z_P") -> None:
+    """inputs: the gate nets of MN1 (the diode side) and MN2 (the output side); tap: the
+    side whose drain feeds the inverters (Z_P, the mirror's output Y; Z_N, its diode
+    node XN, only for a damaged copy in the tests)."""
     pen = Pen(layout, cell)
     m1b, mnb = kit.rule("M1_b"), kit.rule("Mn_b")
     v_h = kit.rule("V1_a") / 2
@@ -90,7 +92,7 @@ def draw_converter(layout: db.Layout, cell: db.Cell, sz: ConverterSizes,
     x2 = snap_up(inv1["out"].right + m1b - own2["S"][0].left)
     inv2 = _inverter(layout, cell, x2, *sz.inv2)
     # Y: Via1 on MP2's drain riser, Metal2 right above the pins, down onto INV1's gate
-    y_col = risers["Z_P"]
+    y_col = risers[tap]
     xy = y_col.center().x
     pen.box("Metal1", xy - v_h - kit.rule("V1_c"), Y_RUN - v_h - kit.rule("V1_c1"),
             xy + v_h + kit.rule("V1_c"), Y_RUN + v_h + kit.rule("V1_c1"))

@@ -1,6 +1,8 @@
 """The CML-to-CMOS converter and a damaged copy, built by code from the good cell: the
 input pair's gates swapped (MN1, the mirror's diode side, on A_N; MN2, the side that
-drives the output inverters, on A_P), so Z is the complement of A."""
+drives the output inverters, on A_P), so Z is the complement of A; and the output stage
+fed from the wrong side of the pair (the inverters on the mirror's diode node XN, not on
+its output Y)."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -24,6 +26,16 @@ def pair_swapped(out: Path) -> Path:
     layout = new_layout()
     top = layout.create_cell(CONVERTER)
     draw_converter(layout, top, cell.sizes(), inputs=("A_N", "A_P"))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    return out
+
+
+def output_from_diode(out: Path) -> Path:
+    cell = load_cell(CONVERTER)
+    layout = new_layout()
+    top = layout.create_cell(CONVERTER)
+    draw_converter(layout, top, cell.sizes(), tap="Z_N")
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
     return out
