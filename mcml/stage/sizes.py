@@ -223,9 +223,11 @@ def row_bias_mismatch(sz: StageSizes, buffer: StageSizes) -> list[str]:
 # The input stage is the buffer's NMOS half (pair, tail on VBN: the row's I_SS) with a
 # sg13_lv_pmos current mirror for load; two CMOS inverters follow. Sizes chosen on the
 # schematic with mcml_buf_pmos_1 driving at 1 GHz and the kit's sg13g2_dfrbp_1 on the
-# output, for the duty cycle nearest 50 % over typical/slow and -40/27/125 C
-# (reports/lab5.md): the first inverter's NMOS a little wider sets its threshold near
-# the mirror's balance point. Each device (W, L, ng), L the kit's minimum for the CMOS.
+# output, for the duty cycle nearest 50 % over typical/slow and -40/27/125 C: the first
+# inverter's NMOS a little wider than the second's sets its threshold near the mirror's
+# balance point. The pair stays the buffer's: a wider one slows Z's rise at slow and
+# still leaves the tail current short there (reports/lab5.md, --pair-study). Each device
+# (W, L, ng), L the kit's minimum for the CMOS.
 CONV_MIRROR = (0.95, 0.13, 1)            # each mirror device (the widest over the drain)
 CONV_INV1 = ((0.6, 0.13, 1), (1.0, 0.13, 1))   # first inverter (NMOS, PMOS)
 CONV_INV2 = ((0.5, 0.13, 1), (1.0, 0.13, 1))   # output inverter (NMOS, PMOS)
