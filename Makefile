@@ -8,7 +8,7 @@ export OMP_NUM_THREADS := 1
 # ngspice's OpenMP threads sleep, not spin: two parallel runs on two cores were 40x slower
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all setup check-tools cells grade grade-cells views corners lab2-study block block-full pex-check extraction-reports test clean bench-grading
+.PHONY: all setup check-tools cells grade grade-cells views corners lab2-study block block-full pex-check extraction-reports test test-full clean bench-grading
 
 all: setup cells grade
 
@@ -83,8 +83,15 @@ extraction-reports: setup
 	$(PY) -m mcml.reports.corners all --jobs $(JOBS)
 	$(PY) -m mcml.reports.pex
 
+# make test: the fast tier, what CI runs (tests/conftest.py tiered(): drive 1 of every
+# family; Liberty, re-simulated arcs and extractor agreement on the buffers and fillers at
+# typical); make test-full: every test, the slow ones too
+PYTEST := $(PY) -m pytest -n $(JOBS) --dist loadgroup -q
 test: setup
-	$(PY) -m pytest -n $(JOBS) -q tests
+	$(PYTEST) -m "not slow" tests
+
+test-full: setup
+	$(PYTEST) tests
 
 clean:
 	rm -rf build

@@ -4,7 +4,9 @@ each check is also run on a damaged copy built by code (tests/cases/block_damage
 must fail there.
 
 The flow runs once per test session; xdist workers share it through a lock and a
-pickled result under build/tests/shared/block."""
+pickled result under build/tests/shared/block. The module is one xdist group (make test
+runs --dist loadgroup): one worker runs the flow and its checks while the others go on,
+instead of several workers waiting on the lock."""
 from __future__ import annotations
 
 import fcntl
@@ -24,6 +26,7 @@ from cases import block_damage as damage
 from conftest import SHARED_TESTS
 
 OUT = SHARED_TESTS / "block"
+pytestmark = pytest.mark.xdist_group("block")
 
 
 @pytest.fixture(scope="session")

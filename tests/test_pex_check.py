@@ -5,15 +5,16 @@ from __future__ import annotations
 import pytest
 
 from cases import pex_damage
-from conftest import BUILD_TESTS
+from conftest import BUILD_TESTS, buffer_or_filler, tiered
 from mcml import cells
 from mcml.reports import pex as pex_report
 
 LAB_CELLS = [e for e in cells.CELLS if not e.is_filler]
 
 
-@pytest.mark.parametrize("entry", LAB_CELLS, ids=[e.name for e in LAB_CELLS])
-def test_extractors_agree(entry):
+@pytest.mark.parametrize("name", tiered([e.name for e in LAB_CELLS], buffer_or_filler))
+def test_extractors_agree(name):
+    entry = cells.entry(name)
     check = pex_report.check_cell(entry, BUILD_TESTS / "pex_check" / entry.name)
     assert check.bench and check.tpd_half > 0
     assert check.disagreements() == []

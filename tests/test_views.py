@@ -16,11 +16,13 @@ from mcml.harness.drc import run_drc
 from mcml.harness.lvs import run_lvs
 from mcml.harness.pex import extract
 from mcml.views import liberty, sta, xor_check
-from mcml.views.generate import CORNER_ORDER, VIEWS, generate
+from mcml.cells import build_cell
+from mcml.harness.lef import write_lefs
+from mcml.views.generate import CORNER_ORDER, VIEWS, generate, signal_pins
 
 from cases import views_damage as damage
 from cases import views_rows as rows
-from conftest import BUILD_TESTS
+from conftest import BUILD_TESTS, buffer_or_filler, tiered
 
 OUT = BUILD_TESTS / "views" / os.environ.get("PYTEST_XDIST_WORKER", "main")
 LAB_CELLS = [e for e in CELLS if not e.is_filler]
@@ -43,27 +45,53 @@ def differing(committed: Path, fresh: Path) -> list[str]:
 
 @pytest.fixture(scope="module")
 def regen():
-    """Everything `make views` does, into build/: the regenerated views and the GDS."""
-    if OUT.exists():
-        shutil.rmtree(OUT)
-    generate(out_dir=OUT / "views", work=OUT / "work")
-    return OUT / "views", OUT / "work" / "gds"
+    """What `make views` draws before it characterises: every cell's GDS and its LEF."""
+    work = OUT / "work"
+    if work.exists():
+        shutil.rmtree(work)
+    gds = {e.name: build_cell(e, work / "gds") for e in CELLS}
+    lefs = write_lefs(gds, work / "lef", {e.name: signal_pins(e) for e in CELLS})
+    return lefs, work / "gds"
 
 
 # --- determinism --------------------------------------------------------------------------
 
-def test_views_regenerate_byte_for_byte(regen):
-    fresh, _ = regen
-    assert differing(VIEWS, fresh) == [], "views/ is stale: run make views"
+def test_views_are_the_shipped_registry():
+    """One folder per shipped cell, each with its LEF and one Liberty per corner."""
+    expect = {f"{e.name}/{e.name}.lef" for e in CELLS} | \
+             {f"{e.name}/{liberty.lib_name(e.name, c)}.lib" for e in CELLS for c in CORNER_ORDER}
+    found = {str(p.relative_to(VIEWS)) for p in VIEWS.rglob("*") if p.is_file()}
+    assert found == expect, (sorted(found - expect), sorted(expect - found))
 
 
-def test_changed_byte_is_caught(regen, tmp_path):
-    fresh, _ = regen
+@pytest.mark.parametrize("name", [e.name for e in CELLS])
+def test_lef_regenerates_byte_for_byte(regen, name):
+    lefs, _ = regen
+    assert lefs[name].read_bytes() == (VIEWS / name / f"{name}.lef").read_bytes(), \
+        f"views/{name} is stale: run make views CELLS={name}"
+
+
+@pytest.mark.parametrize("name, corner", tiered(
+    [(e.name, c) for e in CELLS for c in CORNER_ORDER],
+    fast=lambda n, c: buffer_or_filler(n) and c == "typical"))
+def test_liberty_regenerates_byte_for_byte(name, corner):
+    """Everything `make views` does for one cell at one corner (build, extract,
+    characterise), compared with the committed Liberty byte for byte."""
+    out = OUT / "liberty" / f"{name}_{corner}"
+    if out.exists():
+        shutil.rmtree(out)
+    generate([cells.entry(name)], out_dir=out / "views", corners=(corner,), work=out / "work")
+    lib = Path(name) / f"{liberty.lib_name(name, corner)}.lib"
+    assert (out / "views" / lib).read_bytes() == (VIEWS / lib).read_bytes(), \
+        f"views/{lib} is stale: run make views CELLS={name}"
+
+
+def test_changed_byte_is_caught(tmp_path):
     copy = tmp_path / "views"
-    shutil.copytree(fresh, copy)
+    shutil.copytree(VIEWS, copy)
     lib = sorted(copy.rglob("*.lib"))[0]
     lib.write_text(lib.read_text().replace("nom_voltage : ", "nom_voltage :  ", 1))
-    assert differing(fresh, copy) == [f"differs: {lib.relative_to(copy)}"]
+    assert differing(VIEWS, copy) == [f"differs: {lib.relative_to(copy)}"]
 
 
 # --- the kit's units and thresholds, exactly ------------------------------------------------
@@ -192,21 +220,6 @@ def test_sta_damaged_liberty_is_caught(tmp_path):
 
 # --- one arc re-simulated fresh -----------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def fresh_arcs(regen):
-    _, gds = regen
-    out = {}
-    for e in LAB_CELLS:
-        ds = e.cell.datasheet
-        pin, related = ds["pins"]["outputs"][0], ds["pins"]["inputs"][0]
-        pex = extract(gds / f"{e.name}.gds", e.name, OUT / "resim" / e.name / "pex")
-        i, j = RESIM_POINT
-        value = liberty.resimulate(ds, pex, "typical", pin, related, "cell_rise",
-                                   liberty.SLEWS[i], liberty.LOADS[j], OUT / "resim" / e.name)
-        out[e.name] = (pin, related, value)
-    return out
-
-
 def _table_value(text: str, cell: str, pin: str, related: str) -> float:
     i1, i2, values = liberty.read_table(text, cell, pin, related, "cell_rise")
     i, j = RESIM_POINT
@@ -214,14 +227,19 @@ def _table_value(text: str, cell: str, pin: str, related: str) -> float:
     return values[i][j]
 
 
-@pytest.mark.parametrize("name", [e.name for e in LAB_CELLS])
-def test_resimulated_arc_within_tolerance(fresh_arcs, name):
-    pin, related, fresh = fresh_arcs[name]
+@pytest.mark.parametrize("name", tiered([e.name for e in LAB_CELLS], buffer_or_filler))
+def test_resimulated_arc_within_tolerance(regen, name):
+    _, gds = regen
+    ds = cells.load_cell(name).datasheet
+    pin, related = ds["pins"]["outputs"][0], ds["pins"]["inputs"][0]
+    pex = extract(gds / f"{name}.gds", name, OUT / "resim" / name / "pex")
+    i, j = RESIM_POINT
+    fresh = liberty.resimulate(ds, pex, "typical", pin, related, "cell_rise",
+                               liberty.SLEWS[i], liberty.LOADS[j], OUT / "resim" / name)
     text = (VIEWS / name / f"{liberty.lib_name(name, 'typical')}.lib").read_text()
     table = _table_value(text, name, pin, related)
     assert abs(table - fresh) <= TOLERANCE * fresh, (table, fresh)
     # damaged copy: that delay halved
-    i, j = RESIM_POINT
     halved = damage.liberty_value_scaled(text, name, pin, related, "cell_rise", i, j, 0.5)
     bad = _table_value(halved, name, pin, related)
     assert abs(bad - fresh) > TOLERANCE * fresh, (bad, fresh)
