@@ -13,9 +13,10 @@ footing.
 from __future__ import annotations
 
 import argparse
-import json
 import sys
 from pathlib import Path
+
+from . import verdict_of
 
 REPORTS = Path(__file__).resolve().parents[2] / "reports"
 CELL = "mcml_latch_pmos_1"
@@ -104,15 +105,8 @@ def main(argv=None) -> int:
     parser.add_argument("--settle", type=float, metavar="NS",
                         help="add the sequence with NS-long phases at two conditions")
     args = parser.parse_args(argv)
-    if args.verdict:
-        verdict = json.loads(args.verdict.read_text())
-    else:
-        from ..grader.engine import grade
-        v = grade(CELL)
-        verdict = json.loads(json.dumps(v.__dict__ | {"levels": [l.__dict__ for l in v.levels]},
-                                        default=str))
-    if verdict["cell"] != CELL:
-        print(f"lab3 report: the verdict grades {verdict['cell']}, not {CELL}", file=sys.stderr)
+    verdict = verdict_of(CELL, args.verdict, "lab3")
+    if verdict is None:
         return 2
     text = markdown(verdict)
     if args.settle:

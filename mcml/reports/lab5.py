@@ -13,9 +13,10 @@ Not in it yet (issue 12): the TDC tap and line (delay table, LSB, DNL/INL, plot)
 from __future__ import annotations
 
 import argparse
-import json
 import sys
 from pathlib import Path
+
+from . import verdict_of
 
 REPORTS = Path(__file__).resolve().parents[2] / "reports"
 CELL = "mcml_c2c_1"
@@ -132,15 +133,8 @@ def main(argv=None) -> int:
     parser.add_argument("--pair-study", action="store_true",
                         help="add the schematic runs with a 1x, 2x and 4x input pair")
     args = parser.parse_args(argv)
-    if args.verdict:
-        verdict = json.loads(args.verdict.read_text())
-    else:
-        from ..grader.engine import grade
-        v = grade(CELL)
-        verdict = json.loads(json.dumps(v.__dict__ | {"levels": [l.__dict__ for l in v.levels]},
-                                        default=str))
-    if verdict["cell"] != CELL:
-        print(f"lab5 report: the verdict grades {verdict['cell']}, not {CELL}", file=sys.stderr)
+    verdict = verdict_of(CELL, args.verdict, "lab5")
+    if verdict is None:
         return 2
     text = markdown(verdict)
     if args.pair_study:
