@@ -93,17 +93,19 @@ def judge_delay(ds: dict, rows: list[dict], ref_rows: list[dict]) -> tuple[bool,
                   f"(limit {1 + dtol:.2f}x)"), []
 
 
-def judge_swing(ds: dict, rows: list[dict]) -> tuple[bool, str]:
-    """Swing and tail current at every condition within the datasheet's tolerance."""
+def judge_within(ds: dict, checks, conditions: int) -> tuple[bool, str]:
+    """Each (key, unit, scale, rows, label) of checks: every row's value of key within the
+    datasheet's target and tolerance; label names a row's column said beside a miss."""
     problems, parts = [], []
-    for key, unit, scale in (("swing", "V", 1.0), ("i_ss", "uA", 1e6)):
+    for key, unit, scale, items, label in checks:
         target, tol = ds["targets"][key], ds["tolerance"][key]
         lo, hi = target * (1 - tol), target * (1 + tol)
-        values = [r[key] for r in rows if r[key] is not None]
-        for r in rows:
+        values = [r[key] for r in items if r[key] is not None]
+        for r in items:
             if r[key] is None or not lo <= r[key] <= hi:
                 got = "none" if r[key] is None else f"{r[key] * scale:.3f} {unit}"
-                problems.append(f"{key} {got} at {r['corner']} {r['temp']} C, "
+                at = f"{r[label]} " if label and r[label] else ""
+                problems.append(f"{key} {got} at {at}{r['corner']} {r['temp']} C, "
                                 f"target {target * scale:.3f} {unit} +/- {tol:.0%}")
         if values:
             parts.append(f"{key} {min(values) * scale:.3f} to {max(values) * scale:.3f} {unit} "
@@ -111,7 +113,13 @@ def judge_swing(ds: dict, rows: list[dict]) -> tuple[bool, str]:
     if problems:
         more = f" (+{len(problems) - 1} more)" if len(problems) > 1 else ""
         return False, problems[0] + more
-    return True, f"{'; '.join(parts)} over {len(rows)} conditions"
+    return True, f"{'; '.join(parts)} over {conditions} conditions"
+
+
+def judge_swing(ds: dict, rows: list[dict]) -> tuple[bool, str]:
+    """Swing and tail current at every condition within the datasheet's tolerance."""
+    return judge_within(ds, [("swing", "V", 1.0, rows, None), ("i_ss", "uA", 1e6, rows, None)],
+                        len(rows))
 
 
 def check_performance(lab, netlist: Path, workdir: Path, jobs, progress, is_reference=False):

@@ -24,6 +24,7 @@ from .. import bench, kit
 from ..harness import spice
 from ..harness.common import run_bounded
 from .function import conditions
+from .performance import judge_within
 
 PHASE = 1e-9                 # the function sequence: one (CLK, D) pair a phase
 SEQ_STEP = 5e-12             # largest time step of the sequence (as bench.logic_deck)
@@ -183,26 +184,9 @@ def swings(run: dict) -> list[dict]:
 def judge_swing(ds: dict, run: dict) -> tuple[bool, str, list[dict]]:
     """Every output pin's swing and the tail current at every condition within tolerance."""
     rows = swings(run)
-    checks = [("swing", "V", 1.0, rows, "pin"),
-              ("i_ss", "uA", 1e6, run["rows"], None)]
-    problems, parts = [], []
-    for key, unit, scale, items, label in checks:
-        target, tol = ds["targets"][key], ds["tolerance"][key]
-        lo, hi = target * (1 - tol), target * (1 + tol)
-        values = [r[key] for r in items if r[key] is not None]
-        for r in items:
-            if r[key] is None or not lo <= r[key] <= hi:
-                got = "none" if r[key] is None else f"{r[key] * scale:.3f} {unit}"
-                at = f"{r[label]} " if label and r[label] else ""
-                problems.append(f"{key} {got} at {at}{r['corner']} {r['temp']} C, "
-                                f"target {target * scale:.3f} {unit} +/- {tol:.0%}")
-        if values:
-            parts.append(f"{key} {min(values) * scale:.3f} to {max(values) * scale:.3f} "
-                         f"{unit} (target {target * scale:.3f} +/- {tol:.0%})")
-    if problems:
-        more = f" (+{len(problems) - 1} more)" if len(problems) > 1 else ""
-        return False, problems[0] + more, rows
-    return True, f"{'; '.join(parts)} over {len(run['rows'])} conditions", rows
+    ok, detail = judge_within(ds, [("swing", "V", 1.0, rows, "pin"),
+                                   ("i_ss", "uA", 1e6, run["rows"], None)], len(run["rows"]))
+    return ok, detail, rows
 
 
 # --- timing ------------------------------------------------------------------------------
