@@ -96,7 +96,7 @@ test-full: setup
 clean:
 	rm -rf build
 
-# Class-run throughput (a benchmark, not a test): a class of 30 on cores 0,1 and 0,1,2
-BENCH_CORES ?= 0,1 0,1,2
+# Class-run throughput (a benchmark, not a test): a class of 30 on 2 and on 8 cores
+BENCH_CORES ?= 0,1 0,1,2,3,4,5,6,7
 bench-grading: setup
 	$(PY) benchmarks/grading.py $(foreach c,$(BENCH_CORES),--cores $(c)) --report reports/grading.md

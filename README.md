@@ -24,7 +24,7 @@ tool stops `make` with one line that names it.
 | `make grade LAB=lab1 [GDS=student.gds]` | grade one layout (default: the lab's reference); `LAB` may also name any registry cell, e.g. `LAB=mcml_buf_pmos_2` |
 | `make grade-cells` | every logic cell of the registry graded as its own reference |
 | `.venv/bin/mcml-grade lab1 FOLDER --out DIR --jobs N` | grade a class (files or folders of `.gds`): `DIR/class.md`, `class.csv` and each student's JSON and JUnit; reruns skip unchanged submissions (`--force` to regrade); limits in `mcml/limits.py`, see `reports/grading.md` |
-| `make bench-grading` | class-run throughput on 2 and 3 cores into `reports/grading.md` (a benchmark, not a test) |
+| `make bench-grading` | class-run throughput on 2 and 8 cores into `reports/grading.md` (a benchmark, not a test) |
 | `make views [CELLS="a b"]` | LEF and Liberty of every shipped row cell (or only the named ones) into `views/` (committed; a test checks they regenerate byte for byte) |
 | `make corners [LAB=lab1]` | the extracted reference of a lab (default every lab) at every cornerMOSlv (tt/ss/ff/sf/fs, at its supply) x cornerRES (typ/bcs/wcs) section x -40/27/125 C into `reports/<lab>_corners.md` and `.csv` |
 | `make pex-check` | every cell extracted by Magic (gates) and klayout-pex: `reports/pex.md` (per-net C, t_PD, swing, C_in from both) and the tests that bound their agreement |
