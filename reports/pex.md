@@ -22,8 +22,6 @@ Every capacitor with one end on the net, coupling to other nets included. Output
 | mcml_fill_4 | VBP | 0.191 | 0.175 | -8.1 % |
 | mcml_fill_4 | VDD | 0.227 | 0.234 | +2.9 % |
 | mcml_fill_4 | VSS | 0.361 | 0.356 | -1.3 % |
-| mcml_and2_pmos_1 | Z_P | 2.944 | 1.937 | -34.2 % |
-| mcml_and2_pmos_1 | Z_N | 1.165 | 0.783 | -32.8 % |
 | mcml_buf_pmos_1 | Z_P | 0.511 | 0.354 | -30.8 % |
 | mcml_buf_pmos_1 | Z_N | 0.511 | 0.354 | -30.8 % |
 | mcml_buf_pmos_2 | Z_P | 3.575 | 2.213 | -38.1 % |
@@ -32,18 +30,26 @@ Every capacitor with one end on the net, coupling to other nets included. Output
 | mcml_buf_pmos_4 | Z_N | 5.855 | 3.750 | -36.0 % |
 | mcml_buf_rppd_1 | Z_P | 3.524 | 2.828 | -19.8 % |
 | mcml_buf_rppd_1 | Z_N | 0.608 | 0.498 | -18.1 % |
-| mcml_nor2_pmos_1 | Z_P | 2.944 | 1.937 | -34.2 % |
-| mcml_nor2_pmos_1 | Z_N | 1.165 | 0.783 | -32.8 % |
+| mcml_buf_rppd_2 | Z_P | 2.317 | 1.820 | -21.5 % |
+| mcml_buf_rppd_2 | Z_N | 0.939 | 0.733 | -21.9 % |
+| mcml_buf_rppd_4 | Z_P | 1.958 | 1.484 | -24.2 % |
+| mcml_buf_rppd_4 | Z_N | 1.692 | 1.260 | -25.5 % |
+| mcml_nand2_pmos_1 | Z_P | 1.749 | 1.172 | -32.9 % |
+| mcml_nand2_pmos_1 | Z_N | 3.528 | 2.327 | -34.0 % |
+| mcml_nor2_pmos_1 | Z_P | 3.528 | 2.327 | -34.0 % |
+| mcml_nor2_pmos_1 | Z_N | 1.749 | 1.172 | -32.9 % |
 
 ## Bench at typical 27 C
 
 | cell | t_PD Magic (ps) | t_PD kpex (ps) | diff | t_PD Magic, coupling halved (ps) | swing Magic (V) | swing kpex (V) | diff | C_in Magic (fF) | C_in kpex (fF) | diff | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| mcml_and2_pmos_1 | 77.1 | 70.4 | -8.7 % | 68.9 | 0.344 | 0.346 | +0.8 % | 5.11 | 4.66 | -8.8 % | agree |
-| mcml_buf_pmos_1 | 42.2 | 39.2 | -7.0 % | 38.7 | 0.351 | 0.351 | +0.0 % | 2.91 | 2.59 | -11.2 % | agree |
+| mcml_buf_pmos_1 | 42.2 | 39.2 | -7.0 % | 38.7 | 0.354 | 0.353 | -0.3 % | 2.91 | 2.59 | -11.2 % | agree |
 | mcml_buf_pmos_2 | 49.9 | 43.1 | -13.6 % | 41.8 | 0.353 | 0.354 | +0.3 % | 5.14 | 4.69 | -8.7 % | agree |
-| mcml_buf_pmos_4 | 46.1 | 41.0 | -11.0 % | 39.9 | 0.355 | 0.357 | +0.7 % | 9.78 | 9.02 | -7.7 % | agree |
+| mcml_buf_pmos_4 | 46.1 | 41.0 | -11.0 % | 39.9 | 0.355 | 0.357 | +0.5 % | 9.78 | 9.02 | -7.7 % | agree |
 | mcml_buf_rppd_1 | 48.1 | 43.5 | -9.5 % | 41.3 | 0.330 | 0.329 | -0.2 % | 2.93 | 2.61 | -10.7 % | agree |
-| mcml_nor2_pmos_1 | 76.0 | 69.7 | -8.3 % | 68.3 | 0.341 | 0.344 | +0.8 % | 5.60 | 4.93 | -11.8 % | agree |
+| mcml_buf_rppd_2 | 36.4 | 33.7 | -7.5 % | 32.6 | 0.331 | 0.331 | -0.1 % | 5.18 | 4.73 | -8.6 % | agree |
+| mcml_buf_rppd_4 | 33.0 | 30.9 | -6.2 % | 30.3 | 0.335 | 0.335 | +0.0 % | 9.86 | 9.11 | -7.6 % | agree |
+| mcml_nand2_pmos_1 | 97.0 | 89.6 | -7.7 % | 88.0 | 0.333 | 0.337 | +1.4 % | 7.38 | 6.78 | -8.1 % | agree |
+| mcml_nor2_pmos_1 | 98.0 | 90.3 | -7.9 % | 88.6 | 0.333 | 0.338 | +1.6 % | 7.87 | 7.06 | -10.3 % | agree |
 
-Extraction wall time (s), Magic (two runs) / klayout-pex: mcml_fill_1 0.9 / 9.2, mcml_fill_2 1.1 / 7.9, mcml_fill_4 1.1 / 8.3, mcml_and2_pmos_1 1.0 / 14.5, mcml_buf_pmos_1 1.1 / 9.8, mcml_buf_pmos_2 1.0 / 10.7, mcml_buf_pmos_4 1.0 / 15.6, mcml_buf_rppd_1 1.1 / 10.9, mcml_nor2_pmos_1 1.1 / 13.0
+Extraction wall time (s), Magic (two runs) / klayout-pex: mcml_fill_1 0.9 / 7.3, mcml_fill_2 0.8 / 6.6, mcml_fill_4 0.9 / 6.5, mcml_buf_pmos_1 0.8 / 8.7, mcml_buf_pmos_2 0.9 / 12.5, mcml_buf_pmos_4 0.7 / 8.8, mcml_buf_rppd_1 0.7 / 5.8, mcml_buf_rppd_2 0.8 / 9.5, mcml_buf_rppd_4 0.9 / 12.2, mcml_nand2_pmos_1 0.6 / 10.3, mcml_nor2_pmos_1 0.9 / 9.3
