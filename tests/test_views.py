@@ -16,9 +16,7 @@ from mcml.harness.drc import run_drc
 from mcml.harness.lvs import run_lvs
 from mcml.harness.pex import extract
 from mcml.views import liberty, sta, xor_check
-from mcml.cells import build_cell
-from mcml.harness.lef import write_lefs
-from mcml.views.generate import CORNER_ORDER, VIEWS, generate, signal_pins
+from mcml.views.generate import CORNER_ORDER, VIEWS, draw, generate
 
 from cases import views_damage as damage
 from cases import views_rows as rows
@@ -32,15 +30,11 @@ RESIM_POINT = (1, 1)
 TOLERANCE = 0.10
 
 
-def differing(committed: Path, fresh: Path) -> list[str]:
-    """Files that are missing on either side or differ in any byte."""
-    a = {p.relative_to(committed) for p in committed.rglob("*") if p.is_file()}
-    b = {p.relative_to(fresh) for p in fresh.rglob("*") if p.is_file()}
-    bad = [f"only committed: {p}" for p in sorted(a - b)] + \
-          [f"only regenerated: {p}" for p in sorted(b - a)]
-    bad += [f"differs: {p}" for p in sorted(a & b)
-            if (committed / p).read_bytes() != (fresh / p).read_bytes()]
-    return bad
+def stale(fresh: Path, committed: Path) -> str | None:
+    """Why a committed view is not what was just regenerated, or None when every byte agrees."""
+    if fresh.read_bytes() == committed.read_bytes():
+        return None
+    return f"{committed.relative_to(VIEWS.parent)} is stale: run make views CELLS={committed.parent.name}"
 
 
 @pytest.fixture(scope="module")
@@ -49,8 +43,7 @@ def regen():
     work = OUT / "work"
     if work.exists():
         shutil.rmtree(work)
-    gds = {e.name: build_cell(e, work / "gds") for e in CELLS}
-    lefs = write_lefs(gds, work / "lef", {e.name: signal_pins(e) for e in CELLS})
+    gds, lefs = draw(CELLS, work)
     return lefs, work / "gds"
 
 
@@ -67,8 +60,7 @@ def test_views_are_the_shipped_registry():
 @pytest.mark.parametrize("name", [e.name for e in CELLS])
 def test_lef_regenerates_byte_for_byte(regen, name):
     lefs, _ = regen
-    assert lefs[name].read_bytes() == (VIEWS / name / f"{name}.lef").read_bytes(), \
-        f"views/{name} is stale: run make views CELLS={name}"
+    assert stale(lefs[name], VIEWS / name / f"{name}.lef") is None
 
 
 @pytest.mark.parametrize("name, corner", tiered(
@@ -82,16 +74,16 @@ def test_liberty_regenerates_byte_for_byte(name, corner):
         shutil.rmtree(out)
     generate([cells.entry(name)], out_dir=out / "views", corners=(corner,), work=out / "work")
     lib = Path(name) / f"{liberty.lib_name(name, corner)}.lib"
-    assert (out / "views" / lib).read_bytes() == (VIEWS / lib).read_bytes(), \
-        f"views/{lib} is stale: run make views CELLS={name}"
+    assert stale(out / "views" / lib, VIEWS / lib) is None
 
 
 def test_changed_byte_is_caught(tmp_path):
-    copy = tmp_path / "views"
-    shutil.copytree(VIEWS, copy)
-    lib = sorted(copy.rglob("*.lib"))[0]
-    lib.write_text(lib.read_text().replace("nom_voltage : ", "nom_voltage :  ", 1))
-    assert differing(VIEWS, copy) == [f"differs: {lib.relative_to(copy)}"]
+    committed = sorted(VIEWS.rglob("*.lib"))[0]
+    changed = tmp_path / committed.name
+    changed.write_text(committed.read_text().replace("nom_voltage : ", "nom_voltage :  ", 1))
+    assert stale(changed, committed) == (f"views/{committed.parent.name}/{committed.name} is "
+                                         f"stale: run make views CELLS={committed.parent.name}")
+    assert stale(committed, committed) is None
 
 
 # --- the kit's units and thresholds, exactly ------------------------------------------------

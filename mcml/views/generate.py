@@ -27,6 +27,12 @@ def signal_pins(e: CellEntry) -> dict[str, tuple[str, str]]:
             **{p: ("output", "signal") for p in pins["outputs"]}}
 
 
+def draw(entries: list[CellEntry], work: Path) -> tuple[dict[str, Path], dict[str, Path]]:
+    """Each entry's GDS and LEF under work/ (what generate() writes before it characterises)."""
+    gds = {e.name: build_cell(e, work / "gds") for e in entries}
+    return gds, write_lefs(gds, work / "lef", {e.name: signal_pins(e) for e in entries})
+
+
 def generate(entries: list[CellEntry] | None = None, out_dir: Path | None = None,
              corners=CORNER_ORDER, work: Path | None = None, log=sys.stderr) -> dict[str, list[Path]]:
     """Write <out_dir>/<cell>/<cell>.lef and <cell>__<corner>.lib for each entry."""
@@ -34,9 +40,8 @@ def generate(entries: list[CellEntry] | None = None, out_dir: Path | None = None
     out_dir = Path(out_dir or VIEWS).resolve()
     work = Path(work or BUILD / "views").resolve()
     t0 = time.monotonic()
-    gds = {e.name: build_cell(e, work / "gds") for e in entries}
+    gds, lefs = draw(entries, work)
     pex = {e.name: extract(gds[e.name], e.name, work / "pex" / e.name) for e in entries}
-    lefs = write_lefs(gds, work / "lef", {e.name: signal_pins(e) for e in entries})
     print(f"views: {len(entries)} cells built, extracted, LEF in {time.monotonic() - t0:.1f}s",
           file=log)
 
