@@ -30,6 +30,8 @@ EDGE = 30e-12
 T_RISE = 0.5e-9        # input of the driver stage goes high here ...
 T_FALL = 1.5e-9        # ... and low here
 T_STOP = 2.5e-9
+BIT_TIME = 1e-9        # T_FALL - T_RISE: each input level lasts 1 ns (1 Gb/s) unless the
+                       # datasheet's conditions.bit_time states a slower rate for the cell
 T_STEP = 1e-12
 SETTLE = (0.25e-9, 0.05e-9)   # level windows: from this long before an edge to this long before
 RIPPLE = 0.5e-3        # V: level moves below this that are not exponential count as settled
@@ -127,15 +129,28 @@ def _hold_nets(ds: dict, inputs: list[str], skip: str, vdd: float, tag: str) -> 
     return lines, nets
 
 
+def bit_time(ds: dict) -> float:
+    """How long (s) each input level lasts in the delay and swing bench: the rate at which
+    the datasheet states the cell's swing (conditions.bit_time; default BIT_TIME)."""
+    t = ds.get("conditions", {}).get("bit_time", BIT_TIME)
+    if not isinstance(t, (int, float)) or not BIT_TIME / 4 <= t <= 10 * BIT_TIME:
+        raise ValueError(f"{ds.get('cell')}: conditions.bit_time must be a time in s from "
+                         f"{BIT_TIME / 4:g} to {10 * BIT_TIME:g}, not {t!r}")
+    return float(t)
+
+
 def delay_deck(datasheet: dict, dut_netlist: Path, corner: Corner, temp: float,
-               toggled: str | None = None, stretch: float = 1.0) -> str:
+               toggled: str | None = None, stretch: float | None = None) -> str:
     """Fan-out-of-one bench for the arc from input pair `toggled` (default the first) to
     the first output; the other inputs sensitise it. Chain: ideal 30 ps source -> driver stage -> DUT -> load stage
     -> second load stage (so the load stage has its own realistic load). All four are the
     same netlist. Only the DUT has its own VDD/VSS ammeters. stretch: every time of the
     bench (edges, stop) multiplied, for a stage too slow to settle in the standard one;
-    the level windows stay just before each edge (settle_residual says if they settled)."""
+    the level windows stay just before each edge (settle_residual says if they settled).
+    Default: the datasheet's bit time over BIT_TIME (the rate its swing is stated at)."""
     ds, vdd = datasheet, corner.vdd
+    if stretch is None:
+        stretch = bit_time(ds) / BIT_TIME
     t_rise, t_fall, t_stop = T_RISE * stretch, T_FALL * stretch, T_STOP * stretch
     cell = ds["cell"]
     ports = read_subckt_ports(Path(dut_netlist), cell)

@@ -110,3 +110,21 @@ def test_resistor_lab_without_replica_ties_vbp():
     ds["bench"]["vbp"] = "bogus"
     with pytest.raises(ValueError):
         bench.delay_deck(ds, schematic(CDL, "good"), CORNERS["typical"], 27)
+
+
+def test_bit_time_stretches_the_delay_bench():
+    """conditions.bit_time (the rate a datasheet states its swing at) moves every edge and
+    level window of the delay bench; none, 1 ns; nonsense is refused in one line."""
+    net = schematic(CDL, "good")
+    standard = bench.delay_deck(DS, net, CORNERS["typical"], 27)
+    assert bench.bit_time(DS) == bench.BIT_TIME == 1e-9
+    ds = copy.deepcopy(DS)
+    ds["conditions"]["bit_time"] = 1.5e-9
+    slow = bench.delay_deck(ds, net, CORNERS["typical"], 27)
+    src = lambda deck: next(l for l in deck.splitlines() if l.startswith("Vinp "))
+    assert f"{bench.T_FALL * 1.5}" in src(slow) and f"{bench.T_FALL * 1.5}" not in src(standard)
+    assert f".tran {bench.T_STEP} {bench.T_STOP * 1.5}" in slow
+    for bad in (0, -1e-9, "1ns", 1.0):
+        ds["conditions"]["bit_time"] = bad
+        with pytest.raises(ValueError, match="bit_time"):
+            bench.delay_deck(ds, net, CORNERS["typical"], 27)

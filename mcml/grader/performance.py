@@ -117,9 +117,12 @@ def judge_within(ds: dict, checks, conditions: int) -> tuple[bool, str]:
 
 
 def judge_swing(ds: dict, rows: list[dict]) -> tuple[bool, str]:
-    """Swing and tail current at every condition within the datasheet's tolerance."""
-    return judge_within(ds, [("swing", "V", 1.0, rows, None), ("i_ss", "uA", 1e6, rows, None)],
-                        len(rows))
+    """Swing and tail current at every condition within the datasheet's tolerance, at the
+    rate the datasheet states (bench.bit_time), which the verdict names."""
+    from ..bench import bit_time
+    ok, detail = judge_within(ds, [("swing", "V", 1.0, rows, None),
+                                   ("i_ss", "uA", 1e6, rows, None)], len(rows))
+    return ok, f"{detail}, {bit_time(ds) * 1e9:g} ns per bit"
 
 
 def check_performance(lab, netlist: Path, workdir: Path, jobs, progress, is_reference=False):
