@@ -7,6 +7,9 @@
   sizing(...)     the grader's fan-out-of-one swing, tail current and delay of the
                   schematic AND2 with other pair widths (the levels=2 choice in sizes.py)
   python -m mcml.stage.series_checks headroom      -> reports/headroom.md
+  rate(cell, ...) the grader's swing on the extracted cell at several bit times (the
+                  rate a datasheet states its swing at: conditions.bit_time)
+  python -m mcml.stage.series_checks rate <cell>... [--bit-times 1,1.5,2] [--jobs N]
 Bench devices (VBN mirror, VBP replica) come from the cell's StageSizes: nothing retyped.
 """
 from __future__ import annotations
@@ -139,6 +142,33 @@ SIZINGS = (((1.44, 2), (1.44, 2)), ((2.8, 4), (2.8, 4)), ((1.44, 2), (4.2, 6)),
 DECISION = "## Decision"
 
 
+def rate(name: str, bit_times_ns: list[float], jobs: int = 3) -> list[dict]:
+    """Worst pin swing of the extracted cell over every arc and datasheet condition, with
+    the delay bench run at each bit time (ns per input level)."""
+    from ..bench import BIT_TIME
+    from ..grader.function import conditions
+    ds = datasheet(name)
+    out = OUT / name / "rate"
+    net = extract(build_gds(name, out / f"{name}.gds"), name, out / "pex").netlist
+    runs = [(bt, arc, c, t) for bt in bit_times_ns for arc in _pairs(ds["pins"]["inputs"])
+            for c, t in conditions(ds)]
+    res = run_many([(delay_deck(ds, net, c, t, arc, stretch=bt * 1e-9 / BIT_TIME),
+                     out / f"{bt:g}ns_{arc}_{c.name}_{t}", "delay") for bt, arc, c, t in runs],
+                   workers=jobs, progress=False)
+    rows = []
+    for bt in bit_times_ns:
+        got = [(arc, c, t, r.measures) for (b, arc, c, t), r in zip(runs, res) if b == bt]
+        bad = [f"{arc} {c.name} {t}" for arc, c, t, m in got if "swing_p" not in m]
+        if bad:
+            raise RuntimeError(f"{name} at {bt:g} ns per bit: no swing at {bad}")
+        pins = [(min(m["swing_p"], m["swing_n"]), max(m["swing_p"], m["swing_n"]),
+                 f"{arc} {c.name} {t:g} C") for arc, c, t, m in got]
+        lo, hi = min(pins), max(pins, key=lambda p: p[1])
+        rows.append({"bit_time_ns": bt, "min": lo[0], "min_at": lo[2], "max": hi[1],
+                     "max_at": hi[2], "tpd_max": max(m["tpd"] for *_, m in got)})
+    return rows
+
+
 def _on(devs: dict, names: list[str]) -> str:
     """The conducting device of a group (largest I_D)."""
     return max(names, key=lambda d: devs[d]["ids"])
@@ -253,9 +283,19 @@ def headroom_report(corner: str = "slow", temps: tuple = (-40, 125)) -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m mcml.stage.series_checks")
-    ap.add_argument("what", choices=("function", "headroom"))
+    ap.add_argument("what", choices=("function", "headroom", "rate"))
     ap.add_argument("cells", nargs="*")
+    ap.add_argument("--bit-times", default="1,1.5,2", help="rate: ns per bit, comma-separated")
+    ap.add_argument("--jobs", type=int, default=3)
     a = ap.parse_args(argv)
+    if a.what == "rate":
+        print("| cell | ns per bit | worst pin swing V | at | highest pin swing V | at | t_PD max ps |")
+        print("|---|---|---|---|---|---|---|")
+        for name in a.cells:
+            for r in rate(name, [float(b) for b in a.bit_times.split(",")], a.jobs):
+                print(f"| {name} | {r['bit_time_ns']:g} | {r['min']:.3f} | {r['min_at']} | "
+                      f"{r['max']:.3f} | {r['max_at']} | {r['tpd_max'] * 1e12:.1f} |", flush=True)
+        return 0
     if a.what == "headroom":
         report = ROOT / "reports" / "headroom.md"
         # the decision below the tables is written by hand from them: keep it
