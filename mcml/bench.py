@@ -54,6 +54,13 @@ def _stage(name: str, cell: str, ports: list[str], nets: dict[str, str]) -> str:
     return f"X{name} " + " ".join(nets[p] for p in ports) + f" {cell}"
 
 
+def code_nets(ds: dict) -> dict[str, str]:
+    """CMOS code pins (datasheet pins.code, D0 the LSB) tied to the rails for the code in
+    bench.code: the buffer benches grade a DAC-tailed stage at that one code."""
+    code = ds.get("bench", {}).get("code", 0)
+    return {p: ("vdd" if (code >> k) & 1 else "0") for k, p in enumerate(ds["pins"].get("code", []))}
+
+
 def _bias(ds: dict, vdd: float) -> list[str]:
     """VBN mirror and VBP replica loop, on nets vbn and vbp."""
     t, b = ds["targets"], ds["bench"]
@@ -157,7 +164,7 @@ def delay_deck(datasheet: dict, dut_netlist: Path, corner: Corner, temp: float,
         hold, nets = _hold_nets(ds, inputs, toggled, vdd, f"h{name}")
         lines += hold
         nets |= {f"{toggled}_P": f"{a}p", f"{toggled}_N": f"{a}n", "VBN": "vbn", "VBP": "vbp",
-                 "VDD": vp, "VSS": vs}
+                 "VDD": vp, "VSS": vs} | code_nets(ds)
         for o in outputs:   # outputs other than the chained one are left on their own nets
             nets[f"{o}_P"], nets[f"{o}_N"] = (f"{z}p", f"{z}n") if o == out \
                 else (f"{name}_{o.lower()}_p", f"{name}_{o.lower()}_n")
@@ -246,7 +253,7 @@ def logic_deck(datasheet: dict, dut_netlist: Path, corner: Corner, temp: float,
         bits = [int(vec[name]) for vec in vectors]
         lines += [f"V{name}p {name.lower()}_p 0 {pwl(bits)}",
                   f"V{name}n {name.lower()}_n 0 {pwl([1 - b for b in bits])}"]
-    nets = {"VBN": "vbn", "VBP": "vbp", "VDD": "vdd", "VSS": "0"}
+    nets = {"VBN": "vbn", "VBP": "vbp", "VDD": "vdd", "VSS": "0"} | code_nets(ds)
     for name in inputs:
         nets[f"{name}_P"], nets[f"{name}_N"] = f"{name.lower()}_p", f"{name.lower()}_n"
     for o in outputs:
@@ -256,7 +263,7 @@ def logic_deck(datasheet: dict, dut_netlist: Path, corner: Corner, temp: float,
         hold, lnets = _hold_nets(ds, inputs, inputs[0], vdd, f"h{o.lower()}")
         lines += hold
         lnets |= {f"{inputs[0]}_P": f"{o.lower()}_p", f"{inputs[0]}_N": f"{o.lower()}_n",
-                  "VBN": "vbn", "VBP": "vbp", "VDD": "vdd", "VSS": "0"}
+                  "VBN": "vbn", "VBP": "vbp", "VDD": "vdd", "VSS": "0"} | code_nets(ds)
         for oo in outputs:
             lnets[f"{oo}_P"], lnets[f"{oo}_N"] = f"ld{o}_{oo.lower()}_p", f"ld{o}_{oo.lower()}_n"
         lines.append(_stage(f"ld{o.lower()}", cell, ports, lnets))

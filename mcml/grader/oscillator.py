@@ -1,0 +1,145 @@
+"""Benches and judges of kind `oscillator`: a ring DCO of MCML delay stages with a tail DAC.
+
+ring_deck   the DUT (a ring block netlist, schematic or extracted) at one code, corner and
+            temperature; VBN from the buffer's matched mirror (mcml/bench.py), VBP from an
+            ideal replica loop whose replica is one delay stage of the datasheet's bench.stage
+            (its hand CDL) held at a static input with the same code: the loop sets VBP so
+            that stage's low output sits the target swing below VDD, so the swing holds at
+            every code and the frequency follows the tail current.
+            mode 'run': started by a short current kick into one output, frequency and
+            swing measured over the last part of the run. mode 'startup': from rest (every
+            node at 0 V, VDD ramped in 1 ns, no kick): it must oscillate on its own.
+analyse     zero crossings of the differential output (numpy) -> frequency, swing.
+Judges: monotonic code-to-frequency, tuning range, swing, start-up (each fails on figures
+out of its limit: tests/test_lab4.py).
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+from ..bench import _bias
+from ..harness.corners import Corner
+from ..harness.netlist import cdl_to_xdevices, read_subckt_ports
+from ..harness.spice import model_lines
+
+CODE_BITS = ("D0", "D1", "D2", "D3")
+T_STEP = 2e-12
+T_RUN = 12e-9            # a run; frequency and swing from its last MEASURE_FRACTION
+MEASURE_FRACTION = 0.6
+T_STARTUP = 20e-9        # start-up from rest: VDD ramps in 1 ns, oscillation judged at the end
+KICK = "PULSE(0 50u 100p 10p 10p 50p 1)"   # 50 uA for 50 ps out of one output: leaves the
+                                           # metastable operating point of the ring
+
+
+def code_levels(code: int, vdd: float) -> dict[str, float]:
+    """CMOS code bits D0 (LSB) .. D3 at the rails."""
+    return {b: vdd if (code >> k) & 1 else 0.0 for k, b in enumerate(CODE_BITS)}
+
+
+def stage_replica_netlist(stage_cdl: Path, stage: str, out_dir: Path) -> Path:
+    """The delay stage's hand CDL as ngspice X-device calls, subcircuit <stage>_rep."""
+    import re
+    text = cdl_to_xdevices(stage_cdl.read_text())
+    text = re.sub(rf"(?im)^(\.subckt\s+){stage}\b", rf"\g<1>{stage}_rep", text)
+    path = Path(out_dir) / f"{stage}_rep.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def replica_lines(ds: dict, rep_netlist: Path, stage: str, vdd: float, nets: dict) -> list[str]:
+    """VBP from an ideal loop around one static delay stage on the same code (see module)."""
+    from ..bench import AMP_GAIN, AMP_POLE_RC
+    ports = read_subckt_ports(rep_netlist, f"{stage}_rep")
+    swing = ds["targets"]["swing"]
+    n = {"A_P": "vdd", "A_N": "rep_an", "Z_P": "rep_zp", "Z_N": "rep_zn", "VBN": "vbn",
+         "VBP": "vbp", "VDD": "vdd", "VSS": "0"} | nets
+    R, C = AMP_POLE_RC
+    return [f".include {rep_netlist.resolve()}",
+            "* VBP: ideal loop around one delay stage (its hand CDL) held with A high, same code:",
+            "* the amplifier moves VBP until its low output Z_N sits the target swing below VDD",
+            f"Vrep_an rep_an 0 {vdd - swing}",
+            "Xrep " + " ".join(n[p] for p in ports) + f" {stage}_rep",
+            f"Vref ref 0 {vdd - swing}",
+            f"Bamp amp 0 V = max(0, min({vdd}, {vdd / 2} + {AMP_GAIN} * (v(rep_zn) - v(ref))))",
+            f"Ramp amp vbp {R}", f"Camp vbp 0 {C}"]
+
+
+def ring_deck(ds: dict, dut: Path, cell: str, rep_netlist: Path, stage: str,
+              corner: Corner, temp: float, code: int, wave: str, mode: str = "run",
+              vbp_mode: str = "ideal", vbp_cell: tuple | None = None) -> str:
+    """One ring run. dut: netlist holding subcircuit `cell` (ports by name: Z_P, Z_N, the
+    code bits, VBN, VBP, VDD, VSS). vbp_mode 'ideal': the ideal loop above; 'cell': VBP
+    from the replica-bias cell vbp_cell = (netlist, subckt) on the same code."""
+    vdd = corner.vdd
+    ports = read_subckt_ports(dut, cell)
+    bits = code_levels(code, vdd)
+    lines = [f"* ring: {cell} code {code}, {corner.name} ({corner.mos_lib_section}), "
+             f"VDD {vdd} V, {temp} C, {mode}",
+             model_lines(corner).rstrip(), f".include {Path(dut).resolve()}", f".temp {temp}",
+             ".option rshunt=1e12   ; Magic leaves resistor bodies on C only"]
+    if mode == "startup":
+        lines.append(f"Vdd vdd 0 PWL(0 0 1n {vdd})")
+    else:
+        lines.append(f"Vdd vdd 0 {vdd}")
+    code_nets = {}
+    for b, v in bits.items():
+        lines.append(f"V{b} {b.lower()} 0 {v}" if mode != "startup" or v == 0
+                     else f"V{b} {b.lower()} 0 PWL(0 0 1n {v})")
+        code_nets[b] = b.lower()
+    bias_ds = {"targets": ds["targets"], "bench": {k: v for k, v in ds["bench"].items()
+                                                    if k in ("mirror", "mirror_match", "vbn")}
+               | {"vbp": "none"}}
+    bias = _bias(bias_ds, vdd)
+    lines += [l for l in bias if not l.startswith("Vbp ")]
+    if vbp_mode == "ideal":
+        lines += replica_lines(ds, rep_netlist, stage, vdd, code_nets)
+    else:
+        net, sub = vbp_cell
+        bports = read_subckt_ports(net, sub)
+        n = {"VBN": "vbn", "VBP": "vbp", "VDD": "vdd", "VSS": "0"} | code_nets
+        lines += [f".include {Path(net).resolve()}",
+                  "Xbias " + " ".join(n[p] for p in bports) + f" {sub}"]
+    nets = {"Z_P": "zp", "Z_N": "zn", "VBN": "vbn", "VBP": "vbp", "VDD": "vdd",
+            "VSS": "vss_dut"} | code_nets
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise ValueError(f"{cell}: no ring bench net for ports {missing}")
+    lines += ["Vmss vss_dut 0 0   ; DUT ground ammeter",
+              "X" + "dut " + " ".join(nets[p] for p in ports) + f" {cell}",
+              # the next stage's input load on the taps: lab 5's converter takes them
+              ]
+    if mode == "startup":
+        lines += [f".tran {T_STEP} {T_STARTUP} uic"]
+        t_end = T_STARTUP
+    else:
+        lines += [f"Ikick zp 0 {KICK}", f".tran {T_STEP} {T_RUN}"]
+        t_end = T_RUN
+    t0 = t_end * (1 - MEASURE_FRACTION)
+    lines += [".control", "run",
+              f"meas tran i_dut avg i(vmss) from={t0} to={t_end}",
+              f"meas tran vbp_avg avg v(vbp) from={t0} to={t_end}",
+              f"wrdata {wave} v(zp) v(zn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def analyse(path: Path, fraction: float = MEASURE_FRACTION) -> dict:
+    """Frequency (mean period between rising zero crossings of V(Z_P) - V(Z_N)) and
+    single-ended peak-to-peak swing of each output pin (the smaller), over the last
+    `fraction` of the run. f is 0 when fewer than 2 crossings are there."""
+    d = np.loadtxt(path)
+    t, vp, vn = d[:, 0], d[:, 1], d[:, 3]
+    keep = t >= t[-1] * (1 - fraction)
+    t, vp, vn = t[keep], vp[keep], vn[keep]
+    vd = vp - vn
+    idx = np.where((vd[:-1] < 0) & (vd[1:] >= 0))[0]
+    swing = float(min(vp.max() - vp.min(), vn.max() - vn.min()))
+    out = {"swing": swing, "crossings": int(len(idx)), "f": 0.0, "v_high": float(vp.max()),
+           "v_low": float(vp.min())}
+    if len(idx) >= 2:
+        tc = t[idx] - vd[idx] * (t[idx + 1] - t[idx]) / (vd[idx + 1] - vd[idx])
+        periods = np.diff(tc)
+        out |= {"f": float(1 / periods.mean()), "jitter": float(periods.std() / periods.mean())}
+    return out
