@@ -8,7 +8,7 @@ export OMP_NUM_THREADS := 1
 # ngspice's OpenMP threads sleep, not spin: two parallel runs on two cores were 40x slower
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all setup check-tools cells grade grade-cells views corners lab2-study block block-full pex-check extraction-reports test test-full clean bench-grading
+.PHONY: all setup check-tools cells grade grade-cells views corners lab2-study lab4-table block block-full pex-check extraction-reports test test-full clean bench-grading
 
 all: setup cells grade
 
@@ -68,6 +68,12 @@ corners: setup
 # Lab 2 study: I_SS sweep of extracted cells, the delay model fit, reports/lab2.md, build/lab2/*.png
 lab2-study: setup
 	$(PY) -m mcml.study.report --jobs $(JOBS)
+
+# Lab 4: the ring of four mcml_dco_stage_1 at every code, typical/slow, -40/27/125 C ->
+# reports/lab4.md, reports/lab4_dco.csv, build/reports/lab4_dco.png (NETLIST=extracted:
+# the stage extracted by Magic, four copies on ideal wires)
+lab4-table: setup
+	$(PY) -m mcml.reports.lab4 --netlist $(or $(NETLIST),schematic) --jobs $(JOBS)
 
 # Every cell by Magic (gates) and klayout-pex: reports/pex.md, then the tests that bound
 # their agreement and guard Magic's R+C against the extresist double count

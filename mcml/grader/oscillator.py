@@ -8,7 +8,8 @@ ring_deck   the DUT (a ring block netlist, schematic or extracted) at one code, 
             every code and the frequency follows the tail current.
             mode 'run': started by a short current kick into one output, frequency and
             swing measured over the last part of the run. mode 'startup': from rest (every
-            node at 0 V, VDD ramped in 1 ns, no kick): it must oscillate on its own.
+            node at 0 V, VDD and the code ramped in 1 ns, no kick, only a thermal-noise-sized
+            current between the outputs): it must oscillate on its own.
 analyse     zero crossings of the differential output (numpy) -> frequency, swing.
 Judges: monotonic code-to-frequency, tuning range, swing, start-up (each fails on figures
 out of its limit: tests/test_lab4.py).
@@ -29,6 +30,7 @@ T_STEP = 2e-12
 T_RUN = 12e-9            # a run; frequency and swing from its last MEASURE_FRACTION
 MEASURE_FRACTION = 0.6
 T_STARTUP = 20e-9        # start-up from rest: VDD ramps in 1 ns, oscillation judged at the end
+NOISE_RMS = 0.5e-6      # A: sqrt(4kT / 7 kOhm * 1 / (2 * T_STEP)) is about 0.5 uA
 KICK = "PULSE(0 50u 100p 10p 10p 50p 1)"   # 50 uA for 50 ps out of one output: leaves the
                                            # metastable operating point of the ring
 
@@ -112,7 +114,10 @@ def ring_deck(ds: dict, dut: Path, cell: str, rep_netlist: Path, stage: str,
               # the next stage's input load on the taps: lab 5's converter takes them
               ]
     if mode == "startup":
-        lines += [f".tran {T_STEP} {T_STARTUP} uic"]
+        # no kick: the ring's only start is noise, a white current between the output pins
+        # of the size of the loads' thermal noise (4kT/R_D over the step's bandwidth)
+        lines += [f"Inoise zp zn dc 0 trnoise({NOISE_RMS} {T_STEP} 0 0)",
+                  f".tran {T_STEP} {T_STARTUP} uic"]
         t_end = T_STARTUP
     else:
         lines += [f"Ikick zp 0 {KICK}", f".tran {T_STEP} {T_RUN}"]
@@ -143,3 +148,53 @@ def analyse(path: Path, fraction: float = MEASURE_FRACTION) -> dict:
         periods = np.diff(tc)
         out |= {"f": float(1 / periods.mean()), "jitter": float(periods.std() / periods.mean())}
     return out
+
+
+# --- judges: rows are dicts with corner, temp, code, f (Hz), swing (V) -----------------
+def _by_condition(rows: list[dict]) -> dict[tuple, list[dict]]:
+    out: dict[tuple, list[dict]] = {}
+    for r in rows:
+        out.setdefault((r["corner"], r["temp"]), []).append(r)
+    return {k: sorted(v, key=lambda r: r["code"]) for k, v in out.items()}
+
+
+def judge_oscillates(rows: list[dict]) -> tuple[bool, str, list[str]]:
+    """Every graded code oscillates at every condition (f found)."""
+    bad = [f"code {r['code']} {r['corner']} {r['temp']} C: no oscillation" for r in rows
+           if not r.get("f")]
+    return not bad, (f"{len(rows)} runs oscillate" if not bad else f"{len(bad)} runs do not oscillate"), bad
+
+
+def judge_monotonic(rows: list[dict]) -> tuple[bool, str, list[str]]:
+    """f strictly rises with the code at every condition."""
+    bad = []
+    for (c, t), rs in _by_condition(rows).items():
+        for a, b in zip(rs, rs[1:]):
+            if not (b["f"] > a["f"] > 0):
+                bad.append(f"{c} {t} C: code {a['code']} {a['f'] / 1e9:.3f} GHz -> "
+                           f"code {b['code']} {b['f'] / 1e9:.3f} GHz")
+    return not bad, ("monotonic at every condition" if not bad else f"{len(bad)} steps not rising"), bad
+
+
+def tuning_ratios(rows: list[dict]) -> dict[tuple, float]:
+    out = {}
+    for k, rs in _by_condition(rows).items():
+        fs = [r["f"] for r in rs]
+        out[k] = (max(fs) / min(fs)) if min(fs) > 0 else 0.0
+    return out
+
+
+def judge_range(rows: list[dict], min_ratio: float) -> tuple[bool, str, list[str]]:
+    """f(highest code) / f(lowest code) at least min_ratio at every condition."""
+    ratios = tuning_ratios(rows)
+    bad = [f"{c} {t} C: {r:.2f}:1 < {min_ratio}:1" for (c, t), r in ratios.items() if r < min_ratio]
+    worst = min(ratios.values()) if ratios else 0.0
+    return not bad, f"tuning range {worst:.2f}:1 at worst (limit {min_ratio}:1)", bad
+
+
+def judge_swing(rows: list[dict], min_swing: float) -> tuple[bool, str, list[str]]:
+    """Single-ended peak-to-peak swing of the outputs at least min_swing at every run."""
+    bad = [f"code {r['code']} {r['corner']} {r['temp']} C: {r['swing']:.3f} V" for r in rows
+           if r["swing"] < min_swing]
+    worst = min((r["swing"] for r in rows), default=0.0)
+    return not bad, f"swing {worst:.3f} V at worst (limit {min_swing} V)", bad

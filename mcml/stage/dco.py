@@ -216,6 +216,8 @@ def draw_dco_stage(layout: db.Layout, cell: db.Cell, sz: DcoSizes, cut_cross: bo
     if not cut_cross:
         pen.box("Metal1", zn.left, ext[0], p_zn.right, ext[1])
         pen.box("Metal1", zn.left, ext[0], zn.right, zn.bottom)
+    else:   # the run stops short of the Zn column (kept long enough for M1.d)
+        pen.box("Metal1", snap(p_zn.right - kit.rule("M1_d") / m1a - 0.05), ext[0], p_zn.right, ext[1])
     # gZp (pulling Zn, gate Zp): pad above, shifted right to keep M1.b from the Zn riser;
     # the Z_P pin bar joins it to both Zp columns
     g = cg[2]

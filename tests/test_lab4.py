@@ -1,0 +1,80 @@
+"""Lab 4: the DCO delay stage, its damaged copies caught by the level that should catch
+them, and the oscillator judges failing figures out of their limits."""
+from __future__ import annotations
+
+import numpy as np
+import pytest
+
+from mcml.grader import oscillator as osc
+from mcml.harness.common import BUILD
+from mcml.harness.drc import run_drc
+from mcml.harness.lvs import run_lvs
+from mcml.template_check import check_template
+from tests.cases import lab4_damaged as dmg
+
+OUT = BUILD / "tests" / "lab4"
+
+
+@pytest.fixture(scope="module")
+def gds():
+    return dmg.good(OUT / "good" / f"{dmg.CELL}.gds")
+
+
+def cdl():
+    from mcml.cells import load_cell
+    return load_cell(dmg.CELL).cdl
+
+
+def test_cross_node_cut_passes_template_and_drc_but_not_lvs():
+    bad = dmg.cross_node_cut(OUT / "cut" / f"{dmg.CELL}.gds")
+    assert check_template(bad, dmg.CELL) == []
+    assert run_drc(bad, dmg.CELL, OUT / "cut" / "drc").clean
+    res = run_lvs(bad, cdl(), dmg.CELL, OUT / "cut" / "lvs")
+    assert not res.match
+
+
+def test_vbp_moved_onto_the_rail_fails_the_template(gds):
+    bad = dmg.vbp_on_rail(gds, OUT / "vbp" / f"{dmg.CELL}.gds")
+    found = check_template(bad, dmg.CELL)
+    assert any("VBP track missing" in v for v in found), found
+    assert any("Metal2 on VDD rail" in v for v in found), found
+    assert check_template(gds, dmg.CELL) == []
+
+
+def _rows(fs, swing=0.3, corner="typical", temp=27):
+    return [{"corner": corner, "temp": temp, "code": k, "f": f, "swing": swing} for k, f in enumerate(fs)]
+
+
+def test_monotonic_judge_fails_a_step_down():
+    good = _rows(np.linspace(0.5e9, 2e9, 16))
+    assert osc.judge_monotonic(good)[0]
+    fs = list(np.linspace(0.5e9, 2e9, 16))
+    fs[8] = fs[7] * 0.99            # the 7 -> 8 step of a binary DAC falls
+    ok, _, bad = osc.judge_monotonic(_rows(fs))
+    assert not ok and "code 7" in bad[0]
+
+
+def test_range_judge_fails_below_the_limit():
+    assert osc.judge_range(_rows(np.linspace(0.5e9, 1.5e9, 16)), 2.0)[0]
+    assert not osc.judge_range(_rows(np.linspace(1.0e9, 1.3e9, 16)), 2.0)[0]
+
+
+def test_swing_and_oscillation_judges_fail_a_dead_run():
+    rows = _rows(np.linspace(0.5e9, 2e9, 16))
+    rows[3] |= {"f": 0.0, "swing": 0.01}
+    assert not osc.judge_oscillates(rows)[0]
+    assert not osc.judge_swing(rows, 0.2)[0]
+    assert osc.judge_swing(_rows(np.linspace(0.5e9, 2e9, 16)), 0.2)[0]
+
+
+def test_analyse_reads_frequency_and_swing(tmp_path):
+    t = np.arange(0, 10e-9, 1e-12)
+    f = 1.25e9
+    vp = 1.0 + 0.15 * np.sin(2 * np.pi * f * t)
+    vn = 1.0 - 0.15 * np.sin(2 * np.pi * f * t)
+    path = tmp_path / "w.dat"
+    np.savetxt(path, np.column_stack([t, vp, t, vn]))
+    m = osc.analyse(path)
+    assert abs(m["f"] / f - 1) < 1e-3 and abs(m["swing"] - 0.3) < 1e-3
+    np.savetxt(path, np.column_stack([t, np.full_like(t, 1.0), t, np.full_like(t, 0.9)]))
+    assert osc.analyse(path)["f"] == 0.0
