@@ -11,14 +11,15 @@ from .nmos import draw_nmos_half
 from .sizes import StageSizes
 
 
-def finish(layout: db.Layout, cell: db.Cell, pins: dict) -> None:
-    """The template frame, as wide as the drawing, and the pin labels."""
+def finish(layout: db.Layout, cell: db.Cell, pins: dict, labels: bool = True) -> None:
+    """The template frame, as wide as the drawing, and the pin labels (labels=False: a
+    cell placed inside a block, whose own pins the block labels)."""
     drawn = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("EXTBlock"))))
     drawn += db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("Metal1"))))
     right = max(max(b.right for b in pins.values()), drawn.bbox().right) * T.DBU
     slices = math.ceil((right + 0.20) / T.SLICE_PITCH - 1e-9)
     T.draw_frame(layout, cell, slices)
-    for name, b in pins.items():
+    for name, b in pins.items() if labels else ():
         T.label(cell, layout, "Metal1", name, b)
 
 

@@ -108,9 +108,12 @@ def draw_strip(pen: Pen, x0: float, y0: float, wf: float, items: list) -> tuple[
     return cols, gates
 
 
-def draw_dco_stage(layout: db.Layout, cell: db.Cell, sz: DcoSizes, cut_cross: bool = False) -> None:
-    """cut_cross=True: a damaged copy for the tests, the run joining gZn to the Zn column
-    left out (gZn floats)."""
+def draw_dco_stage(layout: db.Layout, cell: db.Cell, sz: DcoSizes, cut_cross: bool = False,
+                   labels: bool = True) -> tuple[dict, dict]:
+    """Returns the signal pin boxes (DBU) and the x (um) where a block may stack vias
+    over each pin (the input tab stems, the inner drain risers, the code bars' centres). cut_cross=True: a damaged copy for the tests, the
+    run joining gZn to the Zn column left out (gZn floats). labels=False: the stage inside
+    the ring block, which labels its own pins."""
     pen = Pen(layout, cell)
     m1a, m1b, v1 = kit.rule("M1_a"), kit.rule("M1_b"), kit.rule("V1_a")
     m1c1, cnt_e, c = kit.rule("M1_c1"), kit.rule("Cnt_e"), kit.rule("Cnt_a")
@@ -231,7 +234,12 @@ def draw_dco_stage(layout: db.Layout, cell: db.Cell, sz: DcoSizes, cut_cross: bo
     for col in (zn_o, zn, zp, zp_o):   # drains up into their pins (the loads continue zn, zp)
         pen.box("Metal1", col.left, col.bottom, col.right, pin_y[1])
     draw_pmos_loads_over(layout, cell, sz.stage, pins, {"Z_N": zn, "Z_P": zp}, pin_y)
-    finish(layout, cell, pins)
+    finish(layout, cell, pins, labels)
+    stack_x = {p: snap((pins[p].left + pins[p].right) / 2 * T.DBU) for p in (*DAC_BITS, "A_P", "A_N")}
+    stack_x |= {"A_P": snap(pins["A_P"].right * T.DBU - tab / 2),
+                "A_N": snap(pins["A_N"].left * T.DBU + tab / 2),
+                "Z_N": snap(zn.center().x), "Z_P": snap(zp.center().x)}
+    return pins, stack_x
 
 
 # Sizes chosen on the schematic (reports/lab4_circuit.md, mcml/study/dco.py): the DAC finger
