@@ -69,11 +69,11 @@ corners: setup
 lab2-study: setup
 	$(PY) -m mcml.study.report --jobs $(JOBS)
 
-# Lab 4: the ring of four mcml_dco_stage_1 at every code, typical/slow, -40/27/125 C ->
-# reports/lab4.md, reports/lab4_dco.csv, build/reports/lab4_dco.png (NETLIST=extracted:
-# the stage extracted by Magic, four copies on ideal wires)
+# Lab 4: the ring DCO mcml_dco4_1 at every code, typical/slow, -40/27/125 C, drawn and
+# extracted -> reports/lab4.md, reports/lab4_dco.csv, build/reports/lab4_dco.png
+# (NETLIST=schematic: its hand CDL -> reports/lab4_schematic.md, lab4_dco_schematic.csv)
 lab4-table: setup
-	$(PY) -m mcml.reports.lab4 --netlist $(or $(NETLIST),schematic) --jobs $(JOBS)
+	$(PY) -m mcml.reports.lab4 --netlist $(or $(NETLIST),extracted) --jobs $(JOBS)
 
 # Every cell by Magic (gates) and klayout-pex: reports/pex.md, then the tests that bound
 # their agreement and guard Magic's R+C against the extresist double count

@@ -14,6 +14,10 @@ timing from the clocked benches (mcml/grader/sequential.py). A converter (MCML i
 out) gets the first four, then function, full swing, duty cycle, delay and the kit
 flip-flop's capture from one bench a condition (mcml/grader/converter.py).
 
+An oscillator (a ring DCO) gets the first four, then oscillation, monotonic code-to-
+frequency, tuning range, swing and start-up from rest, judged on one sweep of every code
+at every condition (mcml/grader/oscillator.py).
+
 A level that cannot run because one it needs failed is 'not run' and never passes.
 """
 from __future__ import annotations
@@ -38,12 +42,17 @@ SEQUENTIAL_LEVELS = ("template", "drc", "lvs", "extraction", "function", "swing"
 # converter: function, full swing, duty cycle, delay, flip-flop capture (converter.py)
 CONVERTER_LEVELS = ("template", "drc", "lvs", "extraction", "function", "swing", "duty",
                     "delay", "capture")
-# Kinds still to come (oscillator, bias) add their own tuples here.
+# oscillator: the ring at every code and condition, one run each, judged five ways
+# (mcml/grader/oscillator.py); start-up from rest in runs of its own
+OSCILLATOR_LEVELS = ("template", "drc", "lvs", "extraction", "oscillation", "monotonic",
+                     "range", "swing", "startup")
+# Kind still to come (bias) adds its own tuple here.
 LEVELS_BY_KIND = {"combinational": LEVELS, "sequential": SEQUENTIAL_LEVELS,
-                  "converter": CONVERTER_LEVELS}
+                  "converter": CONVERTER_LEVELS, "oscillator": OSCILLATOR_LEVELS}
 NEEDS = {"extraction": ("lvs",), "function": ("extraction",),
          "swing": ("extraction",), "delay": ("extraction",), "timing": ("extraction",),
-         "duty": ("extraction",), "capture": ("extraction",)}
+         "duty": ("extraction",), "capture": ("extraction",), "oscillation": ("extraction",),
+         "monotonic": ("extraction",), "range": ("extraction",), "startup": ("extraction",)}
 
 
 @dataclass
@@ -211,6 +220,17 @@ class Grader:
         return LevelResult(name, PASS if ok else FAIL, detail,
                            {"problems": problems, "rows": self._conv_run["rows"]})
 
+    # -- oscillator levels: one sweep (every code, every condition), judged five ways -----
+    def level_oscillator(self, name: str) -> LevelResult:
+        from . import oscillator
+        if not hasattr(self, "_osc_run"):
+            net = oscillator.sweep_netlist(self.gds, self.cell, self.workdir / "ring")
+            self._osc_run = oscillator.sweep(self.ds, net, self.workdir / "ring", self.jobs)
+        ok, detail, problems = oscillator.judge(name, self.ds, self._osc_run)
+        return LevelResult(name, PASS if ok else FAIL, detail,
+                           {"problems": problems, "rows": self._osc_run["rows"],
+                            "startup": self._osc_run["startup"]})
+
     def level_swing_delay(self) -> tuple[LevelResult, LevelResult]:
         from .performance import check_performance
         return check_performance(self.lab, self.netlist, self.workdir / "perf",
@@ -235,13 +255,15 @@ class Grader:
             blocked = self._blocked(name)
             if blocked:
                 self.results[name] = LevelResult(name, NOT_RUN, blocked)
-                if name == "swing" and "delay" in self.levels:
+                if name == "swing" and "delay" in self.levels and self.lab.kind != "oscillator":
                     self.results["delay"] = LevelResult("delay", NOT_RUN, blocked)
                 continue
             self.progress(f"{self.cell}: {name} ...")
             t0 = time.time()
             try:
-                if self.lab.kind == "converter" and name in CONVERTER_LEVELS[4:]:
+                if self.lab.kind == "oscillator" and name in OSCILLATOR_LEVELS[4:]:
+                    self.results[name] = self.level_oscillator(name)
+                elif self.lab.kind == "converter" and name in CONVERTER_LEVELS[4:]:
                     self.results[name] = self.level_converter(name)
                 elif self.lab.kind == "sequential" and name in ("function", "swing"):
                     self.results[name] = getattr(self, f"level_seq_{name}")()

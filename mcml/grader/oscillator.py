@@ -198,3 +198,96 @@ def judge_swing(rows: list[dict], min_swing: float) -> tuple[bool, str, list[str
            if r["swing"] < min_swing]
     worst = min((r["swing"] for r in rows), default=0.0)
     return not bad, f"swing {worst:.3f} V at worst (limit {min_swing} V)", bad
+
+
+# --- a whole sweep (grader and reports) -------------------------------------------------
+def sweep_netlist(gds: Path, cell: str, out_dir: Path) -> Path:
+    """The netlist the sweep runs: Magic's extraction with devices and C (coupling kept),
+    without wire R, as lab 2's sweep (mcml/study/sweep.py). The R+C netlist of the
+    grader's extraction level holds 46,781 capacitors for mcml_dco4_1 (extresist splits
+    every net) and one 12 ns run of it did not end within the 600 s limit; the C netlist
+    holds 438 and runs in about a minute."""
+    from ..harness.pex import extract
+    return extract(Path(gds), cell, Path(out_dir) / "pex_c", resistance=False).netlist
+
+
+
+STARTUP = (("typical", 27, 0), ("slow", -40, 0), ("slow", 125, 15))   # start-up from rest
+
+
+def schematic_netlist(ds: dict, out_dir: Path) -> Path:
+    """The ring's hand CDL for ngspice: its .INCLUDE of the stage's CDL replaced by that
+    CDL in X-device form, every device line X-converted."""
+    from ..cells import load_cell
+    import re
+    cell = load_cell(ds["cell"])
+    stage = load_cell(ds["bench"]["stage"])
+    text = re.sub(r"(?im)^\.include\s+\S+\s*$", lambda m: cdl_to_xdevices(stage.cdl.read_text()),
+                  cell.cdl.read_text())
+    path = Path(out_dir) / f"{ds['cell']}_sch.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(cdl_to_xdevices(text))
+    return path
+
+
+def sweep(ds: dict, netlist: Path, out_dir: Path, jobs: int | None = None, codes=None,
+          conditions=None, startup=STARTUP, progress: bool = True) -> dict:
+    """Every code at every condition (default: the datasheet's corners x temperatures) and
+    the start-up runs; rows of {corner, temp, code, f, swing, i_ring, vbp, ok, reason}."""
+    from ..cells import load_cell
+    from ..harness.corners import CORNERS
+    from ..harness.spice import run_many
+    out_dir = Path(out_dir)
+    stage = ds["bench"]["stage"]
+    rep = stage_replica_netlist(load_cell(stage).cdl, stage, out_dir)
+    codes = list(range(16)) if codes is None else list(codes)
+    c = ds["conditions"]
+    conditions = conditions or [(k, t) for k in c["corners"] for t in c["temperatures"]]
+    jobs_list, keys = [], []
+    for corner, temp in conditions:
+        for k in codes:
+            tag = f"{corner}_{temp}_{k}"
+            jobs_list.append((ring_deck(ds, netlist, ds["cell"], rep, stage, CORNERS[corner], temp,
+                                        k, f"{tag}.dat"), out_dir / "runs", tag))
+            keys.append(("run", corner, temp, k))
+    for corner, temp, k in startup:
+        tag = f"startup_{corner}_{temp}_{k}"
+        jobs_list.append((ring_deck(ds, netlist, ds["cell"], rep, stage, CORNERS[corner], temp, k,
+                                    f"{tag}.dat", mode="startup"), out_dir / "runs", tag))
+        keys.append(("startup", corner, temp, k))
+    results = run_many(jobs_list, workers=jobs, progress=progress)
+    rows, starts = [], []
+    for (kind, corner, temp, k), (_, rdir, tag), r in zip(keys, jobs_list, results):
+        m = analyse(rdir / f"{tag}.dat", 0.25 if kind == "startup" else MEASURE_FRACTION) \
+            if r.ok else {"f": 0.0, "swing": 0.0}
+        row = {"corner": corner, "temp": temp, "code": k, "f": m["f"], "swing": m["swing"],
+               "i_ring": abs(r.measures.get("i_dut", 0.0)), "vbp": r.measures.get("vbp_avg"),
+               "ok": r.ok, "reason": r.reason}
+        (starts if kind == "startup" else rows).append(row)
+    return {"rows": rows, "startup": starts}
+
+
+def judge_startup(starts: list[dict], min_swing: float) -> tuple[bool, str, list[str]]:
+    """Each start-up run oscillates from rest with at least min_swing at its end."""
+    bad = [f"{r['corner']} {r['temp']} C code {r['code']}: f {r['f'] / 1e9:.3f} GHz, "
+           f"swing {r['swing']:.3f} V" for r in starts if not r["f"] or r["swing"] < min_swing]
+    detail = "from rest (VDD ramped, nodes at 0 V, noise only): " + ", ".join(
+        f"{r['corner']} {r['temp']} C code {r['code']} {r['f'] / 1e9:.2f} GHz {r['swing']:.3f} V"
+        for r in starts)
+    return not bad, detail, bad
+
+
+def judge(name: str, ds: dict, res: dict) -> tuple[bool, str, list[str]]:
+    t = ds["targets"]
+    rows = res["rows"]
+    if name == "oscillation":
+        return judge_oscillates(rows)
+    if name == "monotonic":
+        return judge_monotonic(rows)
+    if name == "range":
+        return judge_range(rows, t["min_ratio"])
+    if name == "swing":
+        return judge_swing(rows, t["min_swing"])
+    if name == "startup":
+        return judge_startup(res["startup"], t["min_swing"])
+    raise ValueError(f"no oscillator judge {name!r}")

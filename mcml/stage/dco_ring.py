@@ -8,10 +8,15 @@ Wiring, above the stages' own layers (they use Metal1 and Metal2 only):
   each pin that is wired gets a via stack (Via1, Via2, Via3) at STACK_Y, above the pin
   band and below the VBP track, on a Metal1 stem from the pin (input tab stems, drain
   risers, code bars); Metal4 runs vertically from the stack to the net's track;
-  ring nets run on Metal3 tracks (Via3 down), code bits on Metal5 tracks (Via4 up).
+  ring nets run on Metal5 tracks (Via4 up: the farthest from the stages' bias and
+  supply metal), code bits on Metal3 tracks (Via3 down), at y where no ring track lies
+  over them (the two overlapping doubled the ring's wire capacitance).
+The second and fourth stages are mirrored, so the first two stages' cores (pair, cross
+pair, loads: the ring's nodes) sit side by side, and so do the last two: two ring
+connections are a few um long instead of one stage width, the other two span two DACs.
 Ring: stage k's Z_P -> stage k+1's A_P and Z_N -> A_N (k = 1..3); the last stage's Z_P
 goes back to the first stage's A_N and Z_N to A_P: the crossed pair that makes the loop
-invert. Stage k's Z_N run overlaps stage k+1's, so the N runs alternate two tracks.
+invert. Runs that overlap in x take different tracks (interval colouring, left to right).
 """
 from __future__ import annotations
 
@@ -25,22 +30,37 @@ STAGES = 4
 STACK_Y = 2.39            # via stacks: Mn.b above the pins (1.915), below VBP (2.79)
 PAD = 0.29                # via landing: Vn_a with 0.05 on every side
 PAD_LONG = 0.50           # Metal2/Metal3 pads of a stack: PAD x PAD_LONG meets Mn.d
-# Metal3 tracks (ring) and Metal5 tracks (code bits), centre y; PAD wide, Mn.b apart,
-# clear of the stacks' Metal3 pads at STACK_Y
-RING_TRACKS = {"rN": 0.30, "rP": 0.80, "Na": 1.30, "Nb": 1.80, "P": 2.95}
-CODE_TRACKS = {"D0": 0.30, "D1": 0.80, "D2": 1.30, "D3": 1.80}
+# Track centres y, PAD wide, Mn.b apart. Code bits (Metal3) clear of the stacks' Metal3
+# pads at STACK_Y; ring (Metal5) between and above them, overlapping none.
+CODE_TRACKS = (0.30, 0.80, 1.30, 1.80)
+RING_TRACKS = (2.45, 2.95, 3.45, 1.55, 1.05, 0.55)
+MIRRORED = (False, True, False, True)     # stage k drawn mirrored in x
 
 
-def ring_nets() -> list[tuple[str, str, list[tuple[int, str]]]]:
-    """(net, track, [(stage, pin)]) of every wire the block draws."""
+def ring_nets() -> list[tuple[str, list[tuple[int, str]]]]:
+    """(net, [(stage, pin)]) of every ring wire the block draws."""
     nets = []
     for k in range(STAGES - 1):
-        nets.append((f"p{k + 1}", "P", [(k, "Z_P"), (k + 1, "A_P")]))
-        nets.append((f"n{k + 1}", "Na" if k % 2 == 0 else "Nb", [(k, "Z_N"), (k + 1, "A_N")]))
+        nets.append((f"p{k + 1}", [(k, "Z_P"), (k + 1, "A_P")]))
+        nets.append((f"n{k + 1}", [(k, "Z_N"), (k + 1, "A_N")]))
     last = STAGES - 1
-    nets.append(("Z_P", "rP", [(last, "Z_P"), (0, "A_N")]))     # the crossed pair
-    nets.append(("Z_N", "rN", [(last, "Z_N"), (0, "A_P")]))
+    nets.append(("Z_P", [(last, "Z_P"), (0, "A_N")]))     # the crossed pair
+    nets.append(("Z_N", [(last, "Z_N"), (0, "A_P")]))
     return nets
+
+
+def assign_tracks(spans: dict[str, tuple[float, float]], tracks: tuple) -> dict[str, float]:
+    """Interval colouring: each run (x0, x1) the first track free of runs overlapping it
+    (with PAD + Mn.b between ends)."""
+    gap = PAD + kit.rule("Mn_b")
+    used: dict[float, float] = {}        # track -> right end of its last run
+    out = {}
+    for net, (x0, x1) in sorted(spans.items(), key=lambda kv: kv[1][0]):
+        y = next((t for t in tracks if used.get(t, -1e9) + gap <= x0), None)
+        if y is None:
+            raise ValueError(f"no free track for {net}")
+        out[net], used[y] = y, x1
+    return out
 
 
 def _box(pen: Pen, layer: str, xc: float, yc: float, w: float, h: float) -> None:
@@ -62,8 +82,9 @@ def _stack(pen: Pen, x: float, pin: db.Box, stem: bool) -> None:
 def _drop(pen: Pen, x: float, y_track: float, via: str) -> None:
     """Metal4 from the stack down to a track and the via onto it."""
     a = kit.rule("V1_a")
-    lo, hi = min(STACK_Y, y_track), max(STACK_Y, y_track)
-    pen.box("Metal4", x - PAD / 2, lo - PAD / 2, x + PAD / 2, hi + PAD / 2)
+    lo, hi = min(STACK_Y, y_track) - PAD / 2, max(STACK_Y, y_track) + PAD / 2
+    short = max(0.0, PAD_LONG - (hi - lo)) / 2      # a short drop still meets Mn.d
+    pen.box("Metal4", x - PAD / 2, lo - short, x + PAD / 2, hi + short)
     _box(pen, via, x, y_track, a, a)
 
 
@@ -80,35 +101,39 @@ def draw_dco_ring(layout: db.Layout, cell: db.Cell, sz: DcoSizes, stage_name: st
         raise ValueError(f"{stage_name} already exists in the layout")
     width = round(stage.bbox_per_layer(layout.layer(*kit.layer("prBoundary.boundary"))).width() * T.DBU, 3)
     for k in range(STAGES):
-        cell.insert(db.DCellInstArray(stage.cell_index(), db.DTrans(k * width, 0)))
+        t = db.DTrans(db.DTrans.M90, (k + 1) * width, 0) if MIRRORED[k] else db.DTrans(k * width, 0)
+        cell.insert(db.DCellInstArray(stage.cell_index(), t))
     T.draw_frame(layout, cell, round(STAGES * width / T.SLICE_PITCH))
 
     def at(k: int, pin: str) -> tuple[float, db.Box]:
+        """Stack x (um) and pin box (DBU) of stage k's pin, in the block."""
+        if MIRRORED[k]:
+            b = pins[pin].transformed(db.Trans(db.Trans.M90, T.um((k + 1) * width), 0))
+            return round((k + 1) * width - stack_x[pin], 3), b
         return round(stack_x[pin] + k * width, 3), pins[pin].moved(T.um(k * width), 0)
 
-    span: dict[str, list[float]] = {}
-    for net, track, ends in ring_nets():
-        if not crossed and net in ("Z_P", "Z_N"):
-            ends = [ends[0], (0, "A_P" if net == "Z_P" else "A_N")]
-        xs = []
+    nets = ring_nets()
+    if not crossed:
+        nets = [(n, [e[0], (0, "A_P" if n == "Z_P" else "A_N")]) if n in ("Z_P", "Z_N") else (n, e)
+                for n, e in nets]
+    xs = {n: [at(k, pin)[0] for k, pin in ends] for n, ends in nets}
+    track = assign_tracks({n: (min(v), max(v)) for n, v in xs.items()}, RING_TRACKS)
+    for net, ends in nets:
         for k, pin in ends:
             x, b = at(k, pin)
             _stack(pen, x, b, stem=pin.startswith("A_"))
-            _drop(pen, x, RING_TRACKS[track], "Via3")
-            xs.append(x)
-        pen.box("Metal3", min(xs) - PAD / 2, RING_TRACKS[track] - PAD / 2,
-                max(xs) + PAD / 2, RING_TRACKS[track] + PAD / 2)
-    for bit in DAC_BITS:
-        xs = []
+            _drop(pen, x, track[net], "Via4")
+        pen.box("Metal5", min(xs[net]) - PAD / 2, track[net] - PAD / 2,
+                max(xs[net]) + PAD / 2, track[net] + PAD / 2)
+    for bit, y in zip(DAC_BITS, CODE_TRACKS):
+        bx = [at(k, bit)[0] for k in range(STAGES)]
         for k in range(STAGES):
             x, b = at(k, bit)
             _stack(pen, x, b, stem=True)
-            _drop(pen, x, CODE_TRACKS[bit], "Via4")
-            xs.append(x)
-        pen.box("Metal5", min(xs) - PAD / 2, CODE_TRACKS[bit] - PAD / 2,
-                max(xs) + PAD / 2, CODE_TRACKS[bit] + PAD / 2)
+            _drop(pen, x, y, "Via3")
+        pen.box("Metal3", min(bx) - PAD / 2, y - PAD / 2, max(bx) + PAD / 2, y + PAD / 2)
     # the block's own pins: code bars of the first stage, outputs of the last
     for bit in DAC_BITS:
-        T.label(cell, layout, "Metal1", bit, pins[bit])
+        T.label(cell, layout, "Metal1", bit, at(0, bit)[1])
     for out in ("Z_P", "Z_N"):
-        T.label(cell, layout, "Metal1", out, pins[out].moved(T.um((STAGES - 1) * width), 0))
+        T.label(cell, layout, "Metal1", out, at(STAGES - 1, out)[1])
