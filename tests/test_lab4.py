@@ -78,3 +78,46 @@ def test_analyse_reads_frequency_and_swing(tmp_path):
     assert abs(m["f"] / f - 1) < 1e-3 and abs(m["swing"] - 0.3) < 1e-3
     np.savetxt(path, np.column_stack([t, np.full_like(t, 1.0), t, np.full_like(t, 0.9)]))
     assert osc.analyse(path)["f"] == 0.0
+
+
+# --- the ring block ----------------------------------------------------------------------
+
+def test_ring_wired_straight_is_drc_clean_but_fails_lvs():
+    from mcml.cells import load_cell
+    bad = dmg.ring_not_crossed(OUT / "straight" / f"{dmg.BLOCK}.gds")
+    assert check_template(bad, dmg.BLOCK) == []
+    assert run_drc(bad, dmg.BLOCK, OUT / "straight" / "drc").clean
+    assert not run_lvs(bad, load_cell(dmg.BLOCK).cdl, dmg.BLOCK, OUT / "straight" / "lvs").match
+
+
+def test_block_lef_regenerates_byte_for_byte_and_matches_its_pins():
+    from mcml.cells import load_cell
+    from mcml.harness.lef import compare_lef_gds
+    from mcml.stage.dco_ring import write_lef
+    committed = load_cell(dmg.BLOCK).folder / f"{dmg.BLOCK}.lef"
+    (OUT / "lef").mkdir(parents=True, exist_ok=True)
+    fresh = write_lef(OUT / "lef" / f"{dmg.BLOCK}.lef")
+    assert fresh.read_bytes() == committed.read_bytes(), "run python -m mcml.stage.dco_ring"
+    assert compare_lef_gds(committed, BUILD / "lef_block" / "gds" / f"{dmg.BLOCK}.gds", dmg.BLOCK) == []
+
+
+def test_extracted_ring_oscillates_and_tunes_at_typical():
+    """The fast tier's one run of the oscillator levels: the drawn block, extracted as the
+    grader's sweep extracts it, at typical 27 C, codes 0 and 15 (make lab4-table and the
+    slow test below run every code and condition)."""
+    from mcml.cells import build_cell, entry, load_cell
+    ds = load_cell(dmg.BLOCK).datasheet
+    out = OUT / "sweep_fast"
+    gds = build_cell(entry(dmg.BLOCK), out / "gds")
+    res = osc.sweep(ds, osc.sweep_netlist(gds, dmg.BLOCK, out), out, 2, codes=(0, 15),
+                    conditions=[("typical", 27)], startup=(), progress=False)
+    for name in ("oscillation", "monotonic", "range", "swing"):
+        ok, detail, bad = osc.judge(name, ds, res)
+        assert ok, (name, detail, bad)
+
+
+@pytest.mark.slow
+def test_grade_of_the_ring_block_passes_every_level():
+    from mcml.grader.engine import grade
+    v = grade(dmg.BLOCK, jobs=3)
+    assert v.passed, v.table()

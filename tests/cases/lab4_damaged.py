@@ -63,3 +63,19 @@ def vbp_on_rail(src: Path, out: Path) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
     return out
+
+
+BLOCK = "mcml_dco4_1"
+
+
+def ring_not_crossed(out: Path) -> Path:
+    """The ring block with its last pair wired straight (Z_P back onto A_P): the loop no
+    longer inverts; template and DRC stay clean."""
+    from mcml.stage.dco_ring import draw_dco_ring
+    cell = load_cell(BLOCK)
+    layout = new_layout()
+    top = layout.create_cell(BLOCK)
+    draw_dco_ring(layout, top, cell.sizes(), CELL, crossed=False)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    return out
