@@ -121,3 +121,14 @@ def test_grade_of_the_ring_block_passes_every_level():
     from mcml.grader.engine import grade
     v = grade(dmg.BLOCK, jobs=3)
     assert v.passed, v.table()
+
+
+def test_skeleton_fails_exactly_what_it_leaves_undone():
+    from mcml import labs
+    from mcml.grader.engine import FAIL, NOT_RUN, PASS, Grader
+    from tests.cases import lab4_skeleton as skel
+    g = skel.skeleton(OUT / "skeleton" / f"{skel.CELL}.gds")
+    v = Grader(labs.load_lab("lab4"), g, OUT / "skeleton_grade", progress=lambda m: None).run()
+    s = v.statuses()
+    assert (s["template"], s["drc"], s["lvs"]) == (PASS, PASS, FAIL), v.table()
+    assert all(s[n] == NOT_RUN for n in ("extraction", "function", "swing", "delay")), v.table()
