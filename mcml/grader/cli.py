@@ -29,16 +29,49 @@ def main(argv: list[str] | None = None) -> int:
     if args.out or len(args.gds) > 1 or any(p.is_dir() for p in args.gds):
         return _class_run(parser, args)
     try:
-        verdict = grade(args.lab, args.gds[0] if args.gds else None, jobs=args.jobs)
+        cells = _cells_to_grade(args.lab, args.gds[0] if args.gds else None)
+        verdicts = [grade(args.lab, args.gds[0] if args.gds else None, jobs=args.jobs, cell=c)
+                    for c in cells]
     except (InputError, labs.LabError, kit.KitError) as err:
         print(f"mcml-grade: {err}", file=sys.stderr)
         return 2
-    print(verdict.table())
-    for path, write in ((args.json, verdict.write_json), (args.junit, verdict.write_junit)):
-        if path:
-            path.parent.mkdir(parents=True, exist_ok=True)
-            write(path)
-    return 0 if verdict.passed else 1
+    for verdict in verdicts:
+        print(verdict.table())
+    if len(verdicts) == 1:
+        for path, write in ((args.json, verdicts[0].write_json), (args.junit, verdicts[0].write_junit)):
+            if path:
+                path.parent.mkdir(parents=True, exist_ok=True)
+                write(path)
+    else:     # one verdict per reference: a JSON list, one JUnit file per cell beside --junit
+        import json
+        from dataclasses import asdict
+        if args.json:
+            args.json.parent.mkdir(parents=True, exist_ok=True)
+            args.json.write_text(json.dumps([asdict(v) | {"passed": v.passed} for v in verdicts],
+                                            indent=2, default=str) + "\n")
+        if args.junit:
+            args.junit.parent.mkdir(parents=True, exist_ok=True)
+            for v in verdicts:
+                v.write_junit(args.junit.with_name(f"{args.junit.stem}.{v.cell}{args.junit.suffix}"))
+    return 0 if all(v.passed for v in verdicts) else 1
+
+
+def _cells_to_grade(lab_name: str, gds: Path | None) -> list[str | None]:
+    """No GDS: every reference the lab names (one verdict each). A GDS: the lab's cell
+    whose name is its top cell (the first cell when none is)."""
+    lab = labs.load_lab(lab_name)
+    if len(lab.cells) < 2:
+        return [None]
+    if gds is None:
+        return list(lab.cells)
+    try:
+        import klayout.db as db
+        layout = db.Layout()
+        layout.read(str(gds))
+        tops = {c.name for c in layout.top_cells()}
+    except Exception:          # unreadable: the grade itself says why (read_submission)
+        tops = set()
+    return [next((c for c in lab.cells if c in tops), lab.cells[0])]
 
 
 def _class_run(parser, args) -> int:

@@ -282,13 +282,17 @@ class Grader:
 
 
 def grade(lab_name: str, gds: Path | None = None, workdir: Path | None = None,
-          jobs: int | None = None, progress=_progress) -> Verdict:
+          jobs: int | None = None, progress=_progress, cell: str | None = None) -> Verdict:
     """Grade a layout (the lab's reference, rebuilt from its PCell, when gds is None).
 
     Each call works in a folder of its own (workdir, or a new unique folder under
     build/grade/<lab>/runs/) on its own copy of the layout, so grades of the same lab
     at once, in one process or many, never see each other's files."""
     lab = labs.load_lab(lab_name)
+    if cell is not None:           # one of the lab's several references
+        if cell not in lab.cells:
+            raise labs.LabError(f"{lab_name} has no cell {cell!r} (cells: {', '.join(lab.cells)})")
+        lab = labs.Lab(lab.name, lab.folder, [cell])
     is_reference = gds is None
     if workdir is None:
         stem = lab.cell if is_reference else Path(gds).stem
@@ -323,7 +327,9 @@ def grade_all(names: list[str] | None = None) -> int:
     verdicts = []
     for name in names or labs.lab_names():
         try:
-            verdicts.append(grade(name))
+            lab = labs.load_lab(name)
+            for cell in (lab.cells if len(lab.cells) > 1 else [None]):   # every reference
+                verdicts.append(grade(name, cell=cell))
         except (InputError, labs.LabError) as err:
             print(f"{name}: {err}", file=sys.stderr)
             return 2

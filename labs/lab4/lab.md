@@ -1,4 +1,4 @@
-# Lab 4: a VBP-tuned MCML delay stage with a 4-bit tail DAC
+# Lab 4: a VBP-tuned MCML delay stage with a 4-bit tail DAC, and a 4-stage ring DCO
 
 Cell `mcml_dco_stage_1` (pins A_P, A_N, Z_P, Z_N, D0..D3, VBN, VBP, VDD, VSS; Z_P = A_P):
 the lab 1 buffer (NMOS pair, triode sg13_lv_pmos loads on VBP) with a cross-coupled NMOS
@@ -21,18 +21,33 @@ Measured on the schematic before the layout: `reports/lab4_circuit.md`
   NMOS switch at its source (gate at the CMOS code level, 0 V or VDD). The switch costs
   about 10 % of the current, the same in every finger.
 
+## The ring DCO
+`mcml_dco4_1` (pins Z_P, Z_N, D0..D3, VBN, VBP, VDD, VSS; 192 sites, 92.16 x 3.78 um):
+four stages abutted in one row, the second and fourth mirrored so that the cores of the
+first two and of the last two sit side by side; ring wires on Metal5 and code bits on
+Metal3 over via stacks above the pin band (mcml/stage/dco_ring.py); the last pair crossed
+back to the first stage. Its LEF is `cells/mcml_dco4_1/mcml_dco4_1.lef`
+(`python -m mcml.stage.dco_ring`). Kind `oscillator`: after template, DRC, LVS and
+extraction, every code at typical and slow, -40/27/125 C, judged for oscillation,
+monotonic code-to-frequency, tuning range (at least 2:1), swing and start-up from rest.
+
 ## Build and check
-    .venv/bin/python -m mcml.cli cells            # build/gds/mcml_dco_stage_1.gds
-    .venv/bin/mcml-grade lab4                     # the stage graded as a buffer at bench.code (15)
-    make lab4-table                               # the ring at every code: reports/lab4.md, CSV, plot
+    .venv/bin/python -m mcml.cli cells            # build/gds/mcml_dco_stage_1.gds, mcml_dco4_1.gds
+    .venv/bin/mcml-grade lab4                     # one verdict per reference: the stage (as a
+                                                  # buffer at bench.code 15) and the ring DCO
+    make lab4-table                               # the extracted ring at every code: reports/lab4.md, CSV, plot
+    make lab4-table NETLIST=schematic             # the same on the hand CDL: reports/lab4_schematic.md
     .venv/bin/python -m pytest -q tests/test_lab4.py
 
-## Damaged references (tests/cases/lab4_damaged.py, tests/test_lab4.py)
+## Skeleton and damaged references (tests/cases/, tests/test_lab4.py)
+- skeleton (`lab4_skeleton.py`): frame, core and code pins, the tail DAC left out:
+  template and DRC pass, LVS fails, the rest is not run;
 - the cross-coupled node cut (the Metal1 run from the cross device's gate to Z_N left
   out): template and DRC clean, rejected by LVS;
-- the VBP track moved onto the VDD rail: rejected by the template level.
+- the VBP track moved onto the VDD rail: rejected by the template level;
+- the ring wired straight (its last pair not crossed): template and DRC clean, rejected
+  by LVS.
 
 ## Not done yet (issue 11)
-The abutted 4-stage block `mcml_dco4_1` with its LEF and the engine's kind `oscillator`
-after extraction; the replica-bias cell (kind `bias`) and the benches' mode that uses it;
-`make corners LAB=lab4`; the DCO and replica bias in `make block`; the skeleton.
+The replica-bias cell (kind `bias`) and the benches' mode that uses it; `make corners
+LAB=lab4` for the ring; the DCO and replica bias in `make block`.
