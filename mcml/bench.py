@@ -98,10 +98,19 @@ def _bias(ds: dict, vdd: float) -> list[str]:
                   # rep below ref: the load drops too much, so VBP must fall (more V_SG)
                   f"Bamp amp 0 V = max(0, min({vdd}, {vdd / 2} + {AMP_GAIN} * (v(rep) - v(ref))))",
                   f"Ramp amp vbp {R}", f"Camp vbp 0 {C}"]
+    elif b.get("vbp") == "replica_cell":
+        # VBP from a replica-bias circuit (lab 4) instead of the ideal loop: its netlist,
+        # subcircuit (ports D0..D3 VBN VBP VDD VSS) and the code its DAC replica holds
+        c = b["vbp_cell"]
+        lines += [f".include {c['netlist']}",
+                  "* VBP: the replica-bias circuit (mcml/study/replica_bias.py) on code "
+                  f"{c['code']}",
+                  *[f"Vrb{k} rb_d{k} 0 {vdd if (c['code'] >> k) & 1 else 0}" for k in range(4)],
+                  f"Xrbias rb_d0 rb_d1 rb_d2 rb_d3 vbn vbp vdd 0 {c['subckt']}"]
     elif b.get("vbp") in (None, "none"):
         lines.append("Vbp vbp 0 0   ; no VBP device: the net is only tied off")
     else:
-        raise ValueError(f"bench.vbp must be 'replica' or 'none', not {b.get('vbp')!r}")
+        raise ValueError(f"bench.vbp must be 'replica', 'replica_cell' or 'none', not {b.get('vbp')!r}")
     return lines
 
 
