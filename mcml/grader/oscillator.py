@@ -29,7 +29,10 @@ CODE_BITS = ("D0", "D1", "D2", "D3")
 T_STEP = 2e-12
 T_RUN = 12e-9            # a run; frequency and swing from its last MEASURE_FRACTION
 MEASURE_FRACTION = 0.6
-T_STARTUP = 20e-9        # start-up from rest: VDD ramps in 1 ns, oscillation judged at the end
+T_STARTUP = 60e-9        # start-up from rest: VDD ramps in 1 ns, oscillation judged over the
+                         # last quarter (two periods of the slowest extracted code)
+MIN_CROSSINGS = 4        # rising zero crossings a run must show in its measured part ...
+STRETCH = 4              # ... or it is run again this many times as long
 NOISE_RMS = 0.5e-6      # A: sqrt(4kT / 7 kOhm * 1 / (2 * T_STEP)) is about 0.5 uA
 KICK = "PULSE(0 50u 100p 10p 10p 50p 1)"   # 50 uA for 50 ps out of one output: leaves the
                                            # metastable operating point of the ring
@@ -71,7 +74,7 @@ def replica_lines(ds: dict, rep_netlist: Path, stage: str, vdd: float, nets: dic
 
 def ring_deck(ds: dict, dut: Path, cell: str, rep_netlist: Path, stage: str,
               corner: Corner, temp: float, code: int, wave: str, mode: str = "run",
-              vbp_mode: str = "ideal", vbp_cell: tuple | None = None) -> str:
+              vbp_mode: str = "ideal", vbp_cell: tuple | None = None, stretch: float = 1.0) -> str:
     """One ring run. dut: netlist holding subcircuit `cell` (ports by name: Z_P, Z_N, the
     code bits, VBN, VBP, VDD, VSS). vbp_mode 'ideal': the ideal loop above; 'cell': VBP
     from the replica-bias cell vbp_cell = (netlist, subckt) on the same code."""
@@ -120,8 +123,8 @@ def ring_deck(ds: dict, dut: Path, cell: str, rep_netlist: Path, stage: str,
                   f".tran {T_STEP} {T_STARTUP} uic"]
         t_end = T_STARTUP
     else:
-        lines += [f"Ikick zp 0 {KICK}", f".tran {T_STEP} {T_RUN}"]
-        t_end = T_RUN
+        t_end = T_RUN * stretch
+        lines += [f"Ikick zp 0 {KICK}", f".tran {T_STEP} {t_end}"]
     t0 = t_end * (1 - MEASURE_FRACTION)
     lines += [".control", "run",
               f"meas tran i_dut avg i(vmss) from={t0} to={t_end}",
@@ -256,11 +259,24 @@ def sweep(ds: dict, netlist: Path, out_dir: Path, jobs: int | None = None, codes
                                     f"{tag}.dat", mode="startup"), out_dir / "runs", tag))
         keys.append(("startup", corner, temp, k))
     results = run_many(jobs_list, workers=jobs, progress=progress)
+    # a slow code shows too few periods in T_RUN: run it again STRETCH times as long
+    again = [i for i, ((kind, *_), (_, rdir, tag), r) in enumerate(zip(keys, jobs_list, results))
+             if kind == "run" and r.ok and analyse(rdir / f"{tag}.dat")["crossings"] < MIN_CROSSINGS]
+    if again:
+        redo = []
+        for i in again:
+            _, corner, temp, k = keys[i]
+            tag = f"{corner}_{temp}_{k}_x{STRETCH}"
+            redo.append((ring_deck(ds, netlist, ds["cell"], rep, stage, CORNERS[corner], temp, k,
+                                   f"{tag}.dat", stretch=STRETCH), out_dir / "runs", tag))
+        for i, job, r in zip(again, redo, run_many(redo, workers=jobs, progress=progress)):
+            jobs_list[i], results[i] = job, r
     rows, starts = [], []
     for (kind, corner, temp, k), (_, rdir, tag), r in zip(keys, jobs_list, results):
         m = analyse(rdir / f"{tag}.dat", 0.25 if kind == "startup" else MEASURE_FRACTION) \
             if r.ok else {"f": 0.0, "swing": 0.0}
         row = {"corner": corner, "temp": temp, "code": k, "f": m["f"], "swing": m["swing"],
+               "crossings": m.get("crossings", 0),
                "i_ring": abs(r.measures.get("i_dut", 0.0)), "vbp": r.measures.get("vbp_avg"),
                "ok": r.ok, "reason": r.reason}
         (starts if kind == "startup" else rows).append(row)

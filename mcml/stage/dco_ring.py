@@ -33,7 +33,9 @@ PAD_LONG = 0.50           # Metal2/Metal3 pads of a stack: PAD x PAD_LONG meets 
 # Track centres y, PAD wide, Mn.b apart. Code bits (Metal3) clear of the stacks' Metal3
 # pads at STACK_Y; ring (Metal5) between and above them, overlapping none.
 CODE_TRACKS = (0.30, 0.80, 1.30, 1.80)
-RING_TRACKS = (2.45, 2.95, 3.45, 1.55, 1.05, 0.55)
+# ring tracks taken in this order: runs side by side are complementary nets (P and N of
+# one connection), whose coupling counts twice; every other track first keeps them apart
+RING_TRACKS = (3.45, 2.45, 1.55, 0.55, 2.95, 1.05)
 MIRRORED = (False, True, False, True)     # stage k drawn mirrored in x
 
 
