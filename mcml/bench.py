@@ -22,7 +22,10 @@ from pathlib import Path
 from . import logic
 from .harness.corners import Corner
 from .harness.netlist import read_subckt_ports
+from .harness.common import BUILD
 from .harness.spice import model_lines
+
+BUILD_REPLICA = BUILD / "bench_replicas"
 
 # Timing of the delay bench (s). Edges of the ideal source are 30 ps; the DUT sees the
 # edge of an identical driving stage, not the ideal one.
@@ -97,6 +100,33 @@ def _bias(ds: dict, vdd: float) -> list[str]:
                   f"Vref ref 0 {vdd - t['swing']}",
                   # rep below ref: the load drops too much, so VBP must fall (more V_SG)
                   f"Bamp amp 0 V = max(0, min({vdd}, {vdd / 2} + {AMP_GAIN} * (v(rep) - v(ref))))",
+                  f"Ramp amp vbp {R}", f"Camp vbp 0 {C}"]
+    elif b.get("vbp") == "replica_stage":
+        # A DAC-tailed stage (lab 4): the replica is one copy of the stage itself (its hand
+        # CDL) on the bench's code, A high, so the loop sees the DAC's own current (the
+        # buffer's mirror copy of 50 uA would not: the series switches cost 10 % at slow)
+        from .cells import load_cell
+        from .harness.netlist import cdl_to_xdevices
+        cell = load_cell(ds["cell"])
+        rep = BUILD_REPLICA / f"{ds['cell']}_rep.spice"
+        rep.parent.mkdir(parents=True, exist_ok=True)
+        text = re.sub(rf"(?im)^(\.subckt\s+){ds['cell']}\b", rf"\g<1>{ds['cell']}_rep",
+                      cdl_to_xdevices(cell.cdl.read_text()))
+        if not rep.is_file() or rep.read_text() != text:
+            tmp = rep.with_suffix(f".{id(text)}.tmp")
+            tmp.write_text(text)
+            tmp.replace(rep)
+        ports = read_subckt_ports(rep, f"{ds['cell']}_rep")
+        n = {"A_P": "vdd", "A_N": "rep_an", "Z_P": "rep_zp", "Z_N": "rep_zn", "VBN": "vbn",
+             "VBP": "vbp", "VDD": "vdd", "VSS": "0"} | code_nets(ds)
+        R, C = AMP_POLE_RC
+        lines += [f".include {rep.resolve()}",
+                  "* VBP: ideal loop around one copy of the stage (hand CDL), A high, same code:",
+                  "* the amplifier moves VBP until its low output sits the target swing below VDD",
+                  f"Vrep_an rep_an 0 {vdd - t['swing']}",
+                  "Xrep " + " ".join(n[p] for p in ports) + f" {ds['cell']}_rep",
+                  f"Vref ref 0 {vdd - t['swing']}",
+                  f"Bamp amp 0 V = max(0, min({vdd}, {vdd / 2} + {AMP_GAIN} * (v(rep_zn) - v(ref))))",
                   f"Ramp amp vbp {R}", f"Camp vbp 0 {C}"]
     elif b.get("vbp") == "replica_cell":
         # VBP from a replica-bias circuit (lab 4) instead of the ideal loop: its netlist,

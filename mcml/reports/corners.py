@@ -137,6 +137,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("lab", nargs="?", default="lab1", help="a lab, or 'all' for every lab")
     parser.add_argument("--jobs", type=int, default=None, help="parallel simulations")
     parser.add_argument("--out", type=Path, default=REPORTS)
+    parser.add_argument("--part", choices=("all", "reference", "oscillator"), default="all",
+                        help="a lab with a ring DCO: its reference's table, the DCO's, or both")
     args = parser.parse_args(argv)
     names = labs.lab_names() if args.lab == "all" else [args.lab]
     try:
@@ -147,7 +149,7 @@ def main(argv: list[str] | None = None) -> int:
     jobs = args.jobs or len(os.sched_getaffinity(0)) or 1
     status = 0
     for lab in chosen:
-        status = max(status, run_lab(lab, jobs, args.out))
+        status = max(status, run_lab(lab, jobs, args.out, args.part))
     return status
 
 
@@ -206,7 +208,18 @@ def run_oscillator(lab: labs.Lab, cell: str, jobs: int, out: Path) -> int:
     return 0 if len(ratios) == len(rows) else 1
 
 
-def run_lab(lab: labs.Lab, jobs: int, out: Path) -> int:
+def run_lab(lab: labs.Lab, jobs: int, out: Path, part: str = "all") -> int:
+    from ..cells import load_cell
+    status = 0
+    if part != "oscillator":
+        status = run_reference(lab, jobs, out)
+    for cell in lab.cells[1:] if part != "reference" else ():   # a lab's ring DCO: its own table
+        if load_cell(cell).kind == "oscillator":
+            status = max(status, run_oscillator(lab, cell, jobs, out))
+    return status
+
+
+def run_reference(lab: labs.Lab, jobs: int, out: Path) -> int:
     t0 = time.monotonic()
     run_dir = BUILD / "corners" / lab.name
     netlist = reference_netlist(lab, run_dir)
@@ -223,12 +236,7 @@ def run_lab(lab: labs.Lab, jobs: int, out: Path) -> int:
     problems = check_rows(read_csv(csv_path))
     for p in problems:
         print(f"corners {lab.name}: {p}", file=sys.stderr)
-    from ..cells import load_cell
-    status = 1 if problems else 0
-    for cell in lab.cells[1:]:          # a lab's ring DCO: its own table
-        if load_cell(cell).kind == "oscillator":
-            status = max(status, run_oscillator(lab, cell, jobs, out))
-    return status
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":
