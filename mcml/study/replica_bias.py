@@ -92,7 +92,8 @@ def dc_deck(bias: Path, corner: str, temp: float, code: int) -> str:
     lines += [l for l in _bias(bd, vdd) if not l.startswith("Vbp ")]
     lines += ["Xb d0 d1 d2 d3 vbn vbp vdd 0 rbias", ".op", ".control", "run",
               f"let swing = {vdd} - v(xb.rep)", f"let vref_drop = {vdd} - v(xb.vref)",
-              "print swing vref_drop v(vbp) v(xb.o1)", ".endc", ".end"]
+              "let vbp_v = v(vbp)", "let o1_v = v(xb.o1)",
+              "print swing vref_drop vbp_v o1_v", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -172,7 +173,7 @@ def main(argv=None) -> int:
         for k in DC_CODES:
             m = res[f"dc_{c}_{t}_{k}"].measures
             swing_dc[(c, t, k)] = m.get("swing")
-            cells.append(f"{m.get('swing', float('nan')):.4f} / {m.get('v(vbp)', float('nan')):.3f}"
+            cells.append(f"{m.get('swing', float('nan')):.4f} / {m.get('vbp_v', float('nan')):.3f}"
                          if res[f"dc_{c}_{t}_{k}"].ok else "error")
         lines.append(f"| {c} {t} C | " + " | ".join(cells) + " |")
     lines += ["", "## Ring (mcml_dco4_1 hand CDL): frequency GHz / swing V, ideal loop against the circuit", "",
@@ -227,6 +228,22 @@ def main(argv=None) -> int:
         t_set = tt[outside[-1]] - 10e-9 if len(outside) else 0.0
         over = (np.max((v - after) * np.sign(step)) / abs(step) * 100) if step else 0.0
         lines.append(f"| {c} {t} C | {before:.3f} | {after:.3f} | {t_set * 1e9:.0f} ns | {over:.1f} |")
+    lines += ["", "## What this says (written by hand from the tables above)", "",
+              "- This first circuit does not hold the swing: the replica's DC swing runs from",
+              "  0.03 V (typical 125 C, code 0) to 0.42 V (slow 125 C, code 15) where the ideal loop",
+              "  holds 0.35 V, so the lab 1 buffer on it moves by 43 to 56 % from -40 to 125 C",
+              "  (ideal loop: 4.4 to 6.7 %) and the ring stops at code 0 at typical 27 and 125 C.",
+              "- Why (operating points in build/lab4_replica_bias/dc): at typical, low codes",
+              "  need VBP near 0.6 V; the diode-connected PMOS that loads the second stage caps",
+              "  it (0.459 V at 27 C, code 0, with the second stage's NMOS nearly off: its gate",
+              "  0.396 V). At slow the loop does hold the replica at VREF (within 9 to 13 mV),",
+              "  but VREF itself sits 0.39 to 0.405 V below VDD: the rppd at res_wcs (+10 %)",
+              "  and the reference NMOS at a larger V_DS than the VBN mirror's. The code step",
+              "  overshoots by 49 % at typical 27 C (0.2 pF on VBP): too little phase margin.",
+              "- Next: a second stage with a PMOS current-source load (VBP from rail to rail), a",
+              "  reference whose current tracks rppd (I = V / R of the same resistor), Miller",
+              "  compensation across the",
+              "  second stage; then the cell drawn (kind `bias`)."]
     REPORT.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0
