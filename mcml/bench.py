@@ -22,7 +22,10 @@ from pathlib import Path
 from . import logic
 from .harness.corners import Corner
 from .harness.netlist import read_subckt_ports
+from .harness.common import BUILD
 from .harness.spice import model_lines
+
+BUILD_REPLICA = BUILD / "bench_replicas"
 
 # Timing of the delay bench (s). Edges of the ideal source are 30 ps; the DUT sees the
 # edge of an identical driving stage, not the ideal one.
@@ -54,6 +57,13 @@ def _stage(name: str, cell: str, ports: list[str], nets: dict[str, str]) -> str:
     if missing:
         raise ValueError(f"{cell}: no bench net for ports {missing}")
     return f"X{name} " + " ".join(nets[p] for p in ports) + f" {cell}"
+
+
+def code_nets(ds: dict) -> dict[str, str]:
+    """CMOS code pins (datasheet pins.code, D0 the LSB) tied to the rails for the code in
+    bench.code: the buffer benches grade a DAC-tailed stage at that one code."""
+    code = ds.get("bench", {}).get("code", 0)
+    return {p: ("vdd" if (code >> k) & 1 else "0") for k, p in enumerate(ds["pins"].get("code", []))}
 
 
 def _bias(ds: dict, vdd: float) -> list[str]:
@@ -93,10 +103,46 @@ def _bias(ds: dict, vdd: float) -> list[str]:
                   # rep below ref: the load drops too much, so VBP must fall (more V_SG)
                   f"Bamp amp 0 V = max(0, min({vdd}, {vdd / 2} + {AMP_GAIN} * (v(rep) - v(ref))))",
                   f"Ramp amp vbp {R}", f"Camp vbp 0 {C}"]
+    elif b.get("vbp") == "replica_stage":
+        # A DAC-tailed stage (lab 4): the replica is one copy of the stage itself (its hand
+        # CDL) on the bench's code, A high, so the loop sees the DAC's own current (the
+        # buffer's mirror copy of 50 uA would not: the series switches cost 10 % at slow)
+        from .cells import load_cell
+        from .harness.netlist import cdl_to_xdevices
+        cell = load_cell(ds["cell"])
+        rep = BUILD_REPLICA / f"{ds['cell']}_rep.spice"
+        rep.parent.mkdir(parents=True, exist_ok=True)
+        text = re.sub(rf"(?im)^(\.subckt\s+){ds['cell']}\b", rf"\g<1>{ds['cell']}_rep",
+                      cdl_to_xdevices(cell.cdl.read_text()))
+        if not rep.is_file() or rep.read_text() != text:
+            tmp = rep.with_suffix(f".{id(text)}.tmp")
+            tmp.write_text(text)
+            tmp.replace(rep)
+        ports = read_subckt_ports(rep, f"{ds['cell']}_rep")
+        n = {"A_P": "vdd", "A_N": "rep_an", "Z_P": "rep_zp", "Z_N": "rep_zn", "VBN": "vbn",
+             "VBP": "vbp", "VDD": "vdd", "VSS": "0"} | code_nets(ds)
+        R, C = AMP_POLE_RC
+        lines += [f".include {rep.resolve()}",
+                  "* VBP: ideal loop around one copy of the stage (hand CDL), A high, same code:",
+                  "* the amplifier moves VBP until its low output sits the target swing below VDD",
+                  f"Vrep_an rep_an 0 {vdd - t['swing']}",
+                  "Xrep " + " ".join(n[p] for p in ports) + f" {ds['cell']}_rep",
+                  f"Vref ref 0 {vdd - t['swing']}",
+                  f"Bamp amp 0 V = max(0, min({vdd}, {vdd / 2} + {AMP_GAIN} * (v(rep_zn) - v(ref))))",
+                  f"Ramp amp vbp {R}", f"Camp vbp 0 {C}"]
+    elif b.get("vbp") == "replica_cell":
+        # VBP from a replica-bias circuit (lab 4) instead of the ideal loop: its netlist,
+        # subcircuit (ports D0..D3 VBN VBP VDD VSS) and the code its DAC replica holds
+        c = b["vbp_cell"]
+        lines += [f".include {c['netlist']}",
+                  "* VBP: the replica-bias circuit (mcml/study/replica_bias.py) on code "
+                  f"{c['code']}",
+                  *[f"Vrb{k} rb_d{k} 0 {vdd if (c['code'] >> k) & 1 else 0}" for k in range(4)],
+                  f"Xrbias rb_d0 rb_d1 rb_d2 rb_d3 vbn vbp vdd 0 {c['subckt']}"]
     elif b.get("vbp") in (None, "none"):
         lines.append("Vbp vbp 0 0   ; no VBP device: the net is only tied off")
     else:
-        raise ValueError(f"bench.vbp must be 'replica' or 'none', not {b.get('vbp')!r}")
+        raise ValueError(f"bench.vbp must be 'replica', 'replica_cell' or 'none', not {b.get('vbp')!r}")
     return lines
 
 
@@ -172,7 +218,7 @@ def delay_deck(datasheet: dict, dut_netlist: Path, corner: Corner, temp: float,
         hold, nets = _hold_nets(ds, inputs, toggled, vdd, f"h{name}")
         lines += hold
         nets |= {f"{toggled}_P": f"{a}p", f"{toggled}_N": f"{a}n", "VBN": "vbn", "VBP": "vbp",
-                 "VDD": vp, "VSS": vs}
+                 "VDD": vp, "VSS": vs} | code_nets(ds)
         for o in outputs:   # outputs other than the chained one are left on their own nets
             nets[f"{o}_P"], nets[f"{o}_N"] = (f"{z}p", f"{z}n") if o == out \
                 else (f"{name}_{o.lower()}_p", f"{name}_{o.lower()}_n")
@@ -261,7 +307,7 @@ def logic_deck(datasheet: dict, dut_netlist: Path, corner: Corner, temp: float,
         bits = [int(vec[name]) for vec in vectors]
         lines += [f"V{name}p {name.lower()}_p 0 {pwl(bits)}",
                   f"V{name}n {name.lower()}_n 0 {pwl([1 - b for b in bits])}"]
-    nets = {"VBN": "vbn", "VBP": "vbp", "VDD": "vdd", "VSS": "0"}
+    nets = {"VBN": "vbn", "VBP": "vbp", "VDD": "vdd", "VSS": "0"} | code_nets(ds)
     for name in inputs:
         nets[f"{name}_P"], nets[f"{name}_N"] = f"{name.lower()}_p", f"{name.lower()}_n"
     for o in outputs:
@@ -271,7 +317,7 @@ def logic_deck(datasheet: dict, dut_netlist: Path, corner: Corner, temp: float,
         hold, lnets = _hold_nets(ds, inputs, inputs[0], vdd, f"h{o.lower()}")
         lines += hold
         lnets |= {f"{inputs[0]}_P": f"{o.lower()}_p", f"{inputs[0]}_N": f"{o.lower()}_n",
-                  "VBN": "vbn", "VBP": "vbp", "VDD": "vdd", "VSS": "0"}
+                  "VBN": "vbn", "VBP": "vbp", "VDD": "vdd", "VSS": "0"} | code_nets(ds)
         for oo in outputs:
             lnets[f"{oo}_P"], lnets[f"{oo}_N"] = f"ld{o}_{oo.lower()}_p", f"ld{o}_{oo.lower()}_n"
         lines.append(_stage(f"ld{o.lower()}", cell, ports, lnets))

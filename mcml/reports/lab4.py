@@ -1,0 +1,150 @@
+"""Lab 4's DCO table: the ring block mcml_dco4_1 (four mcml_dco_stage_1) at every code,
+typical and slow, -40/27/125 C, with the ideal replica loop on VBP
+(mcml/grader/oscillator.py sweep, what the grader's oscillator levels run).
+
+    python -m mcml.reports.lab4 [--netlist schematic|extracted] [--jobs 3]
+        -> reports/lab4.md, reports/lab4_dco.csv, build/reports/lab4_dco.png
+
+--netlist schematic: the block's hand CDL; extracted: the block drawn by its cell.py and
+extracted by Magic (devices and C with coupling, no wire R: oscillator.sweep_netlist says
+why). --from-verdict: the rows of a `mcml-grade mcml_dco4_1 --json` run (the same sweep on
+the same extraction) instead of a sweep of its own. The run's judges (oscillation, monotonic, tuning range, swing, start-up
+from rest) are printed with the table; the exit status is 0 only when all pass.
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+from ..cells import build_cell, entry, load_cell
+from ..harness.common import BUILD
+from ..grader import oscillator as osc
+
+REPO = Path(__file__).resolve().parents[2]
+STAGE = "mcml_dco_stage_1"
+BLOCK = "mcml_dco4_1"
+# the extracted block's table is the lab's (reports/lab4.md); the schematic's sits beside it
+def outputs(netlist_kind: str) -> tuple[Path, Path, Path]:
+    tag = "" if netlist_kind == "extracted" else f"_{netlist_kind}"
+    return (REPO / "reports" / f"lab4{tag}.md", REPO / "reports" / f"lab4_dco{tag}.csv",
+            BUILD / "reports" / f"lab4_dco{tag}.png")
+CORNER_NAMES = ("typical", "slow")
+TEMPS = (-40, 27, 125)
+CODES = tuple(range(16))
+
+
+def ring_netlist(netlist_kind: str, out: Path) -> Path:
+    """The block's hand CDL (its stages' hand CDL inside), or the block drawn by its
+    cell.py and extracted by Magic (R+C, as the grader's extraction level)."""
+    ds = load_cell(BLOCK).datasheet
+    out.mkdir(parents=True, exist_ok=True)
+    if netlist_kind == "schematic":
+        return osc.schematic_netlist(ds, out)
+    gds = build_cell(entry(BLOCK), out / "gds")
+    return osc.sweep_netlist(gds, BLOCK, out)
+
+
+def run(netlist_kind: str, jobs: int, codes=CODES, corners=CORNER_NAMES, temps=TEMPS) -> dict:
+    out = BUILD / "lab4" / netlist_kind
+    ds = load_cell(BLOCK).datasheet
+    res = osc.sweep(ds, ring_netlist(netlist_kind, out), out, jobs, codes,
+                    [(c, t) for c in corners for t in temps])
+    return res | {"netlist": netlist_kind}
+
+
+def judges(res: dict) -> list[tuple[str, bool, str, list[str]]]:
+    """The grader's oscillator judges (limits from the block's datasheet)."""
+    ds = load_cell(BLOCK).datasheet
+    return [(n, *osc.judge(n, ds, res)) for n in ("oscillation", "monotonic", "range", "swing",
+                                                   "startup")]
+
+
+def write_csv(res: dict, path: Path) -> None:
+    with open(path, "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["netlist", "corner", "temp_C", "code", "f_GHz", "swing_V", "i_ring_uA", "vbp_V"])
+        for r in res["rows"]:
+            w.writerow([res["netlist"], r["corner"], r["temp"], r["code"], f"{r['f'] / 1e9:.4f}",
+                        f"{r['swing']:.4f}", f"{r['i_ring'] * 1e6:.2f}",
+                        "" if r["vbp"] is None else f"{r['vbp']:.4f}"])
+
+
+def plot(res: dict, path: Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig, ax = plt.subplots(figsize=(7, 4.5))
+    for (c, t), rs in sorted(osc._by_condition(res["rows"]).items()):
+        ax.plot([r["code"] for r in rs], [r["f"] / 1e9 for r in rs], marker="o",
+                linestyle="-" if c == "typical" else "--", label=f"{c} {t} C")
+    ax.set_xlabel("DAC code (D3..D0)")
+    ax.set_ylabel("frequency (GHz)")
+    ax.set_title(f"{BLOCK}: 4-stage ring of {STAGE} ({res['netlist']})")
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path, dpi=120)
+    plt.close(fig)
+
+
+def markdown(res: dict, verdicts) -> str:
+    conds = [(c, t) for c in CORNER_NAMES for t in TEMPS]
+    by = {(r["corner"], r["temp"], r["code"]): r for r in res["rows"]}
+    head = "| code | " + " | ".join(f"{c} {t} C" for c, t in conds) + " |"
+    lines = [head, "|---|" + "---|" * len(conds)]
+    for k in CODES:
+        cells = []
+        for c, t in conds:
+            r = by.get((c, t, k))
+            cells.append("-" if r is None else f"{r['f'] / 1e9:.3f} / {r['swing']:.3f}")
+        lines.append(f"| {k} | " + " | ".join(cells) + " |")
+    ratios = osc.tuning_ratios(res["rows"])
+    lines.append("| f(15)/f(0) | " + " | ".join(f"{ratios.get((c, t), 0):.2f}" for c, t in conds) + " |")
+    ver = "\n".join(f"- **{n}**: {'PASS' if ok else 'FAIL'}: {d}" + ("" if ok else f" ({'; '.join(b[:4])})")
+                    for n, ok, d, b in verdicts)
+    return f"""# Lab 4: the DCO table
+
+Generated by `make lab4-table{'' if res['netlist'] == 'extracted' else ' NETLIST=schematic'}` (`python -m mcml.reports.lab4 --netlist {res['netlist']}`):
+the ring block `{BLOCK}`, four `{STAGE}` with one pair of wires crossed
+({'its hand CDL' if res['netlist'] == 'schematic' else 'drawn and extracted by Magic: devices and C with coupling, no wire R'}), every code at typical (mos_tt, 1.2 V) and slow (mos_ss, 1.08 V),
+-40/27/125 C. VBN from the buffer's matched mirror, VBP from the ideal replica loop around
+one stage on the same code (mcml/grader/oscillator.py). Each cell: frequency in GHz /
+single-ended peak-to-peak swing in V of the ring's output pins, over the last
+{osc.MEASURE_FRACTION:.0%} of a {osc.T_RUN * 1e9:.0f} ns run started by a 50 uA, 50 ps kick.
+CSV: `{outputs(res['netlist'])[1].relative_to(REPO)}`; plot: `build/reports/{outputs(res['netlist'])[2].name}`.
+
+{chr(10).join(lines)}
+
+## Verdicts (targets of issue 11)
+{ver}
+"""
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--netlist", choices=("schematic", "extracted"), default="extracted")
+    ap.add_argument("--jobs", type=int, default=3)
+    ap.add_argument("--from-verdict", type=Path)
+    a = ap.parse_args(argv)
+    if a.from_verdict:
+        import json
+        v = json.loads(a.from_verdict.read_text())
+        ev = next(l["evidence"] for l in v["levels"] if l["name"] == "oscillation")
+        res = {"rows": ev["rows"], "startup": ev["startup"], "netlist": "extracted"}
+    else:
+        res = run(a.netlist, a.jobs)
+    verdicts = judges(res)
+    report, csv_path, png = outputs(res["netlist"])
+    write_csv(res, csv_path)
+    plot(res, png)
+    report.write_text(markdown(res, verdicts))
+    for n, ok, d, b in verdicts:
+        print(f"{n:10s} {'PASS' if ok else 'FAIL'}  {d}")
+    return 0 if all(v[1] for v in verdicts) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
