@@ -67,6 +67,11 @@ def lab_names() -> list[str]:
     return sorted(p.name for p in LABS_DIR.iterdir() if (p / "lab.yaml").is_file())
 
 
+def draft_references(lab: Lab) -> list[str]:
+    """The lab's reference cells whose datasheet still says `status: draft`."""
+    return [c for c in lab.cells if load_cell(c).draft]
+
+
 def load_lab(name: str) -> Lab:
     """A lab by its folder name, or any registry cell by its own name."""
     folder = LABS_DIR / name

@@ -135,3 +135,20 @@ def test_skeleton_fails_exactly_what_it_leaves_undone():
     s = v.statuses()
     assert (s["template"], s["drc"], s["lvs"]) == (PASS, PASS, FAIL), v.table()
     assert all(s[n] == NOT_RUN for n in ("extraction", "function", "swing", "delay")), v.table()
+
+
+def test_released_labs_leave_out_a_lab_with_a_draft_reference(capsys, monkeypatch):
+    """make all grades the released labs; a lab whose reference is still a draft is named,
+    not graded (it is graded by name), and not counted as a pass."""
+    from mcml import labs
+    from mcml.cells import load_cell
+    from mcml.grader import engine
+    assert labs.draft_references(labs.load_lab("lab1")) == []
+    assert labs.draft_references(labs.load_lab("lab4")) == [
+        c for c in labs.load_lab("lab4").cells if load_cell(c).draft]
+    graded = []
+    monkeypatch.setattr(labs, "lab_names", lambda: ["lab4"])
+    monkeypatch.setattr(engine, "grade", lambda name, cell=None: graded.append(name))
+    if labs.draft_references(labs.load_lab("lab4")):
+        assert engine.grade_all() == 1          # nothing graded is no pass
+        assert graded == [] and "still draft" in capsys.readouterr().err

@@ -328,6 +328,12 @@ def grade_all(names: list[str] | None = None) -> int:
     for name in names or labs.lab_names():
         try:
             lab = labs.load_lab(name)
+            drafts = labs.draft_references(lab)
+            if drafts and not names:
+                # a lab whose reference is still a draft is graded by name, not as released
+                print(f"{name}: not graded with the released labs: reference(s) "
+                      f"{', '.join(drafts)} still draft (mcml-grade {name})", file=sys.stderr)
+                continue
             for cell in (lab.cells if len(lab.cells) > 1 else [None]):   # every reference
                 verdicts.append(grade(name, cell=cell))
         except (InputError, labs.LabError) as err:
