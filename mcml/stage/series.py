@@ -249,17 +249,26 @@ class _Stage:
 
 
 def draw_series(layout: db.Layout, cell: db.Cell, lower: tuple[str, str],
-                slots: tuple, sz: StageSizes) -> StageSizes:
+                slots: tuple, sz: StageSizes, floorplan: str | None = None) -> StageSizes:
     """Draw the stage; lower = gate nets of the lower pair's left and right device (drains
-    X1 and X2); slots = (what hangs on X1, what hangs on X2). Returns the drawn sizes."""
+    X1 and X2); slots = (what hangs on X1, what hangs on X2). Returns the drawn sizes.
+    floorplan="latch": a latch (a pair, then its cross-coupled hold pair) in the compact
+    floorplan of _latch (short output nets); None: the floorplan the slots select."""
     if (sz.upper is None or sz.pair[2] % 2 or sz.upper[2] % 2
             or sz.halves != TAIL_HALVES or not sz.load_over):
         raise ValueError(f"the series floorplans draw levels=2 sizes with even-ng pairs, "
                          f"{TAIL_HALVES} tail halves and one-finger loads, not {sz}")
     if sz.upper != sz.pair and not isinstance(slots[1], Direct):
         raise ValueError("only the (Pair, Direct) floorplan draws an upper pair of its own size")
+    if sz.hold is not None and floorplan != "latch" and not (
+            isinstance(slots[1], Pair) and slots[1] == cross_coupled(slots[1].drains)):
+        raise ValueError("a hold pair size needs a cross-coupled pair in the right slot")
     st = _Stage(layout, cell, sz)
-    if isinstance(slots[0], Pair) and isinstance(slots[1], Direct):
+    if floorplan == "latch":
+        _latch(st, lower, *slots)
+    elif floorplan is not None:
+        raise ValueError(f"floorplan must be None or 'latch', not {floorplan!r}")
+    elif isinstance(slots[0], Pair) and isinstance(slots[1], Direct):
         _pair_and_direct(st, lower, *slots)
     elif isinstance(slots[0], Pair) and isinstance(slots[1], Pair) \
             and slots[0].gates[1] == slots[1].gates[0]:
@@ -323,9 +332,11 @@ def _two_pairs(st: _Stage, lower: tuple[str, str], left: Pair, right: Pair) -> N
     low_devs, L = st.pair_at(st.ox_after(r.right * T.DBU, st.m1e))
     st.tab(low_devs[0], -1, st.m1e, st.pin_high, lower[0])
     r = st.tab(low_devs[1], +1, st.m1e, st.pin_high, lower[1])
-    ur_devs, Ur = st.pair_at(st.ox_after(r.right * T.DBU, st.m1e))
-    # a cross-coupled U_r (latch hold pair): its gate tabs join the outputs, no pins
+    # a cross-coupled U_r (latch hold pair): its gate tabs join the outputs, no pins; drawn
+    # at its own size when the sizes give one (sz.hold), else as the other pairs
     hold = right == cross_coupled((inner, outer))
+    ur_devs, Ur = st.pair_at(st.ox_after(r.right * T.DBU, st.m1e),
+                             st.sz["hold"] if hold and st.sz.hold else None)
     tab_l = st.tab(ur_devs[0], -1, st.m1e, st.pin_high, right.gates[0] + "#hold" * hold)
     tab_r = st.tab(ur_devs[1], +1, st.gap_mid, st.pin_low, right.gates[1] + "#hold" * hold)
     st.strap(st.lo, L.src, x0=min(tail_pads))                  # S
@@ -453,3 +464,75 @@ def _shared_gate_pairs(st: _Stage, lower: tuple[str, str], left: Pair, right: Pa
     st.finish(right_y)
 
 
+
+
+def _latch(st: _Stage, lower: tuple[str, str], track: Pair, hold: Pair) -> None:
+    """A latch with short outputs: the two upper pairs side by side, the loads beyond the
+    tracking pair, the clock devices apart beside the tail:
+      | MP_n | MP_p | U_t | U_h | L_h | L_t | tail |
+    track drains (n, p); hold = cross_coupled((n, p)): its left device drains n (gate p),
+    its right p (gate n). lower = (gate of L_t, which feeds U_t; gate of L_h, U_h).
+    Tracks: S on LO right of U_h; X_t (U_t's sources, L_t's drains) on HI; X_h (U_h's
+    sources, L_h's drains) on MID; n on LO from MP_n's drain through U_t's and U_h's n
+    drains to the hold pair's right gate tab; p on R1 from MP_p's drain (entered from the
+    right) over both pairs, the hold pair's left gate tab rising into it. The two outputs
+    share no run (before: R1 and R2 side by side over three pairs). A hold pair that is
+    not cross-coupled (a damaged copy) gets low pins on its gate tabs instead."""
+    n_net, p_net = track.drains
+    cross = hold == cross_coupled((n_net, p_net))
+    if hold.drains != (n_net, p_net):
+        raise ValueError("the latch floorplan needs the hold pair's drains = track.drains")
+    pen, m1a, m1b, m1e = st.pen, st.m1a, st.m1b, st.m1e
+    pin_w, ph = T.PIN_MIN_WIDTH, st.pad_half
+    lw, ll, lng = st.sz["load"]
+    lp = mos_ports("pmos", lw, ll, lng, "top", strap=False, tap=False)
+    reach = lp["D"][0].left - (lp["G"][0].left - m1b - m1a)     # drain left to source run
+    w = lp["D"][0].width()
+    # MP_n (far) and MP_p (near), sources out to the left; n's column down to LO, p's to
+    # its pin; each pin on its own load's column (MID is absent there)
+    x_n = snap_up(0.20 + reach)
+    dn = db.DBox(x_n, st.lo[0], x_n + w, T.PMOS_Y0)
+    _, _, right_n = st.load(dn, -1)
+    x_p = snap_up(max(right_n, dn.center().x + pin_w / 2) + m1e + reach)
+    dp = db.DBox(x_p, st.pin_low[0], x_p + w, T.PMOS_Y0)
+    _, _, right_p = st.load(dp, -1)
+    psd = db.Region(st.cell.begin_shapes_rec(st.layout.layer(*kit.layer("pSD")))).bbox()
+    pen.box("pSD", psd.left * T.DBU, T.PMOS_Y0 - kit.rule("pSD_i"), psd.right * T.DBU,
+            T.PMOS_Y0 + lw + kit.rule("pSD_i"))               # one pSD: two sit too close
+    st.pin_on(dn, n_net, st.pin_low)
+    st.pin_on(dp, p_net, st.pin_low)
+    # U_t: D tabs with low pins (MID is absent here, HI only passes above)
+    ut_devs, Ut = st.pair_at(st.ox_after(max(right_p, dp.center().x + pin_w / 2), m1e),
+                             st.sz["upper"])
+    st.tab(ut_devs[0], -1, m1e, st.pin_low, track.gates[0])
+    r = st.tab(ut_devs[1], +1, m1e, st.pin_low, track.gates[1])
+    # U_h: left gate tab (p) up into R1, right gate tab (n) down onto LO
+    uh_devs, Uh = st.pair_at(st.ox_after(r.right * T.DBU, m1e), st.sz.hold or st.sz["upper"])
+    if cross:
+        st.tab(uh_devs[0], -1, m1e, (st.pin_low[0], st.r1[1]), hold.gates[0] + "#hold")
+        st.pins.pop(hold.gates[0] + "#hold")
+        tab_n = st.tab(uh_devs[1], +1, m1e, (st.lo[0], st.lo[1] + ph), hold.gates[1] + "#hold")
+        st.pins.pop(hold.gates[1] + "#hold")
+        xn_tab = tab_n.center().x * T.DBU
+        pen.via1(xn_tab, st.vc(st.lo))
+    else:
+        st.tab(uh_devs[0], -1, m1e, st.pin_low, hold.gates[0])
+        tab_n = st.tab(uh_devs[1], +1, m1e, st.pin_low, hold.gates[1])
+        xn_tab = Uh.dl[-1].center().x
+    # the clock devices apart, tabs to their right with low pins (MID ends before each)
+    lh_dev, Lh = st.device_at(snap_up(tab_n.right * T.DBU + st.m2_pad_half
+                                      + kit.rule("Mn_b") + st.m2_pad_half - st.c0))
+    r = st.tab(lh_dev, +1, st.gap_mid, st.pin_low, lower[1])
+    lt_dev, Lt = st.device_at(st.ox_after(r.right * T.DBU, m1e))
+    r = st.tab(lt_dev, +1, st.gap_mid, st.pin_low, lower[0])
+    tail_pads, tail_right = st.tail(snap_up(r.right * T.DBU + m1b + 0.07))
+    # Metal2: S, the two X nets, the output n
+    st.strap(st.lo, [*Lh.src, *Lt.src], x1=max(tail_pads))              # S
+    st.strap(st.hi, [*Ut.src, *Lt.dl])                                  # X_t
+    st.strap(st.mid, [*Uh.src, *Lh.dl])                                 # X_h
+    st.strap(st.lo, [dn, *Ut.dl, *Uh.dl], x1=xn_tab)                    # n
+    # p: drains up to R1, one run from MP_p's drain over both pairs
+    for col in (*Ut.dr, *Uh.dr):
+        pen.box("Metal1", col.left, col.bottom, col.right, st.r1[1])
+    pen.box("Metal1", dp.left, st.r1[0], Uh.dr[-1].right, st.r1[1])
+    st.finish(tail_right)

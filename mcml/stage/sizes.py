@@ -36,6 +36,12 @@ SERIES_UPPER_UNITS = 2
 # direct path's S, hence its swing at the slow corner, stays the 2x lower pair's
 # (reports/headroom.md, Decision). The two-pair floorplans keep one size on both levels.
 DIRECT_UPPER_UNITS = 3
+# The latch's hold pair (cross-coupled, the right slot of the two-pair floorplan) drawn 3x:
+# while the latch holds, the off clock device leaks into the tracking pair, which pulls
+# the output D points to; a wider hold pair needs less V_GS, so the common source sits
+# higher and the leak falls (build/study3 on the schematic, typical 125 C, 3 ns phases:
+# held level 0.872 V with a 2x hold pair, 0.859 V with 3x; reports/lab3.md).
+LATCH_HOLD_UNITS = 3
 PAIR_TRIM = 0.05       # a pair finger may be this much narrower than sized before it splits
 LOAD_TRIM = 0.05       # a load finger over the drain may be this much narrower than sized
 RES_W_MAX = 1.0        # widest strip the NWell band holds above the Z_P run
@@ -52,6 +58,7 @@ class StageSizes:
     load_over: bool = False              # pmos: one finger straight over the pair's drain
     upper: tuple[float, float, int] | None = None   # levels=2: each upper-pair device (W, L, ng)
     buffer_pair: tuple[float, float, int] | None = None   # levels=2: the buffer's pair device
+    hold: tuple[float, float, int] | None = None    # a latch's cross-coupled pair, if not `pair`
 
     def __getitem__(self, key: str):
         """Dict access as the drawing code reads it: sz['pair'], sz['res'], ..."""
@@ -166,13 +173,15 @@ def _res_strip(kind: str, r_d: float, graded: list[str] | None) -> tuple[float, 
 
 def size_stage_drawn(i_ss: float, swing: float, nm: float, load: str = "pmos",
                      graded: list[str] | None = None, pmos_over: bool = True,
-                     levels: int = 1, upper_units: int = SERIES_UPPER_UNITS) -> StageSizes:
+                     levels: int = 1, upper_units: int = SERIES_UPPER_UNITS,
+                     hold_units: int | None = None) -> StageSizes:
     """Drawn sizes of one stage. pmos_over=False forces the loads beside the NMOS half.
     levels=2: a two-level series-gated stage on the same tail and loads; pair is the lower
     pair (SERIES_LOWER_UNITS x the ng=2 unit of the buffer's eq. 12 pair), upper the upper
     pair (upper_units x, SERIES_UPPER_UNITS unless the floorplan says). At 1.2 V one eq. 12 pair per level leaves the lower
     on-device in triode (reports/headroom.md); the gain condition of eqs. 10-12 still holds
-    with the wider pairs (a larger gm)."""
+    with the wider pairs (a larger gm). hold_units: a latch's cross-coupled hold pair that
+    many ng=2 units of the same finger (None: the upper pair's size)."""
     if levels not in (1, 2):
         raise ValueError(f"levels must be 1 or 2, not {levels}")
     if load not in LOADS:
@@ -188,22 +197,26 @@ def size_stage_drawn(i_ss: float, swing: float, nm: float, load: str = "pmos",
     halves = max(2, math.ceil(s.w_tail / (2 * TAIL_FINGER_MAX) - 1e-9))
     tail_f = max(snap_up(s.w_tail / (2 * halves)), kit.rule("Act_a"))   # low I_SS: Act.a floor
     pair = (round(pair_f * 2 * units, 3), s.l_n, 2 * units)
-    upper = buffer_pair = None
+    upper = buffer_pair = hold = None
+    if hold_units is not None and levels != 2:
+        raise ValueError("hold_units is for a two-level latch")
     if levels == 2:
         buffer_pair = pair
         if units != 1:
             raise ValueError("levels=2 is drawn from a one-unit (ng=2) buffer pair")
         # the same finger, trimmed (PAIR_TRIM) where the longer gate bar needs more room
-        units = max(SERIES_LOWER_UNITS, upper_units)
+        units = max(SERIES_LOWER_UNITS, upper_units, hold_units or 0)
         pair_f = _pair_finger(pair_f, s.l_n, 2 * units)    # one finger that fits both bars
         if pair_f is None:
             raise ValueError("levels=2 needs a pair finger that fits the longer gate bar")
         pair = (round(pair_f * 2 * SERIES_LOWER_UNITS, 3), s.l_n, 2 * SERIES_LOWER_UNITS)
         upper = (round(pair_f * 2 * upper_units, 3), s.l_n, 2 * upper_units)
+        if hold_units is not None:
+            hold = (round(pair_f * 2 * hold_units, 3), s.l_n, 2 * hold_units)
     tail = (round(tail_f * 2, 3), s.l_tail, 2)
     if load == "pmos":
         size, over = _pmos_load(s, pmos_over)
-        return StageSizes(pair, tail, halves, load, size, over, upper, buffer_pair)
+        return StageSizes(pair, tail, halves, load, size, over, upper, buffer_pair, hold)
     return StageSizes(pair, tail, halves, load, _res_strip(load, sizing.r_d(i_ss, swing), graded),
                       upper=upper, buffer_pair=buffer_pair)
 

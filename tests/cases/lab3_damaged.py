@@ -37,7 +37,7 @@ def hold_not_cross_coupled(out: Path) -> Path:
     top = layout.create_cell(LATCH)
     draw_series(layout, top, mod.LOWER,
                 (mod.SLOTS[0], Pair(gates=("HOLD_N", "HOLD_P"), drains=mod.SLOTS[1].drains)),
-                cell.sizes())
+                cell.sizes(), floorplan="latch")
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
     return out
