@@ -351,6 +351,11 @@ def clocked_deck(datasheet: dict, dut_netlist: Path, corner: Corner, temp: float
     lines.append(f".include {snet.resolve()}")
     first_load = (cell, ports) if sds["cell"] == cell else (f"{sds['cell']}_sch", sports)
     lines += _bias(ds, vdd)
+    if ds["bench"].get("vbp") == "replica":
+        # with the replica loop at slow -40 C (VBP near 0.09 V) and a dozen latches, the
+        # first operating point from all-zero failed gmin and source stepping (latch, 2 ns
+        # phases); a start near VBP's range converges (the solution itself is unchanged)
+        lines.append(f".nodeset v(vbp)={vdd / 4}")
     lines += [f"Vclkhi sclk_p 0 {hi}   ; driver stages held transparent",
               f"Vclklo sclk_n 0 {lo}"]
 

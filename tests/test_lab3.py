@@ -57,6 +57,25 @@ def test_the_sequence_tells_a_latch_from_a_flip_flop(tmp_path):
     assert _model(ff, tmp_path / "ff") != got
 
 
+def test_the_sequence_runs_at_the_clock_the_datasheet_states(tmp_path):
+    """Each phase is half the datasheet's clock period, in the deck and in the model; a
+    datasheet that states no period (or a nonsense one) is refused, not given a default."""
+    ds = load_cell(LATCH).datasheet
+    phase = S.phase_of(ds)
+    assert phase == ds["clock"]["period"] / 2
+    waves = S._waves(ds, S.SEQUENCE)
+    assert [t for t, _ in waves["CLK"]] == [i * phase for i in range(len(S.SEQUENCE))]
+    assert waves["D"][1][0] == (1 + S.D_SKEW) * phase
+    netlist = tmp_path / f"{LATCH}.cdl"           # the bench writes its driver file beside it
+    netlist.write_text(load_cell(LATCH).cdl.read_text())
+    deck = S.sequence_deck(ds, netlist, CORNERS["typical"], 27, S.SEQUENCE)
+    assert f"{len(S.SEQUENCE) * phase}" in deck.split(".tran")[1].splitlines()[0]
+    for bad in ({"pin": "CLK", "transparent": "high"},
+                {"pin": "CLK", "transparent": "high", "period": 0}):
+        with pytest.raises(ValueError, match="period"):
+            S.phase_of(dict(ds, clock=bad))
+
+
 def _sequence_at(ds, netlist: Path, out: Path, tmp: Path) -> dict:
     """The clocked sequence at typical 27 C only (the grader runs every condition)."""
     c, t = CORNERS["typical"], 27

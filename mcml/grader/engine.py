@@ -187,8 +187,9 @@ class Grader:
         from .sequential import judge_swing
         ok, detail, rows = judge_swing(self.ds, self._sequence())
         return LevelResult("swing", PASS if ok else FAIL, detail,
-                           {"swings": rows, "i_ss": [(r["corner"], r["temp"], r["i_ss"])
-                                                     for r in self._sequence()["rows"]]})
+                           {"swings": rows, "phase": self._sequence().get("phase"),
+                            "i_ss": [(r["corner"], r["temp"], r["i_ss"])
+                                     for r in self._sequence()["rows"]]})
 
     def level_timing(self) -> LevelResult:
         from .sequential import judge_timing, measure_timing

@@ -1,8 +1,8 @@
 """Levels of kind `sequential` (latch, flip-flop) on the extracted netlist, at every
 datasheet condition, in the clocked benches of mcml/bench.py:
 
-  function  a clocked vector sequence (clock toggles at phase boundaries, D a quarter
-            phase later) against the cell's Verilog model simulated by iverilog: the latch
+  function  a clocked vector sequence (clock toggles at phase boundaries, each phase half
+            the clock period the datasheet states, D a quarter phase later) against the cell's Verilog model simulated by iverilog: the latch
             holds while CLK is low and follows D while high, the flip-flop changes only on
             the rising edge
   swing     the same run: at every output pin, its lowest high level minus its highest low
@@ -26,7 +26,6 @@ from ..harness.common import run_bounded
 from .function import conditions
 from .performance import judge_within
 
-PHASE = 1e-9                 # the function sequence: one (CLK, D) pair a phase
 SEQ_STEP = 5e-12             # largest time step of the sequence (as bench.logic_deck)
 TIMING_STEP = 5e-12          # ... and of the timing decks (meas interpolates between steps)
 D_SKEW = 0.25                # D moves this fraction of a phase after the clock edge
@@ -42,18 +41,29 @@ BISECT_STEPS = 7                      # resolution (range / 2**7): 11 ps
 
 
 # --- function and swing ----------------------------------------------------------------
+def phase_of(ds: dict) -> float:
+    """One phase of the function sequence: half the clock period the datasheet states
+    (clock.period, s). The cell is graded at the clock it claims, so there is no default."""
+    period = ds["clock"].get("period")
+    if not isinstance(period, (int, float)) or period <= 0:
+        raise ValueError(f"{ds['cell']}: the datasheet's clock states no period (clock.period, s)")
+    return period / 2
+
+
 def _waves(ds: dict, phases: list[tuple[int, int]],
-           phase: float = PHASE) -> dict[str, list[tuple[float, int]]]:
+           phase: float | None = None) -> dict[str, list[tuple[float, int]]]:
     clk, data = bench.clock_of(ds)[0], bench.data_of(ds)
+    phase = phase or phase_of(ds)
     return {clk: [(i * phase, c) for i, (c, _) in enumerate(phases)],
             data: [((i + D_SKEW) * phase if i else 0.0, d) for i, (_, d) in enumerate(phases)]}
 
 
 def verilog_sequence(verilog: Path, module: str, ds: dict, phases, outputs: list[str],
-                     workdir: Path, phase: float = PHASE) -> list[dict[str, int | None]]:
+                     workdir: Path, phase: float | None = None) -> list[dict[str, int | None]]:
     """The cell's Verilog model under the same waveforms (iverilog): each output's P pin at
     the end of each phase (None where the model says x)."""
     kit.require_tool("iverilog")
+    phase = phase or phase_of(ds)
     waves = _waves(ds, phases, phase)
     ins = [p for p in ds["pins"]["inputs"]]
     events = sorted({t for w in waves.values() for t, _ in w})
@@ -98,7 +108,8 @@ def verilog_sequence(verilog: Path, module: str, ds: dict, phases, outputs: list
 
 
 def sequence_deck(ds: dict, netlist: Path, corner, temp: float, phases,
-                  phase: float = PHASE) -> str:
+                  phase: float | None = None) -> str:
+    phase = phase or phase_of(ds)
     outputs = bench._pairs(ds["pins"]["outputs"])
     pre, post = bench.SEQ_SAMPLE
     meas = []
@@ -114,10 +125,12 @@ def sequence_deck(ds: dict, netlist: Path, corner, temp: float, phases,
 
 
 def run_sequence(lab, netlist: Path, workdir: Path, jobs, progress,
-                 phases=SEQUENCE, phase: float = PHASE, conds: list | None = None) -> dict:
+                 phases=SEQUENCE, phase: float | None = None, conds: list | None = None) -> dict:
     """The clocked sequence at every condition: {'expected', 'rows'} (one row a condition
-    with each output pin's level at the end of each phase, and i_ss)."""
+    with each output pin's level at the end of each phase, and i_ss); each phase half the
+    datasheet's clock period unless `phase` says."""
     ds = lab.datasheet
+    phase = phase or phase_of(ds)
     outputs = bench._pairs(ds["pins"]["outputs"])
     expected = verilog_sequence(lab.file("verilog"), lab.cell, ds, phases, outputs,
                                 workdir / "model", phase)
@@ -133,7 +146,7 @@ def run_sequence(lab, netlist: Path, workdir: Path, jobs, progress,
         rows.append({"corner": c.name, "temp": t, "ok": res.ok,
                      "error": None if res.ok else res.reason,
                      "levels": levels, "i_ss": m.get("i_ss")})
-    return {"expected": expected, "rows": rows, "phases": phases}
+    return {"expected": expected, "rows": rows, "phases": phases, "phase": phase}
 
 
 def judge_function(run: dict) -> tuple[bool, str, list[str]]:
@@ -157,7 +170,8 @@ def judge_function(run: dict) -> tuple[bool, str, list[str]]:
     if problems:
         more = f" (+{len(problems) - 1} more)" if len(problems) > 1 else ""
         return False, problems[0] + more, problems
-    return True, (f"{len(run['phases'])}-phase clocked sequence x {len(run['rows'])} "
+    at = f" ({run['phase'] * 1e9:g} ns phases)" if run.get("phase") else ""
+    return True, (f"{len(run['phases'])}-phase clocked sequence{at} x {len(run['rows'])} "
                   f"conditions matches the Verilog model ({checked} samples)"), []
 
 

@@ -59,9 +59,11 @@ Everything generated goes into `build/` (git-ignored): GDS, extraction, waveform
 - `labs/lab1`: MCML buffer with triode sg13_lv_pmos loads (`mcml_buf_pmos_1`; drives 2 and 4 beside it).
 - `labs/lab2`: the same buffer with an rppd (or rhigh) load (`mcml_buf_rppd_1`; drives 2 and 4 beside it) and the study.
 - Lab 3 (issue 10, in progress): `mcml_latch_pmos_1`, a series-gated D latch (kind
-  `sequential`, `status: draft`: its swing after extraction is short, `reports/lab3.md`),
-  graded by name: `mcml-grade mcml_latch_pmos_1` (function from a clocked sequence
-  against the Verilog model, swing, clock-to-Q, setup and hold by bisection).
+  `sequential`, `status: draft` until it has views), drawn in its own floorplan
+  (`draw_series(..., floorplan="latch")`), graded by name at the clock its datasheet
+  states (`clock.period`): `mcml-grade mcml_latch_pmos_1` (function from a clocked
+  sequence against the Verilog model, swing, clock-to-Q, setup and hold by bisection);
+  `reports/lab3.md` says what makes it slow.
 - Lab 5 (issue 12, in progress): `mcml_c2c_1`, a CML-to-CMOS converter (kind `converter`,
   `status: draft` until it has views): the buffer's MCML input stage with a PMOS
   current-mirror load, two CMOS inverters, full-swing Z into the kit's `sg13g2_dfrbp_1`.

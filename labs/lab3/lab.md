@@ -1,9 +1,8 @@
 # Lab 3: the series-gated MCML latch (flip-flop and phase detector to come)
 
-Status: draft. The latch is built, DRC and LVS clean and graded, but its swing after
-extraction is short (reports/lab3.md), so it is `status: draft` and this lab has no
-`lab.yaml` yet: `make grade` would fail on its reference. Grade it by name:
-`.venv/bin/mcml-grade mcml_latch_pmos_1`.
+Status: the latch grades at the clock its datasheet states (`clock.period`); it stays
+`status: draft` until it has views (issue 10, step 3), and this lab has no `lab.yaml` yet.
+Grade it by name: `.venv/bin/mcml-grade mcml_latch_pmos_1`.
 
 ## The latch
 Cell `mcml_latch_pmos_1` (pins D_P, D_N, CLK_P, CLK_N, Q_P, Q_N, VBN, VBP, VDD, VSS;
@@ -14,12 +13,19 @@ transparent while CLK_P is high). Two levels of series gating over one tail on V
 - the hold pair is cross-coupled: each device's gate sits on the other device's drain,
   so whichever output is low stays low while the clock is low.
 Loads, tail and pair sizes are the two-level gates' (`size_stage_drawn(..., levels=2)`,
-reports/headroom.md): the stage is the MUX2's with D on one upper pair and Q on the other.
-In the layout the hold pair's gate tabs are wired to the outputs inside the cell
-(`cross_coupled` in mcml/stage/series.py) and carry no pins.
+reports/headroom.md), except the hold pair, three ng=2 units instead of two
+(`LATCH_HOLD_UNITS` in mcml/stage/sizes.py): while the latch holds, the off clock device
+leaks into the tracking pair, which pulls the output D points to; a wider hold pair keeps
+the common source higher and that leak smaller (reports/lab3.md, the hold pair's strength).
+The floorplan is the latch's own (`floorplan="latch"`, `_latch` in mcml/stage/series.py):
+loads, tracking pair and hold pair side by side, the clock devices apart beside the tail,
+so that Q_P and Q_N are short and never run side by side. The hold pair's gate tabs are
+wired to the outputs inside the cell and carry no pins.
 
-Exercise: read `cells/mcml_latch_pmos_1/cell.py` (five lines over the generator) and the
+Exercise: read `cells/mcml_latch_pmos_1/cell.py` (a few lines over the generator) and the
 hand-written `mcml_latch_pmos_1.cdl`; explain why the hold pair needs no tail of its own.
+Then read reports/lab3.md, "Why the latch was slow": which nets' wiring costs the most
+time, and why the same circuit is twice as fast as a schematic.
 Then break it: `tests/cases/lab3_damaged.py` draws the latch with D and CLK swapped and
 with the hold pair's gates on pins of their own; both fail LVS (`tests/test_lab3.py`).
 
@@ -27,8 +33,9 @@ with the hold pair's gates on pins of their own; both fail LVS (`tests/test_lab3
 The datasheet's `kind: sequential` picks the levels (mcml/grader/engine.py):
 template, DRC, LVS, extraction, then on the extracted netlist at typical and slow, -40, 27
 and 125 C (mcml/grader/sequential.py):
-- **function**: a 14-phase clocked sequence (clock edges at the phase boundaries, D a
-  quarter phase later) against the Verilog model run by iverilog, at the end of each phase;
+- **function**: a 14-phase clocked sequence (clock edges at the phase boundaries, each
+  phase half the datasheet's `clock.period`, D a quarter phase later) against the Verilog
+  model run by iverilog, at the end of each phase: a cell is graded at the clock it claims;
 - **swing**: at Q_P and Q_N, the lowest high level minus the highest low level over the
   sequence, and the tail current, against the datasheet's target and tolerance;
 - **timing**: clock-to-Q, and setup and hold found by bisection around the capturing
