@@ -1,11 +1,12 @@
 """mcml_xor2_pmos_1: Z = A ^ B. B on the lower pair (reports/headroom.md), A on both upper
-pairs, which share A_P's tab between them."""
+pairs: the X2 pair in the middle, the X1 pair's devices either side of it, each A gate
+facing its twin across one shared tab (mcml/stage/series.py, draw_split_series)."""
 from mcml.stage import size_stage_drawn
-from mcml.stage.series import Pair, draw_series
+from mcml.stage.series import Pair, draw_split_series
 
-LOWER = ("B_P", "B_N")                          # B_P steers the tail current to X1
-SLOTS = (Pair(gates=("A_N", "A_P"), drains=("Z_N", "Z_P")),   # X1 (B = 1): A_P pulls Z_P low
-         Pair(gates=("A_P", "A_N"), drains=("Z_N", "Z_P")))   # X2 (B = 0): A_P pulls Z_N low
+LOWER = ("B_N", "B_P")                 # B_N steers the tail current to X2 (middle), B_P to X1
+MIDDLE = Pair(gates=("A_N", "A_P"), drains=("Z_P", "Z_N"))    # X2 (B = 0): A_P pulls Z_N low
+OUTER = Pair(gates=("A_N", "A_P"), drains=("Z_N", "Z_P"))     # X1 (B = 1): A_P pulls Z_P low
 
 
 def sizes(targets: dict, graded: list[str]):
@@ -13,4 +14,4 @@ def sizes(targets: dict, graded: list[str]):
 
 
 def draw(layout, cell, sz) -> None:
-    draw_series(layout, cell, LOWER, SLOTS, sz)
+    draw_split_series(layout, cell, LOWER, MIDDLE, OUTER, sz)

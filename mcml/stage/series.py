@@ -16,12 +16,16 @@ landing keeps Mn_b from every internal Metal2 (mcml/template_check.py checks it)
 Floorplan (Pair, Direct), the AND2 family:
   | tail | L | U | : S on LO, X1 on MID; the loads' drains sit on L's X2 column and on U's
   right drain; U's left drain joins L's X2 column on R1, under the loads' gate bar.
-Floorplan (Pair, Pair), MUX2:
+Floorplan (Pair, Pair), the latch:
   | tail | U_l | L | U_r | loads | : S on LO, X1 and X2 on MID (disjoint); U_l's drains
   (e, f) and U_r's (b, a): e-a on R2 over everything, f-b on R1 below it; the loads sit
   beyond U_r, the outer net reaching its load on HI from a, the inner one on LO from b.
-Floorplan (Pair, Pair) sharing the inner gate net, XOR2:
-  | MP_x | U_l | shared tab | U_r | L_r | L_l | tail | MP_y | : see _shared_gate_pairs.
+  (the latch's U_r is cross-coupled; MUX2 was drawn this way before the split floorplan)
+Split floorplan (draw_split_series), MUX2, XOR2, XNOR2:
+  | tail | L_m | L_o | U_a | middle pair | U_d | : the second upper pair split around the
+  first, loads over the upper drains at the ends of short output runs (R1, or R1 and HI),
+  X_m on MID, X_o on HI from L_o to U_a then on LO. Measured against the (Pair, Pair)
+  floorplan in reports/headroom.md.
 """
 from __future__ import annotations
 
@@ -32,7 +36,7 @@ import klayout.db as db
 
 from .. import kit, template as T
 from ..devices.geometry import Pen, snap_up
-from ..devices.mos import draw_mos, mos_ports
+from ..devices.mos import draw_mos, mos_drawing, mos_ports
 from .sizes import StageSizes
 
 TAIL_HALVES = 2       # two ng=2 tail halves share their outer (drain) columns
@@ -261,9 +265,6 @@ def draw_series(layout: db.Layout, cell: db.Cell, lower: tuple[str, str],
     st = _Stage(layout, cell, sz)
     if isinstance(slots[0], Pair) and isinstance(slots[1], Direct):
         _pair_and_direct(st, lower, *slots)
-    elif isinstance(slots[0], Pair) and isinstance(slots[1], Pair) \
-            and slots[0].gates[1] == slots[1].gates[0]:
-        _shared_gate_pairs(st, lower, *slots)
     elif isinstance(slots[0], Pair) and isinstance(slots[1], Pair):
         _two_pairs(st, lower, *slots)
     else:
@@ -366,90 +367,110 @@ def _two_pairs(st: _Stage, lower: tuple[str, str], left: Pair, right: Pair) -> N
     st.finish(outer_right)
 
 
-def _shared_gate_pairs(st: _Stage, lower: tuple[str, str], left: Pair, right: Pair) -> None:
-    """XOR2: the upper pairs share their inner gate net (one tab between them) and their
-    outer gate net (joined on LO). Lower devices apart, the tail at the right:
-      | MP_x | U_l | shared tab | U_r | L_r | L_l | tail | MP_y |
-    X1 (L_l's drain, U_l's sources) on HI, X2 (L_r's, U_r's) on MID, S on LO right of U_r,
-    the outer gate net on LO under the pairs. Drains e, f (U_l) and b, a (U_r): x = e, b
-    (left drains), y = f, a. x: e on MID left to its load and right to a riser in the
-    middle, then R1 to b; y: f and a on R2, a on to its load at the right on R1's height."""
-    x_net, y_net = left.drains
-    if right.drains != (x_net, y_net) or right.gates[1] != left.gates[0]:
-        raise ValueError("shared-gate pairs: drains (x, y) on both, outer gate on both ends")
-    pen, m1a, m1b, m1e = st.pen, st.m1a, st.m1b, st.m1e
-    pin_w, ph = T.PIN_MIN_WIDTH, st.pad_half
-    lw, ll, lng = st.sz["load"]
-    lp = mos_ports("pmos", lw, ll, lng, "top", strap=False, tap=False)
-    reach = lp["D"][0].left - (lp["G"][0].left - m1b - m1a)     # drain left to source run
-    w = lp["D"][0].width()
-    # x's load at the left: drain column down to MID
-    x_d = snap_up(0.20 + reach)
-    dx = db.DBox(x_d, st.mid[0], x_d + w, T.PMOS_Y0)
-    _, _, right_x = st.load(dx, -1)
-    # x's pin: a stub up from MID to a high pin, clear of the load
-    xs = snap_up(max(right_x, dx.right) + m1b + pin_w / 2)
-    stub = db.DBox(xs - ph, st.mid[0], xs + ph, st.pin_high[1])
-    pen.box("Metal1", stub.left, stub.bottom, stub.right, stub.top)
-    st.pin_on(stub, x_net, st.pin_high)
-    # U_l with the outer gate's tab on its left (no pin: down to LO only)
-    ul_devs, Ul = st.pair_at(st.ox_after(xs + pin_w / 2, m1b))
-    st.tab(ul_devs[0], -1, m1e, (st.lo[0], st.lo[1] + ph), left.gates[0] + "#l")
-    end_l = st.pins.pop(left.gates[0] + "#l")
-    # the middle: riser for x, the shared tab (low pin), the outer gate's pin on LO
-    c4 = Ul[-1].center().x
-    x_m = snap_up(c4 + 2 * ph + m1b)
-    t0 = snap_up(x_m + st.m2_pad_half + kit.rule("Mn_b"))      # pin landing clears MID
-    t1 = t0 + pin_w
-    s0 = t1 + m1e                                               # outer gate's pin
-    s1 = s0 + pin_w
-    # U_r's first column carries X2's MID pad: Mn_b from the pin just left of it
-    ur_devs, Ur = st.pair_at(snap_up(s1 + kit.rule("Mn_b") + st.m2_pad_half - st.c0))
-    # shared tab: both inner gates out under the pairs' inner columns, one run between
-    gl, gr = ul_devs[1]["G"][0], ur_devs[0]["G"][0]
-    ext = (Ul[-1].bottom - m1b - m1a, Ul[-1].bottom - m1b)
-    pen.box("Metal1", gl.left, ext[0], gr.right, ext[1])
-    pen.box("Metal1", t0, ext[0], t1, st.pin_low[1])
-    st.pins[left.gates[1]] = pen.box("Metal1", t0, st.pin_low[0], t1, st.pin_low[1])
-    # U_r's right tab: outer gate, down to LO only
-    st.tab(ur_devs[1], +1, m1e, (st.lo[0], st.lo[1] + ph), left.gates[0] + "#r")
-    end_r = st.pins.pop(left.gates[0] + "#r")
-    # outer gate net on LO from tab to tab, with a stub up to its pin in the middle
-    lo_c = st.vc(st.lo)
-    xl, xr = end_l.center().x * T.DBU, end_r.center().x * T.DBU
-    sc = (s0 + s1) / 2
-    for x in (xl, xr, sc):
-        pen.via1(x, lo_c)
-    pen.box("Metal2", xl - st.m2_pad_half, st.lo[0], xr + st.m2_pad_half, st.lo[1])
-    pen.box("Metal1", sc - ph, lo_c - ph, sc + ph, st.pin_low[1])
-    st.pins[left.gates[0]] = pen.box("Metal1", s0, st.pin_low[0], s1, st.pin_low[1])
-    # lower devices, apart: L_r (X2) then L_l (X1), tabs to their right, low pins
-    lr_dev, Lr = st.device_at(snap_up(end_r.right * T.DBU + st.m2_pad_half
-                                      + kit.rule("Mn_b") + st.m2_pad_half - st.c0))
-    r = st.tab(lr_dev, +1, st.gap_mid, st.pin_low, lower[1])
-    ll_dev, Ll = st.device_at(st.ox_after(r.right * T.DBU, m1e))
-    r = st.tab(ll_dev, +1, m1e, st.pin_low, lower[0])
-    tail_pads, tail_right = st.tail(snap_up(r.right * T.DBU + m1b + 0.07))
+# --- the split floorplan: XOR2, XNOR2, MUX2 ---------------------------------------------
+def draw_split_series(layout: db.Layout, cell: db.Cell, lower: tuple[str, str],
+                      middle: Pair, outer: Pair, sz: StageSizes) -> StageSizes:
+    """Two upper pairs, one of them split around the other so that the loads sit over the
+    upper drains and the outputs stay short:
+      | tail | L_m | L_o | U_a | middle pair | U_d |
+    lower = gate nets of L_m (its drain X_m feeds the middle pair) and of L_o (its drain
+    X_o feeds U_a and U_d, the outer pair's left and right device). Each lower device has
+    its tab on its left. Two arrangements of the same rows:
+      outer.drains == middle.drains (MUX2): U_a's drain net meets the middle pair's left
+        device across one gap, U_d's the right one's: each output is a short Metal1 run R1
+        on its own half; every gate has its own tab.
+      outer.gates == middle.gates (XOR2, XNOR2): each input's two gates face each other
+        and share one tab; the outputs interleave, so one runs on R1 and the other on HI.
+    X_m runs on MID, X_o hops from L_o onto HI, steps down onto LO at U_a and runs on LO
+    under the rest; S on LO between the tail and the lower devices (the module docstring
+    names the tracks)."""
+    if (sz.upper is None or sz.upper != sz.pair or sz.pair[2] % 2
+            or sz.halves != TAIL_HALVES or not sz.load_over):
+        raise ValueError(f"the split floorplan draws levels=2 sizes with one even-ng pair "
+                         f"size, {TAIL_HALVES} tail halves and one-finger loads, not {sz}")
+    local, shared = outer.drains == middle.drains, outer.gates == middle.gates
+    if local == shared:
+        raise ValueError("split floorplan: the outer and middle pairs share either their "
+                         "drain nets (MUX2) or their gate nets (XOR2), not both or neither")
+    st = _Stage(layout, cell, sz)
+    pen, m1b, m1e, ph, pin_w = st.pen, st.m1b, st.m1e, st.pad_half, T.PIN_MIN_WIDTH
+    mn_b = kit.rule("Mn_b")
+    tail_pads, tail_right = st.tail(0.20)
+    # lower devices, each with its tab on its left: L_m's low (only S on LO passes),
+    # L_o's high (X_m passes on MID)
+    lm_dev, Lm = st.device_at(st.ox_after(tail_right, m1b))
+    st.tab(lm_dev, -1, m1e, st.pin_low, lower[0])
+    lo_dev, Lo = st.device_at(st.ox_after(Lm[-1].center().x + ph, m1e))
+    st.tab(lo_dev, -1, m1e, st.pin_high, lower[1])
+    # U_a: its first column clear of L_o's last (their LO pads carry S and X_o), its
+    # Activ Act.b from L_o's
+    pw, pl, png = sz.pair
+    act_in = st.c0 - mos_drawing("nmos", pw, pl, png, "bottom", strap=False,
+                                 tap=False)[0].bbox("Activ").left
+    ua_dev, Ua = st.device_at(snap_up(Lo[-1].center().x - st.c0 + max(
+        2 * st.m2_pad_half + mn_b, 2 * act_in + kit.rule("Act_b"))))
+    # X_o climbs from L_o to HI and onto one of U_a's sources: the one away from the
+    # load that sits over U_a (MUX2: load at U_a's left, hop at its right; XOR2: the pin
+    # of U_a's drain net takes U_a's right part, the hop its left)
+    hop = Ua.src[-1] if local else Ua.src[0]
+    c_ua = Ua[-1].center().x
+    if local:    # U_a's tab, then the middle pair's own left tab: both high (MID passes)
+        r = st.tab(ua_dev, +1, st.gap_mid, st.pin_high, outer.gates[0])
+        m_devs, M = st.pair_at(st.ox_after(r.right * T.DBU, m1e))
+        st.tab(m_devs[0], -1, m1e, st.pin_high, middle.gates[0])
+    else:        # one tab for both facing gates
+        t0 = snap_up(c_ua + ph + st.gap_mid)
+        m_devs, M = st.pair_at(snap_up(t0 + pin_w + m1e + ph - st.c0))
+        _shared_tab(st, ua_dev, m_devs[0], t0, st.pin_high, outer.gates[0])
+    c_m = M[-1].center().x
+    if local:    # the middle pair's right tab (high), U_d's tab at the far right (low:
+        # the load's source run passes over it)
+        r = st.tab(m_devs[1], +1, st.gap_mid, st.pin_high, middle.gates[1])
+        ud_dev, Ud = st.device_at(st.ox_after(r.right * T.DBU, m1e))
+        end_tab = st.tab(ud_dev, +1, m1e, st.pin_low, outer.gates[1])
+    else:        # shared tab, low: HI passes over it
+        t0 = snap_up(c_m + ph + st.gap_mid)
+        ud_dev, Ud = st.device_at(snap_up(t0 + pin_w + m1e + ph - st.c0))
+        _shared_tab(st, m_devs[1], ud_dev, t0, st.pin_low, outer.gates[1])
+        end_tab = None
     # nets on Metal2
-    st.strap(st.lo, [*Lr.src, *Ll.src], x1=max(tail_pads))                # S
-    st.strap(st.hi, [*Ul.src, *Ll.dl])                                      # X1
-    st.strap(st.mid, [*Ur.src, *Lr.dl])                                     # X2
-    riser = db.DBox(x_m - m1a / 2, st.mid[0], x_m + m1a / 2, st.r1[1])
-    st.strap(st.mid, [dx, stub, *Ul.dl, riser])                             # x on MID
-    pen.box("Metal1", riser.left, riser.bottom, riser.right, riser.top)
-    for col in Ur.dl:
-        pen.box("Metal1", col.left, col.bottom, col.right, st.r1[1])
-    pen.box("Metal1", riser.left, st.r1[0], Ur.dl[-1].right, st.r1[1])      # x on R1
-    for col in (*Ul.dr, *Ur.dr):
-        pen.box("Metal1", col.left, col.bottom, col.right, st.r2[1])
-    a = Ur.dr[-1]
-    pen.box("Metal1", Ul.dr[0].left, st.r2[0], a.right, st.r2[1])           # y on R2
-    # y's load at the right, its source out to the right; a reaches it on R1's height
-    y_d = snap_up(max(tail_right, a.right) + m1e)
-    dy = db.DBox(y_d, st.pin_low[0], y_d + w, T.PMOS_Y0)
-    _, _, right_y = st.load(dy, +1)
-    pen.box("Metal1", a.left, st.r1[0], dy.right, st.r1[1])
-    st.pin_on(dy, y_net, st.pin_low)
-    st.finish(right_y)
+    st.strap(st.lo, [*Lm.src, *Lo.src], x0=min(tail_pads))                 # S
+    st.strap(st.mid, [*Lm.dl, *M.src])                                     # X_m
+    st.strap(st.hi, [*Lo.dl, hop])                                         # X_o: hop
+    st.strap(st.lo, [*Ua.src, *Ud.src])                                    # X_o: LO
+    if local:
+        # each output on R1 over its own half; loads at the two ends
+        for cols in ((*Ua.dl, *M.dl), (*M.dr, *Ud.dl)):
+            for col in cols:
+                pen.box("Metal1", col.left, col.bottom, col.right, st.r1[1])
+            pen.box("Metal1", cols[0].left, st.r1[0], cols[-1].right, st.r1[1])
+        _, left, _ = st.load(Ua.dl[0], -1)
+        _, _, right = st.load(Ud.dl[-1], +1)
+        st.pin_on(M.dl[0], outer.drains[0], st.pin_high)
+        st.pin_on(M.dr[-1], outer.drains[1], st.pin_high)
+    else:
+        # outer.drains[0] (U_a and the middle pair's right device) on R1; the other net
+        # (the middle pair's left device and U_d) on HI under it
+        r1_net = (*Ua.dl, *M.dr)
+        for col in r1_net:
+            pen.box("Metal1", col.left, col.bottom, col.right, st.r1[1])
+        pen.box("Metal1", r1_net[0].left, st.r1[0], r1_net[-1].right, st.r1[1])
+        st.strap(st.hi, [*M.dl, *Ud.dl])
+        st.load(M.dr[-1], +1)
+        _, _, right = st.load(Ud.dl[-1], +1)
+        st.pin_on(Ua.dl[-1], outer.drains[0], st.pin_high)
+        st.pin_on(Ud.dl[0], middle.drains[0], st.pin_low)
+    st.finish(right)
+    return sz
 
 
+def _shared_tab(st: _Stage, left_dev: dict, right_dev: dict, t0: float, pin_y: tuple,
+                name: str) -> None:
+    """Two facing gates out under their inner columns on one run, one tab up to a pin
+    whose left edge is t0."""
+    gl, gr = left_dev["G"][0], right_dev["G"][0]
+    col = _cols(left_dev)[-1]
+    ext = (col.bottom - st.m1b - st.m1a, col.bottom - st.m1b)
+    st.pen.box("Metal1", gl.left, ext[0], gr.right, ext[1])
+    st.pen.box("Metal1", t0, ext[0], t0 + T.PIN_MIN_WIDTH, pin_y[1])
+    st.pins[name] = st.pen.box("Metal1", t0, pin_y[0], t0 + T.PIN_MIN_WIDTH, pin_y[1])
