@@ -86,3 +86,23 @@ def test_row_bias_check_catches_a_gate_specific_tail_or_load():
     assert any(m.startswith("load_size") for m in row_bias_mismatch(other_load, buf))
     own_replica = replace(gate, buffer_pair=gate.pair)
     assert any(m.startswith("bench") for m in row_bias_mismatch(own_replica, buf))
+
+
+@pytest.mark.parametrize("name", ["mcml_xor2_pmos_1", "mcml_mux2_pmos_1"])
+def test_net_caps_names_every_net_as_the_cdl(name):
+    """series_checks caps: Magic's unnamed inner nets come out under their CDL names."""
+    from mcml.stage.series_checks import _device_nets, net_caps
+    cdl = _cdl(name).read_text().splitlines()
+    nets = {n for d, g, s in _device_nets(cdl) for n in (d, g, s)} | {"VDD", "VSS"}
+    caps = net_caps(name, dmg.good(name, OUT / name / f"{name}.gds"), OUT / name / "caps")
+    assert set(caps) == nets and all(c > 0 for c in caps.values())
+
+
+def test_net_caps_leaves_a_net_unnamed_when_the_layout_is_not_the_cdl():
+    name = "mcml_xor2_pmos_1"
+    from mcml.stage.series_checks import net_caps
+    a, b = dmg.swap_pair(name)
+    bad = dmg.inputs_swapped(dmg.good(name, OUT / name / f"{name}.gds"),
+                             OUT / name / "caps_swapped.gds", a, b)
+    caps = net_caps(name, bad, OUT / name / "caps_swapped")
+    assert any(n.startswith("a_") for n in caps)

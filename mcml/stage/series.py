@@ -155,9 +155,10 @@ class _Stage:
                       key=lambda b: b.left)
         return devs, Cols(cols, png)
 
-    def device_at(self, ox: float) -> tuple[dict, Cols]:
-        """One input device (source, drain, ..., source) on its own Activ."""
-        pw, pl, png = self.sz["pair"]
+    def device_at(self, ox: float, size: tuple | None = None) -> tuple[dict, Cols]:
+        """One input device of `size` (default the lower pair's): source, drain, ...,
+        source on its own Activ."""
+        pw, pl, png = size or self.sz["pair"]
         y_p = round(T.NMOS_Y1 - pw / png, 3)
         dev = draw_mos(self.layout, self.cell, "nmos", pw, pl, png, "bottom", strap=False,
                        tap=False, trans=db.DCplxTrans(ox, y_p))
@@ -384,17 +385,17 @@ def draw_split_series(layout: db.Layout, cell: db.Cell, lower: tuple[str, str],
     X_m runs on MID, X_o hops from L_o onto HI, steps down onto LO at U_a and runs on LO
     under the rest; S on LO between the tail and the lower devices (the module docstring
     names the tracks)."""
-    if (sz.upper is None or sz.upper != sz.pair or sz.pair[2] % 2
+    if (sz.upper is None or sz.pair[2] % 2 or sz.upper[2] % 2
             or sz.halves != TAIL_HALVES or not sz.load_over):
-        raise ValueError(f"the split floorplan draws levels=2 sizes with one even-ng pair "
-                         f"size, {TAIL_HALVES} tail halves and one-finger loads, not {sz}")
+        raise ValueError(f"the split floorplan draws levels=2 sizes with even-ng pairs, "
+                         f"{TAIL_HALVES} tail halves and one-finger loads, not {sz}")
     local, shared = outer.drains == middle.drains, outer.gates == middle.gates
     if local == shared:
         raise ValueError("split floorplan: the outer and middle pairs share either their "
                          "drain nets (MUX2) or their gate nets (XOR2), not both or neither")
     st = _Stage(layout, cell, sz)
     pen, m1b, m1e, ph, pin_w = st.pen, st.m1b, st.m1e, st.pad_half, T.PIN_MIN_WIDTH
-    mn_b = kit.rule("Mn_b")
+    mn_b, up = kit.rule("Mn_b"), sz.upper
     tail_pads, tail_right = st.tail(0.20)
     # lower devices, each with its tab on its left: L_m's low (only S on LO passes),
     # L_o's high (X_m passes on MID)
@@ -408,7 +409,7 @@ def draw_split_series(layout: db.Layout, cell: db.Cell, lower: tuple[str, str],
     act_in = st.c0 - mos_drawing("nmos", pw, pl, png, "bottom", strap=False,
                                  tap=False)[0].bbox("Activ").left
     ua_dev, Ua = st.device_at(snap_up(Lo[-1].center().x - st.c0 + max(
-        2 * st.m2_pad_half + mn_b, 2 * act_in + kit.rule("Act_b"))))
+        2 * st.m2_pad_half + mn_b, 2 * act_in + kit.rule("Act_b"))), up)
     # X_o climbs from L_o to HI and onto one of U_a's sources: the one away from the
     # load that sits over U_a (MUX2: load at U_a's left, hop at its right; XOR2: the pin
     # of U_a's drain net takes U_a's right part, the hop its left)
@@ -416,21 +417,21 @@ def draw_split_series(layout: db.Layout, cell: db.Cell, lower: tuple[str, str],
     c_ua = Ua[-1].center().x
     if local:    # U_a's tab, then the middle pair's own left tab: both high (MID passes)
         r = st.tab(ua_dev, +1, st.gap_mid, st.pin_high, outer.gates[0])
-        m_devs, M = st.pair_at(st.ox_after(r.right * T.DBU, m1e))
+        m_devs, M = st.pair_at(st.ox_after(r.right * T.DBU, m1e), up)
         st.tab(m_devs[0], -1, m1e, st.pin_high, middle.gates[0])
     else:        # one tab for both facing gates
         t0 = snap_up(c_ua + ph + st.gap_mid)
-        m_devs, M = st.pair_at(snap_up(t0 + pin_w + m1e + ph - st.c0))
+        m_devs, M = st.pair_at(snap_up(t0 + pin_w + m1e + ph - st.c0), up)
         _shared_tab(st, ua_dev, m_devs[0], t0, st.pin_high, outer.gates[0])
     c_m = M[-1].center().x
     if local:    # the middle pair's right tab (high), U_d's tab at the far right (low:
         # the load's source run passes over it)
         r = st.tab(m_devs[1], +1, st.gap_mid, st.pin_high, middle.gates[1])
-        ud_dev, Ud = st.device_at(st.ox_after(r.right * T.DBU, m1e))
+        ud_dev, Ud = st.device_at(st.ox_after(r.right * T.DBU, m1e), up)
         end_tab = st.tab(ud_dev, +1, m1e, st.pin_low, outer.gates[1])
     else:        # shared tab, low: HI passes over it
         t0 = snap_up(c_m + ph + st.gap_mid)
-        ud_dev, Ud = st.device_at(snap_up(t0 + pin_w + m1e + ph - st.c0))
+        ud_dev, Ud = st.device_at(snap_up(t0 + pin_w + m1e + ph - st.c0), up)
         _shared_tab(st, m_devs[1], ud_dev, t0, st.pin_low, outer.gates[1])
         end_tab = None
     # nets on Metal2

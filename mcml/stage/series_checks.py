@@ -4,6 +4,8 @@
   headroom(...)   DC operating point of the schematic CDL at MCML input levels: V_DS,
                   V_DSsat (PSP103's vdss), V_GS, V_th and I_D of every NMOS per input vector
   python -m mcml.stage.series_checks function <cell>...
+  net_caps(cell)  extracted capacitance per net, inner nets named as in the hand CDL
+  python -m mcml.stage.series_checks caps <cell>...
   sizing(...)     the grader's fan-out-of-one swing, tail current and delay of the
                   schematic AND2 with other pair widths (the levels=2 choice in sizes.py)
   python -m mcml.stage.series_checks headroom      -> reports/headroom.md
@@ -117,6 +119,33 @@ def headroom(name: str, corner: str, temp: float, lower: str, shift: float = 0.0
         rows.append((vec, {d: {v: m[f"{d.lower()}_{v}"] for v in VARS} for d in devs},
                      m["vdiff"]))
     return rows
+
+
+def _device_nets(lines: list[str], net=lambda n: n) -> list[tuple[str, str, str]]:
+    """(drain, gate, source) of every MOS line (CDL M lines, Magic's X lines)."""
+    return [tuple(net(n) for n in w[1:4]) for w in (l.split() for l in lines)
+            if w and w[0][0].upper() in "MX" and any(x.startswith("sg13_lv") for x in w)]
+
+
+def net_caps(name: str, gds: Path, out: Path | None = None) -> dict[str, float]:
+    """Total extracted capacitance (F) of every net of the cell (Magic R+C,
+    mcml.harness.pex.net_totals: wiring and coupling, no device junctions or gates), the
+    inner nets Magic leaves unnamed named as in the hand CDL: by the gate nets of the
+    devices whose source or drain they are (S: the lower pair and the tail; X1: the lower
+    device and its upper pair)."""
+    from ..harness.pex import _subckt_lines, net_totals, node_nets
+    pex = extract(gds, name, Path(out or OUT / name / "caps"))
+    text = pex.netlist.read_text()
+    nodes = node_nets(text, name)
+    ex = _device_nets(_subckt_lines(text, name)[1], lambda n: nodes.get(n, n).rstrip("#"))
+    cdl = _device_nets((CELLS / name / f"{name}.cdl").read_text().splitlines())
+
+    def gates(devs, n):
+        return frozenset(g for d, g, s in devs if n in (d, s))
+    by_gates = {gates(cdl, n): n for n in {x for d, g, s in cdl for x in (d, s)}}
+    named = {n: by_gates.get(gates(ex, n), n)
+             for n in {x for d, g, s in ex for x in (d, s)} if n.startswith("a_")}
+    return {named.get(n, n): c for n, c in net_totals(text, name).items()}
 
 
 # Device roles by CDL name (the hand-written CDLs' comments say which is which).
@@ -253,7 +282,7 @@ def headroom_report(corner: str = "slow", temps: tuple = (-40, 125)) -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m mcml.stage.series_checks")
-    ap.add_argument("what", choices=("function", "headroom"))
+    ap.add_argument("what", choices=("function", "headroom", "caps"))
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
     if a.what == "headroom":
@@ -262,6 +291,12 @@ def main(argv=None) -> int:
         kept = report.read_text().partition(DECISION)[1:] if report.is_file() else ("", "")
         report.write_text(headroom_report() + sizing_report() + "".join(kept))
         print(ROOT / "reports" / "headroom.md")
+        return 0
+    if a.what == "caps":
+        for name in a.cells:
+            caps = net_caps(name, build_gds(name, OUT / name / f"{name}.gds"))
+            print(name, " ".join(f"{n}={c * 1e15:.2f}" for n, c in
+                                 sorted(caps.items(), key=lambda kv: -kv[1])), "fF")
         return 0
     bad = 0
     for name in a.cells:
