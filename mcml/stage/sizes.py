@@ -34,7 +34,9 @@ SERIES_UPPER_UNITS = 2
 # device leaks into the other output (its V_GS is the upper pair's V_GS plus the lower
 # on-device's V_DS, less the input swing) and a wider upper pair lowers that V_GS; the
 # direct path's S, hence its swing at the slow corner, stays the 2x lower pair's
-# (reports/headroom.md, Decision). The two-pair floorplans keep one size on both levels.
+# (reports/headroom.md, Decision). The split floorplan (XOR2, XNOR2, MUX2) draws its upper
+# pairs 3x too, for the same leak (reports/split_floorplan.md); the latch's (Pair, Pair)
+# floorplan keeps one size on both levels.
 DIRECT_UPPER_UNITS = 3
 PAIR_TRIM = 0.05       # a pair finger may be this much narrower than sized before it splits
 LOAD_TRIM = 0.05       # a load finger over the drain may be this much narrower than sized
