@@ -50,10 +50,12 @@ Everything generated goes into `build/` (git-ignored): GDS, extraction, waveform
   folder; cells, views, block, grader and tests iterate over it, so a new cell of a known
   kind is one new folder. A datasheet with `status: draft` is built and checked by the
   tests and gradable by name, but gets no views and stays out of the block until it passes
-  every level (today AND2, OR2, MUX2, XOR2 and XNOR2: the swing of one output pin after
-  extraction is short at 125 C, see `reports/headroom.md`).
+  every level (today OR2: the swing of one output pin after extraction is short at
+  125 C, see `reports/headroom.md`).
 - Shipped row cells: `mcml_fill_1/2/4`, `mcml_buf_pmos_1/2/4`, `mcml_buf_rppd_1/2/4`,
-  `mcml_nand2_pmos_1`, `mcml_nor2_pmos_1`.
+  `mcml_nand2_pmos_1`, `mcml_nor2_pmos_1`, and at 1.5 ns per bit `mcml_and2_pmos_1`,
+  `mcml_xor2_pmos_1`, `mcml_xnor2_pmos_1`, `mcml_mux2_pmos_1` (the last three in the
+  split floorplan, `reports/split_floorplan.md`).
 - `labs/<lab>/`: teaching material: `lab.md` (the text) and `lab.yaml` (the cells it
   grades, what its skeleton in `tests/cases/` leaves out).
 - `labs/lab1`: MCML buffer with triode sg13_lv_pmos loads (`mcml_buf_pmos_1`; drives 2 and 4 beside it).

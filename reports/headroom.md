@@ -102,7 +102,8 @@ bench judges the swing of both output pins (before, V(Z_P) alone).
   device gaining what the tail loses, and the output difference falling with every shift.
 - **Sizing: lower pair 2x, upper pair 3x for the AND2 family** (`DIRECT_UPPER_UNITS` in
   mcml/stage/sizes.py; 000_09eb028cc732efb4.txt eq. 12 pair: W 2.8 um ng 4 below, 4.2 um
-  ng 6 above, 0.70 um fingers, L 0.13 um). MUX2 and XOR2 keep 2x on both levels. Tail,
+  ng 6 above, 0.70 um fingers, L 0.13 um). MUX2, XOR2 and XNOR2 too since their split
+  floorplan (reports/split_floorplan.md). Tail,
   loads and bias devices stay the buffer's (VBN and VBP are shared by a row).
 - **What the pin judged alone hid.** AND2 (2x/2x) passed because Z_P is the pin the direct
   path pulls; its Z_N, pulled by the stacked path, swings 0.294 V extracted (arc B, typical
@@ -154,10 +155,11 @@ bench judges the swing of both output pins (before, V(Z_P) alone).
   **Graded at 1.5 ns per bit (mcml-grade, every level passes):** AND2 swing 0.325 to
   0.383 V, t_PD 94.8 to 133.2 ps (max_tpd 147 / 150 ps unchanged); OR2 swing 0.326 to
   0.384 V, t_PD 94.8 to 126.6 ps (max_tpd 145 / 146 ps: it had none as a draft).
-- **MUX2, XOR2, XNOR2: not changed.** Schematic DC per pin 0.326 to 0.351 V, but extracted
-  0.23 to 0.30 V with t_PD 150 to 230 ps (earlier grades, Z_P judged alone). Their nets carry about twice the
-  AND2's extracted capacitance (XOR2: A_N 8.7 fF, X1 8.5 fF, Z_P 6.4 fF; AND2 at most
-  5.7 fF) and each upper input drives two devices: they need a more compact floorplan.
+- **MUX2, XOR2, XNOR2: redrawn (split floorplan), upper pairs 3x, 1.5 ns per bit.** In
+  the (Pair, Pair) floorplans they swung 0.23 to 0.30 V extracted with t_PD 150 to 230 ps;
+  their nets carried about twice the AND2's extracted capacitance (XOR2: A_N 8.7 fF, X1
+  8.5 fF, Z_P 6.4 fF; AND2 at most 5.7 fF). reports/split_floorplan.md has the new
+  floorplan, the capacitances and swings before and after, and the grades.
 - **Bench note, not changed:** VBP from the replica loop rings by +/- 7 mV at about 10 GHz
   from the first edge to the end of every run (schematic and extracted alike, the same with
   `method=gear`); the level windows average over two periods of it.
