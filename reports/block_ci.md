@@ -2,7 +2,7 @@
 
 Written by `make block` (mcml/block/run.py); the routed result stays in build/block/.
 The netlist is written from mcml.cells.CELLS (mcml/block/design.py): 6
-delay lines, each a kit flip-flop (Q / Q_N) into 8 cells of ours (every logic cell
+delay lines, each a kit flip-flop (Q / Q_N) into 10 cells of ours (every logic cell
 of the registry in turn) into one kit flip-flop per output wire. Placed by the global
 placer, no cell hand-placed; VBN/VBP from our bias grid (mcml/block/pdn.tcl). One clean
 `make` of ORFS (platform ihp-sg13g2) on 2 threads (NUM_CORES), on a shared machine:
@@ -13,24 +13,25 @@ the same netlist with fewer lines; `make block-full` holds at least 96 cells of 
 
 | item | value |
 |---|---|
-| MCML instances | 48 |
-| kit instances (without fill) / fill and decap | 28 / 403 |
-| rows holding MCML cells / rows | 25 / 26 |
-| core (um) | 103 x 103 |
-| standard-cell area (um^2) | 5875.0 |
+| MCML instances | 60 |
+| kit instances (without fill) / fill and decap | 27 / 460 |
+| rows holding MCML cells / rows | 27 / 28 |
+| core (um) | 111 x 111 |
+| standard-cell area (um^2) | 6804.0 |
 | utilisation | 58.2 % |
 | detailed-routing violations | 0 |
 | bias grid: every MCML VBN/VBP pin under a line of its net, lines strapped | pass |
 | kit cells blocked under the lines in the block | pass |
 | MCML nets in the routed netlist as designed (no kit buffer) | pass |
-| OpenSTA typ with SPEF: worst slack / WNS / TNS (ns) | 4.244 / 0.0 / 0.0 |
+| OpenSTA typ with SPEF: worst slack / WNS / TNS (ns) | 3.963 / 0.0 / 0.0 |
 | OpenSTA checks (Liberty bound, SPEF annotated, check_setup) | pass |
 | run_drc.py --no_density on the merged GDS | clean |
 | run_lvs.py deep vs write_cdl + kit CDL + ours | match |
-| run time: ORFS / checks / DRC / LVS / total (s) | 1069 / 0 / 41 / 8 / 1120 |
+| run time: ORFS / checks / DRC / LVS / total (s) | 3729 / 1 / 82 / 15 / 3828 |
 
 | MCML cell | instances |
 |---|---|
+| mcml_and2_pmos_1 | 6 |
 | mcml_buf_pmos_1 | 6 |
 | mcml_buf_pmos_2 | 6 |
 | mcml_buf_pmos_4 | 6 |
@@ -39,10 +40,11 @@ the same netlist with fewer lines; `make block-full` holds at least 96 cells of 
 | mcml_buf_rppd_4 | 6 |
 | mcml_nand2_pmos_1 | 6 |
 | mcml_nor2_pmos_1 | 6 |
+| mcml_or2_pmos_1 | 6 |
 
 | kit cell (fill and decap left out) | instances |
 |---|---|
-| sg13g2_buf_1 | 3 |
+| sg13g2_buf_1 | 2 |
 | sg13g2_buf_4 | 5 |
 | sg13g2_dfrbp_1 | 6 |
 | sg13g2_dfrbpq_1 | 12 |
