@@ -180,3 +180,22 @@ XNOR2:
 | B | slow | -40 | 0.334 | 0.344 | 0.334 | 192.3 |
 | B | slow | 27 | 0.335 | 0.343 | 0.335 | 195.9 |
 | B | slow | 125 | 0.329 | 0.335 | 0.329 | 203.6 |
+
+## At 1 ns per bit
+
+The grader's bench with `bit_time` 1 ns on the final drawings, lower-pair arc, typical
+125 C (the worst condition at 1.5 ns): MUX2 0.276 V (Z_P; Z_N 0.280 V), t_PD 193 ps:
+short of 0.315 V, as XOR2 was with 2x/2x pairs (0.283 V). XOR2 and XNOR2 at 1 ns: see
+below if measured (two runs hit the 600 s ngspice limit on a machine at load 48).
+
+## What is left
+
+- The lower-pair arc is slow: t_PD 186 to 204 ps against 106 to 136 ps for the upper
+  inputs. The split floorplan shortened the outputs and the upper inputs but lengthened
+  the inner nets: X_o spans the upper stack on LO beside VBN, and X_m on MID runs over it
+  (2.0 fF between X1 and X2 in XOR2 with 2x pairs, counted twice as they move apart); the
+  3x upper pairs add drain and source area. Both settle the switched branch later.
+- XNOR2's worst pin is 2 mV inside the tolerance at typical 125 C (XOR2 4 mV, MUX2 6 mV).
+- Views (LEF, Liberty) and the block are not regenerated: the three cells are no longer
+  drafts, so `tests/test_views.py` wants their views (`make views CELLS="mcml_xor2_pmos_1
+  mcml_xnor2_pmos_1 mcml_mux2_pmos_1"`) before it passes again.
