@@ -184,9 +184,10 @@ XNOR2:
 ## At 1 ns per bit
 
 The grader's bench with `bit_time` 1 ns on the final drawings, lower-pair arc, typical
-125 C (the worst condition at 1.5 ns): MUX2 0.276 V (Z_P; Z_N 0.280 V), t_PD 193 ps:
-short of 0.315 V, as XOR2 was with 2x/2x pairs (0.283 V). XOR2 and XNOR2 at 1 ns: see
-below if measured (two runs hit the 600 s ngspice limit on a machine at load 48).
+125 C (the worst condition at 1.5 ns): MUX2 0.276 V (Z_P; Z_N 0.280 V), t_PD 193 ps;
+XOR2 0.271 V (Z_P; Z_N 0.276 V), t_PD 197 ps, and its arc A 0.304 V, 134 ps: short of
+0.315 V (XOR2 with 2x/2x pairs: 0.283 V). XNOR2 not measured at 1 ns (its run hit the
+600 s ngspice limit on a machine at load 48).
 
 ## What is left
 
