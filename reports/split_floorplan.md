@@ -197,6 +197,8 @@ XOR2 0.271 V (Z_P; Z_N 0.276 V), t_PD 197 ps, and its arc A 0.304 V, 134 ps: sho
   (2.0 fF between X1 and X2 in XOR2 with 2x pairs, counted twice as they move apart); the
   3x upper pairs add drain and source area. Both settle the switched branch later.
 - XNOR2's worst pin is 2 mV inside the tolerance at typical 125 C (XOR2 4 mV, MUX2 6 mV).
-- Views (LEF, Liberty) and the block are not regenerated: the three cells are no longer
-  drafts, so `tests/test_views.py` wants their views (`make views CELLS="mcml_xor2_pmos_1
-  mcml_xnor2_pmos_1 mcml_mux2_pmos_1"`) before it passes again.
+- Views were generated (commits e87be70, 4bed55c; Liberty at three corners regenerated
+  byte for byte and one arc re-simulated within 10 %, `pytest -m slow`), but the three
+  cells are drafts again (045f233): in the clean-clone CI run the block with them (4 lines
+  x 13 cells) was still at 4 to 5 detailed-routing violations after 36 stubborn-tile
+  iterations. They ship when the block routes clean with them.
