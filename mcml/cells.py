@@ -168,6 +168,19 @@ def new_layout() -> db.Layout:
     return layout
 
 
+def write_gds(layout: db.Layout, out: Path) -> Path:
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    return out
+
+
+def write_cell(name: str, out: Path, top: str | None = None) -> Path:
+    """The cell as its folder draws it, written to `out` with top cell `top` (default `name`)."""
+    layout = new_layout()
+    load_cell(name).build(layout, top)
+    return write_gds(layout, out)
+
+
 def build_cell(e: CellEntry, out_dir: Path | None = None) -> Path:
     """Write <out_dir>/<name>.gds (default build/gds) with top cell <name>."""
     builder = e.load_builder()
@@ -175,10 +188,7 @@ def build_cell(e: CellEntry, out_dir: Path | None = None) -> Path:
     cell = builder(layout, e.name)
     if cell.name != e.name:
         raise ValueError(f"builder of {e.name} made a top cell named {cell.name}")
-    out = Path(out_dir or BUILD / "gds") / f"{e.name}.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    return out
+    return write_gds(layout, Path(out_dir or BUILD / "gds") / f"{e.name}.gds")
 
 
 def build_all(out_dir: Path | None = None, kind: str | None = None) -> list[Path]:

@@ -26,7 +26,7 @@ import yaml
 import re
 
 from ..bench import _bias, _pairs, delay_deck, logic_deck
-from ..cells import load_cell, new_layout
+from ..cells import load_cell, write_cell
 from ..logic import truth
 from ..harness.common import BUILD
 from ..harness.corners import CORNERS
@@ -43,15 +43,6 @@ MIN_DIFF = 0.20        # |V(Z_P) - V(Z_N)| a vector must reach to count as a cle
 
 def datasheet(name: str) -> dict:
     return load_cell(name).datasheet
-
-
-def build_gds(name: str, out: Path) -> Path:
-    """The cell as its folder draws it, written to `out` (top cell `name`)."""
-    layout = new_layout()
-    load_cell(name).build(layout)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    return out
 
 
 def expected(ds: dict, vec: dict[str, int]) -> int:
@@ -178,7 +169,7 @@ def rate(name: str, bit_times_ns: list[float], jobs: int = 3) -> list[dict]:
     from ..grader.function import conditions
     ds = datasheet(name)
     out = OUT / name / "rate"
-    net = extract(build_gds(name, out / f"{name}.gds"), name, out / "pex").netlist
+    net = extract(write_cell(name, out / f"{name}.gds"), name, out / "pex").netlist
     runs = [(bt, arc, c, t) for bt in bit_times_ns for arc in _pairs(ds["pins"]["inputs"])
             for c, t in conditions(ds)]
     res = run_many([(delay_deck(ds, net, c, t, arc, stretch=bt * 1e-9 / BIT_TIME),
@@ -334,13 +325,13 @@ def main(argv=None) -> int:
         return 0
     if a.what == "caps":
         for name in a.cells:
-            caps = net_caps(name, build_gds(name, OUT / name / f"{name}.gds"))
+            caps = net_caps(name, write_cell(name, OUT / name / f"{name}.gds"))
             print(name, " ".join(f"{n}={c * 1e15:.2f}" for n, c in
                                  sorted(caps.items(), key=lambda kv: -kv[1])), "fF")
         return 0
     bad = 0
     for name in a.cells:
-        gds = build_gds(name, OUT / name / f"{name}.gds")
+        gds = write_cell(name, OUT / name / f"{name}.gds")
         ok, rows = function(name, gds)
         print(name, "function after extraction, typical 27 C:", "pass" if ok else "FAIL")
         for r in rows:

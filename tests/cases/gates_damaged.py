@@ -12,7 +12,8 @@ import yaml
 
 from mcml import kit, template as T
 from mcml.bench import _pairs
-from mcml.stage.series_checks import CELLS, build_gds
+from mcml.cells import write_cell
+from mcml.stage.series_checks import CELLS
 from tests.cases.views_damage import labels_renamed, labels_swapped
 
 
@@ -30,7 +31,7 @@ def series_cells() -> list[str]:
 
 
 def good(name: str, out: Path) -> Path:
-    return build_gds(name, out)
+    return write_cell(name, out)
 
 
 def swap_pair(name: str) -> tuple[str, str]:

@@ -7,18 +7,13 @@ from pathlib import Path
 import klayout.db as db
 
 from mcml import kit, template as T
-from mcml.cells import new_layout
+from mcml.cells import write_cell
 
 LAB = Path(__file__).resolve().parents[2] / "cells" / "mcml_buf_pmos_1"
 
 
 def good(out: Path, name: str = "mcml_buf_pmos_1") -> Path:
-    from mcml.cells import load_cell
-    layout = new_layout()
-    load_cell("mcml_buf_pmos_1").build(layout, name)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    return out
+    return write_cell("mcml_buf_pmos_1", out, top=name)
 
 
 def without_vbp_via(src: Path, out: Path) -> Path:

@@ -7,19 +7,14 @@ from pathlib import Path
 import klayout.db as db
 
 from mcml import kit, template as T
-from mcml.cells import new_layout
+from mcml.cells import write_cell
 
 CELL = "mcml_buf_rppd_1"
 LAB = Path(__file__).resolve().parents[2] / "cells" / CELL
 
 
 def good(out: Path, name: str = CELL) -> Path:
-    from mcml.cells import load_cell
-    layout = new_layout()
-    load_cell(CELL).build(layout, name)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    return out
+    return write_cell(CELL, out, top=name)
 
 
 def without_vdd_strap(src: Path, out: Path) -> Path:

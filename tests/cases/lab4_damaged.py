@@ -6,17 +6,13 @@ from pathlib import Path
 import klayout.db as db
 
 from mcml import kit, template as T
-from mcml.cells import load_cell, new_layout
+from mcml.cells import load_cell, new_layout, write_cell, write_gds
 
 CELL = "mcml_dco_stage_1"
 
 
 def good(out: Path, name: str = CELL) -> Path:
-    layout = new_layout()
-    load_cell(CELL).build(layout, name)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    return out
+    return write_cell(CELL, out, top=name)
 
 
 def cross_node_cut(out: Path) -> Path:
@@ -28,9 +24,7 @@ def cross_node_cut(out: Path) -> Path:
     layout = new_layout()
     top = layout.create_cell(CELL)
     draw_dco_stage(layout, top, cell.sizes(), cut_cross=True)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    return out
+    return write_gds(layout, out)
 
 
 def vbp_on_rail(src: Path, out: Path) -> Path:
@@ -60,9 +54,7 @@ def vbp_on_rail(src: Path, out: Path) -> Path:
             t.y += dy
             cell.shapes(txt).erase(s)
             cell.shapes(txt).insert(t)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    return out
+    return write_gds(layout, out)
 
 
 BLOCK = "mcml_dco4_1"
@@ -76,6 +68,4 @@ def ring_not_crossed(out: Path) -> Path:
     layout = new_layout()
     top = layout.create_cell(BLOCK)
     draw_dco_ring(layout, top, cell.sizes(), CELL, crossed=False)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    return out
+    return write_gds(layout, out)
