@@ -8,7 +8,7 @@ export OMP_NUM_THREADS := 1
 # ngspice's OpenMP threads sleep, not spin: two parallel runs on two cores were 40x slower
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all setup check-tools cells grade grade-cells views corners lab2-study lab4-table block block-full pex-check extraction-reports test test-full clean bench-grading
+.PHONY: all setup check-tools cells grade grade-cells views corners lab2-study lab4-table lab4-rbias block block-full pex-check extraction-reports test test-full clean bench-grading
 
 all: setup cells grade
 
@@ -74,6 +74,12 @@ lab2-study: setup
 # (NETLIST=schematic: its hand CDL -> reports/lab4_schematic.md, lab4_dco_schematic.csv)
 lab4-table: setup
 	$(PY) -m mcml.reports.lab4 --netlist $(or $(NETLIST),extracted) --jobs $(JOBS)
+
+# Lab 4: the replica-bias circuit for VBP on the schematic against the benches' ideal loop
+# (DC swing, lab 1 buffer and ring swing, loop gain, settling) -> reports/lab4_replica_bias.md;
+# exits 1 when a judge of issue 11 fails (swing drift over 5 %, phase margin, settling)
+lab4-rbias: setup
+	$(PY) -m mcml.study.replica_bias --jobs $(JOBS)
 
 # Every cell by Magic (gates) and klayout-pex: reports/pex.md, then the tests that bound
 # their agreement and guard Magic's R+C against the extresist double count

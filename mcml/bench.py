@@ -131,14 +131,21 @@ def _bias(ds: dict, vdd: float) -> list[str]:
                   f"Bamp amp 0 V = max(0, min({vdd}, {vdd / 2} + {AMP_GAIN} * (v(rep_zn) - v(ref))))",
                   f"Ramp amp vbp {R}", f"Camp vbp 0 {C}"]
     elif b.get("vbp") == "replica_cell":
-        # VBP from a replica-bias circuit (lab 4) instead of the ideal loop: its netlist,
-        # subcircuit (ports D0..D3 VBN VBP VDD VSS) and the code its DAC replica holds
+        # VBP from a replica-bias circuit (lab 4) instead of the ideal loop: its netlist and
+        # subcircuit (ports by name: VBN VBP VDD VSS, and code bits D0..D3 if it has them,
+        # held at bench.vbp_cell.code)
         c = b["vbp_cell"]
+        ports = read_subckt_ports(Path(c["netlist"]), c["subckt"])
+        n = {"VBN": "vbn", "VBP": "vbp", "VDD": "vdd", "VSS": "0"} | \
+            {f"D{k}": f"rb_d{k}" for k in range(4)}
+        missing = [p for p in ports if p not in n]
+        if missing:
+            raise ValueError(f"{c['subckt']}: no bench net for ports {missing}")
         lines += [f".include {c['netlist']}",
-                  "* VBP: the replica-bias circuit (mcml/study/replica_bias.py) on code "
-                  f"{c['code']}",
-                  *[f"Vrb{k} rb_d{k} 0 {vdd if (c['code'] >> k) & 1 else 0}" for k in range(4)],
-                  f"Xrbias rb_d0 rb_d1 rb_d2 rb_d3 vbn vbp vdd 0 {c['subckt']}"]
+                  "* VBP: the replica-bias circuit (mcml/study/replica_bias.py)",
+                  *[f"Vrb{k} rb_d{k} 0 {vdd if (c.get('code', 0) >> k) & 1 else 0}"
+                    for k in range(4) if f"D{k}" in ports],
+                  "Xrbias " + " ".join(n[p] for p in ports) + f" {c['subckt']}"]
     elif b.get("vbp") in (None, "none"):
         lines.append("Vbp vbp 0 0   ; no VBP device: the net is only tied off")
     else:

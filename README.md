@@ -30,6 +30,7 @@ tool stops `make` with one line that names it.
 | `make pex-check` | every cell extracted by Magic (gates) and klayout-pex: `reports/pex.md` (per-net C, t_PD, swing, C_in from both) and the tests that bound their agreement |
 | `make extraction-reports` | everything resting on the extraction in one command: views, `reports/lab1.md`, every lab's corners, `reports/pex.md` |
 | `make lab4-table [NETLIST=schematic]` | the ring DCO `mcml_dco4_1` (extracted, or its hand CDL) at every code, typical/slow, -40/27/125 C: `reports/lab4.md` (or `lab4_schematic.md`), the CSV beside it, a plot in `build/reports/`; exits 1 when a target of issue 11 is missed |
+| `make lab4-rbias` | lab 4's replica-bias circuit for VBP on the schematic against the benches' ideal loop: DC swing of the replica and of a lab 1 buffer, the lab 1 bench's and the ring's swing, loop gain and phase margin, settling after an I_SS step, typical/slow at -40/27/125 C: `reports/lab4_replica_bias.md`; exits 1 when a judge of issue 11 fails |
 | `make lab2-study` | lab 2's I_SS sweep (every point settled before it is measured; the PMOS load below I_SSmin by VBP and by length, its tau_RD measured per point) and the fitted delay model: `reports/lab2.md` with the errors per scenario and what limits them; plots (t_PD/PDP with LP/PE/HS, tau_RD, the three scenarios) in `build/lab2/`; exits 1 when the paper's model does not describe the points |
 | `make block` | delay lines of every logic cell between kit flip-flops, placed by the global placer and routed with OpenROAD-flow-scripts on our VBN/VBP grid; routing, bias-grid, no-buffer, DRC, LVS and STA checks; the CI size, `reports/block_ci.md` |
 | `make block-full` | the same with at least 96 MCML instances; `reports/block.md` |
@@ -75,8 +76,10 @@ Everything generated goes into `build/` (git-ignored): GDS, extraction, waveform
   for oscillation, monotonic code-to-frequency, tuning range, swing and start-up from
   rest; its LEF beside it). Both `status: draft`. `mcml-grade lab4` gives one verdict per
   reference; `make lab4-table [NETLIST=schematic]` writes `reports/lab4.md` and its CSV
-  and plot; the circuit was chosen on the schematic (`reports/lab4_circuit.md`). Still
-  to come: the replica-bias cell (kind `bias`).
+  and plot; the circuit was chosen on the schematic (`reports/lab4_circuit.md`). The
+  replica-bias circuit for VBP is chosen on the schematic (`make lab4-rbias`:
+  `mcml/study/replica_bias.py` against the benches' ideal loop, `reports/lab4_replica_bias.md`);
+  still to come: its cell (kind `bias`), drawn, and a bench mode that uses it extracted.
 - Lab 5 (issue 12, in progress): `mcml_c2c_1`, a CML-to-CMOS converter (kind `converter`,
   `status: draft` until it has views): the buffer's MCML input stage with a PMOS
   current-mirror load, two CMOS inverters, full-swing Z into the kit's `sg13g2_dfrbp_1`.

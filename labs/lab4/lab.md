@@ -49,5 +49,7 @@ monotonic code-to-frequency, tuning range (at least 2:1), swing and start-up fro
   by LVS.
 
 ## Not done yet (issue 11)
-The replica-bias cell (kind `bias`) and the benches' mode that uses it; `make corners
+The replica-bias circuit is chosen on the schematic (`make lab4-rbias`,
+`reports/lab4_replica_bias.md`); its cell (kind `bias`), drawn, and the benches' mode that
+uses it extracted; `make corners
 LAB=lab4` for the ring; the DCO and replica bias in `make block`.
