@@ -38,7 +38,7 @@ from pathlib import Path
 from ..cells import load_cell
 from ..grader import oscillator as osc
 from ..harness.common import BUILD
-from ..harness.corners import CORNERS
+from ..harness.corners import CORNERS, corner_matrix
 from ..harness.netlist import cdl_to_xdevices
 from ..harness.spice import model_lines, run_many
 
@@ -146,8 +146,13 @@ def _bias_lines(mode: str, vdd: float, i_ss=None) -> list[str]:
     return lines
 
 
+def _corner(name: str):
+    """A named corner of the benches (typical, slow, fast) or of the corner matrix (tt_wcs)."""
+    return CORNERS.get(name) or {c.name: c for c in corner_matrix()}[name]
+
+
 def _head(f: dict, corner: str, temp: float, title: str) -> tuple[list[str], float]:
-    c = CORNERS[corner]
+    c = _corner(corner)
     return [f"* replica bias {title}: {corner} {temp} C", model_lines(c).rstrip(),
             f".include {f['bias'].resolve()}", f".include {f['brk'].resolve()}",
             f".include {f['buffer'].resolve()}", f".temp {temp}",
@@ -202,9 +207,25 @@ def step_deck(f: dict, corner: str, temp: float, wave: str) -> str:
     return "\n".join(L) + "\n"
 
 
+def startup_deck(f: dict, corner: str, temp: float, wave: str) -> str:
+    """From rest: VDD and the tail reference ramp up together from zero in T_RAMP; VBP
+    (0.2 pF of row on it) must end where the operating point puts it."""
+    L, vdd = _head(f, corner, temp, "start-up from rest")
+    i_ss = load_cell(BUFFER).datasheet["targets"]["i_ss"]
+    L[-1] = f"Vdd vdd 0 PWL(0 0 {T_RAMP} {vdd})"
+    L += _bias_lines("cell", vdd, i_ss=f"PWL(0 0 {T_RAMP} {i_ss})")
+    L += [f"Xb vbn vbp vdd 0 {SUBCKT}", f"Cvbp vbp 0 {C_ROW}",
+          f".tran 100p {T_START_RUN}", ".control", "run", f"wrdata {wave} v(vbp) v(xb.rep)",
+          ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+T_RAMP, T_START_RUN = 100e-9, 600e-9
 CONDITIONS = [(c, t) for c in ("typical", "slow") for t in (-40, 27, 125)]
-# DC only, for information: the fast corner's 1.32 V puts 4/13 VDD above the tolerance
+# DC only, for information: the fast corner's 1.32 V puts 4/13 VDD above the tolerance;
+# every cornerMOSlv x cornerRES at 27 C (the reference is a ratio: cornerRES must not move it)
 FAST = [("fast", t) for t in (-40, 27, 125)]
+MATRIX = [(c.name, 27) for c in corner_matrix()]
 TEMPS = (-40, 27, 125)
 RING_CODE = 15           # 17 units of 1/16 of the buffer's tail: the replica's current
 
@@ -301,9 +322,12 @@ def main(argv=None) -> int:
         for cr in C_ROWS_AC:
             jobs.append((ac_deck(f, c, t, cr), OUT / "ac", f"ac_{c}_{t}_{cr * 1e12:g}pF"))
         jobs.append((step_deck(f, c, t, f"step_{c}_{t}.dat"), OUT / "step", f"step_{c}_{t}"))
+        jobs.append((startup_deck(f, c, t, f"start_{c}_{t}.dat"), OUT / "start", f"start_{c}_{t}"))
     for c, t in FAST:
         for mode in ("ideal", "cell"):
             jobs.append((dc_deck(f, c, t, mode), OUT / "dc", f"dc_{mode}_{c}_{t}"))
+    for c, t in MATRIX:
+        jobs.append((dc_deck(f, c, t, "cell"), OUT / "dc", f"dc_cell_{c}_{t}"))
     import time
     t_start = time.monotonic()
     done = {i: _from_log(d, name) for i, (_, d, name) in enumerate(jobs)
@@ -315,9 +339,10 @@ def main(argv=None) -> int:
            for (_, d, name), r in zip(jobs, results)}
     runtime = OUT / "runtime.txt"
     if todo:
-        runtime.write_text(f"{(time.monotonic() - t_start) / 60:.1f} min on {a.jobs} jobs"
-                           + (f" (the last {len(todo)} runs resumed)" if len(todo) < len(jobs) else "")
-                           + "\n")
+        took = f"{(time.monotonic() - t_start) / 60:.1f} min on {a.jobs} jobs"
+        if done and runtime.is_file() and len(todo) < len(jobs):
+            took = f"{runtime.read_text().strip()}, then {len(todo)} more in {took}"
+        runtime.write_text(took + "\n")
     took = runtime.read_text().strip() if runtime.is_file() else "run time not recorded"
     bad = [k for k, r in res.items() if not r.ok]
 
@@ -402,6 +427,30 @@ def main(argv=None) -> int:
         s = settles[(c, t)] = settling(OUT / "step" / f"step_{c}_{t}.dat", STEP[2])
         lines.append(f"| {c} {t} C | {s['before']:.3f} | {s['after']:.3f} | "
                      f"{s['t_settle'] * 1e9:.0f} ns | {s['overshoot']:.1f} | {s['tail_drift'] * 100:.2f} |")
+    lines += ["", f"## Start-up from rest (VDD and I_SS ramp from zero in {T_RAMP * 1e9:g} ns, "
+              f"{C_ROW * 1e12:g} pF on VBP)", "",
+              "| condition | VBP at the end V | VBP of the operating point V | within 1 % of the "
+              "operating point's VDD - VBP from |", "|---|---|---|---|"]
+    import numpy as np
+    for c, t in CONDITIONS:
+        op = m(f"dc_cell_{c}_{t}", "vbp_v")
+        if not res[f"start_{c}_{t}"].ok or op is None:
+            lines.append(f"| {c} {t} C | error | {fmt(op, '.3f')} | |")
+            continue
+        d = np.loadtxt(OUT / "start" / f"start_{c}_{t}.dat")
+        tt, v = d[:, 0], d[:, 1]
+        band = 0.01 * (_corner(c).vdd - op)
+        out = np.where(np.abs(v - op) > band)[0]
+        when = f"{tt[out[-1]] * 1e9:.0f} ns" if len(out) and out[-1] < len(tt) - 1 else \
+            ("not within it at the end" if len(out) else "the start")
+        lines.append(f"| {c} {t} C | {v[-1]:.3f} | {op:.3f} | {when} |")
+    lines += ["", "## Every cornerMOSlv x cornerRES at 27 C, circuit, DC (shown, not judged)", "",
+              "| corner | VDD V | VDD - VREF V | replica swing V | static buffer swing V | VBP V |",
+              "|---|---|---|---|---|---|"]
+    for c, t in MATRIX:
+        k = f"dc_cell_{c}_{t}"
+        lines.append(f"| {c} | {_corner(c).vdd} | {fmt(m(k, 'vref_drop'))} | {fmt(m(k, 'swing'))} | "
+                     f"{fmt(m(k, 'buf_swing'))} | {fmt(m(k, 'vbp_v'), '.3f')} |")
     ds_buf = load_cell(BUFFER).datasheet
     target, tol = ds_buf["targets"]["swing"], ds_buf["tolerance"]["swing"]
     fails = []
