@@ -9,12 +9,13 @@ Circuit (CIRCUIT_CDL, ports VBN VBP VDD VSS; the tail current of the row comes i
   one swing below VDD when VBP is right;
 - reference VREF from a ratio of 13 equal rhigh units, 4 from VDD to VREF and 9 to VSS:
   VDD - VREF = 4/13 VDD, which neither temperature nor cornerRES moves (a ratio of one
-  resistor type); it is 0.369 V at 1.2 V and 0.332 V at 1.08 V, the 0.35 V target
-  +-5.3 % (the swing follows the supply, the loads' R does not have to);
+  resistor type); 4/13 of 1.2 V and 1.08 V is the 0.35 V target +5.5 % and -5.1 % (the
+  swing follows the supply; at fast, 1.32 V, it is +16 %, outside the 10 % tolerance);
 - amplifier: a symmetrical (current-mirror) OTA of sg13_lv devices, one high-impedance
   node G: NMOS pair (REP on the side that pushes G up, VREF on the other) with a tail on
-  VBN, PMOS diodes mirrored 1:1 to G and, through an NMOS mirror, 1:1 from G; G carries
-  an NMOS gate capacitor (the loop's dominant pole);
+  VBN, PMOS diodes mirrored 1:1 to G and, through an NMOS mirror (L 2: its output sits
+  at G, its diode at V_GS, and DIBL at L 0.5 gave a temperature-dependent offset), 1:1
+  from G; G carries an NMOS gate capacitor (the loop's dominant pole);
 - VBP from an NMOS source follower on G with a sink on VBN: at slow 125 C VBP must sit
   about 0.03 V above VSS, where an OTA output would be in triode and lose its gain;
   the follower keeps G near 0.3 V there and gives the row's VBP capacitance a low
@@ -27,7 +28,10 @@ the bench's ideal loop and with this circuit; the lab 1 fan-out-of-one bench's s
 transient with each; the ring (mcml_dco4_1 hand CDL) at code 15 with each; typical and
 slow, -40/27/125 C; the loop gain broken at the OTA's REP input (crossover, phase margin,
 DC gain) for 0.05, 0.2 and 1 pF on VBP; settling of VBP after a 40 -> 50 uA step of the
-tail reference (I_SS).
+tail reference (I_SS); start-up from rest; the DC at the fast corner and at every
+cornerMOSlv x cornerRES at 27 C (shown, not judged). Judged (judge_swing, judge_loop):
+DC swing within the buffer's tolerance and drifting at most DRIFT_MAX from -40 to 125 C,
+phase margin at least PM_MIN at C_ROW, VBP settled at the end of the step run.
 """
 from __future__ import annotations
 
@@ -84,7 +88,7 @@ MP3 G D1 VDD VDD sg13_lv_pmos W=1.0u L=0.5u ng=1
 MP2 D2 D2 VDD VDD sg13_lv_pmos W=1.0u L=0.5u ng=1
 MP4 M D2 VDD VDD sg13_lv_pmos W=1.0u L=0.5u ng=1
 * the NMOS mirror long: its output sits at G, its diode at V_GS (DIBL at L 0.5 gave
-* 17 to 25 mV of offset at typical, moving with temperature)
+* 17 to 25 mV of offset at typical, moving with temperature: scratch runs)
 MN5 M M VSS VSS sg13_lv_nmos W=1.0u L=2.0u ng=1
 MN6 G M VSS VSS sg13_lv_nmos W=1.0u L=2.0u ng=1
 * dominant pole: gate capacitor on G
