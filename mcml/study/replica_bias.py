@@ -60,6 +60,7 @@ T_STEP_RUN = 300e-9
 
 CIRCUIT_CDL = """\
 .SUBCKT rbias VBN VBP VDD VSS
+* fingers no taller than the library's cells already draw in each band (NMOS 0.72, PMOS 1.0 um)
 * replica half circuit of mcml_buf_pmos_1: load on VBP, pair device on, tail halves on VBN
 MRL REP VBP VDD VDD sg13_lv_pmos W=0.975u L=0.2u ng=1
 MRP REP VDD RS VSS sg13_lv_nmos W=1.44u L=0.13u ng=2
@@ -80,8 +81,8 @@ RD7 RB6 RB7 VSS rhigh w=0.5u l=3.0u
 RD8 RB7 RB8 VSS rhigh w=0.5u l=3.0u
 RD9 RB8 VSS VSS rhigh w=0.5u l=3.0u
 * symmetrical OTA: REP raises G, VREF lowers it; tail on VBN
-MA1 D1 REP AT VSS sg13_lv_nmos W=1.0u L=1.0u ng=1
-MA2 D2 VREF AT VSS sg13_lv_nmos W=1.0u L=1.0u ng=1
+MA1 D1 REP AT VSS sg13_lv_nmos W=1.0u L=1.0u ng=2
+MA2 D2 VREF AT VSS sg13_lv_nmos W=1.0u L=1.0u ng=2
 MAT AT VBN VSS VSS sg13_lv_nmos W=0.32u L=4.0u ng=1
 MP1 D1 D1 VDD VDD sg13_lv_pmos W=1.0u L=0.5u ng=1
 MP3 G D1 VDD VDD sg13_lv_pmos W=1.0u L=0.5u ng=1
@@ -89,12 +90,12 @@ MP2 D2 D2 VDD VDD sg13_lv_pmos W=1.0u L=0.5u ng=1
 MP4 M D2 VDD VDD sg13_lv_pmos W=1.0u L=0.5u ng=1
 * the NMOS mirror long: its output sits at G, its diode at V_GS (DIBL at L 0.5 gave
 * 17 to 25 mV of offset at typical, moving with temperature: scratch runs)
-MN5 M M VSS VSS sg13_lv_nmos W=1.0u L=2.0u ng=1
-MN6 G M VSS VSS sg13_lv_nmos W=1.0u L=2.0u ng=1
+MN5 M M VSS VSS sg13_lv_nmos W=1.0u L=2.0u ng=2
+MN6 G M VSS VSS sg13_lv_nmos W=1.0u L=2.0u ng=2
 * dominant pole: gate capacitor on G
-MCG VSS G VSS VSS sg13_lv_nmos W=5.0u L=5.0u ng=1
+MCG VSS G VSS VSS sg13_lv_nmos W=4.8u L=5.0u ng=8
 * VBP: source follower on G, sink on VBN
-MF VDD G VBP VSS sg13_lv_nmos W=2.0u L=0.5u ng=1
+MF VDD G VBP VSS sg13_lv_nmos W=2.0u L=0.5u ng=4
 MFS VBP VBN VSS VSS sg13_lv_nmos W=0.64u L=1.0u ng=1
 .ENDS
 """
