@@ -41,7 +41,7 @@ def block() -> BlockResult:
         if done.exists() and stamp.exists() and stamp.read_text() == run_id:
             return pickle.loads(done.read_bytes())
         done.unlink(missing_ok=True)
-        result = run_block(write_report=False, root=OUT / "run", lines=D.CI_LINES)
+        result = run_block(write_report=False, root=OUT / "run", lines=D.ci_lines(D.collect_views()))
         done.write_bytes(pickle.dumps(result))
         stamp.write_text(run_id)
         return result
@@ -100,7 +100,7 @@ def test_block_holds_every_logic_cell_and_no_filler(block):
 
 def test_full_netlist_size():
     """The full design (make block-full) holds MIN_MCML instances of ours at the target
-    utilisation of its core; the CI block is the same netlist with CI_LINES lines."""
+    utilisation of its core; the CI block is the same netlist with ci_lines() lines."""
     views = D.collect_views()
     net = D.netlist(views)
     assert len(net.ours) >= D.MIN_MCML
@@ -111,7 +111,8 @@ def test_full_netlist_size():
 
 def test_block_size(block):
     ours = [i for i in block.placement.insts.values() if i.master in {v.name for v in block.design.views}]
-    assert len(ours) == D.CI_LINES * len(D.line_cells(block.design.views))
+    assert len(ours) == D.ci_lines(block.design.views) * len(D.line_cells(block.design.views))
+    assert len(ours) >= D.CI_MIN_MCML
     assert block.flow.metrics()["finish__design__instance__utilization"] >= 0.5
 
 

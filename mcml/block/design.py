@@ -42,9 +42,11 @@ KIT_FF = "sg13g2_dfrbp_1"
 KIT_CAPTURE = "sg13g2_dfrbpq_1"
 STAGES = 8                  # our cells in one line (rounded up to a whole turn of the library)
 MIN_MCML = 96
-# The CI block (`make block`, the tests): fewer lines, still >= TARGET_UTILISATION of the
-# smallest core; `make block-full` places the MIN_MCML design.
-CI_LINES = 6
+# The CI block (`make block`, the tests): whole lines holding at least CI_MIN_MCML of ours
+# (at least two lines), so the CI flow stays the same size as the library grows; still
+# >= TARGET_UTILISATION of the smallest core. `make block-full` places the MIN_MCML design.
+CI_MIN_MCML = 48
+CI_MIN_LINES = 2
 TARGET_UTILISATION = 0.55
 
 # Floorplan: a square core of at least 100 um (the platform's PDN needs it), CORE_MARGIN around.
@@ -206,6 +208,11 @@ def delay_line(k: int, cells: list[CellViews]) -> list[Instance]:
 def lines_needed(cells: list[CellViews]) -> int:
     """Lines for at least MIN_MCML instances of ours."""
     return math.ceil(MIN_MCML / len(cells))
+
+
+def ci_lines(views: list[CellViews]) -> int:
+    """Lines of the CI block: at least CI_MIN_MCML instances of ours, CI_MIN_LINES lines."""
+    return max(CI_MIN_LINES, math.ceil(CI_MIN_MCML / len(line_cells(views))))
 
 
 def core_um(net: "Netlist", views: list[CellViews]) -> float:

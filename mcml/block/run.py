@@ -15,7 +15,8 @@ from ..harness.drc import DrcResult, run_drc
 from ..harness.lvs import LvsResult, run_lvs
 from . import checks
 from . import kit_access
-from .design import BLOCK_DIR, CI_LINES, DESIGN, MIN_MCML, Design, ViewError, write_design
+from .design import (BLOCK_DIR, DESIGN, MIN_MCML, Design, ViewError, ci_lines, collect_views,
+                     write_design)
 from .flow import FlowRun, orfs_flow, run_flow
 
 REPORT = Path(__file__).resolve().parents[2] / "reports" / "block.md"          # make block-full
@@ -255,7 +256,7 @@ def main(full: bool = False) -> int:
     """full: the MIN_MCML design (make block-full); else the CI block (make block)."""
     path = REPORT if full else CI_REPORT
     try:
-        r = run_block(root=BLOCK_DIR / ("full" if full else "ci"), lines=None if full else CI_LINES,
+        r = run_block(root=BLOCK_DIR / ("full" if full else "ci"), lines=None if full else ci_lines(collect_views()),
                       report_path=path)
     except (ToolError, ViewError) as err:
         print(f"block: {err}", file=sys.stderr)
