@@ -1,8 +1,9 @@
 """The grader's "template" level: does a cell keep the slice template?
 
 check_template(gds, topcell) returns named violations (empty = keeps the template):
-outline, rails, taps' wells, bias tracks, where the Metal1 signal pins sit and that no
-internal Metal2 comes within Mn_b of a pin (the router's Via1 pad lands anywhere on it).
+outline, rails, taps' wells, bias tracks, where the Metal1 signal pins sit, that no
+internal Metal2 comes within Mn_b of a pin (the router's Via1 pad lands anywhere on it)
+and that from a landing a Via2 reaches a Metal3 track of the block past that Metal2.
 Every expected position comes from mcml/template.py.
 """
 from __future__ import annotations
@@ -108,30 +109,77 @@ def check_cell(layout: db.Layout, cell: db.Cell) -> list[str]:
             if missed:
                 bad.append(f"pin {name} holds no Via1 landing on a Metal2 track at site phase(s) "
                            + ", ".join(_fmt(m * T.TRACK_PHASE_STEP) for m in missed))
+            else:
+                cut_off = metal3_unreached(shape, ob.width(), metal2)
+                if cut_off:
+                    bad.append(f"pin {name}: no Via2 up to a Metal3 track clear of internal "
+                               "Metal2 at site phase(s) " + ", ".join(cut_off))
             # the router's Via1 lands anywhere on the pin: its Metal2 pad must be free
             if not (metal2 & shape.sized(T.um(kit.rule("Mn_b")) - 1)).is_empty():
                 bad.append(f"pin {name}: internal Metal2 within Mn_b of its Via1 landing")
     return bad
 
 
-def unreachable_phases(pin: db.Region, width: int) -> list[int]:
-    """Phases (in TRACK_PHASE_STEP) of the vertical Metal2 tracks against the cell origin,
-    unmirrored and mirrored, at which no track x holds a whole Via1 landing inside the pin."""
+def _landing_centres(pin: db.Region) -> db.Region:
     # Centres where a landing fits = the pin eroded by half the landing each way, less one
     # database unit so a pin exactly one landing tall keeps a (thin) centre line; centres on
     # the kit's 5 nm grid are still judged exactly.
-    centres = pin.merged().sized(1 - T.um(T.V1_LANDING_W / 2), 1 - T.um(T.V1_LANDING_H / 2), 2)
-    pitch, step = T.um(T.METAL2_TRACK_PITCH), T.um(T.TRACK_PHASE_STEP)
-    bb = pin.bbox()
-    def fits(xc: int) -> bool:
-        return not (centres & db.Region(db.Box(xc - 1, bb.bottom, xc + 1, bb.top))).is_empty()
+    return pin.merged().sized(1 - T.um(T.V1_LANDING_W / 2), 1 - T.um(T.V1_LANDING_H / 2), 2)
 
+
+def _phases_missed(width: int, fits) -> list[int]:
+    """Phases (in TRACK_PHASE_STEP) of the vertical Metal2 tracks against the cell origin
+    at which no track x, unmirrored and mirrored, passes fits(x)."""
+    pitch, step = T.um(T.METAL2_TRACK_PITCH), T.um(T.TRACK_PHASE_STEP)
     missed = []
     for k in range(T.TRACK_PHASES):
-        tracks = range(k * step, width + 1, pitch)
-        if not (any(fits(x) for x in tracks) and any(fits(width - x) for x in tracks)):
+        xs = range(k * step, width + 1, pitch)
+        if not (any(fits(x) for x in xs) and any(fits(width - x) for x in xs)):
             missed.append(k)
     return missed
+
+
+def unreachable_phases(pin: db.Region, width: int) -> list[int]:
+    """Phases at which no Metal2 track x holds a whole Via1 landing inside the pin."""
+    centres, bb = _landing_centres(pin), pin.bbox()
+    return _phases_missed(width, lambda xc: not (
+        centres & db.Region(db.Box(xc - 1, bb.bottom, xc + 1, bb.top))).is_empty())
+
+
+def metal3_tracks(flipped: bool) -> list[int]:
+    """y of the block's Metal3 tracks across a cell in an N row, or an FS row (flipped)."""
+    ys, y = [], T.METAL3_TRACK_OFFSET
+    while y < T.ROW_HEIGHT:
+        ys.append(T.um(T.ROW_HEIGHT - y if flipped else y))
+        y += T.METAL3_TRACK_PITCH
+    return ys
+
+
+def _stub_reaches(centres: db.Region, xc: int, keep_out: db.Region, tracks: list[int]) -> bool:
+    """A Via1 landing centred at x = xc and a vertical Metal2 stub from its pad to a Via2
+    on one of the tracks, the whole stub outside keep_out."""
+    hw, hh = T.um(T.V2_PAD_W / 2), T.um(T.V2_PAD_H / 2)
+    bb = centres.bbox()
+    for part in (centres & db.Region(db.Box(xc - 1, bb.bottom, xc + 1, bb.top))).each():
+        y0, y1 = part.bbox().bottom, part.bbox().top
+        for yt in tracks:
+            yv = min(max(yt, y0), y1)          # the landing nearest the track
+            if (keep_out & db.Region(db.Box(xc - hw, min(yv, yt) - hh,
+                                            xc + hw, max(yv, yt) + hh))).is_empty():
+                return True
+    return False
+
+
+def metal3_unreached(pin: db.Region, width: int, metal2: db.Region) -> list[str]:
+    """Phases (as "0.12" or "0.12 FS") at which no landing on the pin reaches a Metal3
+    track of the block through a vertical Metal2 stub keeping Mn_b from the cell's other
+    Metal2 (internal wiring and the bias tracks), in an N row or an FS row."""
+    centres = _landing_centres(pin)
+    keep_out = metal2.sized(T.um(kit.rule("Mn_b")) - 1)
+    return [_fmt(k * T.TRACK_PHASE_STEP) + (" FS" if flipped else "")
+            for flipped in (False, True)
+            for k in _phases_missed(width, lambda xc: _stub_reaches(
+                centres, xc, keep_out, metal3_tracks(flipped)))]
 
 
 def check_template(gds: Path, topcell: str) -> list[str]:

@@ -19,6 +19,7 @@ import pytest
 from mcml import cells
 from mcml.block import checks, design as D, kit_access
 from mcml.block.run import BlockResult, kit_libs, run_block
+from mcml.harness.common import ToolError
 from mcml.harness.drc import run_drc
 from mcml.harness.lvs import run_lvs
 
@@ -151,6 +152,18 @@ def test_blocked_cell_in_the_block_is_caught(block):
 
 def test_route_has_no_violations(block):
     assert block.route_violations == 0
+
+
+def test_route_effort_is_read_from_the_logs(block, tmp_path):
+    for step in ("grt", "drt"):
+        e = block.effort[step]
+        assert 0 < e.pin_access_s <= e.step_s
+    assert block.effort["drt"].iterations >= 1
+    cut = tmp_path / "5_2_route.log"      # a log cut before pin access ends
+    text = (block.flow.logs / "5_2_route.log").read_text()
+    cut.write_text(text[:text.index("DRT-0166")])
+    with pytest.raises(ToolError):
+        checks.route_effort(cut)
 
 
 def test_route_violations_are_counted(block, tmp_path):

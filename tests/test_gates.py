@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from mcml import template as T
 from mcml.harness.common import BUILD
 from mcml.harness.lvs import run_lvs
 from mcml.stage.series_checks import CELLS, function
@@ -34,6 +35,27 @@ def test_landing_check_catches_metal2_at_a_pin(cell):
     name, gds = cell
     bad = dmg.metal2_at_pin(gds, OUT / name / "m2_at_pin.gds", dmg.swap_pair(name)[0] + "_P")
     assert any("internal Metal2" in v for v in check_template(bad, name))
+
+
+def test_metal3_reach_check_catches_a_boxed_pin(cell):
+    name, gds = cell
+    bad = dmg.metal2_boxing_pin(gds, OUT / name / "m2_boxing_pin.gds", dmg.swap_pair(name)[0] + "_P")
+    found = check_template(bad, name)
+    assert any("no Via2 up to a Metal3 track" in v for v in found), found
+    assert not any("within Mn_b of its Via1 landing" in v for v in found), found
+
+
+def test_metal3_reach_fails_on_the_platform_tracks(cell, monkeypatch):
+    """Why the block lays its own Metal3 tracks: the platform's (0.48 apart from the die
+    origin) cross the rows, which sit on the 0.42 grid, 0.06 apart in phase; at some
+    phase a pin boxed in by the cell's internal Metal2 reaches none of them."""
+    name, gds = cell
+    monkeypatch.setattr(T, "METAL3_TRACK_PITCH", 0.48)
+    found = []
+    for k in range(8):
+        monkeypatch.setattr(T, "METAL3_TRACK_OFFSET", round(0.06 * k, 2))
+        found += [v for v in check_template(gds, name) if "no Via2 up to a Metal3 track" in v]
+    assert found
 
 
 def test_lvs_catches_swapped_inputs(cell):

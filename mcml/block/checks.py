@@ -22,6 +22,29 @@ def route_violations(route_log: Path, drc_report: Path) -> int:
     return max(int(counts[-1]), in_report)
 
 
+@dataclass
+class RouteEffort:
+    pin_access_s: float      # wall-clock seconds of the router's pin access
+    iterations: int          # detailed-routing iterations run
+    step_s: float            # wall-clock seconds of the whole ORFS step
+
+
+def _hms(text: str) -> float:
+    return sum(float(v) * 60 ** i for i, v in enumerate(reversed(text.split(":"))))
+
+
+def route_effort(step_log: Path) -> RouteEffort:
+    """Where an ORFS routing step (5_1_grt.log, 5_2_route.log) spent its time: the
+    elapsed time of pin access (the DRT-0267 after DRT-0166), the iterations, the step."""
+    text = Path(step_log).read_text(errors="replace")
+    pa = re.search(r"DRT-0166\].*?\n.*?DRT-0267\].*?elapsed time = ([\d:]+)", text)
+    step = re.findall(r"^Elapsed time: ([\d:.]+)", text, re.M)
+    if not pa or not step:
+        raise ToolError(f"{step_log} states no pin access or step time")
+    return RouteEffort(_hms(pa.group(1)), len(re.findall(r"DRT-0195\] Start", text)),
+                       _hms(step[-1]))
+
+
 # ---------------------------------------------------------------- placement and bias grid
 
 Box = tuple[int, int, int, int]

@@ -12,7 +12,9 @@ least MIN_MCML of our instances; the core is sized for TARGET_UTILISATION (never
 Placement is the global placer's: nothing is hand-placed. VBN and VBP are secondary
 supply nets drawn by our PDN script (mcml/block/pdn.tcl): one Metal2 line per row on each
 bias track, tied by Metal4 straps to a Metal4/Metal5 ring that carries the block's bias
-ports. Kit cells whose pins cannot be reached under those lines are DONT_USE
+ports. Metal1 and Metal3 tracks lie on the row grid (mcml/block/make_tracks.tcl), so that
+every pin of ours reaches Metal3 and no kit pin's Via1 lands Mn.b-close to a line with
+the router's default access points. Kit cells whose pins cannot be reached under those lines are DONT_USE
 (mcml.block.kit_access); MCML nets are dont_touch, so the resizer buffers none of them.
 """
 from __future__ import annotations
@@ -33,6 +35,7 @@ from . import kit_access
 BLOCK_DIR = BUILD / "block"
 DESIGN = "mcml_block"
 PDN_TCL = Path(__file__).resolve().with_name("pdn.tcl")
+MAKE_TRACKS_TCL = PDN_TCL.with_name("make_tracks.tcl")
 # The platform's Liberty corners (ADDITIONAL_<X>_LIBS) -> the corners of mcml.views.
 CORNERS = {"typ": "typical", "slow": "slow", "fast": "fast"}
 
@@ -295,12 +298,18 @@ export PRE_FLOORPLAN_TCL = {d / 'pre_floorplan.tcl'}
 export PDN_TCL = {PDN_TCL}
 export MCML_BIAS_TRACKS = {tracks}
 export MCML_BIAS_WIDTH = {template.BIAS_WIDTH:g}
+# Horizontal tracks on the row grid (layers, pitch, offset above a row edge): every pin
+# of ours reaches a Metal3 one (mcml/template_check.py).
+export MAKE_TRACKS = {MAKE_TRACKS_TCL}
+export MCML_ROW_TRACKS = {template.ROW_GRID_TRACK_LAYERS} {template.METAL3_TRACK_PITCH:g} {template.METAL3_TRACK_OFFSET:g}
+# Ports on the top and bottom edges: on the left and right ones the platform's ring-to-rail
+# via stacks sit at every row edge, and a port on the Metal3 track beside one cannot leave
+# the edge on Metal3 clear of it (a DRT Metal3 spacing to VSS that no iteration repairs).
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 # Kit cells with a pin no Via1 reaches under the bias lines (mcml.block.kit_access).
 export DONT_USE_CELLS = {' '.join(dont_use)}
 # CTS: no dummy loads (an inverter with its output left open is an unloaded driver).
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
-# More access points per pin: with the default, a kit pin's Via1 landed Mn.b-close to a line.
-export DETAILED_ROUTE_ARGS = -min_access_points 10 -verbose 1
 """
 
 

@@ -7,7 +7,8 @@ reachable when some Via1 of the kit's tech LEF (the DEFAULT single-cut Via1 defi
 fits with its Metal1 enclosure inside the pin and its Metal2 pad at least Mn.b from every
 bias line, in both row orientations. Cells with an unreachable signal pin are kept out of
 blocks with our cells (DONT_USE_CELLS). Pin shapes alone: the Metal2 track grid and the
-cell's other shapes are the router's business (`-min_access_points`).
+cell's other shapes are the router's business (its access points sit on the Metal1 tracks,
+which the block lays on the row grid: mcml/block/make_tracks.tcl).
 """
 from __future__ import annotations
 

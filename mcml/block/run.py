@@ -43,6 +43,7 @@ class BlockResult:
     drc: DrcResult
     lvs: LvsResult
     seconds: dict[str, float] = field(default_factory=dict)
+    effort: dict[str, checks.RouteEffort] = field(default_factory=dict)   # grt, drt
 
     @property
     def ok(self) -> bool:
@@ -77,7 +78,9 @@ def check_block(design: Design, flow: FlowRun, out: Path) -> BlockResult:
     cdl = checks.write_block_cdl(flow.odb, [v.cdl for v in design.views], out / "lvs_in" / f"{DESIGN}.cdl")
     lvs = run_lvs(flow.gds, cdl, DESIGN, out / "lvs", run_mode="deep")
     t["lvs"] = time.monotonic() - start
-    return BlockResult(design, flow, violations, pl, bias, blocked, nets, sta, drc, lvs, t)
+    effort = {"grt": checks.route_effort(flow.logs / "5_1_grt.log"),
+              "drt": checks.route_effort(flow.logs / "5_2_route.log")}
+    return BlockResult(design, flow, violations, pl, bias, blocked, nets, sta, drc, lvs, t, effort)
 
 
 KIT_KINDS = (("fill", ("sg13g2_fill", "sg13g2_decap")), ("buffer", ("clkbuf", "sg13g2_buf")))
@@ -180,6 +183,8 @@ the same netlist with fewer lines; `make block-full` holds at least {MIN_MCML} c
 | standard-cell area (um^2) | {m['finish__design__instance__area__stdcell']:.1f} |
 | utilisation | {100 * m['finish__design__instance__utilization']:.1f} % |
 | detailed-routing violations | {r.route_violations} |
+| pin access in global / detailed routing (s) | {r.effort['grt'].pin_access_s:.0f} / {r.effort['drt'].pin_access_s:.0f} |
+| detailed routing: iterations / step (s) | {r.effort['drt'].iterations} / {r.effort['drt'].step_s:.0f} |
 | bias grid: every MCML VBN/VBP pin under a line of its net, lines strapped | {verdict(r.bias_problems)} |
 | kit cells blocked under the lines in the block | {verdict(r.blocked_used)} |
 | MCML nets in the routed netlist as designed (no kit buffer) | {verdict(r.net_problems)} |

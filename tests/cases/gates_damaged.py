@@ -1,7 +1,8 @@
 """Damaged copies of the series-gated cells (cells/<name>/), built by code from the good
 cell: two inputs swapped (the lower pair's input with an upper one: for AND2 A with B, for
-MUX2 the select with a data input), an inner node of the stack cut, and Metal2 drawn
-against a pin's Via1 landing."""
+MUX2 the select with a data input), an inner node of the stack cut, Metal2 drawn
+against a pin's Via1 landing, and Metal2 boxing a pin in (Mn_b from it, so the landing
+stays free) so that no Via2 reaches a Metal3 track."""
 from __future__ import annotations
 
 import importlib.util
@@ -104,16 +105,37 @@ def inner_node_cut(src: Path, out: Path) -> Path:
     return out
 
 
+def _pin_box(layout: db.Layout, cell: db.Cell, pin: str) -> db.Box:
+    _, texts = _texts(layout, cell)
+    pos = next(s.text.trans.disp for s in texts if s.text.string == pin)
+    pins = db.Region(cell.shapes(layout.layer(*kit.layer("Metal1.pin"))))
+    return pins.interacting(db.Region(db.Box(pos.x - 1, pos.y - 1, pos.x + 1, pos.y + 1))).bbox()
+
+
 def metal2_at_pin(src: Path, out: Path, pin: str) -> Path:
     """A Metal2 stub 0.1 um beside pin's box (closer than Mn_b to its Via1 landing)."""
     layout = db.Layout()
     layout.read(str(src))
     cell = layout.top_cell()
-    _, texts = _texts(layout, cell)
-    pos = next(s.text.trans.disp for s in texts if s.text.string == pin)
-    pins = db.Region(cell.shapes(layout.layer(*kit.layer("Metal1.pin"))))
-    box = pins.interacting(db.Region(db.Box(pos.x - 1, pos.y - 1, pos.x + 1, pos.y + 1))).bbox()
+    box = _pin_box(layout, cell, pin)
     stub = db.Box(box.right + 100, box.bottom, box.right + 100 + T.um(0.2), box.top)
     cell.shapes(layout.layer(*kit.layer("Metal2"))).insert(stub)
+    layout.write(str(out))
+    return out
+
+
+def metal2_boxing_pin(src: Path, out: Path, pin: str) -> Path:
+    """Metal2 runs exactly Mn_b below and above pin's box, past its ends: the Via1
+    landing keeps Mn_b, but a Via2 fits only over the pin itself, where no Metal3 track
+    of the block passes."""
+    layout = db.Layout()
+    layout.read(str(src))
+    cell = layout.top_cell()
+    box = _pin_box(layout, cell, pin)
+    mn_b, w = T.um(kit.rule("Mn_b")), T.um(kit.rule("Mn_a"))
+    x0, x1 = box.left - mn_b - w, box.right + mn_b + w
+    m2 = cell.shapes(layout.layer(*kit.layer("Metal2")))
+    m2.insert(db.Box(x0, box.bottom - mn_b - w, x1, box.bottom - mn_b))
+    m2.insert(db.Box(x0, box.top + mn_b, x1, box.top + mn_b + w))
     layout.write(str(out))
     return out

@@ -41,7 +41,11 @@ Everything else in the project reads these names; docs/template.md is generated 
 | `VBP_Y` | 2.94 |
 | `BIAS_PITCH` | 2.1 |
 | `METAL2_TRACK_PITCH` | 0.42 |
-| `METAL3_TRACK_PITCH` | 0.48 |
+| `ROW_GRID_TRACK_LAYERS` | Metal1 Metal3 |
+| `METAL3_TRACK_PITCH` | 0.42 |
+| `METAL3_TRACK_OFFSET` | 0.21 |
+| `V2_PAD_W` | 0.2 |
+| `V2_PAD_H` | 0.29 |
 | `V1_LANDING_W` | 0.21 |
 | `V1_LANDING_H` | 0.29 |
 | `TRACK_PHASE_STEP` | 0.06 |
@@ -81,4 +85,10 @@ Everything else in the project reads these names; docs/template.md is generated 
   landing's Metal2 pad must be free). Metal1 tracks (0.48 in y) give no access: the
   cell's own Metal1 crowds each pin. So a
   router reaches a pin with a Via1 onto it, a short vertical Metal2 stub in the band and a
-  Via2 up to Metal3 (horizontal, `METAL3_TRACK_PITCH`).
+  Via2 up to Metal3 (horizontal). A block lays the tracks of `ROW_GRID_TRACK_LAYERS` on
+  the row grid (`METAL3_TRACK_PITCH`, `METAL3_TRACK_OFFSET` above each row edge, the same
+  in N and FS rows; mcml/block/make_tracks.tcl); the check asks that at every Metal2 phase, mirrored
+  or not, and in N and FS rows, some landing's stub (`V2_PAD_W` wide, a `V2_PAD_H` pad at
+  each end) reaches a Metal3 track keeping `Mn_b` from internal Metal2 and the bias
+  tracks. With the platform's own Metal3 tracks (0.48 from the die origin) a pin boxed in
+  by internal Metal2 misses them at some of the eight row phases.
