@@ -51,13 +51,14 @@ Everything generated goes into `build/` (git-ignored): GDS, extraction, waveform
   folder; cells, views, block, grader and tests iterate over it, so a new cell of a known
   kind is one new folder. A datasheet with `status: draft` is built and checked by the
   tests and gradable by name, but gets no views and stays out of the block until it passes
-  every level (today the latch, the DCO stage and ring, the converter, and XOR2, XNOR2 and
-  MUX2: these pass every grading level at 1.5 ns per bit in the split floorplan,
-  `reports/split_floorplan.md`, but the CI block with them did not yet route clean).
-- Shipped row cells (13): `mcml_fill_1/2/4`, `mcml_buf_pmos_1/2/4`, `mcml_buf_rppd_1/2/4`,
+  every level (today the latch, the DCO stage and ring, and the converter: see labs 3 to 5
+  below).
+- Shipped row cells (16): `mcml_fill_1/2/4`, `mcml_buf_pmos_1/2/4`, `mcml_buf_rppd_1/2/4`,
   `mcml_nand2_pmos_1`, `mcml_nor2_pmos_1`, and at 1.5 ns per bit `mcml_and2_pmos_1`,
-  `mcml_or2_pmos_1`. A datasheet states the rate its swing holds at
-  (`conditions.bit_time`, default 1 ns per bit; `reports/headroom.md`, Rate).
+  `mcml_or2_pmos_1`, `mcml_xor2_pmos_1`, `mcml_xnor2_pmos_1`, `mcml_mux2_pmos_1` (the last
+  three in the split floorplan, `reports/split_floorplan.md`). A datasheet states the rate
+  its swing holds at (`conditions.bit_time`, default 1 ns per bit; `reports/headroom.md`,
+  Rate).
 - `labs/<lab>/`: teaching material: `lab.md` (the text) and `lab.yaml` (the cells it
   grades, what its skeleton in `tests/cases/` leaves out).
 - `labs/lab1`: MCML buffer with triode sg13_lv_pmos loads (`mcml_buf_pmos_1`; drives 2 and 4 beside it).

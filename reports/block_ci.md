@@ -1,8 +1,8 @@
 # Block: a bank of MCML delay lines placed and routed with OpenROAD-flow-scripts
 
 Written by `make block` (mcml/block/run.py); the routed result stays in build/block/.
-The netlist is written from mcml.cells.CELLS (mcml/block/design.py): 6
-delay lines, each a kit flip-flop (Q / Q_N) into 10 cells of ours (every logic cell
+The netlist is written from mcml.cells.CELLS (mcml/block/design.py): 4
+delay lines, each a kit flip-flop (Q / Q_N) into 13 cells of ours (every logic cell
 of the registry in turn) into one kit flip-flop per output wire. Placed by the global
 placer, no cell hand-placed; VBN/VBP from our bias grid (mcml/block/pdn.tcl). One clean
 `make` of ORFS (platform ihp-sg13g2) on 2 threads (NUM_CORES), on a shared machine:
@@ -13,41 +13,46 @@ the same netlist with fewer lines; `make block-full` holds at least 96 cells of 
 
 | item | value |
 |---|---|
-| MCML instances | 60 |
-| kit instances (without fill) / fill and decap | 27 / 460 |
-| rows holding MCML cells / rows | 27 / 28 |
-| core (um) | 111 x 111 |
-| standard-cell area (um^2) | 6804.0 |
-| utilisation | 58.2 % |
+| MCML instances | 52 |
+| kit instances (without fill) / fill and decap | 19 / 391 |
+| rows holding MCML cells / rows | 25 / 26 |
+| core (um) | 103 x 103 |
+| standard-cell area (um^2) | 5882.3 |
+| utilisation | 58.3 % |
 | detailed-routing violations | 0 |
+| pin access in global / detailed routing (s) | 393 / 657 |
+| detailed routing: iterations / step (s) | 19 / 1851 |
 | bias grid: every MCML VBN/VBP pin under a line of its net, lines strapped | pass |
 | kit cells blocked under the lines in the block | pass |
 | MCML nets in the routed netlist as designed (no kit buffer) | pass |
-| OpenSTA typ with SPEF: worst slack / WNS / TNS (ns) | 3.963 / 0.0 / 0.0 |
+| OpenSTA typ with SPEF: worst slack / WNS / TNS (ns) | 3.483 / 0.0 / 0.0 |
 | OpenSTA checks (Liberty bound, SPEF annotated, check_setup) | pass |
 | run_drc.py --no_density on the merged GDS | clean |
 | run_lvs.py deep vs write_cdl + kit CDL + ours | match |
-| run time: ORFS / checks / DRC / LVS / total (s) | 3729 / 1 / 82 / 15 / 3828 |
+| run time: ORFS / checks / DRC / LVS / total (s) | 2425 / 1 / 122 / 24 / 2575 |
 
 | MCML cell | instances |
 |---|---|
-| mcml_and2_pmos_1 | 6 |
-| mcml_buf_pmos_1 | 6 |
-| mcml_buf_pmos_2 | 6 |
-| mcml_buf_pmos_4 | 6 |
-| mcml_buf_rppd_1 | 6 |
-| mcml_buf_rppd_2 | 6 |
-| mcml_buf_rppd_4 | 6 |
-| mcml_nand2_pmos_1 | 6 |
-| mcml_nor2_pmos_1 | 6 |
-| mcml_or2_pmos_1 | 6 |
+| mcml_and2_pmos_1 | 4 |
+| mcml_buf_pmos_1 | 4 |
+| mcml_buf_pmos_2 | 4 |
+| mcml_buf_pmos_4 | 4 |
+| mcml_buf_rppd_1 | 4 |
+| mcml_buf_rppd_2 | 4 |
+| mcml_buf_rppd_4 | 4 |
+| mcml_mux2_pmos_1 | 4 |
+| mcml_nand2_pmos_1 | 4 |
+| mcml_nor2_pmos_1 | 4 |
+| mcml_or2_pmos_1 | 4 |
+| mcml_xnor2_pmos_1 | 4 |
+| mcml_xor2_pmos_1 | 4 |
 
 | kit cell (fill and decap left out) | instances |
 |---|---|
 | sg13g2_buf_1 | 2 |
-| sg13g2_buf_4 | 5 |
-| sg13g2_dfrbp_1 | 6 |
-| sg13g2_dfrbpq_1 | 12 |
+| sg13g2_buf_4 | 3 |
+| sg13g2_dfrbp_1 | 4 |
+| sg13g2_dfrbpq_1 | 8 |
 | sg13g2_dlygate4sd3_1 | 2 |
 
 ## Bias pins and the kit cells under the lines

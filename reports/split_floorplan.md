@@ -198,7 +198,15 @@ XOR2 0.271 V (Z_P; Z_N 0.276 V), t_PD 197 ps, and its arc A 0.304 V, 134 ps: sho
   3x upper pairs add drain and source area. Both settle the switched branch later.
 - XNOR2's worst pin is 2 mV inside the tolerance at typical 125 C (XOR2 4 mV, MUX2 6 mV).
 - Views were generated (commits e87be70, 4bed55c; Liberty at three corners regenerated
-  byte for byte and one arc re-simulated within 10 %, `pytest -m slow`), but the three
-  cells are drafts again (045f233): in the clean-clone CI run the block with them (4 lines
-  x 13 cells) was still at 4 to 5 detailed-routing violations after 36 stubborn-tile
-  iterations. They ship when the block routes clean with them.
+  byte for byte and one arc re-simulated within 10 %, `pytest -m slow`). The block with
+  them did not route clean on the platform's tracks (4 lines x 13 cells: 10 violations
+  after 18 iterations, pin access 14 min 19 s with -min_access_points 10): the cells'
+  internal Metal2 leaves the Via2 above most of their pins a window shorter than the
+  platform's 0.48 um Metal3 pitch, which crosses the rows at eight phases. With Metal1
+  and Metal3 tracks on the row grid (mcml/block/make_tracks.tcl; the template check now
+  asks that every pin reach a Metal3 track) the block routes clean and the cells ship
+  (`reports/block_ci.md`). The views are the ones of e87be70 and 4bed55c (LEF regenerated
+  byte for byte). Still tight: pins whose only reachable Metal3 track is shared with a
+  neighbour pin (MUX2 D1_P / D0_P / Z_N on one track, XNOR2 A_P / Z_N): MUX2 D1_P was the
+  last violation, fixed by the router at iteration 23. Internal Metal2 kept off the pins
+  (a window of two tracks) would remove it.
