@@ -19,6 +19,7 @@ import pytest
 from mcml import cells
 from mcml.block import checks, design as D, kit_access
 from mcml.block.run import BlockResult, kit_libs, run_block
+from mcml.harness.common import ToolError
 from mcml.harness.drc import run_drc
 from mcml.harness.lvs import run_lvs
 
@@ -41,7 +42,7 @@ def block() -> BlockResult:
         if done.exists() and stamp.exists() and stamp.read_text() == run_id:
             return pickle.loads(done.read_bytes())
         done.unlink(missing_ok=True)
-        result = run_block(write_report=False, root=OUT / "run", lines=D.CI_LINES)
+        result = run_block(write_report=False, root=OUT / "run", lines=D.ci_lines(D.collect_views()))
         done.write_bytes(pickle.dumps(result))
         stamp.write_text(run_id)
         return result
@@ -100,7 +101,7 @@ def test_block_holds_every_logic_cell_and_no_filler(block):
 
 def test_full_netlist_size():
     """The full design (make block-full) holds MIN_MCML instances of ours at the target
-    utilisation of its core; the CI block is the same netlist with CI_LINES lines."""
+    utilisation of its core; the CI block is the same netlist with ci_lines() lines."""
     views = D.collect_views()
     net = D.netlist(views)
     assert len(net.ours) >= D.MIN_MCML
@@ -111,7 +112,8 @@ def test_full_netlist_size():
 
 def test_block_size(block):
     ours = [i for i in block.placement.insts.values() if i.master in {v.name for v in block.design.views}]
-    assert len(ours) == D.CI_LINES * len(D.line_cells(block.design.views))
+    assert len(ours) == D.ci_lines(block.design.views) * len(D.line_cells(block.design.views))
+    assert len(ours) >= D.CI_MIN_MCML
     assert block.flow.metrics()["finish__design__instance__utilization"] >= 0.5
 
 
@@ -150,6 +152,18 @@ def test_blocked_cell_in_the_block_is_caught(block):
 
 def test_route_has_no_violations(block):
     assert block.route_violations == 0
+
+
+def test_route_effort_is_read_from_the_logs(block, tmp_path):
+    for step in ("grt", "drt"):
+        e = block.effort[step]
+        assert 0 < e.pin_access_s <= e.step_s
+    assert block.effort["drt"].iterations >= 1
+    cut = tmp_path / "5_2_route.log"      # a log cut before pin access ends
+    text = (block.flow.logs / "5_2_route.log").read_text()
+    cut.write_text(text[:text.index("DRT-0166")])
+    with pytest.raises(ToolError):
+        checks.route_effort(cut)
 
 
 def test_route_violations_are_counted(block, tmp_path):
