@@ -270,7 +270,7 @@ def draw_series(layout: db.Layout, cell: db.Cell, lower: tuple[str, str],
         raise ValueError("a hold pair size needs a cross-coupled pair in the right slot")
     st = _Stage(layout, cell, sz)
     if floorplan == "latch":
-        _latch(st, lower, *slots)
+        st.finish(_latch(st, lower, *slots).right)
     elif floorplan is not None:
         raise ValueError(f"floorplan must be None or 'latch', not {floorplan!r}")
     elif isinstance(slots[0], Pair) and isinstance(slots[1], Direct):
@@ -478,7 +478,19 @@ def draw_split_series(layout: db.Layout, cell: db.Cell, lower: tuple[str, str],
 
 
 
-def _latch(st: _Stage, lower: tuple[str, str], track: Pair, hold: Pair) -> None:
+@dataclass(frozen=True)
+class LatchDrawn:
+    """What a composition of latches (the flip-flop) needs of one drawn latch (um, in
+    the latch's own coordinates): the loads' drain columns of the n and p outputs, the
+    height of the gate runs under the tracking pair (its D tabs' feet) and the right
+    edge of its drawing. Its pins, the tabs by net, are in the stage's `pins`."""
+    dn: db.DBox
+    dp: db.DBox
+    ext: tuple[float, float]
+    right: float
+
+
+def _latch(st: _Stage, lower: tuple[str, str], track: Pair, hold: Pair) -> LatchDrawn:
     """A latch with short outputs: the two upper pairs side by side, the loads beyond the
     tracking pair, the clock devices apart beside the tail:
       | MP_n | MP_p | U_t | U_h | L_h | L_t | tail |
@@ -547,7 +559,8 @@ def _latch(st: _Stage, lower: tuple[str, str], track: Pair, hold: Pair) -> None:
     for col in (*Ut.dr, *Uh.dr):
         pen.box("Metal1", col.left, col.bottom, col.right, st.r1[1])
     pen.box("Metal1", dp.left, st.r1[0], Uh.dr[-1].right, st.r1[1])
-    st.finish(tail_right)
+    c0 = Ut[0]
+    return LatchDrawn(dn, dp, (c0.bottom - m1b - m1a, c0.bottom - m1b), tail_right)
 
 
 def _shared_tab(st: _Stage, left_dev: dict, right_dev: dict, t0: float, pin_y: tuple,
