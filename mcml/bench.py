@@ -394,10 +394,13 @@ def _driver_stage(ds: dict, dut_netlist: Path) -> tuple[dict, Path, list[str]]:
 
 def clocked_deck(datasheet: dict, dut_netlist: Path, corner: Corner, temp: float,
                  chains: dict[str, dict[str, list[tuple[float, int]]]], t_stop: float,
-                 measures: list[str], step: float = T_STEP) -> str:
+                 measures: list[str], step: float = T_STEP,
+                 feedback: dict[str, str] | None = None) -> str:
     """One DUT per chain tag, its input pairs driven by `chains[tag][base]` = [(t, bit)]
     (bit from t on). Nets: <tag><in>p/n at the DUT's inputs, <tag><out>p/n at its
-    outputs, <tag>i_tail the DUT's tail ammeter. `measures` are .control lines."""
+    outputs, <tag>i_tail the DUT's tail ammeter. `measures` are .control lines.
+    feedback {input: output}: that input is the output inverted (its P pin on the
+    output's N net), driven by no source: a flip-flop that divides by two."""
     ds, vdd = datasheet, corner.vdd
     cell = ds["cell"]
     ports = read_subckt_ports(Path(dut_netlist), cell)
@@ -433,6 +436,10 @@ def clocked_deck(datasheet: dict, dut_netlist: Path, corner: Corner, temp: float
         nets = {"VBN": "vbn", "VBP": "vbp", "VDD": "vdd", "VSS": f"{tag}vss"}
         lines.append(f"V{tag}mss {tag}vss 0 0   ; DUT tail ammeter")
         for name in inputs:
+            if name in (feedback or {}):
+                q = f"{tag}{feedback[name].lower()}"
+                nets[f"{name}_P"], nets[f"{name}_N"] = f"{q}n", f"{q}p"
+                continue
             src = f"{tag}s{name.lower()}"
             lines += [f"V{tag}{name}p {src}p 0 {_pwl_bits(waves[name], hi, lo, False)}",
                       f"V{tag}{name}n {src}n 0 {_pwl_bits(waves[name], hi, lo, True)}",

@@ -1,8 +1,9 @@
-"""Lab 3, the sequential cells: the latch's damaged copies rejected by LVS, the clocked
-sequence against the Verilog model (and able to tell a latch from a flip-flop), the
-function after extraction (and the D/CLK swap caught by it), and the swing and timing
-judges failing on out-of-limit figures. The latch's own template, DRC and LVS are checked
-with every registry cell in test_cells.py."""
+"""Lab 3, the sequential cells: the latch's and flip-flop's damaged copies rejected by
+LVS, both in rows under the kit's DRC, the clocked sequence against the Verilog model (and
+able to tell a latch from a flip-flop), the function after extraction (and the D/CLK swap
+caught by it), the divide-by-two bench and judge, and the swing and timing judges failing
+on out-of-limit figures. The cells' own template, DRC and LVS are checked with every
+registry cell in test_cells.py."""
 from pathlib import Path
 
 import pytest
@@ -19,6 +20,7 @@ from tests.cases import lab3_damaged as dmg
 
 OUT = BUILD / "tests" / "lab3"
 LATCH = dmg.LATCH
+FLIP_FLOP = dmg.FLIP_FLOP
 
 
 @pytest.fixture(scope="module")
@@ -138,3 +140,84 @@ def test_the_grader_rejects_the_swapped_latch_at_lvs(good, worker_id):
     assert v.level("lvs").status == FAIL
     assert {v.level(n).status for n in ("extraction", "function", "swing", "timing")} == {NOT_RUN}
     assert not v.passed
+
+
+# --- the flip-flop ------------------------------------------------------------------------
+
+def test_the_flip_flop_on_one_clock_phase_fails_lvs(worker_id):
+    """Both latches on the same phase: template and DRC pass (it is drawn well), LVS names
+    the slave's clock devices in one line, and nothing simulated runs."""
+    from mcml.grader.engine import FAIL, NOT_RUN, PASS, grade
+    bad = dmg.flip_flop_same_phase(OUT / worker_id / "ff_phase" / f"{FLIP_FLOP}.gds")
+    v = grade(FLIP_FLOP, bad, OUT / worker_id / "grade_ff_phase", jobs=1,
+              progress=lambda m: None)
+    assert v.level("template").status == PASS and v.level("drc").status == PASS
+    lvs = v.level("lvs")
+    assert lvs.status == FAIL and lvs.detail and "\n" not in lvs.detail, lvs.detail
+    assert {v.level(n).status for n in ("extraction", "function", "swing", "timing")} == {NOT_RUN}
+
+
+def test_latch_and_flip_flop_in_rows_drc_clean(worker_id):
+    """Alone, 3 x 3 with itself (N / FS rows) and beside the kit's cells, as the shipped
+    cells are in test_views.py (whose damaged row shows the deck catching a cut)."""
+    import sys
+    sys.path.insert(0, str(Path(__file__).parent))
+    from cases import views_rows as rows
+    from mcml.cells import entry
+    from mcml.harness.drc import run_drc
+    layout, top, where = rows.library_layout([entry(LATCH), entry(FLIP_FLOP)])
+    gds = rows.write(layout, OUT / worker_id / "rows" / "lab3_rows.gds")
+    res = run_drc(gds, top.name, OUT / worker_id / "rows" / "drc")
+    assert res.clean, rows.marker_cells(res.report, where)
+
+
+def test_the_flip_flop_model_changes_only_on_rising_edges(tmp_path):
+    """Nothing is expected before the first rising edge (the circuit starts anywhere); after
+    it Q is D at the last rising edge; the latch's model on the same sequence differs."""
+    ds = load_cell(FLIP_FLOP).datasheet
+    got = [r["Q"] for r in S.verilog_sequence(load_cell(FLIP_FLOP).verilog, FLIP_FLOP, ds,
+                                              S.SEQUENCE, ["Q"], tmp_path / "ff")]
+    q, seen = None, False
+    for i, ((clk, _), bit) in enumerate(zip(S.SEQUENCE, got)):
+        if i and clk and not S.SEQUENCE[i - 1][0]:
+            q, seen = S.SEQUENCE[i - 1][1], True      # D moves D_SKEW after the edge
+        assert bit == (q if seen else None), (i, bit, q)
+    assert got != _model(load_cell(LATCH).verilog, tmp_path / "latch")
+    assert {0, 1} <= set(got)
+
+
+def test_the_toggle_bench_feeds_q_n_back_to_d(tmp_path):
+    ds = load_cell(FLIP_FLOP).datasheet
+    netlist = tmp_path / f"{FLIP_FLOP}.cdl"
+    netlist.write_text(load_cell(FLIP_FLOP).cdl.read_text())
+    deck = S.toggle_deck(ds, netlist, CORNERS["typical"], 27, 0.5e-9)
+    dut = next(l for l in deck.splitlines() if l.startswith("Xtdut"))
+    ports = load_cell(FLIP_FLOP).cdl.read_text().split(".SUBCKT")[1].split()[1:11]
+    nets = dict(zip(ports, dut.split()[1:11]))
+    assert (nets["D_P"], nets["D_N"]) == (nets["Q_N"], nets["Q_P"])
+    assert not any(l.startswith("VtD") for l in deck.splitlines())     # no source on D
+    assert ".ic v(tqp)" in deck
+    # the supply current is judged per tail: the flip-flop has two
+    assert "/ 2" in S.sequence_deck(ds, netlist, CORNERS["typical"], 27, S.SEQUENCE)
+
+
+def test_divides_needs_alternating_samples_clear_of_the_noise_margin():
+    good = {f"q_{k}": (0.3 if k % 2 else -0.3) for k in range(S.TOGGLE_FIRST, S.TOGGLE_CYCLES)}
+    assert S.divides(good, 0.1)
+    assert not S.divides(dict(good, **{f"q_{S.TOGGLE_FIRST + 1}": 0.3}), 0.1)   # held
+    assert not S.divides(dict(good, **{f"q_{S.TOGGLE_FIRST}": -0.05}), 0.1)     # too small
+    assert not S.divides({k: v for k, v in good.items() if k != f"q_{S.TOGGLE_CYCLES - 1}"}, 0.1)
+
+
+def test_timing_judge_needs_a_flip_flops_toggle_clock():
+    lim = {k: {"typical": 100e-12} for k in ("clk_q", "setup", "hold")}
+    ff = {"clock": {"pin": "CLK", "edge": "rising"},
+          "targets": {"timing": dict(lim, f_toggle={"typical": 2e9})}}
+    row = {"corner": "typical", "temp": 27, "clk_q": 90e-12, "setup": 20e-12, "hold": -5e-12,
+           "f_toggle": 2.5e9}
+    assert S.judge_timing(ff, [row])[0]
+    ok, detail, _ = S.judge_timing(ff, [dict(row, f_toggle=1.5e9)])
+    assert not ok and "f_toggle 1.50 GHz" in detail and "below" in detail
+    assert not S.judge_timing(ff, [dict(row, f_toggle=None, f_toggle_error="no")])[0]
+    latch = dict(ff, clock={"pin": "CLK", "transparent": "high"})
+    assert S.judge_timing(latch, [dict(row, f_toggle=None)])[0]     # a latch does not toggle

@@ -39,6 +39,15 @@ T_TIMING = 4.5e-9
 BISECT_RANGE = (-0.5e-9, 0.9e-9)     # D offsets tried around the capturing edge
 BISECT_STEPS = 7                      # resolution (range / 2**7): 11 ps
 
+# Divide by two (flip-flops): D fed from Q_N, TOGGLE_CYCLES clock cycles; Q sampled before
+# each rising edge from TOGGLE_FIRST on must change sign every cycle, each sample at least
+# the noise margin (targets.nm) from zero. The highest such clock by bisection between the
+# datasheet's clock and F_TOGGLE_TOP (which must fail).
+TOGGLE_CYCLES = 8
+TOGGLE_FIRST = 3
+F_TOGGLE_TOP = 10e9
+TOGGLE_STEPS = 6                      # resolution (F_TOGGLE_TOP - f_clock) / 2**6: 0.15 GHz
+
 
 # --- function and swing ----------------------------------------------------------------
 def phase_of(ds: dict) -> float:
@@ -104,6 +113,12 @@ def verilog_sequence(verilog: Path, module: str, ds: dict, phases, outputs: list
             rows.append({o: (int(v) if v in "01" else None) for o, v in vals.items()})
     if len(rows) != len(phases):
         raise RuntimeError(f"iverilog gave {len(rows)} samples for {len(phases)} phases")
+    if bench.clock_of(ds)[1] == "rising":
+        # the bench's clock starts at its first level; Verilog sees x -> 1 at time 0 as an
+        # edge, the circuit does not: nothing is known before the first rising edge
+        first = next((i for i in range(1, len(phases)) if phases[i][0] > phases[i - 1][0]),
+                     len(phases))
+        rows[:first] = [{o: None for o in outputs} for _ in range(first)]
     return rows
 
 
@@ -119,7 +134,9 @@ def sequence_deck(ds: dict, netlist: Path, corner, temp: float, phases,
             for pol in ("p", "n"):
                 meas.append(f"meas tran v_{o.lower()}{pol}_{i} avg v(s{o.lower()}{pol}) "
                             f"from={t1 - pre} to={t1 - post}")
-    meas += ["meas tran i_tail avg i(Vsmss)", "let i_ss = abs(i_tail)", "print i_ss"]
+    # the tail current of one stage: the cell's supply current over its tails (targets.tails)
+    tails = ds["targets"].get("tails", 1)
+    meas += ["meas tran i_tail avg i(Vsmss)", f"let i_ss = abs(i_tail) / {tails}", "print i_ss"]
     return bench.clocked_deck(ds, netlist, corner, temp, {"s": _waves(ds, phases, phase)},
                               len(phases) * phase, meas, SEQ_STEP)
 
@@ -252,6 +269,74 @@ def timing_deck(ds: dict, netlist: Path, corner, temp: float, test: str,
     return bench.clocked_deck(ds, netlist, corner, temp, chains, T_TIMING, meas, TIMING_STEP)
 
 
+def toggle_deck(ds: dict, netlist: Path, corner, temp: float, period: float) -> str:
+    """The flip-flop with D on its own Q_N, clocked at `period` (rising edges at
+    period/2 + k period); prints q_<k>, Q's difference just before rising edge k."""
+    clk, data = bench.clock_of(ds)[0], bench.data_of(ds)
+    out = bench._pairs(ds["pins"]["outputs"])[0]
+    t0 = period / 2
+    wave = [(0.0, 0)] + [(t0 + k * period + h * period / 2, 1 - h)
+                         for k in range(TOGGLE_CYCLES) for h in (0, 1)]
+    pre, post = min(bench.SEQ_SAMPLE[0], period / 4), bench.SEQ_SAMPLE[1]
+    q = f"t{out.lower()}"
+    meas = [f"let vq = v({q}p) - v({q}n)"]
+    for k in range(TOGGLE_FIRST, TOGGLE_CYCLES):
+        edge = t0 + k * period
+        meas.append(f"meas tran q_{k} avg vq from={edge - pre} to={edge - post}")
+    deck = bench.clocked_deck(ds, netlist, corner, temp, {"t": {clk: wave}},
+                              t0 + TOGGLE_CYCLES * period, meas, min(TIMING_STEP, period / 50),
+                              feedback={data: out})
+    # the operating point of the loop is its balanced (metastable) state, from which a
+    # symmetric netlist leaves only by numerical noise (a .nodeset ends there too): the
+    # operating point is solved with the holding slave's Q held at 1 (.ic)
+    hi, lo = bench._levels(ds, corner.vdd)
+    return deck.replace("\n.tran ", f"\n.ic v({q}p)={hi} v({q}n)={lo}\n.tran ", 1)
+
+
+def divides(measures: dict, nm: float) -> bool:
+    """Q before each sampled rising edge at least nm from zero and of the other sign
+    than before the previous one."""
+    q = [measures.get(f"q_{k}") for k in range(TOGGLE_FIRST, TOGGLE_CYCLES)]
+    if any(v is None or abs(v) < nm for v in q):
+        return False
+    return all((a > 0) != (b > 0) for a, b in zip(q, q[1:]))
+
+
+def measure_toggle(ds: dict, netlist: Path, workdir: Path, conds: list, run) -> list[dict]:
+    """Per condition: the highest clock (Hz) at which the flip-flop still divides by two,
+    by bisection in frequency between the datasheet's clock and F_TOGGLE_TOP."""
+    nm = ds["targets"]["nm"]
+    f_lo = 1 / (2 * phase_of(ds))
+    state = [[f_lo, F_TOGGLE_TOP, None, False] for _ in conds]   # pass, fail, error, seen
+
+    def step(freqs: list[float | None], tag: str) -> list[bool | None]:
+        idx = [k for k, f in enumerate(freqs) if f is not None]
+        res = run([(toggle_deck(ds, netlist, c, t, 1 / freqs[k]),
+                    workdir / f"toggle_{c.name}_{t}", f"toggle_{tag}")
+                   for k, (c, t) in enumerate(conds) if k in idx])
+        out: list[bool | None] = [None] * len(conds)
+        for k, r in zip(idx, res):
+            out[k] = r.ok and divides(r.measures, nm)
+        return out
+
+    for k, ok in enumerate(step([F_TOGGLE_TOP] * len(conds), "top")):
+        if ok:
+            state[k][2] = f"divides even at {F_TOGGLE_TOP / 1e9:g} GHz (outside the range)"
+    for i in range(TOGGLE_STEPS):
+        mids = [None if s[2] else (s[0] + s[1]) / 2 for s in state]
+        for s, f, ok in zip(state, mids, step(mids, str(i))):
+            if f is not None:
+                s[0 if ok else 1] = f
+                s[3] = s[3] or ok
+    unseen = [None if s[2] or s[3] else f_lo for s in state]    # never passed: try the clock
+    if any(unseen):
+        for s, f, ok in zip(state, unseen, step(unseen, "clock")):
+            if f is not None and not ok:
+                s[2] = f"does not divide by two even at the datasheet's clock ({f_lo / 1e9:g} GHz)"
+    return [{"f_toggle": None if s[2] else s[0], "f_toggle_error": s[2],
+             "f_toggle_resolution": (F_TOGGLE_TOP - f_lo) / 2 ** TOGGLE_STEPS} for s in state]
+
+
 def measure_timing(lab, netlist: Path, workdir: Path, jobs, progress,
                    conds: list | None = None) -> list[dict]:
     """Per condition: clock-to-Q (mean of Q rising and falling), setup and hold (worse of
@@ -309,6 +394,9 @@ def measure_timing(lab, netlist: Path, workdir: Path, jobs, progress,
             row[test] = None if errs else max(vals)
             row[f"{test}_error"] = "; ".join(errs) or None
             row[f"{test}_resolution"] = (hi_off - lo_off) / 2 ** BISECT_STEPS
+    if bench.clock_of(ds)[1] == "rising":
+        for row, tog in zip(rows, measure_toggle(ds, netlist, workdir, conds, run)):
+            row.update(tog)
     return rows
 
 
@@ -320,10 +408,24 @@ def _pin_offset(test: str, m: dict, n: int) -> float | None:
     return tc - td if test == "setup" else td - tc
 
 
+# timing figures with a datasheet limit each: the largest allowed, or (f_toggle, of a
+# flip-flop) the smallest
+UPPER_LIMITED = ("clk_q", "setup", "hold")
+LOWER_LIMITED = ("f_toggle",)
+UNITS = {"f_toggle": ("GHz", 1e-9, 2)}      # unit, scale, digits; others ps
+
+
+def timing_keys(ds: dict) -> tuple[str, ...]:
+    """The figures judged: a flip-flop (clock edge: rising) adds its toggle clock."""
+    edge = "clock" in ds and bench.clock_of(ds)[1] == "rising"
+    return UPPER_LIMITED + (LOWER_LIMITED if edge else ())
+
+
 def judge_timing(ds: dict, rows: list[dict]) -> tuple[bool, str, list[str]]:
     limits = ds["targets"].get("timing") or {}
     problems, parts = [], []
-    for key in ("clk_q", "setup", "hold"):
+    for key in timing_keys(ds):
+        unit, scale, dg = UNITS.get(key, ("ps", 1e12, 1))
         lim = limits.get(key) or {}
         for r in rows:
             where = f"{r['corner']} {r['temp']} C"
@@ -333,12 +435,15 @@ def judge_timing(ds: dict, rows: list[dict]) -> tuple[bool, str, list[str]]:
                                 f"({r.get(f'{key}_error') or 'no crossing'})")
             elif r["corner"] not in lim:
                 problems.append(f"{key} at {where}: the datasheet states no limit")
-            elif v > lim[r["corner"]]:
-                problems.append(f"{key} {v * 1e12:.1f} ps at {where} exceeds "
-                                f"{lim[r['corner']] * 1e12:.1f} ps")
+            elif key in LOWER_LIMITED and v < lim[r["corner"]]:
+                problems.append(f"{key} {v * scale:.{dg}f} {unit} at {where} below "
+                                f"{lim[r['corner']] * scale:.{dg}f} {unit}")
+            elif key in UPPER_LIMITED and v > lim[r["corner"]]:
+                problems.append(f"{key} {v * scale:.{dg}f} {unit} at {where} exceeds "
+                                f"{lim[r['corner']] * scale:.{dg}f} {unit}")
         vals = [r[key] for r in rows if r.get(key) is not None]
         if vals:
-            parts.append(f"{key} {min(vals) * 1e12:.1f} to {max(vals) * 1e12:.1f} ps")
+            parts.append(f"{key} {min(vals) * scale:.{dg}f} to {max(vals) * scale:.{dg}f} {unit}")
     if problems:
         more = f" (+{len(problems) - 1} more)" if len(problems) > 1 else ""
         return False, problems[0] + more, problems

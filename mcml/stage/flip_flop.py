@@ -60,11 +60,10 @@ def draw_flip_flop(layout: db.Layout, cell: db.Cell, master: LatchNets, slave: L
     """Draw the flip-flop. The slave's D gates must be the master's outputs in the order
     (master n, master p): the n output reaches the slave's left D tab, p its right one.
     Pins: the master's D tabs, the slave's outputs, the L_t tab of each latch (one clock
-    net each); the master's outputs and the L_h tabs are inner."""
+    net each); the master's outputs and the L_h tabs are inner. The clock phases are
+    the caller's (two latches on the same phase draw as well: a damaged copy LVS rejects)."""
     if slave.track.gates != master.track.drains:
         raise ValueError("the slave's D gates must be the master's (n, p) outputs")
-    if {master.lower[0], slave.lower[0]} != set(master.lower):
-        raise ValueError("the two latches must track on opposite clock phases")
     drawn: dict[str, tuple[_Stage, LatchDrawn]] = {}
     for role, spec in (("master", master), ("slave", slave)):
         sub = layout.create_cell(f"{cell.name}${role}")
