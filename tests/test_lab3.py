@@ -221,3 +221,12 @@ def test_timing_judge_needs_a_flip_flops_toggle_clock():
     assert not S.judge_timing(ff, [dict(row, f_toggle=None, f_toggle_error="no")])[0]
     latch = dict(ff, clock={"pin": "CLK", "transparent": "high"})
     assert S.judge_timing(latch, [dict(row, f_toggle=None)])[0]     # a latch does not toggle
+
+
+def test_net_caps_names_the_flip_flops_master_to_slave_nets(worker_id):
+    """series_checks caps: the master's outputs, which gate each other's hold devices, are
+    named in a second pass (MQ_N, MQ_P as in the hand CDL)."""
+    from mcml.stage.series_checks import net_caps
+    gds = dmg.good(OUT / worker_id / "ff_good" / f"{FLIP_FLOP}.gds", FLIP_FLOP)
+    caps = net_caps(FLIP_FLOP, gds, OUT / worker_id / "ff_caps")
+    assert caps["MQ_N"] > 0 and caps["MQ_P"] > 0

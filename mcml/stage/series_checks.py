@@ -145,9 +145,31 @@ def net_caps(name: str, gds: Path, out: Path | None = None) -> dict[str, float]:
 
     def gates(devs, n):
         return frozenset(g for d, g, s in devs if n in (d, s))
-    by_gates = {gates(cdl, n): n for n in {x for d, g, s in cdl for x in (d, s)}}
-    named = {n: by_gates.get(gates(ex, n), n)
-             for n in {x for d, g, s in ex for x in (d, s)} if n.startswith("a_")}
+    cdl_sig = {n: gates(cdl, n) for n in {x for d, g, s in cdl for x in (d, s)}}
+
+    def candidates(sig: frozenset, taken: set) -> list[str]:
+        """CDL nets whose gate set is sig, an unnamed gate in sig standing for any one"""
+        known = {g for g in sig if not g.startswith("a_")}
+        return [n for n, c in cdl_sig.items()
+                if n not in taken and len(c) == len(sig) and known <= c]
+
+    # a net named in one pass names the gates of the next (a flip-flop's two latch
+    # outputs gate each other's hold devices); a signature two CDL nets share names none
+    named: dict[str, str] = {}
+    while True:
+        ren = [tuple(named.get(x, x) for x in dev) for dev in ex]
+        taken = set(named.values()) | {x for dev in ren for x in dev}
+        found = {}
+        for n in {x for d, g, s in ren for x in (d, s)} - set(named):
+            if n.startswith("a_"):
+                cand = candidates(gates(ren, n), taken)
+                if len(cand) == 1:
+                    found[n] = cand[0]
+        twice = {v for v in found.values() if list(found.values()).count(v) > 1}
+        found = {n: v for n, v in found.items() if v not in twice}
+        if not found:
+            break
+        named.update(found)
     return {named.get(n, n): c for n, c in net_totals(text, name).items()}
 
 
