@@ -51,7 +51,7 @@ Everything generated goes into `build/` (git-ignored): GDS, extraction, waveform
   folder; cells, views, block, grader and tests iterate over it, so a new cell of a known
   kind is one new folder. A datasheet with `status: draft` is built and checked by the
   tests and gradable by name, but gets no views and stays out of the block until it passes
-  every level (today the latch, the DCO stage and ring, the converter, and XOR2, XNOR2 and
+  every level (today the latch and flip-flop, the DCO stage and ring, the converter, and XOR2, XNOR2 and
   MUX2: these pass every grading level at 1.5 ns per bit in the split floorplan,
   `reports/split_floorplan.md`, but the CI block with them did not yet route clean).
 - Shipped row cells (13): `mcml_fill_1/2/4`, `mcml_buf_pmos_1/2/4`, `mcml_buf_rppd_1/2/4`,
@@ -67,7 +67,10 @@ Everything generated goes into `build/` (git-ignored): GDS, extraction, waveform
   (`draw_series(..., floorplan="latch")`), graded by name at the clock its datasheet
   states (`clock.period`): `mcml-grade mcml_latch_pmos_1` (function from a clocked
   sequence against the Verilog model, swing, clock-to-Q, setup and hold by bisection);
-  `reports/lab3.md` says what makes it slow.
+  `reports/lab3.md` says what makes it slow. The flip-flop `mcml_dff_pmos_1` (draft):
+  two such latches in one row cell (`mcml/stage/flip_flop.py`), graded on the rising edge
+  (`clock: {edge: rising}`) with its highest divide-by-two clock;
+  `python -m mcml.reports.lab3_flip_flop` writes `reports/lab3_flip_flop.md`.
 - `labs/lab4` (issue 11, in progress): the DCO delay stage `mcml_dco_stage_1` (the lab 1
   buffer with a cross-coupled NMOS pair and a 4-bit tail DAC of series-switched fingers;
   kind `combinational`, graded as a buffer at `bench.code`) and the 4-stage ring DCO
