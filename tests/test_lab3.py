@@ -230,3 +230,16 @@ def test_net_caps_names_the_flip_flops_master_to_slave_nets(worker_id):
     gds = dmg.good(OUT / worker_id / "ff_good" / f"{FLIP_FLOP}.gds", FLIP_FLOP)
     caps = net_caps(FLIP_FLOP, gds, OUT / worker_id / "ff_caps")
     assert caps["MQ_N"] > 0 and caps["MQ_P"] > 0
+
+
+@pytest.mark.parametrize("name, storage", [(FLIP_FLOP, "$dff"), (LATCH, "$dlatch")])
+def test_yosys_reads_the_sequential_models(name, storage, tmp_path):
+    """Yosys infers the storage the model claims: a flip-flop's is a $dff, a latch's a
+    $dlatch (and neither is the other's)."""
+    import re
+    import subprocess
+    cell = load_cell(name)
+    out = subprocess.run(["yosys", "-p", f"read_verilog {cell.verilog}; prep -top {name}; stat"],
+                         capture_output=True, text=True, check=True).stdout
+    found = set(re.findall(r"^\s+\d+\s+(\$d\w+)\s*$", out, re.M))
+    assert found == {storage}, found
