@@ -243,3 +243,17 @@ def test_yosys_reads_the_sequential_models(name, storage, tmp_path):
                          capture_output=True, text=True, check=True).stdout
     found = set(re.findall(r"^\s+\d+\s+(\$d\w+)\s*$", out, re.M))
     assert found == {storage}, found
+
+
+def test_the_kit_flip_flop_sits_in_the_same_timing_bench():
+    """sg13g2_dfrbp_1: the same clock and D waves as ours (one chain per new D value),
+    each through a kit buffer, reset held off (RESET_B on VDD), Q loaded two deep."""
+    deck = S.kit_flop_deck(CORNERS["typical"], 27, "setup", {1: 50e-12, 0: 80e-12})
+    lines = deck.splitlines()
+    ffs = [l.split() for l in lines if l.startswith("Xc") and l.endswith(S.KIT_FLOP)]
+    assert [f[1:8] for f in ffs] == [[f"c{n}q", f"c{n}qn", f"c{n}clk", f"c{n}d", "vdd", "vdd",
+                                       "0"] for n in (1, 0)]
+    assert sum(l.endswith(S.KIT_BUF) for l in lines) == 8
+    edge = S.capture_edge({"clock": {"pin": "CLK", "edge": "rising"}})[0]
+    vd1 = next(l for l in lines if l.startswith("Vc1d "))
+    assert f"{edge - 50e-12} 0" in vd1            # D rises 50 ps before the capturing edge

@@ -243,30 +243,72 @@ def timing_deck(ds: dict, netlist: Path, corner, temp: float, test: str,
     clk, data = bench.clock_of(ds)[0], bench.data_of(ds)
     out = bench._pairs(ds["pins"]["outputs"])[0].lower()
     edge = capture_edge(ds)[0]
-    pre, post = bench.SEQ_SAMPLE
     chains, meas = {}, []
     for new, off in offsets.items():
-        old, tag = 1 - new, f"c{new}"
-        if test == "setup":
-            d = [(0.0, old), (edge - off, new)]
-        elif test == "hold":
-            d = [(0.0, old), (edge - 0.9e-9, new), (edge + off, old)]
-        else:
-            edge = CLK_EDGES[2]
-            d = [(0.0, old), (edge - 0.5e-9, new)]
+        tag = f"c{new}"
+        d = _data_wave(test, new, off, edge)
         chains[tag] = {clk: _clock_wave(), data: d}
         c, dd, q = f"{tag}{clk.lower()}", f"{tag}{data.lower()}", f"{tag}{out}"
-        meas += [f"let vc{new} = v({c}p) - v({c}n)", f"let vd{new} = v({dd}p) - v({dd}n)",
-                 f"let vq{new} = v({q}p) - v({q}n)",
-                 f"meas tran q_{new} avg vq{new} from={T_TIMING - pre} to={T_TIMING - post}",
-                 f"meas tran tc_{new} when vc{new}=0 cross=1 td={edge - 0.2e-9}"]
-        if test == "clk_q":
-            meas.append(f"meas tran tq_{new} when vq{new}=0 cross=1 td={edge}")
-        elif test == "setup":
-            meas.append(f"meas tran td_{new} when vd{new}=0 cross=1 td={edge - off - 0.1e-9}")
-        else:
-            meas.append(f"meas tran td_{new} when vd{new}=0 cross=LAST td={edge - 0.5e-9}")
+        meas += _timing_measures(test, new, off, edge, f"v({c}p) - v({c}n)",
+                                 f"v({dd}p) - v({dd}n)", f"v({q}p) - v({q}n)")
     return bench.clocked_deck(ds, netlist, corner, temp, chains, T_TIMING, meas, TIMING_STEP)
+
+
+def _data_wave(test: str, new: int, off: float, edge: float) -> list[tuple[float, int]]:
+    old = 1 - new
+    if test == "setup":
+        return [(0.0, old), (edge - off, new)]
+    if test == "hold":
+        return [(0.0, old), (edge - 0.9e-9, new), (edge + off, old)]
+    return [(0.0, old), (CLK_EDGES[2] - 0.5e-9, new)]
+
+
+def _timing_measures(test: str, new: int, off: float, edge: float, vc: str, vd: str,
+                     vq: str) -> list[str]:
+    """q_<new> (Q's level at the end), tc_<new> (the capturing clock crossing) and tq_ or
+    td_<new> (Q's or D's crossing) of one chain; vc, vd, vq: expressions that cross 0."""
+    pre, post = bench.SEQ_SAMPLE
+    if test == "clk_q":
+        edge = CLK_EDGES[2]
+    meas = [f"let vc{new} = {vc}", f"let vd{new} = {vd}", f"let vq{new} = {vq}",
+            f"meas tran q_{new} avg vq{new} from={T_TIMING - pre} to={T_TIMING - post}",
+            f"meas tran tc_{new} when vc{new}=0 cross=1 td={edge - 0.2e-9}"]
+    if test == "clk_q":
+        meas.append(f"meas tran tq_{new} when vq{new}=0 cross=1 td={edge}")
+    elif test == "setup":
+        meas.append(f"meas tran td_{new} when vd{new}=0 cross=1 td={edge - off - 0.1e-9}")
+    else:
+        meas.append(f"meas tran td_{new} when vd{new}=0 cross=LAST td={edge - 0.5e-9}")
+    return meas
+
+
+# The kit's flip-flop in the same timing benches: its inputs from the same sources through
+# one KIT_BUF each, its Q loaded by a KIT_BUF that drives another (fan-out of one, two
+# deep, as the MCML bench loads with its own stage), reset held off; levels at VDD/2.
+KIT_FLOP = "sg13g2_dfrbp_1"
+KIT_BUF = "sg13g2_buf_1"
+
+
+def kit_flop_deck(corner, temp: float, test: str, offsets: dict[int, float],
+                  flop: str = KIT_FLOP) -> str:
+    """timing_deck for the kit's rising-edge flip-flop (schematic, the kit's spice)."""
+    from .converter import flop_netlist
+    ds = {"cell": flop, "kind": "kit", "clock": {"pin": "CLK", "edge": "rising"}}
+    vdd, edge = corner.vdd, capture_edge(ds)[0]
+    lines = bench._header(ds, flop_netlist(), corner, temp, "kit flip-flop timing bench")
+    meas = []
+    for new, off in offsets.items():
+        t = f"c{new}"
+        lines += [f"V{t}clk {t}sclk 0 {bench._pwl_bits(_clock_wave(), vdd, 0.0, False)}",
+                  f"V{t}d {t}sd 0 {bench._pwl_bits(_data_wave(test, new, off, edge), vdd, 0.0, False)}",
+                  f"X{t}bclk {t}clk {t}sclk vdd 0 {KIT_BUF}",
+                  f"X{t}bd {t}d {t}sd vdd 0 {KIT_BUF}",
+                  f"X{t}ff {t}q {t}qn {t}clk {t}d vdd vdd 0 {flop}",
+                  f"X{t}l1 {t}l1 {t}q vdd 0 {KIT_BUF}", f"X{t}l2 {t}l2 {t}l1 vdd 0 {KIT_BUF}"]
+        meas += _timing_measures(test, new, off, edge, f"v({t}clk) - {vdd / 2}",
+                                 f"v({t}d) - {vdd / 2}", f"v({t}q) - {vdd / 2}")
+    lines += [f".tran {TIMING_STEP} {T_TIMING}", ".control", "run", *meas, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def toggle_deck(ds: dict, netlist: Path, corner, temp: float, period: float) -> str:
@@ -338,16 +380,20 @@ def measure_toggle(ds: dict, netlist: Path, workdir: Path, conds: list, run) -> 
 
 
 def measure_timing(lab, netlist: Path, workdir: Path, jobs, progress,
-                   conds: list | None = None) -> list[dict]:
+                   conds: list | None = None, deck=None) -> list[dict]:
     """Per condition: clock-to-Q (mean of Q rising and falling), setup and hold (worse of
     D rising and falling, by bisection over the source offset; reported as the crossing
-    difference at the DUT's pins at the last passing offset)."""
+    difference at the DUT's pins at the last passing offset), and for a flip-flop its
+    toggle clock. deck(corner, temp, test, offsets): another cell in the same benches
+    (kit_flop_deck), no toggle clock."""
     ds = lab.datasheet
     conds = conds or list(conditions(ds))
+    toggle = deck is None and bench.clock_of(ds)[1] == "rising"
+    deck = deck or (lambda c, t, test, offs: timing_deck(ds, netlist, c, t, test, offs))
     run = lambda decks: spice.run_many(decks, workers=jobs, progress=False)  # noqa: E731
     rows = [{"corner": c.name, "temp": t} for c, t in conds]
     # clock-to-Q
-    res = run([(timing_deck(ds, netlist, c, t, "clk_q", {1: 0, 0: 0}),
+    res = run([(deck(c, t, "clk_q", {1: 0, 0: 0}),
                 workdir / f"clkq_{c.name}_{t}", "clk_q") for c, t in conds])
     for row, r in zip(rows, res):
         m = r.measures
@@ -367,7 +413,7 @@ def measure_timing(lab, netlist: Path, workdir: Path, jobs, progress,
                 for k, (c, t) in enumerate(conds):
                     offs = {n: (state[(k, n)][j] if j is not None
                                 else sum(state[(k, n)][:2]) / 2) for n in (1, 0)}
-                    decks.append((timing_deck(ds, netlist, c, t, test, offs),
+                    decks.append((deck(c, t, test, offs),
                                   workdir / f"{test}_{c.name}_{t}", f"{test}_{step}_{j}"))
                     keys.append((k, j, offs))
             for (k, j, offs), r in zip(keys, run(decks)):
@@ -394,7 +440,7 @@ def measure_timing(lab, netlist: Path, workdir: Path, jobs, progress,
             row[test] = None if errs else max(vals)
             row[f"{test}_error"] = "; ".join(errs) or None
             row[f"{test}_resolution"] = (hi_off - lo_off) / 2 ** BISECT_STEPS
-    if bench.clock_of(ds)[1] == "rising":
+    if toggle:
         for row, tog in zip(rows, measure_toggle(ds, netlist, workdir, conds, run)):
             row.update(tog)
     return rows

@@ -3,7 +3,8 @@ reports/lab3_flip_flop.md, the extracted flip-flop mcml_dff_pmos_1 measured by t
 grader's own sequential functions (mcml/grader/sequential.py: the clocked sequence against
 the Verilog model, swing, clock-to-Q, setup and hold by bisection, the highest clock at
 which it divides by two) at the named conditions, and the wiring capacitance of its nets
-(mcml/stage/series_checks.py net_caps) beside the latch's. A run at fewer conditions than
+(mcml/stage/series_checks.py net_caps) beside the latch's, and the kit's sg13g2_dfrbp_1 in
+the same timing benches at the same conditions. A run at fewer conditions than
 the datasheet's is a measurement, not a grade: the report says which it covers.
 
 --measured formats a saved run (the JSON this module writes to build/reports/) instead of
@@ -24,6 +25,21 @@ LATCH = "mcml_latch_pmos_1"
 SAVED = Path("reports") / "lab3_flip_flop.json"       # under build/
 
 
+def _conds(conditions: list[str]) -> list:
+    from ..harness.corners import CORNERS
+    return [(CORNERS[c], int(t)) for c, t in (x.rsplit("_", 1) for x in conditions)]
+
+
+def kit_rows(conditions: list[str], jobs: int) -> list[dict]:
+    """sg13g2_dfrbp_1 (the kit's spice netlist) in the same timing benches
+    (sequential.kit_flop_deck): clock-to-Q, setup and hold per condition."""
+    from .. import labs
+    from ..grader import sequential as S
+    from ..harness.common import BUILD
+    return S.measure_timing(labs.load_lab(CELL), None, BUILD / "reports" / "lab3_kit_flop",
+                            jobs, None, conds=_conds(conditions), deck=S.kit_flop_deck)
+
+
 def measure(conditions: list[str], jobs: int) -> dict:
     """Extract the flip-flop and run the grader's sequential measurements at the
     conditions ('typical_27', ...); the result as plain data."""
@@ -31,12 +47,11 @@ def measure(conditions: list[str], jobs: int) -> dict:
     from ..cells import build_cell, entry
     from ..grader import sequential as S
     from ..harness.common import BUILD
-    from ..harness.corners import CORNERS
     from ..harness.pex import extract
     lab = labs.load_lab(CELL)
     work = BUILD / "reports" / "lab3_flip_flop"
     net = extract(build_cell(entry(CELL), work), CELL, work / "pex").netlist
-    conds = [(CORNERS[c], int(t)) for c, t in (x.rsplit("_", 1) for x in conditions)]
+    conds = _conds(conditions)
     res: dict = {"netlist": str(net), "conditions": ",".join(conditions)}
     t = time.time()
     res["timing"] = S.measure_timing(lab, net, work / "timing", jobs, None, conds=conds)
@@ -46,6 +61,7 @@ def measure(conditions: list[str], jobs: int) -> dict:
     res["sequence_s"] = time.time() - t
     res["function"] = S.judge_function(run)[:2]
     res["swing"] = S.judge_swing(lab.datasheet, run)[:3]
+    res["kit"] = kit_rows(conditions, jobs)
     out = BUILD / SAVED
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(res, indent=1, default=str))
@@ -112,7 +128,26 @@ def markdown(res: dict, datasheet: dict) -> str:
         out.append(f"| {k[0]} | {k[1]} | {f(sw.get((*k, 'Q_P')))} | {f(sw.get((*k, 'Q_N')))} | "
                    f"{lab3._ps(r.get('clk_q'))} | {lab3._ps(r.get('setup'))} | "
                    f"{lab3._ps(r.get('hold'))} | {'-' if tog is None else f'{tog / 1e9:.2f}'} |")
-    return "\n".join(out + [""] + caps_section()) + "\n"
+    return "\n".join(out + [""] + kit_section(res) + [""] + caps_section()) + "\n"
+
+
+def kit_section(res: dict) -> list[str]:
+    from ..grader.sequential import KIT_BUF, KIT_FLOP
+    ours = {(r["corner"], r["temp"]): r for r in res["timing"]}
+    out = [f"## {KIT_FLOP} in the same benches", "",
+           f"The kit's flip-flop from its spice netlist (a schematic: not extracted, unlike "
+           f"ours) in the same timing benches (`sequential.kit_flop_deck`): the same clock "
+           f"and D sources and bisection, each input through one {KIT_BUF}, Q loaded by a "
+           f"{KIT_BUF} driving another (fan-out of one, two deep, as ours is loaded by its "
+           f"own family's stage), levels at VDD/2, reset held off.", "",
+           f"| corner | T (C) | clk-to-Q ours / {KIT_FLOP} (ps) | setup (ps) | hold (ps) |",
+           "|---|---|---|---|---|"]
+    for k in res["kit"]:
+        o = ours.get((k["corner"], k["temp"]), {})
+        cell = lambda key: f"{lab3._ps(o.get(key))} / {lab3._ps(k.get(key))}"  # noqa: E731
+        out.append(f"| {k['corner']} | {k['temp']} | {cell('clk_q')} | {cell('setup')} | "
+                   f"{cell('hold')} |")
+    return out
 
 
 def main(argv=None) -> int:
@@ -127,6 +162,9 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     res = (json.loads(args.measured.read_text()) if args.measured
            else measure(args.conditions.split(","), args.jobs))
+    if "kit" not in res:          # a saved run from before the kit's bench: add it now
+        res["kit"] = kit_rows(res["conditions"].split(","), args.jobs)
+        args.measured.write_text(json.dumps(res, indent=1, default=str))
     if not args.measured:
         print(f"saved {BUILD / SAVED}")
     args.out.write_text(markdown(res, load_cell(CELL).datasheet))
