@@ -7,8 +7,8 @@ the extracted latch (mcml/grader/sequential.py). Without --verdict it grades the
 With --settle NS it also runs the sequence with NS-long phases at typical 27 C and
 slow 125 C (is a short swing settling or DC?).
 
-Not in it yet (issue 10): the flip-flop, the phase detector, and sg13g2_dfrbp_1 on the same
-footing.
+The flip-flop and sg13g2_dfrbp_1 in the same benches: mcml/reports/lab3_flip_flop.py
+(reports/lab3_flip_flop.md). Not in either yet (issue 10): the phase detector.
 """
 from __future__ import annotations
 
