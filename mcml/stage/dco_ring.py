@@ -69,22 +69,22 @@ def _box(pen: Pen, layer: str, xc: float, yc: float, w: float, h: float) -> None
     pen.box(layer, xc - w / 2, yc - h / 2, xc + w / 2, yc + h / 2)
 
 
-def _stack(pen: Pen, x: float, pin: db.Box, stem: bool) -> None:
-    """Via1/Via2/Via3 at (x, STACK_Y) with their pads; stem: a Metal1 stem from the pin's
+def stack(pen: Pen, x: float, pin: db.Box, stem: bool, y: float = STACK_Y) -> None:
+    """Via1/Via2/Via3 at (x, y) with their pads; stem: a Metal1 stem from the pin's
     top (a drain riser needs none: it already runs up to its load)."""
     a = kit.rule("V1_a")
-    y0 = pin.top * T.DBU - 0.05 if stem else STACK_Y - PAD / 2
-    pen.box("Metal1", x - PAD / 2, y0, x + PAD / 2, STACK_Y + PAD / 2)
+    y0 = pin.top * T.DBU - 0.05 if stem else y - PAD / 2
+    pen.box("Metal1", x - PAD / 2, y0, x + PAD / 2, y + PAD / 2)
     for via in ("Via1", "Via2", "Via3"):
-        _box(pen, via, x, STACK_Y, a, a)
-    _box(pen, "Metal2", x, STACK_Y, PAD_LONG, PAD)
-    _box(pen, "Metal3", x, STACK_Y, PAD_LONG, PAD)
+        _box(pen, via, x, y, a, a)
+    _box(pen, "Metal2", x, y, PAD_LONG, PAD)
+    _box(pen, "Metal3", x, y, PAD_LONG, PAD)
 
 
-def _drop(pen: Pen, x: float, y_track: float, via: str) -> None:
-    """Metal4 from the stack down to a track and the via onto it."""
+def drop(pen: Pen, x: float, y_track: float, via: str, y_stack: float = STACK_Y) -> None:
+    """Metal4 from a stack at y_stack to a track and the via onto it."""
     a = kit.rule("V1_a")
-    lo, hi = min(STACK_Y, y_track) - PAD / 2, max(STACK_Y, y_track) + PAD / 2
+    lo, hi = min(y_stack, y_track) - PAD / 2, max(y_stack, y_track) + PAD / 2
     short = max(0.0, PAD_LONG - (hi - lo)) / 2      # a short drop still meets Mn.d
     pen.box("Metal4", x - PAD / 2, lo - short, x + PAD / 2, hi + short)
     _box(pen, via, x, y_track, a, a)
@@ -123,16 +123,16 @@ def draw_dco_ring(layout: db.Layout, cell: db.Cell, sz: DcoSizes, stage_name: st
     for net, ends in nets:
         for k, pin in ends:
             x, b = at(k, pin)
-            _stack(pen, x, b, stem=pin.startswith("A_"))
-            _drop(pen, x, track[net], "Via4")
+            stack(pen, x, b, stem=pin.startswith("A_"))
+            drop(pen, x, track[net], "Via4")
         pen.box("Metal5", min(xs[net]) - PAD / 2, track[net] - PAD / 2,
                 max(xs[net]) + PAD / 2, track[net] + PAD / 2)
     for bit, y in zip(DAC_BITS, CODE_TRACKS):
         bx = [at(k, bit)[0] for k in range(STAGES)]
         for k in range(STAGES):
             x, b = at(k, bit)
-            _stack(pen, x, b, stem=True)
-            _drop(pen, x, y, "Via3")
+            stack(pen, x, b, stem=True)
+            drop(pen, x, y, "Via3")
         pen.box("Metal3", min(bx) - PAD / 2, y - PAD / 2, max(bx) + PAD / 2, y + PAD / 2)
     # the block's own pins: code bars of the first stage, outputs of the last
     for bit in DAC_BITS:

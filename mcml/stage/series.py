@@ -79,8 +79,8 @@ class Cols(list):
 class _Stage:
     """Shared pieces of both floorplans: rules, tracks, tail, pairs, tabs, loads, frame."""
 
-    def __init__(self, layout: db.Layout, cell: db.Cell, sz: dict):
-        self.layout, self.cell, self.sz = layout, cell, sz
+    def __init__(self, layout: db.Layout, cell: db.Cell, sz: dict, labels: bool = True):
+        self.layout, self.cell, self.sz, self.labels = layout, cell, sz, labels
         self.pen = Pen(layout, cell)
         self.m1a, self.m1b, self.m1e = kit.rule("M1_a"), kit.rule("M1_b"), kit.rule("M1_e")
         self.v1 = kit.rule("V1_a")
@@ -249,14 +249,16 @@ class _Stage:
         right = max(right, max(b.right for b in self.pins.values()) * T.DBU)
         slices = math.ceil((right + 0.10) / T.SLICE_PITCH - 1e-9)
         T.draw_frame(self.layout, self.cell, slices)
-        for name, b in self.pins.items():
+        for name, b in self.pins.items() if self.labels else ():
             T.label(self.cell, self.layout, "Metal1", name, b)
 
 
 def draw_series(layout: db.Layout, cell: db.Cell, lower: tuple[str, str],
-                slots: tuple, sz: StageSizes, floorplan: str | None = None) -> StageSizes:
+                slots: tuple, sz: StageSizes, floorplan: str | None = None,
+                labels: bool = True) -> dict:
     """Draw the stage; lower = gate nets of the lower pair's left and right device (drains
-    X1 and X2); slots = (what hangs on X1, what hangs on X2). Returns the drawn sizes.
+    X1 and X2); slots = (what hangs on X1, what hangs on X2). Returns the pin boxes (DBU).
+    labels=False: a stage inside a block, which labels its own pins.
     floorplan="latch": a latch (a pair, then its cross-coupled hold pair) in the compact
     floorplan of _latch (short output nets); None: the floorplan the slots select."""
     if (sz.upper is None or sz.pair[2] % 2 or sz.upper[2] % 2
@@ -268,7 +270,7 @@ def draw_series(layout: db.Layout, cell: db.Cell, lower: tuple[str, str],
     if sz.hold is not None and floorplan != "latch" and not (
             isinstance(slots[1], Pair) and slots[1] == cross_coupled(slots[1].drains)):
         raise ValueError("a hold pair size needs a cross-coupled pair in the right slot")
-    st = _Stage(layout, cell, sz)
+    st = _Stage(layout, cell, sz, labels)
     if floorplan == "latch":
         _latch(st, lower, *slots)
     elif floorplan is not None:
@@ -279,7 +281,7 @@ def draw_series(layout: db.Layout, cell: db.Cell, lower: tuple[str, str],
         _two_pairs(st, lower, *slots)
     else:
         raise NotImplementedError("slots: (Pair, Direct) or (Pair, Pair)")
-    return sz
+    return st.pins
 
 
 def _pair_and_direct(st: _Stage, lower: tuple[str, str], up: Pair, direct: Direct) -> None:
