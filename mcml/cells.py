@@ -28,7 +28,7 @@ from .template_cells import FILLER_SLICES, build_filler, filler_name
 
 REPO = Path(__file__).resolve().parents[1]
 CELLS_DIR = REPO / "cells"
-KINDS = ("combinational", "sequential", "oscillator", "bias", "converter", "tap")
+KINDS = ("combinational", "sequential", "oscillator", "bias", "converter", "tap", "line")
 
 
 class CellError(ValueError):

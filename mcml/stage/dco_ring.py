@@ -141,25 +141,30 @@ def draw_dco_ring(layout: db.Layout, cell: db.Cell, sz: DcoSizes, stage_name: st
         T.label(cell, layout, "Metal1", out, at(STAGES - 1, out)[1])
 
 
-def write_lef(out: "Path | None" = None) -> "Path":
-    """The block's own LEF (Magic, mcml/harness/lef.py), committed beside its cell:
-    cells/mcml_dco4_1/mcml_dco4_1.lef. A test regenerates it byte for byte."""
+def write_block_lef(name: str, out: "Path | None" = None) -> "Path":
+    """A block's own LEF (Magic, mcml/harness/lef.py), committed beside its cell:
+    cells/<name>/<name>.lef, pin directions from its datasheet. A test regenerates it byte
+    for byte."""
     from pathlib import Path
     import shutil
     from ..cells import build_cell, entry, load_cell
     from ..harness.common import BUILD
     from ..harness.lef import write_lefs
-    name = "mcml_dco4_1"
     cell = load_cell(name)
     work = BUILD / "lef_block"
     gds = build_cell(entry(name), work / "gds")
     pins = cell.raw_datasheet["pins"]
-    signal = {**{p: ("input", "signal") for p in pins["code"]},
+    signal = {**{p: ("input", "signal") for p in (*pins.get("inputs", []), *pins["code"])},
               **{p: ("output", "signal") for p in pins["outputs"]}}
     lef = write_lefs({name: gds}, work / "lef", {name: signal})[name]
     out = Path(out or cell.folder / f"{name}.lef")
     shutil.copyfile(lef, out)
     return out
+
+
+def write_lef(out: "Path | None" = None) -> "Path":
+    """The ring's LEF: cells/mcml_dco4_1/mcml_dco4_1.lef."""
+    return write_block_lef("mcml_dco4_1", out)
 
 
 if __name__ == "__main__":

@@ -34,6 +34,11 @@ class TapSizes:
     stage: DcoSizes
     latch: StageSizes
 
+    def bench_devices(self) -> dict:
+        """Both parts share the row's VBN and VBP: the benches copy the stage's (the
+        buffer's) bias devices."""
+        return self.stage.bench_devices()
+
 
 def _width(layout: db.Layout, cell: db.Cell) -> float:
     box = cell.bbox_per_layer(layout.layer(*kit.layer("prBoundary.boundary")))
@@ -61,9 +66,12 @@ def latch_stack_y(pin: db.Box) -> float:
 
 
 def draw_tdc_tap(layout: db.Layout, cell: db.Cell, sz: TapSizes, stage_name: str,
-                 latch_name: str, latch_module, clock_cut: bool = False) -> None:
+                 latch_name: str, latch_module, clock_cut: bool = False,
+                 labels: bool = True) -> tuple[dict, dict]:
     """clock_cut=True: a damaged copy for the tests, the latch instance's CLK_P pin left
-    unlabelled and unwired (the block's CLK_P reaches nothing)."""
+    unlabelled and unwired (the block's CLK_P reaches nothing). labels=False: a tap inside
+    the line block, which labels its own pins. Returns the tap's pin boxes (DBU) and the x
+    (um) of the stage's stacks (tdc_line.py wires the next tap there)."""
     pen = Pen(layout, cell)
     stage, s_pins, s_stack, latch, l_pins = draw_parts(layout, sz, stage_name, latch_name,
                                                       latch_module)
@@ -86,8 +94,9 @@ def draw_tdc_tap(layout: db.Layout, cell: db.Cell, sz: TapSizes, stage_name: str
         drop(pen, xd, track[z], "Via4", y_stack=yd)
         pen.box("Metal5", min(xs, xd) - PAD / 2, track[z] - PAD / 2,
                 max(xs, xd) + PAD / 2, track[z] + PAD / 2)
-    for p in ("A_P", "A_N", "Z_P", "Z_N", "D0", "D1", "D2", "D3"):
-        T.label(cell, layout, "Metal1", p, s_pins[p])
-    for p in ("CLK_P", "CLK_N", "Q_P", "Q_N"):
-        if not (clock_cut and p == "CLK_P"):
-            T.label(cell, layout, "Metal1", p, moved[p])
+    pins = {p: s_pins[p] for p in ("A_P", "A_N", "Z_P", "Z_N", "D0", "D1", "D2", "D3")}
+    pins |= {p: moved[p] for p in ("CLK_P", "CLK_N", "Q_P", "Q_N")
+             if not (clock_cut and p == "CLK_P")}
+    for p, b in pins.items() if labels else ():
+        T.label(cell, layout, "Metal1", p, b)
+    return pins, s_stack
