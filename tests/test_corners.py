@@ -32,12 +32,16 @@ def test_matrix_is_every_section_at_its_supply():
 @pytest.mark.parametrize("lab", LABS)
 def test_deck_loads_the_row_corner(lab, tmp_path):
     """The bench deck of each combination names its two sections and its supply."""
-    ds = labs.load_lab(lab).datasheet
+    from mcml.grader import converter
+    ref = labs.load_lab(lab)
+    ds = ref.datasheet
     net = tmp_path / "dut.spice"
-    ports = " ".join(["A_P", "A_N", "Z_P", "Z_N", "VBN", "VBP", "VDD", "VSS"])
+    pins = ds["pins"]
+    ports = " ".join([*pins["inputs"], *pins["outputs"], *pins["bias"], *pins["supply"]])
     net.write_text(f".subckt {ds['cell']} {ports}\n.ends\n")
     for c in corner_matrix():
-        deck = bench.delay_deck(ds, net, c, TEMPERATURES[0])
+        deck = (converter.deck(ds, net, c, TEMPERATURES[0], tmp_path) if ref.kind == "converter"
+                else bench.delay_deck(ds, net, c, TEMPERATURES[0]))
         assert re.search(rf"cornerMOSlv\.lib {c.mos_lib_section}$", deck, re.M)
         assert re.search(rf"cornerRES\.lib {c.res_lib_section}$", deck, re.M)
         assert re.search(rf"^Vdd vdd 0 {c.vdd}$", deck, re.M)
@@ -48,7 +52,7 @@ def test_committed_table_is_whole(lab):
     path = report.REPORTS / f"{lab}_corners.csv"
     assert path.is_file(), f"run `make corners LAB={lab}`"
     rows = report.read_csv(path)
-    assert report.check_rows(rows) == []
+    assert report.check_rows(rows, report.measured_columns(labs.load_lab(lab))) == []
     md = (report.REPORTS / f"{lab}_corners.md").read_text()
     assert md.count("\n| ") - 1 - len(RES_SECTIONS) - 1 == len(rows)   # table rows + spread
 

@@ -168,6 +168,21 @@ def run(lab, netlist: Path, workdir: Path, jobs, progress, conds: list | None = 
     return {"expected": expected, "rows": rows, "data": list(DATA)}
 
 
+def summary(row: dict, expected: list[int]) -> dict:
+    """One bench row as the reports show it: Z's lowest high and highest low level (V),
+    the tail current with A high, with A low and their mean (A), the flip-flop bits
+    captured. None where the run gave no figure."""
+    avg = lambda v: sum(v) / len(v) if v else None  # noqa: E731
+    hi = [z for z, b in zip(row["z"], expected) if b and z is not None]
+    lo = [z for z, b in zip(row["z"], expected) if not b and z is not None]
+    i1 = [abs(i) for i, b in zip(row["i"], expected) if b and i is not None]
+    i0 = [abs(i) for i, b in zip(row["i"], expected) if not b and i is not None]
+    return {"z_high_min": min(hi) if hi else None, "z_low_max": max(lo) if lo else None,
+            "tail_a1": avg(i1), "tail_a0": avg(i0), "tail": avg(i1 + i0),
+            "captured": sum(q is not None and int(q > row["vdd"] / 2) == b
+                            for q, b in zip(row["q"], expected))}
+
+
 def _fail(problems: list[str]) -> str:
     more = f" (+{len(problems) - 1} more)" if len(problems) > 1 else ""
     return problems[0] + more

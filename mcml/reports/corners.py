@@ -48,12 +48,48 @@ def measure_corners(lab: labs.Lab, netlist: Path, run_dir: Path, jobs=None) -> l
 
 
 MEASURED = ("swing_V", "tpd_ps", "tpd_lh_ps", "tpd_hl_ps", "i_ss_uA", "power_uW")
+# a converter (kind converter) on its grader's bench (mcml/grader/converter.py)
+CONVERTER_COLUMNS = ("corner", "mos_lib", "res_lib", "vdd_V", "temp_C", "duty_min_pct",
+                     "duty_max_pct", "tpd_lh_ps", "tpd_hl_ps", "tail_a1_uA", "tail_a0_uA",
+                     "tail_uA", "z_high_min_V", "z_low_max_V", "captured", "error")
+CONVERTER_MEASURED = ("duty_min_pct", "duty_max_pct", "tpd_lh_ps", "tpd_hl_ps", "tail_a1_uA",
+                      "tail_a0_uA", "tail_uA", "z_high_min_V")
 
 
-def check_rows(rows: list[dict]) -> list[str]:
+def measured_columns(lab: labs.Lab) -> tuple[str, ...]:
+    """The columns check_rows holds a lab's table to, by its reference's kind."""
+    return CONVERTER_MEASURED if lab.kind == "converter" else MEASURED
+
+
+def measure_converter(lab: labs.Lab, netlist: Path, run_dir: Path, jobs=None) -> list[dict]:
+    """The converter's grader bench (clock then data into the kit flip-flop) at every corner
+    of the matrix and every temperature."""
+    from ..grader import converter as C
+    conds = [(c, t) for c in corner_matrix() for t in TEMPERATURES]
+    run = C.run(lab, netlist, run_dir, jobs, True, conds=conds)
+    rows = []
+    for (c, t), r in zip(conds, run["rows"]):
+        s = C.summary(r, run["expected"])
+        num = lambda v, k: "" if v is None else f"{v * k:.4g}"  # noqa: E731
+        duty = r["duty"] or []
+        rows.append({"corner": c.name, "mos_lib": c.mos_lib_section, "res_lib": c.res_lib_section,
+                     "vdd_V": f"{c.vdd:.2f}", "temp_C": t,
+                     "duty_min_pct": num(min(duty), 100) if duty else "",
+                     "duty_max_pct": num(max(duty), 100) if duty else "",
+                     "tpd_lh_ps": num(r["tpd_lh"], 1e12), "tpd_hl_ps": num(r["tpd_hl"], 1e12),
+                     "tail_a1_uA": num(s["tail_a1"], 1e6), "tail_a0_uA": num(s["tail_a0"], 1e6),
+                     "tail_uA": num(s["tail"], 1e6), "z_high_min_V": num(s["z_high_min"], 1),
+                     "z_low_max_V": num(s["z_low_max"], 1),
+                     "captured": f"{s['captured']}/{len(run['expected'])}",
+                     "error": r["error"] or ""})
+    return rows
+
+
+def check_rows(rows: list[dict], measured: tuple[str, ...] = MEASURED) -> list[str]:
     """What is wrong with a corners table: a combination of MOS section, RES section and
     temperature missing or repeated, a supply other than the MOS section's, a failed run
-    or a measure missing or not a positive number. Empty when the table is whole."""
+    or a measure (`measured`) missing or not a positive number. Empty when the table is
+    whole."""
     problems = []
     want = {(m, r, str(t)) for m in MOS_SUPPLY for r in RES_SECTIONS for t in TEMPERATURES}
     seen: dict[tuple, int] = {}
@@ -72,7 +108,7 @@ def check_rows(rows: list[dict]) -> list[str]:
                             f"{key[0]} states {MOS_SUPPLY[key[0]]} V")
         if row.get("error"):
             problems.append(f"row {i}: {key} failed: {row['error']}")
-        for col in MEASURED:
+        for col in measured:
             try:
                 ok = float(row.get(col, "")) > 0
             except ValueError:
@@ -89,18 +125,53 @@ def read_csv(path: Path) -> list[dict]:
         return list(csv.DictReader(f))
 
 
-def _spread(rows: list[dict]) -> list[str]:
-    """Per cornerRES section: the range of swing and t_PD over MOS corners and temperatures."""
-    out = ["| RES | swing min..max (V) | tpd min..max (ps) | power min..max (uW) |",
-           "|---|---|---|---|"]
+def _spread(rows: list[dict], cols: dict[str, str] | None = None) -> list[str]:
+    """Per cornerRES section: the range of each column in `cols` (column: heading) over MOS
+    corners and temperatures."""
+    cols = cols or {"swing_V": "swing", "tpd_ps": "tpd", "power_uW": "power"}
+    units = {"V": "V", "ps": "ps", "uW": "uW", "uA": "uA", "pct": "%"}
+    out = ["| RES | " + " | ".join(f"{h} min..max ({units[c.rsplit('_', 1)[1]]})"
+                                   for c, h in cols.items()) + " |",
+           "|---|" + "---|" * len(cols)]
     for res in RES_SECTIONS:
         sel = [r for r in rows if r["res_lib"] == res and not r["error"]]
         if not sel:
             continue
         rng = lambda col: (f"{min(float(r[col]) for r in sel):.4g}.."
                            f"{max(float(r[col]) for r in sel):.4g}")
-        out.append(f"| {res} | {rng('swing_V')} | {rng('tpd_ps')} | {rng('power_uW')} |")
+        out.append(f"| {res} | " + " | ".join(rng(c) for c in cols) + " |")
     return out
+
+
+def converter_markdown(lab: labs.Lab, rows: list[dict], seconds: float, jobs: int) -> str:
+    ds = lab.datasheet
+    t = ds["targets"]
+    head = ("corner", "MOS", "RES", "VDD (V)", "T (C)", "duty min (%)", "duty max (%)",
+            "tpd rise (ps)", "tpd fall (ps)", "tail A=1 (uA)", "tail A=0 (uA)", "tail (uA)",
+            "Z high min (V)", "Z low max (V)", "captured")
+    keys = CONVERTER_COLUMNS[:-1]
+    lines = [f"# {lab.name}: {lab.cell} at every process corner", "",
+             f"Generated by `make corners LAB={lab.name}` (`python -m mcml.reports.corners "
+             f"{lab.name}`) in {seconds:.0f} s with {jobs} parallel simulations; the same "
+             f"numbers are in {lab.name}_corners.csv. Every cornerMOSlv.lib section (at the "
+             "supply it states) x every cornerRES.lib section x every temperature.",
+             "Extraction: Magic R+C of the reference rebuilt from its PCell; the grader's "
+             f"converter bench (mcml/grader/converter.py: driven by {ds['bench']['driver']} at "
+             f"{t['rate'] / 1e9:g} GHz, Z into the kit's {ds['bench']['flop']}). Tail: the "
+             "DUT's VSS current in quiet windows, by input state and their mean. The grade "
+             f"itself covers only {', '.join(ds['conditions']['corners'])}; these rows are "
+             "information, not a verdict.",
+             "", "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for r in rows:
+        lines.append("| " + " | ".join(str(r[k]) if r[k] != "" else "failed" for k in keys) + " |")
+    lines += ["", "Spread over the MOS corners and temperatures, per resistor corner:", ""]
+    lines += _spread(rows, {"duty_min_pct": "duty low", "duty_max_pct": "duty high",
+                            "tpd_lh_ps": "tpd rise", "tpd_hl_ps": "tpd fall",
+                            "tail_uA": "tail"})
+    bad = [r for r in rows if r["error"]]
+    if bad:
+        lines += ["", "Failed runs:"] + [f"- {r['corner']} {r['temp_C']} C: {r['error']}" for r in bad]
+    return "\n".join(lines) + "\n"
 
 
 def markdown(lab: labs.Lab, rows: list[dict], seconds: float, jobs: int) -> str:
@@ -223,17 +294,19 @@ def run_reference(lab: labs.Lab, jobs: int, out: Path) -> int:
     t0 = time.monotonic()
     run_dir = BUILD / "corners" / lab.name
     netlist = reference_netlist(lab, run_dir)
-    rows = measure_corners(lab, netlist, run_dir / "spice", jobs)
+    converter = lab.kind == "converter"
+    rows = (measure_converter if converter else measure_corners)(lab, netlist,
+                                                                 run_dir / "spice", jobs)
     seconds = time.monotonic() - t0
     out.mkdir(parents=True, exist_ok=True)
     csv_path, md_path = out / f"{lab.name}_corners.csv", out / f"{lab.name}_corners.md"
     with csv_path.open("w", newline="") as f:
-        w = csv.DictWriter(f, fieldnames=COLUMNS)
+        w = csv.DictWriter(f, fieldnames=CONVERTER_COLUMNS if converter else COLUMNS)
         w.writeheader()
         w.writerows(rows)
-    md_path.write_text(markdown(lab, rows, seconds, jobs))
+    md_path.write_text((converter_markdown if converter else markdown)(lab, rows, seconds, jobs))
     print(md_path.read_text())
-    problems = check_rows(read_csv(csv_path))
+    problems = check_rows(read_csv(csv_path), measured_columns(lab))
     for p in problems:
         print(f"corners {lab.name}: {p}", file=sys.stderr)
     return 1 if problems else 0

@@ -28,6 +28,7 @@ from .. import kit, template as T
 from ..devices.geometry import Pen, contact_positions, snap, snap_up
 from .buffer import finish
 from .loads import draw_pmos_loads_over
+from .nmos import source_strap
 from .sizes import StageSizes
 
 DAC_BITS = ("D0", "D1", "D2", "D3")
@@ -117,8 +118,7 @@ def draw_dco_stage(layout: db.Layout, cell: db.Cell, sz: DcoSizes, cut_cross: bo
     pen = Pen(layout, cell)
     m1a, m1b, v1 = kit.rule("M1_a"), kit.rule("M1_b"), kit.rule("V1_a")
     m1c1, cnt_e, c = kit.rule("M1_c1"), kit.rule("Cnt_e"), kit.rule("Cnt_a")
-    strap_y = T.VBN_Y + T.BIAS_WIDTH / 2 + kit.rule("Mn_b")
-    strap = (strap_y, strap_y + kit.rule("Mn_a"))
+    strap = source_strap()
     strap_vc = (strap[0] + strap[1]) / 2
     pin_y0 = snap_up(strap_vc + v1 / 2 + kit.rule("V1_c1") + m1b)
     pin_y = (pin_y0, round(pin_y0 + T.PIN_MIN_HEIGHT, 3))

@@ -25,21 +25,27 @@ RES_GAP = 0.75         # between the inner heads: their pSD and EXTBlock keep pS
 
 
 def draw_pmos_loads_over(layout: db.Layout, cell: db.Cell, sz: StageSizes, pins: dict,
-                         risers: dict, pin_y: tuple, mirror: bool = False) -> None:
+                         risers: dict, pin_y: tuple, mirror: bool = False,
+                         diode_w: float | None = None) -> None:
     """mirror=True: a current-mirror load instead of triode loads on VBP: the joined gate
     bar takes no VBP tab, and MP1's drain (Z_N) rises into it (diode), so MP2 mirrors
-    MN1's current into Z_P (the converter's input stage, mcml/stage/converter.py)."""
+    MN1's current into Z_P (the converter's input stage, mcml/stage/converter.py).
+    diode_w: MP1 drawn this wide (narrower than MP2), so MP2 copies its current scaled up;
+    their gate pads then sit at different heights and join by a jog between the drains."""
     pen = Pen(layout, cell)
     m1b = kit.rule("M1_b")
     pad_half = kit.rule("V1_a") / 2 + kit.rule("V1_c")
     lw, ll, lng = sz.load_size
+    w1 = diode_w if diode_w is not None else lw
+    if w1 > lw or (w1 != lw and not mirror):
+        raise ValueError("only a mirror's diode may be drawn narrower than its mirror device")
     lp = mos_ports("pmos", lw, ll, lng, "top", strap=False, tap=False)
     l_d = lp["D"][0]
     d1, d2 = risers["Z_N"], risers["Z_P"]
-    x1 = d1.left - l_d.left
+    x1 = d1.left - mos_ports("pmos", w1, ll, lng, "top", strap=False, tap=False)["D"][0].left
     flip_x = d2.left + l_d.right              # x -> flip_x - x puts MP2's drain on MN2's
     axis = (d1.right + d2.left) / 2           # the VBP tab, midway between the drains
-    mp = [draw_mos(layout, cell, "pmos", lw, ll, lng, "top", strap=False, tap=False,
+    mp = [draw_mos(layout, cell, "pmos", w1, ll, lng, "top", strap=False, tap=False,
                    trans=db.DCplxTrans(x1, T.PMOS_Y0)),
           draw_mos(layout, cell, "pmos", lw, ll, lng, "top", strap=False, tap=False,
                    trans=db.DCplxTrans(1, 180, True, flip_x, T.PMOS_Y0))]
@@ -48,7 +54,14 @@ def draw_pmos_loads_over(layout: db.Layout, cell: db.Cell, sz: StageSizes, pins:
     psd = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("pSD")))).bbox()
     pen.box("pSD", psd.left * T.DBU, T.PMOS_Y0 - kit.rule("pSD_i"), psd.right * T.DBU,
             T.PMOS_Y0 + lw + kit.rule("pSD_i"))
-    pen.box("Metal1", min(g1.left, g2.left), g1.bottom, max(g1.right, g2.right), g1.top)
+    if g1.bottom == g2.bottom:
+        pen.box("Metal1", min(g1.left, g2.left), g1.bottom, max(g1.right, g2.right), g1.top)
+    else:                                     # MP1's bar lower: up between the drains
+        half = kit.rule("M1_a") / 2
+        xj = _snap_down(axis)
+        pen.box("Metal1", g1.left, g1.bottom, xj + half, g1.top)
+        pen.box("Metal1", xj - half, g1.bottom, xj + half, g2.top)
+        pen.box("Metal1", xj - half, g2.bottom, g2.right, g2.top)
     if mirror:                                # MP1 diode: drain column up into the bar
         d = mp[0]["D"][0]
         pen.box("Metal1", d.left, d.top, d.right, g1.bottom)

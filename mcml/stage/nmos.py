@@ -41,6 +41,31 @@ def tail_y(tw: float, tl: float, tng: int) -> float:
                        rail_top + kit.rule("M1_b") - min(b.bottom for b in c)))
 
 
+def source_strap() -> tuple[float, float]:
+    """(bottom, top) of the Metal2 strap joining tail drains and pair sources (the common
+    source S): Mn.b above the VBN track."""
+    y = T.VBN_Y + T.BIAS_WIDTH / 2 + kit.rule("Mn_b")
+    return y, y + kit.rule("Mn_a")
+
+
+def gate_tab(pen: Pen, dev: dict, side: int, top: float) -> tuple[float, float]:
+    """A gate below its Activ (gate "bottom") led out sideways under the device's outer
+    column (side -1: left, +1: right) and up a stem to y = top. Returns the stem's inner
+    and outer x."""
+    m1a, m1b = kit.rule("M1_a"), kit.rule("M1_b")
+    pad_half = kit.rule("V1_a") / 2 + kit.rule("V1_c")
+    g = dev["G"][0]
+    c = cols(dev)
+    edge = c[0].center().x - pad_half if side < 0 else c[-1].center().x + pad_half
+    t0 = edge - m1b if side < 0 else edge + m1b
+    t1 = t0 - TAB_STEM_W if side < 0 else t0 + TAB_STEM_W
+    ext = (c[0].bottom - m1b - m1a, c[0].bottom - m1b)
+    pen.box("Metal1", min(g.left, t1) if side < 0 else g.left, ext[0],
+            max(g.right, t1) if side > 0 else g.right, ext[1])
+    pen.box("Metal1", t0, ext[0], t1, top)
+    return t0, t1
+
+
 def draw_nmos_half(layout: db.Layout, cell: db.Cell, sz: StageSizes,
                    inputs=("A_P", "A_N"), outputs=("Z_N", "Z_P")) -> tuple[dict, dict, tuple]:
     """Tail, pair, their straps and the pins. inputs: the gate nets of MN1, MN2; outputs:
@@ -48,8 +73,7 @@ def draw_nmos_half(layout: db.Layout, cell: db.Cell, sz: StageSizes,
     pen = Pen(layout, cell)
     m1a, m1b, v1 = kit.rule("M1_a"), kit.rule("M1_b"), kit.rule("V1_a")
     pad_half = v1 / 2 + kit.rule("V1_c")
-    strap_y = T.VBN_Y + T.BIAS_WIDTH / 2 + kit.rule("Mn_b")   # Metal2 source strap bottom
-    strap = (strap_y, strap_y + kit.rule("Mn_a"))
+    strap = source_strap()
     strap_vc = (strap[0] + strap[1]) / 2
 
     # --- tail: ng=2 halves side by side sharing outer (drain) columns, gate bar on top ----
@@ -104,15 +128,7 @@ def draw_nmos_half(layout: db.Layout, cell: db.Cell, sz: StageSizes,
             max(c.center().x for c in pair_sources) + pad_half + 0.04, strap[1])
     pins = {}
     for k, (name, side) in enumerate(((inputs[0], -1), (inputs[1], +1))):
-        g = mn[k]["G"][0]
-        c = cols(mn[k])
-        edge = c[0].center().x - pad_half if side < 0 else c[-1].center().x + pad_half
-        t0 = edge - m1b if side < 0 else edge + m1b
-        t1 = t0 - TAB_STEM_W if side < 0 else t0 + TAB_STEM_W
-        ext = (c[0].bottom - m1b - m1a, c[0].bottom - m1b)
-        pen.box("Metal1", min(g.left, t1) if side < 0 else g.left, ext[0],
-                max(g.right, t1) if side > 0 else g.right, ext[1])
-        pen.box("Metal1", t0, ext[0], t1, pin_y[1])
+        t0, t1 = gate_tab(pen, mn[k], side, pin_y[1])
         wide = t0 - TAB_W if side < 0 else t0 + TAB_W
         pen.box("Metal1", t0, pin_y[0] - T.PIN_MIN_HEIGHT, wide, pin_y[1])
         far = t0 - T.PIN_MIN_WIDTH if side < 0 else t0 + T.PIN_MIN_WIDTH

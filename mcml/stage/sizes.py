@@ -236,16 +236,34 @@ def row_bias_mismatch(sz: StageSizes, buffer: StageSizes) -> list[str]:
 
 # --- CML-to-CMOS converter (kind converter, mcml/stage/converter.py) ---------------------
 # The input stage is the buffer's NMOS half (pair, tail on VBN: the row's I_SS) with a
-# sg13_lv_pmos current mirror for load; two CMOS inverters follow. Sizes chosen on the
-# schematic with mcml_buf_pmos_1 driving at 1 GHz and the kit's sg13g2_dfrbp_1 on the
-# output, for the duty cycle nearest 50 % over typical/slow and -40/27/125 C: the first
-# inverter's NMOS a little wider than the second's sets its threshold near the mirror's
-# balance point. The pair stays the buffer's: a wider one slows Z's rise at slow and
-# still leaves the tail current short there (reports/lab5.md, --pair-study). Each device
-# (W, L, ng), L the kit's minimum for the CMOS.
+# sg13_lv_pmos current mirror for load; two CMOS inverters follow; two feeders hold the
+# common source up. Sizes chosen with mcml_buf_pmos_1 driving at 1 GHz and the kit's
+# sg13g2_dfrbp_1 on the output: the circuit on the schematic (reports/lab5.md), then the
+# sizes on the extracted converter (its netlist with the sizes edited, in build/), for
+# the tail current in both input states and the duty cycle within 45-55 % over
+# typical/slow and -40/27/125 C. The pair stays the buffer's: a wider one slows Z's rise
+# at slow and still leaves the tail current short there (the draft's pair study). The
+# first inverter's NMOS sets where Y's edges are seen: each 0.05 um moves the duty cycle
+# by about +0.5 % at slow and +0.7 % at typical 125 C (extracted). Each device (W, L, ng),
+# L the kit's minimum for the CMOS.
 CONV_MIRROR = (0.95, 0.13, 1)            # each mirror device (the widest over the drain)
-CONV_INV1 = ((0.6, 0.13, 1), (1.0, 0.13, 1))   # first inverter (NMOS, PMOS)
+# MP1, the mirror's diode, drawn narrower than MP2: MP2 copies 1.36 x its current, which
+# pulls Y up faster (the rising edge is the slow one at the slow corner once the feeders
+# hold S up). On the extracted converter (sizes edited): duty +4 % at slow, +3.5 % at
+# typical 125 C; drawing MP1 longer instead (L 0.18, graded) did not speed the edge (slow
+# -40 C duty 42.9 %).
+CONV_DIODE_W = 0.7
+CONV_INV1 = ((0.44, 0.13, 1), (1.0, 0.13, 1))  # first inverter (NMOS, PMOS)
 CONV_INV2 = ((0.5, 0.13, 1), (1.0, 0.13, 1))   # output inverter (NMOS, PMOS)
+# Feeders from VDD into the common source S, both gated by Y (reports/lab5.md). Without
+# them, with A low the mirror's output side carries no current, so the
+# tail current has to pass the diode side's device, its gate at the low input level: S
+# falls and the tail leaves saturation (24-29 uA at slow 1.08 V); with A high the diode's
+# V_SG leaves the diode side's device in triode (42-44 uA). MN7 (NMOS) feeds S while Y is
+# high, MP7 (PMOS) while Y is low (Y then sits on S: MP7 works as a diode from VDD);
+# gated by Y, each lets go as soon as Y moves, before the inverters follow.
+CONV_FEED_N = (0.4, 0.13, 1)
+CONV_FEED_P = (0.8, 0.13, 1)
 
 
 @dataclass(frozen=True)
@@ -254,6 +272,9 @@ class ConverterSizes:
     inv1: tuple
     inv2: tuple
     row: StageSizes                      # the buffer of the same targets: the row's bias
+    diode_w: float = CONV_DIODE_W        # MP1's width (its length is MP2's)
+    feed_n: tuple = CONV_FEED_N          # MN7: VDD -> S, gate Y
+    feed_p: tuple = CONV_FEED_P          # MP7: VDD -> S, gate Y
 
     def bench_devices(self) -> dict:
         """The converter shares VBN (and VBP, unused) with the row's buffers: the benches

@@ -51,7 +51,7 @@ Everything generated goes into `build/` (git-ignored): GDS, extraction, waveform
   folder; cells, views, block, grader and tests iterate over it, so a new cell of a known
   kind is one new folder. A datasheet with `status: draft` is built and checked by the
   tests and gradable by name, but gets no views and stays out of the block until it passes
-  every level (today the latch, the DCO stage and ring, the converter, and XOR2, XNOR2 and
+  every level (today the latch, the DCO stage and ring, the converter, the TDC tap and line, and XOR2, XNOR2 and
   MUX2: these pass every grading level at 1.5 ns per bit in the split floorplan,
   `reports/split_floorplan.md`, but the CI block with them did not yet route clean).
 - Shipped row cells (13): `mcml_fill_1/2/4`, `mcml_buf_pmos_1/2/4`, `mcml_buf_rppd_1/2/4`,
@@ -77,12 +77,18 @@ Everything generated goes into `build/` (git-ignored): GDS, extraction, waveform
   reference; `make lab4-table [NETLIST=schematic]` writes `reports/lab4.md` and its CSV
   and plot; the circuit was chosen on the schematic (`reports/lab4_circuit.md`). Still
   to come: the replica-bias cell (kind `bias`).
-- Lab 5 (issue 12, in progress): `mcml_c2c_1`, a CML-to-CMOS converter (kind `converter`,
-  `status: draft` until it has views): the buffer's MCML input stage with a PMOS
-  current-mirror load, two CMOS inverters, full-swing Z into the kit's `sg13g2_dfrbp_1`.
-  Graded by name: `mcml-grade mcml_c2c_1` (function, full swing, duty cycle and delay at
-  its stated rate driven by `mcml_buf_pmos_1`, and the kit flip-flop capturing Z);
-  `python -m mcml.reports.lab5` writes `reports/lab5.md` from that run.
+- `labs/lab5` (issue 12, in progress): `mcml_c2c_1`, a CML-to-CMOS converter (kind
+  `converter`, `status: draft` until it has views): the buffer's MCML input stage with a
+  PMOS current-mirror load, two CMOS inverters, full-swing Z into the kit's
+  `sg13g2_dfrbp_1`, and two feeders from VDD into the common source gated by Y that hold
+  the tail current within its tolerance at 1.08 V. Graded by `mcml-grade lab5` (function, full swing and
+  tail current, duty cycle and delay at its stated rate driven by `mcml_buf_pmos_1`, and
+  the kit flip-flop capturing Z); `python -m mcml.reports.lab5` writes `reports/lab5.md`
+  from that run (the delay level still fails: the feeders cost 85-97 ps at worst). The TDC tap
+  `mcml_tdc_tap_1` (kind `tap`: lab 4's delay stage and lab 3's latch as one block) and
+  the line of eight `mcml_tdc8_1` (kind `line`, its LEF beside it) are drawn and pass
+  template, DRC and LVS; the grader has no levels for them yet;
+  `python -m mcml.reports.lab5_tdc` measures the extracted line's tap delay.
 - The KLayout library of our device PCells (and the stage generator as PCell `mcml_buf`) opens in the GUI with
   `klayout -e -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt -rm klayout/mcml_devices.py`.
 
