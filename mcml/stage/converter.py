@@ -33,7 +33,8 @@ from .loads import draw_pmos_loads_over
 from .nmos import TAB_STEM_W, draw_nmos_half, gate_tab, source_strap, tail_y
 from .sizes import ConverterSizes, _snap_down, pair_y
 
-Y_RUN = 2.30        # centre of the Metal2 runs carrying Y and YB (Mn.b above the pins, below VBP)
+Y_RUN = 2.35        # centre of the Metal2 runs carrying Y and YB: Mn.b above a Via2 pad on the
+                    # Metal3 track at 1.89 over the A_N pin (template_check), below VBP
 
 
 def _inverter(layout: db.Layout, cell: db.Cell, x: float, nmos: tuple, pmos: tuple) -> dict:
