@@ -56,6 +56,10 @@ class Cell:
             raise CellError(f"{self.folder}/datasheet.yaml names cell {ds.get('cell')!r}")
         if ds.get("kind") not in KINDS:
             raise CellError(f"{self.name}: kind must be one of {KINDS}, not {ds.get('kind')!r}")
+        for key, value in _leaves(ds):
+            if isinstance(value, str) and _is_number(value):
+                raise CellError(f"{self.name}: datasheet {key} is the text {value!r}, not a number "
+                                f"(YAML needs a dot and a signed exponent: write e.g. 1.24e+9)")
         return ds
 
     @property
@@ -109,6 +113,25 @@ class Cell:
                 if path.is_file() and path.suffix in (".py", ".yaml", ".cdl", ".v", ".json"):
                     h.update(path.read_bytes())
         return h.hexdigest()[:16]
+
+
+def _leaves(value, key: str = ""):
+    """(dotted key, value) of every scalar in a datasheet."""
+    items = value.items() if isinstance(value, dict) else \
+        enumerate(value) if isinstance(value, list) else None
+    if items is None:
+        yield key, value
+        return
+    for k, v in items:
+        yield from _leaves(v, f"{key}.{k}" if key else str(k))
+
+
+def _is_number(text: str) -> bool:
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
 
 
 def cell_names() -> list[str]:

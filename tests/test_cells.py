@@ -55,3 +55,15 @@ def test_a_datasheet_of_unknown_kind_is_refused(tmp_path):
     (folder / "datasheet.yaml").write_text("cell: mcml_bogus_1\nkind: analogue\n")
     with pytest.raises(cells.CellError, match="kind must be one of"):
         cells.Cell("mcml_bogus_1", folder).kind
+
+
+def test_a_number_yaml_reads_as_text_is_refused(tmp_path):
+    """YAML 1.1 reads 1.24e9 (no dot or no exponent sign) as text: refused in one line that
+    names the key, not left to crash a judge comparing it with a measurement."""
+    folder = tmp_path / "mcml_bogus_1"
+    folder.mkdir()
+    (folder / "datasheet.yaml").write_text(
+        "cell: mcml_bogus_1\nkind: sequential\ntargets:\n  timing:\n"
+        "    f_toggle: {typical: 1.24e9}\n")
+    with pytest.raises(cells.CellError, match=r"targets.timing.f_toggle.typical is the text '1.24e9'"):
+        cells.Cell("mcml_bogus_1", folder).kind
