@@ -72,10 +72,10 @@ def rows_of(measures: dict, corner: str, temp: float, code: int, taps: int) -> l
         tq = [measures.get(f"tq{k}_{edge}") for k in range(taps)]
         for k in range(taps):
             at = None if None in (t0, tq[k]) else (tq[k] - t0) * 1e12
-            # tap k's delay: START at tap k+1's latch less at tap k's (the last tap's
-            # stage drives no next stage: no delay for it)
-            d = (None if k + 1 >= taps or None in (tq[k], tq[k + 1])
-                 else (tq[k + 1] - tq[k]) * 1e12)
+            # tap k's delay (its stage, k >= 1): START at its latch less at tap k-1's;
+            # tap 0's includes its latch's own delay and is not separable
+            d = (None if k == 0 or None in (tq[k - 1], tq[k])
+                 else (tq[k] - tq[k - 1]) * 1e12)
             rows.append({"corner": corner, "temp_C": temp, "code": code, "edge": edge,
                          "tap": k, "t_start_to_q_ps": "" if at is None else f"{at:.1f}",
                          "tap_delay_ps": "" if d is None else f"{d:.1f}"})
@@ -92,18 +92,19 @@ def markdown(rows: list[dict], seconds: float, devices: int) -> str:
            f"at {T_START * 1e9:g} ns and falling {T_HALF * 1e9:g} ns later; STOP held high, "
            "so every latch is transparent and Qk follows tap k's delayed START. Arrival: "
            "START's differential crossing to Qk's; tap delay (the LSB) of tap k: arrival at "
-           "Q(k+1) less at Qk (the latches' own delay cancels). The last tap drives no next "
-           "stage and gets no figure. Same numbers in lab5_tdc.csv.", ""]
+           "Qk less at Q(k-1) (the latches' own delay cancels; tap 0 has none to subtract). "
+           "The last tap's stage drives no next stage (a lighter load). Same numbers in "
+           "lab5_tdc.csv.", ""]
     groups = sorted({(r["corner"], r["temp_C"], r["code"], r["edge"]) for r in rows},
                     key=lambda g: (g[0], g[1], g[2], g[3] != "rise"))
     taps = max(r["tap"] for r in rows) + 1
     out += ["| corner | T (C) | code | START edge | "
-            + " | ".join(f"tap {k} (ps)" for k in range(taps - 1))
+            + " | ".join(f"tap {k} (ps)" for k in range(1, taps))
             + " | mean (ps) | spread (ps) | arrival at Q0 (ps) |",
             "|---|---|---|---|" + "---|" * (taps - 1) + "---|---|---|"]
     for g in groups:
         sel = {r["tap"]: r for r in rows if (r["corner"], r["temp_C"], r["code"], r["edge"]) == g}
-        d = [sel[k]["tap_delay_ps"] for k in range(taps - 1)]
+        d = [sel[k]["tap_delay_ps"] for k in range(1, taps)]
         vals = [float(x) for x in d if x]
         stats = (f"{sum(vals) / len(vals):.1f} | {max(vals) - min(vals):.1f}" if vals else "- | -")
         out.append(f"| {g[0]} | {g[1]} | {g[2]} | {g[3]} | " + " | ".join(x or "-" for x in d)
@@ -142,7 +143,7 @@ def main(argv=None) -> int:
         w.writerows(rows)
     args.out.write_text(markdown(rows, seconds, pex.devices))
     print(args.out.read_text())
-    return 0 if all(r["tap_delay_ps"] for r in rows if r["tap"] < taps - 1) else 1
+    return 0 if all(r["tap_delay_ps"] for r in rows if r["tap"] > 0) else 1
 
 
 if __name__ == "__main__":

@@ -81,13 +81,15 @@ def stack(pen: Pen, x: float, pin: db.Box, stem: bool, y: float = STACK_Y) -> No
     _box(pen, "Metal3", x, y, PAD_LONG, PAD)
 
 
-def drop(pen: Pen, x: float, y_track: float, via: str, y_stack: float = STACK_Y) -> None:
-    """Metal4 from a stack at y_stack to a track and the via onto it."""
+def drop(pen: Pen, x: float, y_track: float, via: str | None, y_stack: float = STACK_Y) -> None:
+    """Metal4 from a stack at y_stack to a track and the via onto it (None: no via, the
+    Metal4 ends over the track unconnected: a cut for the tests)."""
     a = kit.rule("V1_a")
     lo, hi = min(y_stack, y_track) - PAD / 2, max(y_stack, y_track) + PAD / 2
     short = max(0.0, PAD_LONG - (hi - lo)) / 2      # a short drop still meets Mn.d
     pen.box("Metal4", x - PAD / 2, lo - short, x + PAD / 2, hi + short)
-    _box(pen, via, x, y_track, a, a)
+    if via is not None:
+        _box(pen, via, x, y_track, a, a)
 
 
 def draw_dco_ring(layout: db.Layout, cell: db.Cell, sz: DcoSizes, stage_name: str,

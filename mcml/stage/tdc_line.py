@@ -37,7 +37,8 @@ def draw_tdc_line(layout: db.Layout, cell: db.Cell, sz: TapSizes, tap_name: str,
                   stage_name: str, latch_name: str, latch_module, taps: int = TAPS,
                   cut_clock_of: int | None = None) -> None:
     """cut_clock_of=k: a damaged copy for the tests, tap k's latch left off the STOP
-    wiring (its CLK_P stack's Via4 onto the track left out): DRC clean, rejected by LVS."""
+    wiring (the Via4 from its CLK_P drop onto the track left out): DRC clean, rejected by
+    LVS."""
     pen = Pen(layout, cell)
     if layout.has_cell(tap_name):
         raise ValueError(f"{tap_name} already exists in the layout")
@@ -89,8 +90,8 @@ def draw_tdc_line(layout: db.Layout, cell: db.Cell, sz: TapSizes, tap_name: str,
             b = at(k, pin)
             x, yp = centre_x(b), latch_stack_y(b)
             stack(pen, x, b, stem=False, y=yp)
-            if not (k == cut_clock_of and pin == "CLK_P"):
-                drop(pen, x, y, "Via4", y_stack=yp)
+            cut = k == cut_clock_of and pin == "CLK_P"
+            drop(pen, x, y, None if cut else "Via4", y_stack=yp)
             xs.append(x)
         pen.box("Metal5", min(xs) - PAD / 2, y - PAD / 2, max(xs) + PAD / 2, y + PAD / 2)
     # code bits: every stage's code bars onto one Metal3 track each

@@ -12,21 +12,26 @@ directly. Two feeders from VDD into the common source S, both gated by Y (MN7, N
 while Y is high; MP7, PMOS: on while Y is low), hold the tail current within its
 tolerance at 1.08 V.
 
-### Why the feeders (measured on the schematic first: `reports/lab5.md`)
+### Why the feeders
+Figures of the draft without feeders are from its grade (reports/lab5.md before this
+change, in git); `python -m mcml.reports.lab5 --circuit-study` reruns the comparison of
+the circuits on the schematic, `--pair-study` the draft with wider input pairs.
 - With A low the mirror's output-side device pulls Y down, but its load is the mirror,
   which copies the current of the diode side: the tail current has to pass the diode
   side's device, whose gate is at the low input level (VDD - swing). S falls until that
-  device carries it, and at slow 1.08 V the tail leaves saturation (24-29 uA instead of
-  50 uA, `reports/lab5.md`, the draft's table). A wider input pair does not cure it
-  (the study table): the gate is still a swing below VDD.
+  device carries it, and at slow 1.08 V the tail left saturation (24-29 uA instead of
+  50 uA). A wider input pair did not cure it: the gate is still a swing below VDD.
 - With A high the diode drops a full V_SG: the diode side's device sits in triode and S
   is low too (42-44 uA at slow).
 - A feeder is a current path from VDD into S that does not pass the pair. Gated by Y
   itself, each feeder lets go as soon as Y moves, before the inverters follow; gated by
-  YB or Z (tried first) they hold S through the whole edge and slow it more. With A low
-  Y sits on S, so MP7 works as a diode from VDD: S settles where MP7 and the tail agree.
-- The cost: S held up means less overdrive for the pair at the next edge, so the delay
-  grows (`reports/lab5.md`).
+  YB or Z (tried first) they held S through the whole edge, and the extracted duty cycle
+  spread over 44.9-56.9 %. With A low Y sits on S, so MP7 works as a diode from VDD: S
+  settles where MP7 and the tail agree (44.2-45.8 uA at slow in that state, the mean of
+  both states 45.3-47.0 uA).
+- The cost: S held up leaves the pair less overdrive at the next edge, so the delay grew
+  from at most 223.7 / 270.7 ps (typical / slow) to 308.8 / 368.0 ps, over the datasheet's
+  250 / 300 ps: the delay level fails (`reports/lab5.md`).
 
 ## The TDC tap and line
 `mcml_tdc_tap_1` (kind `tap`): one `mcml_dco_stage_1` and one `mcml_latch_pmos_1` as
