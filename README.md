@@ -88,7 +88,7 @@ Everything generated goes into `build/` (git-ignored): GDS, extraction, waveform
   `mcml_tdc_tap_1` (kind `tap`: lab 4's delay stage and lab 3's latch as one block) and
   the line of eight `mcml_tdc8_1` (kind `line`, its LEF beside it) are drawn and pass
   template, DRC and LVS; the grader has no levels for them yet;
-  `python -m mcml.reports.lab5_tdc` measures the extracted line's tap delay.
+  `python -m mcml.reports.lab5_tdc` measures the extracted line's tap delay (written, not yet run: no figure yet).
 - The KLayout library of our device PCells (and the stage generator as PCell `mcml_buf`) opens in the GUI with
   `klayout -e -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt -rm klayout/mcml_devices.py`.
 

@@ -46,7 +46,7 @@ block's own pins to every latch, the code bits D0..D3 shared; its LEF is
 ## Build and check
     .venv/bin/mcml-grade lab5                     # the converter, every level
     .venv/bin/python -m mcml.reports.lab5         # reports/lab5.md from that grade
-    .venv/bin/python -m mcml.reports.lab5_tdc     # reports/lab5_tdc.md: tap delay, extracted line
+    .venv/bin/python -m mcml.reports.lab5_tdc     # reports/lab5_tdc.md: tap delay, extracted line (not run yet)
     make corners LAB=lab5                         # the converter at every process corner
     .venv/bin/python -m pytest -q tests/test_converter.py tests/test_lab5.py
 
